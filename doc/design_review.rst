@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan for the TRUMA primitives, the class-AB current amplifier and the current comparator was worked through by readers who had no part in it. Concrete cases (headroom, range, stability and start-up at the worst corner, with real loads and parasitics) were taken through it by hand, and only faults with a failing case were kept.
+
+Every finding R1 to R9 led to a change of the plan, and no limit of the specification was changed. Rows C1 to C3 come from a second reading of the plan and the specification, for which nothing was simulated. They are open, and each rule is carried into the part that will bring it and listed in ``signoff/pending``. Of the parts named in the last column, only the unit transistor and the substrate and n-well guard rings exist now, with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With ``pd`` high at any corner, G3 was pulled to ``vdd`` while the n-well of M4 sits on Y at 0.9 V, which forward-biases the p+ drain of M4 by 0.9 V. The current flows from ``vdd`` into ``vcm`` and exceeds the specification's 100 nA by orders of magnitude, and the schematic hides it while the kit defaults ``ad`` and ``pd`` to zero.
+     - high
+     - G1 and G3 are parked at Y by ``nfet_01v8_lvt`` switches, and every gate is parked at the source and body potential of its device (the architecture, Power-down and start-up). The SPICE view writes ``as``, ``ad``, ``ps`` and ``pd`` from the drawn diffusion.
+     - The SPICE view writes the four diffusion parameters now, and ``tests/test_views.py::test_diffusion_parasitics_match_hand_calculation`` compares them with a hand calculation for ``unit_nfet_01v8_lvt_nf3``. The parking of G1 and G3 at Y and ``spec:supply_pd`` at every corner come with the amplifier schematic and its benches.
+   * - R2
+     - With ``pd`` high at ff and 85 C, G5 was pulled to ``vdd``, and M5 conducts backwards at zero VGS into the header output H while M6 leaks from H into ``out``. The path carries 0.1 to 4 uA depending on the length of M5 and M6, which fails the power-down row and leaves the fault ``pd_switch_removed`` unable to turn a passing row into a failing one.
+     - high
+     - G5 is parked at H by a transmission gate, and the wells of M5 and M6 stay on ``vdd``, which leaves the header as the one path from ``vdd``. A schematic run with this arrangement drew 33 nA at ff and 85 C, and 700 nA with the header shorted.
+     - Not built yet. It comes with the amplifier schematic (header and transmission gate on G5), ``spec:supply_pd`` at ``ff_hot`` and the fault ``pd_switch_removed``.
+   * - R3
+     - In every mirror cell the diode input settles near its VGS (0.35 to 0.6 V at 10 uA per unit) while the output is held at 0.9 V. Channel-length modulation then gives a ratio error of 2 to 10 % against the specification's 1 %.
+     - high
+     - The ``mirrors`` bench drives 10 uA per input unit, holds the output at 0.9 V and servos the source rail until the input drain is at 0.9 V as well, with the body on a separate rail. The row description states these conditions, and its limit is unchanged.
+     - Not built yet. It comes with the mirror primitive and the ``mirrors`` bench, as ``spec:mirror_ratio`` on every mirror cell at ``tt``, ``ss_cold`` and ``ff_hot``.
+   * - R4
+     - At ss and -40 C with M1 and M2 on the substrate, VGS2 carries 0.2 V of body effect and leaves M9 with a VSD of 0.11 V, against a VDSAT of at least 0.08 V. The deep n-well fallback named in the plan needed two isolated p-wells, split the array and had no primitive, ring kind or grid cell.
+     - high
+     - M1 and M2 form one array in one isolated p-well on Y, and M3 and M4 one array in one n-well on Y, so neither pair has a DC body effect. The primitives gain an ``isolated`` well and a ``deep_nwell`` ring kind with grid cells, and the unsized schematic then kept 51 to 110 mV of margin at ss and -40 C.
+     - Not built yet. The isolated p-well, the ``deep_nwell`` ring kind, the ``_dnw_`` grid cells and ``ring_deep_nwell`` come with the pair and array part. The VDS minus VDSAT margins of at least 50 mV follow in the sizing report, and ``spec:input_resistance`` with the amplifier benches.
+   * - R5
+     - Because I1 equals I3 at X, the output offset depends on M5 to M6 and M7 to M8 alone. With the matching constants of the kit and the sizes of *Problems and Properties of a Current Amplifier When Realized in Ultra Deep Sub-micron Technology*, 3 sigma at tt over 40 samples is 5.3 to 10 uA against the specification's 5 uA.
+     - medium
+     - The sizing enlarges M5 to M8 until a fixed-seed Monte Carlo run at tt gives at most 5 uA at 3 sigma, and then checks the G5 mirror pole against the bandwidth row at ss and -40 C. M6 and M8 are trimmed for a gain of 1.00 and zero mean offset.
+     - Not built yet. It comes with the sizing and its Monte Carlo offset, and with the stretch row ``offset`` over 40 samples.
+   * - R6
+     - A gain trim of 0.99 needs a unit ratio of 99:100, which means fingers narrower than 0.42 um or 199 fingers. Rounding drops the trim without notice and a trim above 1 % fails LVS on size, and the 2:3:3 group of M12, M11 and M13 is not a two-port mirror.
+     - medium
+     - The output units of a ``Mirror`` may have a finger width of their own, with the same l and finger count. Groups of three or more devices are drawn as a ``UnitArray``.
+     - Not built yet. It comes with the output finger width of the mirror and the ``mirror_*_trim_nf4`` grid cells, the ``array3_*_nf2`` cells, the amplifier LVS and the fault ``m6_half_width``.
+   * - R7
+     - The output current is a difference of two branches, and at a 20 uA input a branch that is 20 % low moves it by only 0.36 uA, inside its 2 % band. With no input, 2 % of the supply current is 3.4 uA, which lets the 60 uA output branch be 5.7 % off.
+     - medium
+     - H, G5 and G7 are labelled in the top cell, and the bench judges VSG6 and VGS8 against a band of 0.02/(gm/ID), with the largest gm/ID of M6 and M8 taken from the sizing report. The output-current runs remain as further runs, with the input stepped on at the release.
+     - Not built yet. It comes with the ``startup`` bench of the amplifier, as ``spec:startup`` at three corners.
+   * - R8
+     - The check took a ring to be tap that encloses diffusion, and an open ring to be one that is not a closed loop. A ring with a gap encloses nothing and was reported as no ring at all, ring cells without devices were not judged, and the fault ``ring_open`` could not print ``open``.
+     - medium
+     - Every connected tap region is a candidate. A candidate with a hole is a closed ring judged hole by hole, a candidate without one is reported ``open`` with the ends of the gap, diffusion in no hole is reported ``missing``, and empty ring cells are judged on closure and taps.
+     - Not built yet. It comes with the guard-ring check ``python -m truma.checks.rings``, its drawn cases in ``tests/cases/`` and the fault ``ring_open``.
+   * - R9
+     - The start-up bench held a 20 uA input through power-down. With every device off, X rose until M3 conducted, to about 2.4 V with G3 at ``vdd``, which is beyond the rating of the 1.8 V devices.
+     - low
+     - With G3 parked at Y, X is limited to about Y plus the PMOS threshold. The bench steps the input on at the release, because the envelope detector wakes together with the amplifier.
+     - Not built yet. It comes with the amplifier (G3 parked at Y) and its ``startup`` bench, and with the crossing runs outside CI.
+   * - C1
+     - With ``pd`` high, ``vcm`` at 0.9 V and the envelope detector off at 0 V, M1 conducts with 0.9 V of VGS and a p-well to source junction forward-biased by 0.9 V, because nothing isolates X while G1 and the p-well sit on Y. The ``vcm`` source then supplies far more than the specification's 100 nA, and the deep n-well on ``vdd`` collects as a parasitic NPN. With ``in`` at 0.9 V instead, M3 (48/0.5 LVT) leaks up to 0.7 uA at ff through the G7 switch (the architecture, Technology), yet the ``supply`` bench sets no condition on ``in`` and passes with the pin open.
+     - high
+     - Open. The rule for the amplifier is an ``nfet_01v8_lvt`` switch between ``in`` and X that is off in power-down and counted in the input resistance, with ``idd_pd`` measured at 0, 0.9 and 1.8 V on ``in``.
+     - Not built yet. It comes with the amplifier schematic and its ``supply`` bench, and is listed in ``signoff/pending`` as ``truma:miss:review_pd_input_isolation``.
+   * - C2
+     - A current of +20 uA into ``in`` raises X, which turns M1 down and M3 up, and ``out`` then draws 20 uA from its load. The planned comparator mirrors its threshold through an NMOS sink at ``in`` and wakes on current into the pin, so it sees -20 uA and does not wake. Each block passes its own rows, because no bench fixes the sign of the output current or joins the two blocks.
+     - high
+     - Open. The rule is that the pin tables give the current direction at every signal pin, and the comparator takes its threshold from a PMOS mirror and trips on current drawn out of ``in`` (or the signs are matched in another way). One bench must connect both blocks.
+     - Not built yet. It comes with the comparator and the bench of the connected blocks, and is listed in ``signoff/pending`` as ``truma:miss:review_output_polarity``.
+   * - C3
+     - The level of ``wake`` is not defined in power-down or during start-up, and a comparator that parks it high meets every row while it wakes the sleeping receiver. On release the two output devices of the amplifier start through different chains and carry about 60 uA each when on, and a transient imbalance above the 10 uA threshold can make the comparator (4 to 14 ns) pulse ``wake`` with no signal. The start-up time of the comparator has no bound, and the ``trip`` and ``delay`` benches only exercise a comparator that is already on.
+     - medium
+     - Open. The rule is that ``wake`` is held low while ``pd`` is high and until both blocks have settled after the release. A bench must cycle ``pd`` on the connected blocks with no signal and fail on any pulse of ``wake``.
+     - Not built yet. It comes with the comparator and the bench of the connected blocks, and is listed in ``signoff/pending`` as ``truma:miss:review_wake_power_down``.
+
+Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time cannot be judged until the first sign-off run has measured the tool times.
