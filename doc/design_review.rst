@@ -28,7 +28,7 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
      - In every mirror cell the diode input settles near its VGS (0.35 to 0.6 V at 10 uA per unit) while the output is held at 0.9 V. Channel-length modulation then gives a ratio error of 2 to 10 % against the specification's 1 %.
      - high
      - The ``mirrors`` bench drives 10 uA per input unit, holds the output at 0.9 V and servos the source rail until the input drain is at 0.9 V as well, with the body on a separate rail. The row description states these conditions, and its limit is unchanged.
-     - Not built yet. It comes with the mirror primitive and the ``mirrors`` bench, as ``spec:mirror_ratio`` on every mirror cell at ``tt``, ``ss_cold`` and ``ff_hot``.
+     - The ``mirrors`` bench (``designs/primitives/benches/mirrors.sp``) and ``spec:mirror_ratio`` on the 56 extracted mirror cells at ``tt``, ``ss_cold`` and ``ff_hot`` in ``signoff run signoff/primitives.toml``. The 54 mirrors with equal fingers lie within 0.01 %. The two trim cells miss the row by up to 0.64 % and are listed in ``signoff/pending`` (see R6).
    * - R4
      - At ss and -40 C with M1 and M2 on the substrate, VGS2 carries 0.2 V of body effect and leaves M9 with a VSD of 0.11 V, against a VDSAT of at least 0.08 V. The deep n-well fallback named in the plan needed two isolated p-wells, split the array and had no primitive, ring kind or grid cell.
      - high
@@ -43,7 +43,7 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
      - A gain trim of 0.99 needs a unit ratio of 99:100, which means fingers narrower than 0.42 um or 199 fingers. Rounding drops the trim without notice and a trim above 1 % fails LVS on size, and the 2:3:3 group of M12, M11 and M13 is not a two-port mirror.
      - medium
      - The output units of a ``Mirror`` may have a finger width of their own, with the same l and finger count. Groups of three or more devices are drawn as a ``UnitArray``.
-     - Not built yet. It comes with the output finger width of the mirror and the ``mirror_*_trim_nf4`` grid cells, the ``array3_*_nf2`` cells, the amplifier LVS and the fault ``m6_half_width``.
+     - The mirror's ``output_w`` field and the grid cells ``mirror_*_trim_nf4``, which pass ``drc``, ``lvs``, ``pex`` and ``lef``, and ``tests/test_mirror.py::test_trim_drawn_ratio_against_hand_calculation``. Note that the kit's models give a 1.9 um finger 1.5 to 1.6 % more or less current per width than a 2.0 um finger at 2.5 uA per finger, so a trim must be set by simulation and not by the drawn ratio. The ``array3_*_nf2`` cells, the amplifier LVS and the fault ``m6_half_width`` come later.
    * - R7
      - The output current is a difference of two branches, and at a 20 uA input a branch that is 20 % low moves it by only 0.36 uA, inside its 2 % band. With no input, 2 % of the supply current is 3.4 uA, which lets the 60 uA output branch be 5.7 % off.
      - medium

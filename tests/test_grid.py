@@ -1,3 +1,6 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 import klayout.db as db
 
@@ -6,12 +9,15 @@ from truma.build import build
 from truma.tech import sky130 as tech
 
 cells = grid.cells()
+root = Path(__file__).resolve().parents[1]
 
 
-def test_grid_cells_of_this_build():
-    assert len(cells) == 38
-    assert all(name.startswith("unit_") or name.startswith("ring_") for name in cells)
-    assert not any("_dnw_" in name for name in cells)
+def test_built_cells_are_grid_cells():
+    text = (root / "signoff" / "primitives.limits.toml").read_text()
+    listed = set(tomllib.loads(text)["library"]["cells"])
+    assert set(cells) <= listed
+    assert len([name for name in cells if name.startswith("unit_")]) == 36
+    assert len([name for name in cells if name.startswith("mirror_")]) == 56
 
 
 @pytest.fixture(scope="module")
@@ -47,9 +53,12 @@ def test_ports_labelled_on_metal(built, name):
     library = db.Layout()
     library.read(str(built / "gds" / f"{name}.gds"))
     top = library.top_cell()
-    label_layer = library.layer(*tech.labels["met1"])
-    metal = db.Region(top.begin_shapes_rec(library.layer(*tech.layers["met1"])))
-    texts = {shape.text.string: shape.text.trans.disp for shape in top.shapes(label_layer).each() if shape.is_text()}
+    texts = {}
+    for layer, label in tech.labels.items():
+        metal = db.Region(top.begin_shapes_rec(library.layer(*tech.layers[layer])))
+        for shape in top.shapes(library.layer(*label)).each():
+            point = shape.text.trans.disp
+            assert not metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
+            texts[shape.text.string] = layer
     assert set(texts) == set(cells[name].layout().ports)
-    for point in texts.values():
-        assert not metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
+    assert all(layer in tech.routing and layer != "li1" for layer in texts.values())
