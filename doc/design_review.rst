@@ -3,7 +3,7 @@ Design review
 
 The plan for the TRUMA primitives, the class-AB current amplifier and the current comparator was worked through by readers who had no part in it. Concrete cases (headroom, range, stability and start-up at the worst corner, with real loads and parasitics) were taken through it by hand, and only faults with a failing case were kept.
 
-Every finding R1 to R9 led to a change of the plan, and no limit of the specification was changed. Rows C1 to C3 come from a second reading of the plan and the specification, for which nothing was simulated. They are open, and each rule is carried into the part that will bring it and listed in ``signoff/pending``. Of the parts named in the last column, only the unit transistor and the substrate and n-well guard rings exist now, with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI.
+Every finding R1 to R9 led to a change of the plan, and no limit of the specification was changed. Rows C1 to C3 come from a second reading of the plan and the specification, for which nothing was simulated. They are open, and each rule is carried into the part that will bring it and listed in ``signoff/pending``. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
      - At ss and -40 C with M1 and M2 on the substrate, VGS2 carries 0.2 V of body effect and leaves M9 with a VSD of 0.11 V, against a VDSAT of at least 0.08 V. The deep n-well fallback named in the plan needed two isolated p-wells, split the array and had no primitive, ring kind or grid cell.
      - high
      - M1 and M2 form one array in one isolated p-well on Y, and M3 and M4 one array in one n-well on Y, so neither pair has a DC body effect. The primitives gain an ``isolated`` well and a ``deep_nwell`` ring kind with grid cells, and the unsized schematic then kept 51 to 110 mV of margin at ss and -40 C.
-     - Not built yet. The isolated p-well, the ``deep_nwell`` ring kind, the ``_dnw_`` grid cells and ``ring_deep_nwell`` come with the pair and array part. The VDS minus VDSAT margins of at least 50 mV follow in the sizing report, and ``spec:input_resistance`` with the amplifier benches.
+     - The ``isolated`` well and the ``deep_nwell`` ring kind, with the grid cells ``unit_nfet_01v8_lvt_dnw_nf1`` to ``nf8``, ``array_nfet_01v8_lvt_dnw_nf1`` to ``nf8`` and ``ring_deep_nwell``, which pass ``drc``, ``lvs``, ``pex`` and ``lef``; LVS matches their NMOS bodies on the p-well net ``b``, which is a port apart from the substrate. The n-well array of M3 and M4 is drawn by ``array_pfet_01v8_lvt_nf1`` to ``nf8``. ``tests/test_ring.py`` checks the well enclosures of the ring. The VDS minus VDSAT margins of at least 50 mV follow in the sizing report, and ``spec:input_resistance`` with the amplifier benches.
    * - R5
      - Because I1 equals I3 at X, the output offset depends on M5 to M6 and M7 to M8 alone. With the matching constants of the kit and the sizes of *Problems and Properties of a Current Amplifier When Realized in Ultra Deep Sub-micron Technology*, 3 sigma at tt over 40 samples is 5.3 to 10 uA against the specification's 5 uA.
      - medium
@@ -43,7 +43,7 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
      - A gain trim of 0.99 needs a unit ratio of 99:100, which means fingers narrower than 0.42 um or 199 fingers. Rounding drops the trim without notice and a trim above 1 % fails LVS on size, and the 2:3:3 group of M12, M11 and M13 is not a two-port mirror.
      - medium
      - The output units of a ``Mirror`` may have a finger width of their own, with the same l and finger count. Groups of three or more devices are drawn as a ``UnitArray``.
-     - The mirror's ``output_w`` field and the grid cells ``mirror_*_trim_nf4``, which pass ``drc``, ``lvs``, ``pex`` and ``lef``, and ``tests/test_mirror.py::test_trim_drawn_ratio_against_hand_calculation``. Note that the kit's models give a 1.9 um finger 1.5 to 1.6 % more or less current per width than a 2.0 um finger at 2.5 uA per finger, so a trim must be set by simulation and not by the drawn ratio. The ``array3_*_nf2`` cells, the amplifier LVS and the fault ``m6_half_width`` come later.
+     - The mirror's ``output_w`` field and the grid cells ``mirror_*_trim_nf4``, which pass ``drc``, ``lvs``, ``pex`` and ``lef``, and ``tests/test_mirror.py::test_trim_drawn_ratio_against_hand_calculation``. Note that the kit's models give a 1.9 um finger 1.5 to 1.6 % more or less current per width than a 2.0 um finger at 2.5 uA per finger, so a trim must be set by simulation and not by the drawn ratio. The three-device group is the ``UnitArray`` of the grid cells ``array3_nfet_01v8_nf2`` and ``array3_pfet_01v8_nf2`` (pattern ``D A B C C B A D``), which pass ``drc``, ``lvs``, ``pex`` and ``lef``, with centroids checked against a hand calculation in ``tests/test_array.py``. The amplifier LVS and the fault ``m6_half_width`` come with the amplifier.
    * - R7
      - The output current is a difference of two branches, and at a 20 uA input a branch that is 20 % low moves it by only 0.36 uA, inside its 2 % band. With no input, 2 % of the supply current is 3.4 uA, which lets the 60 uA output branch be 5.7 % off.
      - medium

@@ -15,9 +15,10 @@ root = Path(__file__).resolve().parents[1]
 def test_built_cells_are_grid_cells():
     text = (root / "signoff" / "primitives.limits.toml").read_text()
     listed = set(tomllib.loads(text)["library"]["cells"])
-    assert set(cells) <= listed
-    assert len([name for name in cells if name.startswith("unit_")]) == 36
-    assert len([name for name in cells if name.startswith("mirror_")]) == 56
+    assert set(cells) == listed
+    counts = {kind: len([name for name in cells if name.startswith(kind + "_")])
+              for kind in ("unit", "mirror", "pair", "array", "array3", "ring")}
+    assert counts == {"unit": 44, "mirror": 56, "pair": 16, "array": 24, "array3": 2, "ring": 3}
 
 
 @pytest.fixture(scope="module")

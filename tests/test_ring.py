@@ -52,3 +52,42 @@ def test_nwell_ring_sits_in_its_well():
     substrate = GuardRing("substrate").layout()
     assert merged(substrate, "nwell").is_empty()
     assert (merged(substrate, "tap") - merged(substrate, "psdm")).is_empty()
+
+
+@pytest.mark.parametrize("primitive", [
+    GuardRing("deep_nwell"),
+    UnitTransistor("nfet_01v8_lvt", fingers=3, well="isolated"),
+])
+@pytest.mark.parametrize("net", ["b", "nwell"])
+@pytest.mark.parametrize("layer", ["tap", "li1", "met1"])
+def test_deep_nwell_rings_are_closed_pieces(primitive, net, layer):
+    ring = merged(primitive.layout(), layer, net)
+    assert ring.count() == 1
+    assert next(ring.each()).holes() == 1
+
+
+def test_deep_nwell_ring_encloses_the_well():
+    layout = GuardRing("deep_nwell").layout()
+    deep = merged(layout, "dnwell")
+    well = merged(layout, "nwell")
+    body = merged(layout, "tap", "b")
+    outer = merged(layout, "tap", "nwell")
+    assert deep.count() == 1 and well.count() == 1 and next(well.each()).holes() == 1
+    # p-well tap inside the deep n-well and clear of the n-well, the n-well tap in the n-well
+    assert (body - deep).is_empty() and (body & well).is_empty()
+    assert (outer - well).is_empty()
+    assert body.separation_check(well, 130).is_empty()
+    # the n-well straddles the deep n-well edge: 0.4 um outside, 1.03 um inside
+    assert (deep - well.extents()).is_empty()
+    assert (deep.sized(400) - well.extents()).is_empty()
+    assert deep.width_check(3000).is_empty()
+    assert deep.enclosing_check(well, 1030).is_empty()
+    assert (merged(layout, "psdm") & well).is_empty()
+
+
+def test_isolated_body_is_its_own_net():
+    cell = UnitTransistor("nfet_01v8_lvt", fingers=2, well="isolated")
+    assert cell.layout().ports == ("d", "g", "s", "b", "nwell")
+    assert {device.terminals[3] for device in cell.devices()} == {"b"}
+    with pytest.raises(ValueError, match="^well_net:"):
+        GuardRing("deep_nwell", net="nwell")

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from truma.layout import Layout
 from truma.primitives import row
-from truma.primitives.unit import UnitTransistor, format_um, nm, on_grid, ringed
+from truma.primitives.unit import UnitTransistor, format_um, nm, on_grid, ringed, well_ports
 
 terminals = {
     "A": row.Terminals("in", "in", "s"),
@@ -73,7 +73,7 @@ class Mirror:
     @property
     def name(self):
         unit = self.unit
-        base = f"mirror_{unit.device}{unit.size_name}"
+        base = f"mirror_{unit.device}{unit.size_name}{unit.well_name}"
         inputs, outputs = self.ratio
         if not self.trimmed:
             return f"{base}_{inputs}to{outputs}_nf{unit.fingers}"
@@ -110,7 +110,7 @@ class Mirror:
         return row.devices(self.plan(), terminals, self.unit.kind.model, names, "ABD")
 
     def layout(self):
-        cell = Layout(self.name, ("in", "out", "s", "b"))
+        cell = Layout(self.name, ("in", "out", "s") + well_ports(self.unit.well))
         buses, inner = row.draw_row(cell, self.plan(), self.unit.kind, terminals, top=["out", "in"], bottom=["s"])
         for net in ("in", "out", "s"):
             cell.pin(net, buses[net])

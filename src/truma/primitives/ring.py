@@ -3,10 +3,7 @@ from dataclasses import dataclass
 from truma.layout import Layout
 from truma.tech import sky130 as tech
 
-kinds = {
-    "substrate": {"implant": "psdm", "well": None},
-    "nwell": {"implant": "nsdm", "well": "nwell"},
-}
+kinds = ("substrate", "nwell", "deep_nwell")
 
 rule = tech.rules
 contact = rule["licon.1"]
@@ -40,10 +37,11 @@ class GuardRing:
     inner_height: float = 2.0
     width: float = 0.29
     net: str = "b"
+    well_net: str = "nwell"
 
     def __post_init__(self):
         if self.kind not in kinds:
-            raise ValueError(f"kind: {self.kind!r} is not one of {sorted(kinds)}")
+            raise ValueError(f"kind: {self.kind!r} is not one of {', '.join(kinds)}")
         for field_name in ("inner_width", "inner_height", "width"):
             value = getattr(self, field_name)
             if not isinstance(value, (int, float)) or _um(value) % tech.grid or _um(value) != round(value * 1000, 6):
@@ -54,63 +52,86 @@ class GuardRing:
         for field_name in ("inner_width", "inner_height"):
             if _um(getattr(self, field_name)) < least_inner:
                 raise ValueError(f"{field_name}: {getattr(self, field_name)} um is under {least_inner / 1000} um, which leaves a side without contacts")
-        if not self.net or not self.net.isidentifier():
-            raise ValueError(f"net: {self.net!r} is not a port name")
+        for field_name in ("net", "well_net"):
+            value = getattr(self, field_name)
+            if not isinstance(value, str) or not value.isidentifier():
+                raise ValueError(f"{field_name}: {value!r} is not a port name")
+        if self.kind == "deep_nwell" and self.net == self.well_net:
+            raise ValueError(f"well_net: {self.well_net!r} must differ from the p-well's net")
 
     @property
     def name(self):
         return f"ring_{self.kind}"
 
     def draw(self, layout, left, bottom, right, top):
-        """Draws the ring around the inner box (nm) into layout."""
+        """Draws the ring around the inner box (nm) into layout, and returns its outer box."""
         width = _um(self.width)
-        outer = (left - width, bottom - width, right + width, top + width)
-        sides = {
-            "bottom": (outer[0], outer[1], outer[2], bottom),
-            "top": (outer[0], top, outer[2], outer[3]),
-            "left": (outer[0], bottom, left, top),
-            "right": (right, bottom, outer[2], top),
-        }
-        net = self.net
-        implant = kinds[self.kind]["implant"]
-        well = kinds[self.kind]["well"]
-        enclosure = rule["psd.5a"] if implant == "psdm" else rule["nsd.5a"]
-        for box in sides.values():
-            layout.add("tap", *box, net=net)
-            layout.add("met1", *box, net=net)
-        _frame(layout, implant, outer, (left, bottom, right, top), enclosure, net)
-        if well:
-            grow = rule["difftap.10"]
-            layout.add(well, outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow, net=net)
+        inner = (left, bottom, right, top)
+        if self.kind == "substrate":
+            return _tap_ring(layout, inner, width, "psdm", self.net)
+        if self.kind == "nwell":
+            outer = _tap_ring(layout, inner, width, "nsdm", self.net)
+            layout.add("nwell", *_grown(outer, rule["difftap.10"]), net=self.net)
+            return outer
 
-        # li1 strap on the centre line
-        half = rule["li.1"] // 2
-        centre = (outer[0] + width // 2, outer[1] + width // 2, outer[2] - width // 2, outer[3] - width // 2)
-        centre = tuple(value - value % tech.grid for value in centre)
-        strap = (centre[0] - half, centre[1] - half, centre[2] + half, centre[3] + half)
-        _frame(layout, "li1", strap, (strap[0] + 2 * half, strap[1] + 2 * half, strap[2] - 2 * half, strap[3] - 2 * half), 0, net)
+        # deep n-well: the p-well's P+ ring inside an n-well ring that straddles the deep n-well's edge
+        body = _tap_ring(layout, inner, width, "psdm", self.net)
+        well_inner = _grown(body, rule["difftap.11"])
+        edge = _grown(well_inner, rule["nwell.6"])
+        well_outer = _grown(edge, rule["nwell.5"])
+        room = (rule["nwell.6"] + rule["nwell.5"] - width) // 2
+        room -= room % tech.grid
+        tap_inner = _grown(well_inner, room)
+        _tap_ring(layout, tap_inner, width, "nsdm", self.well_net)
+        _frame(layout, "nwell", well_outer, well_inner, 0, self.well_net)
+        layout.add("dnwell", *edge)
+        return well_outer
 
-        # contacts, kept off the corner squares
-        for cut, size, pitch in (("licon", contact, contact_pitch), ("mcon", rule["ct.1"], via_pitch)):
-            for x in spread(left + corner_margin, right - corner_margin, size, pitch):
-                for y in (centre[1], centre[3]):
-                    layout.add(cut, x - size // 2, y - size // 2, x + size // 2, y + size // 2, net=net)
-            for y in spread(bottom + corner_margin, top - corner_margin, size, pitch):
-                for x in (centre[0], centre[2]):
-                    layout.add(cut, x - size // 2, y - size // 2, x + size // 2, y + size // 2, net=net)
-        return outer
+    @property
+    def ports(self):
+        return (self.net, self.well_net) if self.kind == "deep_nwell" else (self.net,)
 
     def layout(self):
-        cell = Layout(self.name, (self.net,))
+        cell = Layout(self.name, self.ports)
         inner = (0, 0, _um(self.inner_width), _um(self.inner_height))
         self.draw(cell, *inner)
         cell = cell.at_origin()
-        bottom = [r for r in cell.rects if r.layer == "met1"][0]
-        cell.pin(self.net, bottom)
+        for net in self.ports:
+            cell.pin(net, next(r for r in cell.rects if r.layer == "met1" and r.net == net))
         return cell
 
     def devices(self):
         return []
+
+
+def _grown(box, amount):
+    return (box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount)
+
+
+def _tap_ring(layout, inner, width, implant, net):
+    left, bottom, right, top = inner
+    outer = _grown(inner, width)
+    for box in ((outer[0], outer[1], outer[2], bottom), (outer[0], top, outer[2], outer[3]),
+                (outer[0], bottom, left, top), (right, bottom, outer[2], top)):
+        layout.add("tap", *box, net=net)
+        layout.add("met1", *box, net=net)
+    _frame(layout, implant, outer, inner, rule["psd.5a"] if implant == "psdm" else rule["nsd.5a"], net)
+
+    # li1 strap on the centre line
+    half = rule["li.1"] // 2
+    centre = tuple(value - value % tech.grid for value in _grown(outer, -(width // 2)))
+    strap = _grown(centre, half)
+    _frame(layout, "li1", strap, _grown(strap, -2 * half), 0, net)
+
+    # contacts, kept off the corner squares
+    for cut, size, pitch in (("licon", contact, contact_pitch), ("mcon", rule["ct.1"], via_pitch)):
+        for x in spread(left + corner_margin, right - corner_margin, size, pitch):
+            for y in (centre[1], centre[3]):
+                layout.add(cut, x - size // 2, y - size // 2, x + size // 2, y + size // 2, net=net)
+        for y in spread(bottom + corner_margin, top - corner_margin, size, pitch):
+            for x in (centre[0], centre[2]):
+                layout.add(cut, x - size // 2, y - size // 2, x + size // 2, y + size // 2, net=net)
+    return outer
 
 
 def _frame(layout, layer, outer, inner, grow, net):

@@ -124,12 +124,12 @@ def devices(plan, terminals, model, names, order, body="b"):
     return result
 
 
-def draw_row(layout, plan, kind, terminals, top, bottom):
+def draw_row(layout, plan, kind, terminals, top, bottom, outer_metal1=True):
     """Draws the row with diffusion from y = 0, its straps and its buses.
 
-    top and bottom list the bus nets from the row outwards; the outermost of each
-    side is met1 and the others met2. Returns the bus of each net and the box
-    that a ring must enclose.
+    top and bottom list the bus nets from the row outwards. The outermost bus of
+    each side is met1 when outer_metal1 is set, and every other bus met2. Returns
+    the bus of each net and the box that a ring must enclose.
     """
     length = plan.length
     tallest = max(plan.islands)
@@ -201,7 +201,7 @@ def draw_row(layout, plan, kind, terminals, top, bottom):
     top_bus = {net: top_base + level * bus_pitch for level, net in enumerate(top)}
     bottom_base = -rule["m1.2"] - bus_width
     bottom_bus = {net: bottom_base - level * bus_pitch for level, net in enumerate(bottom)}
-    outer = {top[-1], bottom[-1]}
+    outer = {top[-1], bottom[-1]} if outer_metal1 else set()
 
     # source and drain contacts, li1 and met1 strips
     strip_half = strip_width // 2

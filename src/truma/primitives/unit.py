@@ -5,7 +5,8 @@ from truma.primitives import row
 from truma.primitives.ring import GuardRing
 from truma.tech import sky130 as tech
 
-wells = {"n": ("substrate",), "p": ("nwell",)}
+wells = {"n": ("substrate", "isolated"), "p": ("nwell",)}
+ring_kinds = {"substrate": "substrate", "nwell": "nwell", "isolated": "deep_nwell"}
 default_w = 2.0
 default_l = 0.5
 terminals = {"A": row.Terminals("d", "g", "s")}
@@ -28,12 +29,18 @@ def format_um(value_nm):
 
 
 def ringed(layout, inner, well, net="b"):
+    """Encloses the contents in the guard ring of the well, whose nets become ports."""
     inner = tuple(value - value % tech.grid if index < 2 else value + (-value) % tech.grid
                   for index, value in enumerate(inner))
     left, bottom, right, top = inner
-    ring = GuardRing(well, (right - left) / 1000, (top - bottom) / 1000, net=net)
+    ring = GuardRing(ring_kinds[well], (right - left) / 1000, (top - bottom) / 1000, net=net)
     ring.draw(layout, *inner)
-    layout.pin(net, next(r for r in layout.rects if r.layer == "met1" and r.net == net))
+    for port in ring.ports:
+        layout.pin(port, next(r for r in layout.rects if r.layer == "met1" and r.net == port))
+
+
+def well_ports(well):
+    return ("b", "nwell") if well == "isolated" else ("b",)
 
 
 @dataclass(frozen=True)
@@ -76,8 +83,12 @@ class UnitTransistor:
         return f"_w{format_um(nm(self.w))}_l{format_um(nm(self.l))}"
 
     @property
+    def well_name(self):
+        return "_dnw" if self.well == "isolated" else ""
+
+    @property
     def name(self):
-        return f"unit_{self.device}{self.size_name}_nf{self.fingers}"
+        return f"unit_{self.device}{self.size_name}{self.well_name}_nf{self.fingers}"
 
     @property
     def pitch(self):
@@ -90,7 +101,7 @@ class UnitTransistor:
         return row.devices(self.plan(), terminals, self.kind.model, {"A": "M1"}, "A")
 
     def layout(self):
-        cell = Layout(self.name, ("d", "g", "s", "b"))
+        cell = Layout(self.name, ("d", "g", "s") + well_ports(self.well))
         buses, inner = row.draw_row(cell, self.plan(), self.kind, terminals, top=["g", "d"], bottom=["s"])
         for net in ("d", "g", "s"):
             cell.pin(net, buses[net])

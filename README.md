@@ -23,10 +23,22 @@ The machine must provide Python 3.11 with `venv`, and these tools on the path: n
 
 | Primitive | Fields | Ports |
 |---|---|---|
-| `UnitTransistor` | device, w per finger, l, fingers, well | d g s b |
-| `GuardRing` | kind (`substrate` or `nwell`), inner width and height, width, net | the ring's net |
+| `UnitTransistor` | device, w per finger, l, fingers, well (`substrate`, `nwell` or `isolated`) | d g s b, and nwell when isolated |
+| `Mirror` | unit, ratio (input units to output units), output finger width, dummies per end | in out s b |
+| `CommonCentroidPair` | one-finger unit, fingers per device in each row | da ga sa db gb sb b |
+| `UnitArray` | unit, pattern (rows of device letters, `D` for a dummy finger) | d, g and s for each letter, b |
+| `GuardRing` | kind (`substrate`, `nwell` or `deep_nwell`), inner width and height, width, net, well net | the ring's net, and the n-well ring's net for `deep_nwell` |
 
-The devices are `nfet_01v8`, `pfet_01v8`, `nfet_01v8_lvt` and `pfet_01v8_lvt` (L of at least 0.35 um), all with W of at least 0.42 um per finger. The unit transistor draws its fingers on shared diffusion with a contact row on every source and drain, strapped in li1 and met1 to a source rail below and a drain rail above. The gates are joined by a poly strap with a row of contacts under an li1 strap, which ends in a met1 gate pad at the left. The body is the guard ring: a P+ substrate ring for NMOS and an N+ ring in the n-well for PMOS, contacted along every side and strapped in li1 and met1. Every port is labelled on met1 in the top cell.
+The devices are `nfet_01v8`, `pfet_01v8`, `nfet_01v8_lvt` and `pfet_01v8_lvt` (L of at least 0.35 um), all with W of at least 0.42 um per finger. Every transistor primitive is drawn by one row generator (`src/truma/primitives/row.py`). Fingers of one net pair share diffusion, and the diffusion breaks where the nets of neighbours differ. Every source and drain has a contact row strapped in li1 and a met1 strip; drains run up and sources down to horizontal buses. Gates are joined by a contacted poly strap and rise in met1 to their bus; dummy gates are contacted below the diffusion and tied to their rail.
+
+| Primitive | Drawing |
+|---|---|
+| `UnitTransistor` | one row; gate bus in met2, drain and source buses in met1 |
+| `Mirror` | one row, input and output fingers interdigitated in pairs about one centroid, dummy fingers at both ends on the source rail, the input drain tied to the gate bus |
+| `CommonCentroidPair` | two rows `D A B D` and `D B A D`, each device with its fingers in both rows |
+| `UnitArray` | one row per pattern row, each letter one unit of the unit's fingers, each `D` one dummy finger on `b`; all buses in met2, joined across rows by met1 trunks at the sides, and the `b` buses dropped onto the ring |
+
+The body is the guard ring: a P+ substrate ring for NMOS, an N+ ring in the n-well for PMOS, and for an `isolated` NMOS a P+ ring on its p-well inside an N+ ring on the n-well that closes the deep n-well. Each ring is contacted along every side and strapped in li1 and met1. Every port is labelled on metal in the top cell.
 
 The layer map, the rule values and the device table are in `src/truma/tech/sky130.py`, and nothing else names a sky130 layer or rule value.
 
@@ -34,6 +46,6 @@ The layer map, the rule values and the device table are in `src/truma/tech/sky13
 |---|---|
 | SPICE | `build/spice/CELL.spice`, kit devices by full name with `w` (total), `l`, `nf`, and `as`, `ad`, `ps` and `pd` from the drawn diffusion |
 | GDS | `build/gds/CELL.gds` |
-| LEF | `build/lef/CELL.lef`, CLASS BLOCK, one PIN per port on met1, OBS over li1 and the remaining metal |
+| LEF | `build/lef/CELL.lef`, CLASS BLOCK, one PIN per port on its metal, OBS over li1 and the remaining metal |
 
-`python -m truma.build [CELL ...]` builds some or all of the grid cells that exist so far.
+`python -m truma.build [CELL ...]` builds some or all of the 145 grid cells.
