@@ -1,8 +1,10 @@
 PYTHON ?= python3.11
 VENV := .venv
-RUN := $(VENV)/bin/python
+# the project's own source first, also in a copy of the project
+RUN := PYTHONPATH=src $(VENV)/bin/python
+RINGS ?= build/gds/*.gds
 
-.PHONY: all cells check test signoff clean
+.PHONY: all cells check test rings signoff clean
 
 all: cells
 
@@ -17,12 +19,21 @@ cells: $(VENV)/installed
 test: $(VENV)/installed
 	$(RUN) -m pytest -q tests
 
+# one process a layout, numpy kept to one thread; prints the findings and a count of clean cells
+rings: cells
+	@ls $(RINGS) | OPENBLAS_NUM_THREADS=1 xargs -n 1 -P $$(nproc) env PYTHONPATH=src $(VENV)/bin/python -m truma.checks.rings > build/rings.log; \
+	status=$$?; \
+	grep -v ': rings closed and tapped$$' build/rings.log; \
+	echo "rings: $$(grep -c ': rings closed and tapped$$' build/rings.log) of $$(ls $(RINGS) | wc -l) cells closed and tapped"; \
+	exit $$status
+
 signoff: cells
 	signoff run signoff/primitives.toml
 
 check: cells
 	signoff lock
 	$(RUN) -m pytest -q tests
+	$(MAKE) --no-print-directory rings
 	signoff run signoff/primitives.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

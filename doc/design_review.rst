@@ -53,7 +53,7 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
      - The check took a ring to be tap that encloses diffusion, and an open ring to be one that is not a closed loop. A ring with a gap encloses nothing and was reported as no ring at all, ring cells without devices were not judged, and the fault ``ring_open`` could not print ``open``.
      - medium
      - Every connected tap region is a candidate. A candidate with a hole is a closed ring judged hole by hole, a candidate without one is reported ``open`` with the ends of the gap, diffusion in no hole is reported ``missing``, and empty ring cells are judged on closure and taps.
-     - Not built yet. It comes with the guard-ring check ``python -m truma.checks.rings``, its drawn cases in ``tests/cases/`` and the fault ``ring_open``.
+     - The guard-ring check ``python -m truma.checks.rings``, run by ``make check`` on every built grid cell, and ``tests/test_rings_check.py`` on the cases drawn by ``tests/cases/rings/draw.py``: a gapped ring with a device and a gapped empty ring (each ``open`` at the gap), a closed empty ring, two rings sharing a side, contacts just past and just within 5 um, diffusion with no ring or with a ring of the wrong kind (``missing``), two open rings and two untapped stretches of unequal size in both orders, and an unreadable and a missing file. The fault ``ring_open`` is caught by ``signoff run signoff/primitives.toml``.
    * - R9
      - The start-up bench held a 20 uA input through power-down. With every device off, X rose until M3 conducted, to about 2.4 V with G3 at ``vdd``, which is beyond the rating of the 1.8 V devices.
      - low

@@ -20,7 +20,7 @@ def poly_space_markers(gds):
     return poly.space_check(tech.rules["poly.2"]).count()
 
 
-def build_copy(tmp_path, patch=None):
+def build_copy(tmp_path, patch=None, cell=cell):
     copy = tmp_path / "project"
     shutil.copytree(root / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
     if patch:
@@ -39,3 +39,17 @@ def test_fault_patch_says_it_is_deliberate(patch):
 def test_poly_spacing_fault_breaks_poly_space(tmp_path):
     assert poly_space_markers(build_copy(tmp_path / "clean")) == 0
     assert poly_space_markers(build_copy(tmp_path / "fault", faults / "poly_spacing.patch")) > 0
+
+
+def ring_findings(gds):
+    result = subprocess.run([sys.executable, "-m", "truma.checks.rings", str(gds)], capture_output=True, text=True)
+    return result.returncode, result.stdout
+
+
+def test_ring_open_fault_opens_the_ring(tmp_path):
+    assert ring_findings(build_copy(tmp_path / "clean", cell="ring_substrate")) == (0, "ring_substrate: rings closed and tapped\n")
+    code, out = ring_findings(build_copy(tmp_path / "fault", faults / "ring_open.patch", cell="ring_substrate"))
+    assert code == 1
+    # hand place: the cut runs 0.5 um either side of the middle of the 2 um inner box, and the cell origin
+    # lies 0.29 um of ring and 0.125 um of implant further out, so x = 0.915 to 1.915 um at y = 0.415 - 0.145 um
+    assert "open: substrate ring has no hole; the gap runs from (0.915, 0.270) to (1.915, 0.270) um" in out

@@ -34,9 +34,10 @@ def ringed(layout, inner, well, net="b"):
                   for index, value in enumerate(inner))
     left, bottom, right, top = inner
     ring = GuardRing(ring_kinds[well], (right - left) / 1000, (top - bottom) / 1000, net=net)
+    first = len(layout.rects)
     ring.draw(layout, *inner)
     for port in ring.ports:
-        layout.pin(port, next(r for r in layout.rects if r.layer == "met1" and r.net == port))
+        layout.pin(port, next(r for r in layout.rects[first:] if r.layer == "met1" and r.net == port))
 
 
 def well_ports(well):

@@ -9,7 +9,7 @@ Two commands do all set-up on a fresh machine, from the root of a clone that sit
 | Command | What it does |
 |---|---|
 | `make` | makes the virtual environment `.venv` and builds every layout, netlist and LEF from source into `build/gds`, `build/spice` and `build/lef` |
-| `make check` | runs `signoff lock`, the tests, `signoff run signoff/primitives.toml`, and prints `signoff/pending` |
+| `make check` | runs `signoff lock`, the tests, the guard-ring check on every built cell, `signoff run signoff/primitives.toml`, and prints `signoff/pending` |
 
 `.ci/run` installs what is missing and calls `make check`.
 
@@ -49,3 +49,15 @@ The layer map, the rule values and the device table are in `src/truma/tech/sky13
 | LEF | `build/lef/CELL.lef`, CLASS BLOCK, one PIN per port on its metal, OBS over li1 and the remaining metal |
 
 `python -m truma.build [CELL ...]` builds some or all of the 145 grid cells.
+
+## Guard-ring check
+
+`python -m truma.checks.rings GDS [CELL]` judges the guard rings of one cell, the top cell by default; `make rings` runs it on every built cell. Every connected tap region of one implant is a ring candidate: P+ tap is a `substrate` ring, or a `deep_nwell` ring inside deep n-well, and N+ tap an `nwell` ring.
+
+| Finding | When |
+|---|---|
+| `open` | a candidate has no hole; the two ends of the gap are given in um |
+| `missing` | device diffusion lies in no hole of a ring of its kind: `substrate` for NMOS, `nwell` for PMOS, and both `deep_nwell` and `nwell` for NMOS in deep n-well |
+| `untapped` | a part of a ring lies farther than 5 um along the ring from a contact strapped through li1 and mcon to a labelled met1 net; one finding for each such stretch, at its farthest point |
+
+The distance along a ring is measured inside its tap on a 20 nm raster with eight neighbours. The check exits 1 on any finding, and 2 on a missing or unreadable file, a cell that is not in the file, a file with several top cells and no cell named, and a cell with no tap and no diffusion.
