@@ -4,7 +4,7 @@ VENV := .venv
 RUN := PYTHONPATH=src $(VENV)/bin/python
 RINGS ?= build/gds/*.gds
 
-.PHONY: all cells check test rings signoff clean
+.PHONY: all cells check test rings trim signoff clean
 
 all: cells
 
@@ -26,6 +26,13 @@ rings: cells
 	grep -v ': rings closed and tapped$$' build/rings.log; \
 	echo "rings: $$(grep -c ': rings closed and tapped$$' build/rings.log) of $$(ls $(RINGS) | wc -l) cells closed and tapped"; \
 	exit $$status
+
+# the trim study: 1:1 nf4 mirrors over output finger width at the three corners, schematic view
+trim: $(VENV)/installed
+	$(RUN) designs/primitives/benches/trim.py build/trim
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/trim/.spiceinit
+	cd build/trim && for corner in tt ss_cold ff_hot; do ngspice -b $$corner.sp > $$corner.log || exit 1; done
+	@grep -h ratio_error_pct build/trim/*.log
 
 signoff: cells
 	signoff run signoff/primitives.toml

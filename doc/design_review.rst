@@ -43,7 +43,7 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
      - A gain trim of 0.99 needs a unit ratio of 99:100, which means fingers narrower than 0.42 um or 199 fingers. Rounding drops the trim without notice and a trim above 1 % fails LVS on size, and the 2:3:3 group of M12, M11 and M13 is not a two-port mirror.
      - medium
      - The output units of a ``Mirror`` may have a finger width of their own, with the same l and finger count. Groups of three or more devices are drawn as a ``UnitArray``.
-     - The mirror's ``output_w`` field and the grid cells ``mirror_*_trim_nf4``, which pass ``drc``, ``lvs``, ``pex`` and ``lef``, and ``tests/test_mirror.py::test_trim_drawn_ratio_against_hand_calculation``. Note that the kit's models give a 1.9 um finger 1.5 to 1.6 % more or less current per width than a 2.0 um finger at 2.5 uA per finger, so a trim must be set by simulation and not by the drawn ratio. The three-device group is the ``UnitArray`` of the grid cells ``array3_nfet_01v8_nf2`` and ``array3_pfet_01v8_nf2`` (pattern ``D A B C C B A D``), which pass ``drc``, ``lvs``, ``pex`` and ``lef``, with centroids checked against a hand calculation in ``tests/test_array.py``. The amplifier LVS and the fault ``m6_half_width`` come with the amplifier.
+     - The mirror's ``output_w`` field and the grid cells ``mirror_*_trim_nf4``, which pass ``drc``, ``lvs``, ``pex`` and ``lef``, and ``tests/test_mirror.py::test_trim_drawn_ratio_against_hand_calculation``. The trim cells miss ``mirror_ratio`` by up to 1.64 %, because the kit's models give a 1.9 um finger a current per width up to 1.6 % off that of a 2.0 um finger at 2.5 uA; the mirror trim study shows it out of reach at the grid's 1.9 um and met at 1.94 um, so a trim is set by simulation and not by its drawn ratio. The three-device group is the ``UnitArray`` of the grid cells ``array3_nfet_01v8_nf2`` and ``array3_pfet_01v8_nf2`` (pattern ``D A B C C B A D``), which pass ``drc``, ``lvs``, ``pex`` and ``lef``, with centroids checked against a hand calculation in ``tests/test_array.py``. The amplifier LVS and the fault ``m6_half_width`` come with the amplifier.
    * - R7
      - The output current is a difference of two branches, and at a 20 uA input a branch that is 20 % low moves it by only 0.36 uA, inside its 2 % band. With no input, 2 % of the supply current is 3.4 uA, which lets the 60 uA output branch be 5.7 % off.
      - medium

@@ -1,4 +1,8 @@
+import os
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -14,14 +18,22 @@ def test_diffusion_parasitics_match_hand_calculation():
     # three 2 um fingers: regions s d s d, each 0.29 um long
     unit = UnitTransistor("nfet_01v8_lvt", w=2.0, l=0.5, fingers=3)
     text = spice.text(unit.name, ("d", "g", "s", "b"), unit.devices())
-    line = next(line for line in text.splitlines() if line.startswith("X"))
-    values = parameters(line)
-    assert values["w"] == pytest.approx(6.0)
-    assert values["nf"] == 3
-    assert values["as"] == pytest.approx(2 * 0.29 * 2.0, rel=1e-6)
-    assert values["ad"] == pytest.approx(2 * 0.29 * 2.0, rel=1e-6)
-    assert values["ps"] == pytest.approx(2 * 2 * (0.29 + 2.0), rel=1e-6)
-    assert values["pd"] == pytest.approx(2 * 2 * (0.29 + 2.0), rel=1e-6)
+    lines = [parameters(line) for line in text.splitlines() if line.startswith("X")]
+    assert len(lines) == 3
+    assert sum(values["as"] for values in lines) == pytest.approx(2 * 0.29 * 2.0, rel=1e-5)
+    assert sum(values["ad"] for values in lines) == pytest.approx(2 * 0.29 * 2.0, rel=1e-5)
+    assert sum(values["ps"] for values in lines) == pytest.approx(2 * 2 * (0.29 + 2.0), rel=1e-5)
+    assert sum(values["pd"] for values in lines) == pytest.approx(2 * 2 * (0.29 + 2.0), rel=1e-5)
+
+
+def test_each_finger_is_an_instance_of_its_own_width():
+    unit = UnitTransistor("pfet_01v8_lvt", w=2.0, l=0.5, fingers=4)
+    text = spice.text(unit.name, ("d", "g", "s", "b"), unit.devices())
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert [line.split()[0] for line in lines] == ["XM1_1", "XM1_2", "XM1_3", "XM1_4"]
+    for line in lines:
+        values = parameters(line)
+        assert (values["w"], values["l"], values["nf"]) == (2.0, 0.5, 1)
 
 
 def test_even_fingers_put_the_end_regions_on_the_source():
@@ -64,3 +76,27 @@ def test_lef_refuses_a_layout_off_the_origin():
     layout = UnitTransistor("nfet_01v8").layout().moved(5, 0)
     with pytest.raises(ValueError, match="origin"):
         lef.text(layout)
+
+
+def test_schematic_view_simulates_like_separate_fingers(tmp_path):
+    # four 2 um fingers against four single 2 um devices, as extraction gives them, at ss and -40 C,
+    # where a single w=8 nf=4 instance would carry about 8 % more
+    unit = UnitTransistor("pfet_01v8_lvt", w=2.0, l=0.5, fingers=4)
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
+    shutil.copy(kit / "spinit", tmp_path / ".spiceinit")
+    library = kit / "sky130.lib.spice"
+    single = " ".join(["sky130_fd_pr__pfet_01v8_lvt", "w=2", "l=0.5", "nf=1"])
+    deck = tmp_path / "fingers.sp"
+    deck.write_text("\n".join([
+        "fingers", f".lib {library} ss", ".temp -40",
+        spice.text(unit.name, ("d", "g", "s", "b"), unit.devices()),
+        "Vs s 0 1.8", "Vg g 0 1.28", "Vview view 0 0.9", "Vsingle single 0 0.9",
+        f"X1 view g s s {unit.name}",
+    ] + [f"XS{index} single g s s {single}" for index in range(4)] + [
+        ".control", "op", "print i(Vview) i(Vsingle)", ".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=tmp_path)
+    currents = dict(re.findall(r"^i\((\w+)\) = ([-\d.e+]+)$", result.stdout, re.M))
+    assert set(currents) == {"vview", "vsingle"}, result.stdout + result.stderr
+    view, separate = float(currents["vview"]), float(currents["vsingle"])
+    assert view > 5e-8
+    assert view == pytest.approx(separate, rel=1e-3)

@@ -1,21 +1,26 @@
-from truma.tech import sky130 as tech
-
-
 def _um(value_nm, scale=1000):
     return f"{value_nm / scale:.6g}"
 
 
 def text(name, ports, devices, source=""):
+    """One kit instance per finger, with the device's diffusion shared evenly among its fingers.
+
+    The kit's device wrapper takes a corner's threshold shift from the instance's w, so one
+    instance of nf fingers would take the shift of a transistor nf times wider than the drawn
+    finger, and would simulate apart from the extracted layout, which has an instance a finger.
+    """
     lines = []
     if source:
         lines.append(f"* {name}: written by truma from {source}")
     lines.append(f".subckt {name} {' '.join(ports)}")
     for device in devices:
-        lines.append(
-            f"X{device.name} {' '.join(device.terminals)} {device.model}"
-            f" w={_um(device.w)} l={_um(device.l)} nf={device.fingers}"
-            f" as={_um(device.source_area, 1e6)} ad={_um(device.drain_area, 1e6)}"
-            f" ps={_um(device.source_perimeter)} pd={_um(device.drain_perimeter)}")
+        fingers = device.fingers
+        for finger in range(1, fingers + 1):
+            lines.append(
+                f"X{device.name}_{finger} {' '.join(device.terminals)} {device.model}"
+                f" w={_um(device.w / fingers)} l={_um(device.l)} nf=1"
+                f" as={_um(device.source_area / fingers, 1e6)} ad={_um(device.drain_area / fingers, 1e6)}"
+                f" ps={_um(device.source_perimeter / fingers)} pd={_um(device.drain_perimeter / fingers)}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -44,11 +44,13 @@ The layer map, the rule values and the device table are in `src/truma/tech/sky13
 
 | View | Path |
 |---|---|
-| SPICE | `build/spice/CELL.spice`, kit devices by full name with `w` (total), `l`, `nf`, and `as`, `ad`, `ps` and `pd` from the drawn diffusion |
+| SPICE | `build/spice/CELL.spice`, one kit device a finger by full name, with the finger's `w`, `l`, `nf=1`, and `as`, `ad`, `ps` and `pd` from the drawn diffusion shared evenly among the device's fingers |
 | GDS | `build/gds/CELL.gds` |
 | LEF | `build/lef/CELL.lef`, CLASS BLOCK, one PIN per port on its metal, OBS over li1 and the remaining metal |
 
 `python -m truma.build [CELL ...]` builds some or all of the 145 grid cells.
+
+`make trim` runs the bench of the Mirror trim study: the 1:1 nf4 mirror of each LVT device over output finger widths of 1.80 to 2.00 um at tt, ss_cold and ff_hot, simulated from the schematic view under the kit's ngspice start-up file.
 
 ## Guard-ring check
 
