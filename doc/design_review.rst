@@ -28,7 +28,7 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
      - In every mirror cell the diode input settles near its VGS (0.35 to 0.6 V at 10 uA per unit) while the output is held at 0.9 V. Channel-length modulation then gives a ratio error of 2 to 10 % against the specification's 1 %.
      - high
      - The ``mirrors`` bench drives 10 uA per input unit, holds the output at 0.9 V and servos the source rail until the input drain is at 0.9 V as well, with the body on a separate rail. The row description states these conditions, and its limit is unchanged.
-     - The ``mirrors`` bench (``designs/primitives/benches/mirrors.sp``) and ``spec:mirror_ratio`` on the 56 extracted mirror cells at ``tt``, ``ss_cold`` and ``ff_hot`` in ``signoff run signoff/primitives.toml``. The 54 mirrors with equal fingers lie within 0.01 %. The two trim cells miss the row by up to 0.64 % and are listed in ``signoff/pending`` (see R6).
+     - The ``mirrors`` bench (``designs/primitives/benches/mirrors.sp``) and ``spec:mirror_ratio`` on the 56 extracted mirror cells at ``tt``, ``ss_cold`` and ``ff_hot`` in ``signoff run signoff/primitives.toml``. The 54 mirrors with equal fingers lie within 0.01 %. The two trim cells reach +1.64 % against the limit of 1 % and are listed in ``signoff/pending`` (see R6).
    * - R4
      - At ss and -40 C with M1 and M2 on the substrate, VGS2 carries 0.2 V of body effect and leaves M9 with a VSD of 0.11 V, against a VDSAT of at least 0.08 V. The deep n-well fallback named in the plan needed two isolated p-wells, split the array and had no primitive, ring kind or grid cell.
      - high
