@@ -157,13 +157,18 @@ def raster(piece):
         if not polygon.is_rectilinear():
             raise CheckError(f"tap at {point(box.left, box.bottom)} um is not rectilinear")
         for part in polygon.decompose_trapezoids():
-            rect = part.bbox()
-            left = max(0, math.ceil((rect.left - x0) / step))
-            right = min(columns, math.ceil((rect.right - x0) / step))
-            bottom = max(0, math.ceil((rect.bottom - y0) / step))
-            top = min(rows, math.ceil((rect.top - y0) / step))
-            mask[bottom:top, left:right] = True
+            mask[_window(part.bbox(), x0, y0, mask.shape)] = True
     return mask, x0, y0
+
+
+def _window(box, x0, y0, shape):
+    """The raster rows and columns whose centres lie in the box."""
+    rows, columns = shape
+    left = max(0, math.ceil((box.left - x0) / step))
+    right = min(columns, math.ceil((box.right - x0) / step))
+    bottom = max(0, math.ceil((box.bottom - y0) / step))
+    top = min(rows, math.ceil((box.top - y0) / step))
+    return slice(bottom, top), slice(left, right)
 
 
 def untapped(piece, contacts, ring):
@@ -183,15 +188,9 @@ def untapped(piece, contacts, ring):
     heads, tails, weights = np.concatenate(heads), np.concatenate(tails), np.concatenate(weights)
     graph = coo_matrix((weights, (heads, tails)), shape=(count, count)).tocsr()
 
-    rows, columns = mask.shape
     sources = set()
     for contact in contacts.each():
-        box = contact.bbox()
-        left = max(0, math.ceil((box.left - x0) / step))
-        right = min(columns, math.ceil((box.right - x0) / step))
-        bottom = max(0, math.ceil((box.bottom - y0) / step))
-        top = min(rows, math.ceil((box.top - y0) / step))
-        cells = index[bottom:top, left:right]
+        cells = index[_window(contact.bbox(), x0, y0, mask.shape)]
         sources.update(int(c) for c in cells[cells >= 0].ravel())
     if sources:
         distance = dijkstra(graph, directed=False, indices=sorted(sources), min_only=True)

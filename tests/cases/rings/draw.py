@@ -74,30 +74,29 @@ def device(drawing, left, bottom, right, top, implant="nsdm"):
     drawing.add("poly", (left + right) // 2 - 250, bottom - 130, (left + right) // 2 + 250, top + 130)
 
 
-def closed_device():
-    drawing = Drawing("closed_device")
-    ring(drawing, 0, 0, 4000, 3000)
-    device(drawing, 1000, 500, 3000, 2500)
+def _single(name, gap=None, device_left=None):
+    # one 4 by 3 um ring, with a 2 by 2 um device at device_left
+    drawing = Drawing(name)
+    ring(drawing, 0, 0, 4000, 3000, gap=gap)
+    if device_left is not None:
+        device(drawing, device_left, 500, device_left + 2000, 2500)
     return drawing
+
+
+def closed_device():
+    return _single("closed_device", device_left=1000)
 
 
 def gapped_device():
-    drawing = Drawing("gapped_device")
-    ring(drawing, 0, 0, 4000, 3000, gap=(1500, 2500))
-    device(drawing, 1000, 500, 3000, 2500)
-    return drawing
+    return _single("gapped_device", gap=(1500, 2500), device_left=1000)
 
 
 def gapped_empty():
-    drawing = Drawing("gapped_empty")
-    ring(drawing, 0, 0, 4000, 3000, gap=(1000, 1600))
-    return drawing
+    return _single("gapped_empty", gap=(1000, 1600))
 
 
 def closed_empty():
-    drawing = Drawing("closed_empty")
-    ring(drawing, 0, 0, 4000, 3000)
-    return drawing
+    return _single("closed_empty")
 
 
 def shared_side():
@@ -140,10 +139,7 @@ def two_untapped_large_first():
 
 
 def missing():
-    drawing = Drawing("missing")
-    ring(drawing, 0, 0, 4000, 3000)
-    device(drawing, 6000, 500, 8000, 2500)
-    return drawing
+    return _single("missing", device_left=6000)
 
 
 def missing_nwell():
