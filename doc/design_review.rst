@@ -75,4 +75,4 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
      - Open. The rule is that ``wake`` is held low while ``pd`` is high and until both blocks have settled after the release. A bench must cycle ``pd`` on the connected blocks with no signal and fail on any pulse of ``wake``.
      - Not built yet. It comes with the comparator and the bench of the connected blocks, and is listed in ``signoff/pending`` as ``truma:miss:review_wake_power_down``.
 
-Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time of the primitive grid is measured: ``.ci/run`` on a clean clone took 3 minutes 24 seconds on two cores with the build, the tests, the guard-ring check and ``signoff run signoff/primitives.toml``, against the 20 minutes that the architecture's split gives the build, the tests and the grid.
+Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time of the primitive grid is measured: ``.ci/run`` on a clean clone of commit e8bba9f took 3 minutes 24 seconds on two cores with the build, the tests, the guard-ring check and ``signoff run signoff/primitives.toml``, against the 20 minutes that the architecture's split gives the build, the tests and the grid.

@@ -2,6 +2,7 @@ from dataclasses import dataclass, replace
 
 from truma.layout import Layout
 from truma.primitives import row
+from truma.primitives.ring import default_width
 from truma.primitives.unit import UnitTransistor, nm, ringed, well_ports
 from truma.tech import sky130 as tech
 
@@ -12,11 +13,11 @@ letters = "ABCEFGHIJKLMNOPQRSTUVWXYZ"
 grid_pattern = ("DABBAD", "DBAABD")
 three_pattern = ("DABCCBAD",)
 dummy_terminals = row.Terminals("b", "b", "b")
-trunk_width = rule["via.1a"] + 2 * rule["via.4a"]
+trunk_width = row.strip_width
 trunk_pitch = trunk_width + rule["m1.2"]
 via_half = rule["via.1a"] // 2
 # ring width of ringed(), whose met1 the body buses drop onto
-ring_width = 290
+ring_width = nm(default_width)
 
 
 def terminals(letter):
@@ -114,7 +115,7 @@ def draw(name, finger_rows, unit, cell_ports):
         centre = (trunk[0] + trunk[1]) // 2
         for bus in spans:
             cell.add("met2", min(bus.left, trunk[0]), bus.bottom, max(bus.right, trunk[1]), bus.top, net=net)
-            _via(cell, centre, (bus.bottom + bus.top) // 2, net)
+            row.via(cell, centre, (bus.bottom + bus.top) // 2, net)
 
     space = row.island_space
     inner = (left - space if left < core[0] else left, 0, right + space if right > core[2] else right, y)
@@ -128,7 +129,7 @@ def draw(name, finger_rows, unit, cell_ports):
         reach = via_half + rule["via.5a"]
         cell.add("met2", centres[0] - reach, bus.bottom, centres[1] + reach, bus.top, net="b")
         for x in centres:
-            _via(cell, x, (bus.bottom + bus.top) // 2, "b")
+            row.via(cell, x, (bus.bottom + bus.top) // 2, "b")
 
     for net in cell_ports:
         if net not in well_ports(unit.well):
@@ -137,8 +138,17 @@ def draw(name, finger_rows, unit, cell_ports):
     return cell.at_origin()
 
 
-def _via(layout, x, y, net):
-    layout.add("via", x - via_half, y - via_half, x + via_half, y + via_half, net=net)
+class _Rows:
+    """Centroids, devices and layout of a primitive that gives its finger_rows, name and ports."""
+
+    def centroids(self):
+        return centroids(self.finger_rows(), self.unit)
+
+    def devices(self):
+        return devices(self.finger_rows(), self.unit)
+
+    def layout(self):
+        return draw(self.name, self.finger_rows(), self.unit, self.ports)
 
 
 def _check_unit(unit):
@@ -147,7 +157,7 @@ def _check_unit(unit):
 
 
 @dataclass(frozen=True)
-class UnitArray:
+class UnitArray(_Rows):
     """Each device letter is one unit of the unit's fingers; each D is one dummy finger tied to b."""
 
     unit: UnitTransistor
@@ -188,18 +198,9 @@ class UnitArray:
         fingers = self.unit.fingers
         return tuple("".join(letter if letter == dummy else letter * fingers for letter in line) for line in self.pattern)
 
-    def centroids(self):
-        return centroids(self.finger_rows(), self.unit)
-
-    def devices(self):
-        return devices(self.finger_rows(), self.unit)
-
-    def layout(self):
-        return draw(self.name, self.finger_rows(), self.unit, self.ports)
-
 
 @dataclass(frozen=True)
-class CommonCentroidPair:
+class CommonCentroidPair(_Rows):
     """Two rows A B / B A, each device with `fingers` fingers in each row and a dummy finger at each end."""
 
     unit: UnitTransistor
@@ -224,12 +225,3 @@ class CommonCentroidPair:
     def finger_rows(self):
         a, b = "A" * self.fingers, "B" * self.fingers
         return (dummy + a + b + dummy, dummy + b + a + dummy)
-
-    def centroids(self):
-        return centroids(self.finger_rows(), self.unit)
-
-    def devices(self):
-        return devices(self.finger_rows(), self.unit)
-
-    def layout(self):
-        return draw(self.name, self.finger_rows(), self.unit, self.ports)

@@ -10,6 +10,7 @@ contact = rule["licon.1"]
 contact_pitch = rule["licon.1"] + rule["licon.2"]
 via_pitch = rule["ct.1"] + rule["ct.2"]
 least_width = 290
+default_width = 0.29
 # keeps contacts on two sides of a corner apart (licon.2, ct.2)
 corner_margin = 80
 
@@ -35,7 +36,7 @@ class GuardRing:
     kind: str = "substrate"
     inner_width: float = 2.0
     inner_height: float = 2.0
-    width: float = 0.29
+    width: float = default_width
     net: str = "b"
     well_net: str = "nwell"
 

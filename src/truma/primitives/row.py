@@ -14,7 +14,8 @@ island_space = rule["difftap.3"]
 gate_contact_space = max(rule["licon.14"], rule["licon.9"])
 strip_width = rule["via.1a"] + 2 * rule["via.4a"]
 bus_width = rule["via.1a"] + 2 * rule["via.5a"]
-bus_pitch = bus_width + rule["m1.2"]
+# buses lie in met1 and met2
+bus_pitch = bus_width + max(rule["m1.2"], rule["m2.2"])
 contact = rule["licon.1"]
 half = contact // 2
 
@@ -266,7 +267,10 @@ def draw_row(layout, plan, kind, terminals, top, bottom, outer_metal1=True):
     return buses, (inner[0] - space, inner[1] - space, inner[2] + space, inner[3] + space)
 
 
+def via(layout, x, y, net):
+    half_size = rule["via.1a"] // 2
+    layout.add("via", x - half_size, y - half_size, x + half_size, y + half_size, net=net)
+
+
 def _via(layout, x, base, net):
-    size = rule["via.1a"]
-    y = base + bus_width // 2
-    layout.add("via", x - size // 2, y - size // 2, x + size // 2, y + size // 2, net=net)
+    via(layout, x, base + bus_width // 2, net)
