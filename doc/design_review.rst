@@ -3,7 +3,9 @@ Design review
 
 The plan for the TRUMA primitives, the class-AB current amplifier and the current comparator was worked through by readers who had no part in it. Concrete cases (headroom, range, stability and start-up at the worst corner, with real loads and parasitics) were taken through it by hand, and only faults with a failing case were kept.
 
-Every finding R1 to R9 led to a change of the plan, and no limit of the specification was changed. Rows C1 to C3 come from a second reading of the plan and the specification, for which nothing was simulated. They are open, and each rule is carried into the part that will bring it and listed in ``signoff/pending``. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI.
+Every finding R1 to R9 led to a change of the plan, and no limit of the specification was changed. Rows C1 to C3 come from a second reading of the plan and the specification, made without simulation after the primitives were built. In the second round of the design review a reviewer then took the plan's answers to them through single-device and sub-circuit runs at the three corners, and rows R10 and R11 came out of that round. The plan was fixed as the rows below state, again without changing a limit. The simulated figures in rows C2, C3 and R10 are those of the second round, taken on single devices and on the unsized schematic, and none of them is a run of this project.
+
+Rows C1 to C3, R10 and R11 are open, and each is carried into the part that will bring it and listed in ``signoff/pending``. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI. The amplifier, the comparator and the receiver bench are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +30,7 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
      - In every mirror cell the diode input settles near its VGS (0.35 to 0.6 V at 10 uA per unit) while the output is held at 0.9 V. Channel-length modulation then gives a ratio error of 2 to 10 % against the specification's 1 %.
      - high
      - The ``mirrors`` bench drives 10 uA per input unit, holds the output at 0.9 V and servos the source rail until the input drain is at 0.9 V as well, with the body on a separate rail. The row description states these conditions, and its limit is unchanged.
-     - The ``mirrors`` bench (``designs/primitives/benches/mirrors.sp``) and ``spec:mirror_ratio`` on the 56 extracted mirror cells at ``tt``, ``ss_cold`` and ``ff_hot`` in ``signoff run signoff/primitives.toml``. The 54 mirrors with equal fingers lie within 0.01 %. The two trim cells reach +1.64 % against the limit of 1 % and are listed in ``signoff/pending`` (see R6).
+     - The ``mirrors`` bench (``designs/primitives/benches/mirrors.sp``) and ``spec:mirror_ratio`` on the 56 extracted mirror cells at ``tt``, ``ss_cold`` and ``ff_hot`` in ``signoff run signoff/primitives.toml``. The 54 mirrors with equal fingers lie within 0.01 %. The two trim cells, with 1.95 um output fingers, reach at most +0.80 % against the limit of 1 % (see R6).
    * - R4
      - At ss and -40 C with M1 and M2 on the substrate, VGS2 carries 0.2 V of body effect and leaves M9 with a VSD of 0.11 V, against a VDSAT of at least 0.08 V. The deep n-well fallback named in the plan needed two isolated p-wells, split the array and had no primitive, ring kind or grid cell.
      - high
@@ -43,7 +45,7 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
      - A gain trim of 0.99 needs a unit ratio of 99:100, which means fingers narrower than 0.42 um or 199 fingers. Rounding drops the trim without notice and a trim above 1 % fails LVS on size, and the 2:3:3 group of M12, M11 and M13 is not a two-port mirror.
      - medium
      - The output units of a ``Mirror`` may have a finger width of their own, with the same l and finger count. Groups of three or more devices are drawn as a ``UnitArray``.
-     - The mirror's ``output_w`` field and the grid cells ``mirror_*_trim_nf4``, which pass ``drc``, ``lvs``, ``pex`` and ``lef``, and ``tests/test_mirror.py::test_trim_drawn_ratio_against_hand_calculation``. The trim cells miss ``mirror_ratio`` by up to 1.64 %, because the kit's models give a 1.9 um finger a current per width up to 1.6 % off that of a 2.0 um finger at 2.5 uA; the mirror trim study shows it out of reach at the grid's 1.9 um and met at 1.94 um, so a trim is set by simulation and not by its drawn ratio. The three-device group is the ``UnitArray`` of the grid cells ``array3_nfet_01v8_nf2`` and ``array3_pfet_01v8_nf2`` (pattern ``D A B C C B A D``), which pass ``drc``, ``lvs``, ``pex`` and ``lef``, with centroids checked against a hand calculation in ``tests/test_array.py``. The amplifier LVS and the fault ``m6_half_width`` come with the amplifier.
+     - The mirror's ``output_w`` field and the grid cells ``mirror_*_trim_nf4``, which pass ``drc``, ``lvs``, ``pex`` and ``lef``, and ``tests/test_mirror.py::test_trim_drawn_ratio_against_hand_calculation``. In the kit's models the current per width of a finger depends on its width, so a trim misses its drawn ratio by about 0.3 times its own size. The mirror trim study found the first 1.9 um trim out of reach of ``mirror_ratio`` (up to +1.64 %), and the grid now draws 1.95 um, which meets it with at most +0.80 %. A trim is therefore set by simulation and not by its drawn ratio. The three-device group is the ``UnitArray`` of the grid cells ``array3_nfet_01v8_nf2`` and ``array3_pfet_01v8_nf2`` (pattern ``D A B C C B A D``), which pass ``drc``, ``lvs``, ``pex`` and ``lef``, with centroids checked against a hand calculation in ``tests/test_array.py``. The amplifier LVS and the fault ``m6_half_width`` come with the amplifier.
    * - R7
      - The output current is a difference of two branches, and at a 20 uA input a branch that is 20 % low moves it by only 0.36 uA, inside its 2 % band. With no input, 2 % of the supply current is 3.4 uA, which lets the 60 uA output branch be 5.7 % off.
      - medium
@@ -60,19 +62,31 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
      - With G3 parked at Y, X is limited to about Y plus the PMOS threshold. The bench steps the input on at the release, because the envelope detector wakes together with the amplifier.
      - Not built yet. It comes with the amplifier (G3 parked at Y) and its ``startup`` bench, and with the crossing runs outside CI.
    * - C1
-     - With ``pd`` high, ``vcm`` at 0.9 V and the envelope detector off at 0 V, M1 conducts with 0.9 V of VGS and a p-well to source junction forward-biased by 0.9 V, because nothing isolates X while G1 and the p-well sit on Y. The ``vcm`` source then supplies far more than the specification's 100 nA, and the deep n-well on ``vdd`` collects as a parasitic NPN. With ``in`` at 0.9 V instead, M3 (48/0.5 LVT) leaks up to 0.7 uA at ff through the G7 switch (the architecture, Technology), yet the ``supply`` bench sets no condition on ``in`` and passes with the pin open.
+     - With ``pd`` high, ``vcm`` at 0.9 V and the envelope detector off at 0 V, M1 conducts with 0.9 V of VGS and a p-well to source junction forward-biased by 0.9 V, because nothing isolates X while G1 and the p-well sit on Y. The ``vcm`` source then supplies far more than the specification's 100 nA, and the deep n-well on ``vdd`` collects as a parasitic NPN. With ``in`` at 0.9 V instead, M3 (48/0.5 LVT) leaks up to 0.7 uA at ff through the G7 switch (the architecture, Technology). The ``supply`` bench as first planned set no condition on ``in`` and passed with the pin open.
      - high
-     - Open. The rule for the amplifier is an ``nfet_01v8_lvt`` switch between ``in`` and X that is off in power-down and counted in the input resistance, with ``idd_pd`` measured at 0, 0.9 and 1.8 V on ``in``.
-     - Not built yet. It comes with the amplifier schematic and its ``supply`` bench, and is listed in ``signoff/pending`` as ``truma:miss:review_pd_input_isolation``.
+     - An ``nfet_01v8_lvt`` input switch joins ``in`` to X and is off in power-down (see R10), and an ``nfet_01v8`` clamp parks X at Y (the architecture, Power-down and start-up). ``idd_pd`` counts the current of the ``in`` pin together with the ``vdd`` and ``vcm`` currents, and the ``supply`` bench prints and judges it with ``in`` held by a source at 0, 0.9 and 1.8 V. The description of ``supply_pd`` states these conditions, and its limit of 100 nA is unchanged.
+     - Not built yet. It comes with the amplifier schematic (input switch and X clamp) and its ``supply`` bench, as ``spec:supply_pd`` on the schematic and after extraction, and is listed in ``signoff/pending`` as ``truma:miss:review_pd_input_isolation``.
    * - C2
-     - A current of +20 uA into ``in`` raises X, which turns M1 down and M3 up, and ``out`` then draws 20 uA from its load. The planned comparator mirrors its threshold through an NMOS sink at ``in`` and wakes on current into the pin, so it sees -20 uA and does not wake. Each block passes its own rows, because no bench fixes the sign of the output current or joins the two blocks.
+     - A current of +20 uA into ``in`` raises X, which turns M1 down and M3 up, and ``out`` then sinks 20 uA from its load. The comparator as first planned mirrored its threshold through an NMOS sink at ``in`` and woke on current into the pin, so the joined blocks never wake. Each block passed its own rows, because no bench fixed the sign of the output current or joined the two blocks.
      - high
-     - Open. The rule is that the pin tables give the current direction at every signal pin, and the comparator takes its threshold from a PMOS mirror and trips on current drawn out of ``in`` (or the signs are matched in another way). One bench must connect both blocks.
-     - Not built yet. It comes with the comparator and the bench of the connected blocks, and is listed in ``signoff/pending`` as ``truma:miss:review_output_polarity``.
+     - The pin tables state the current direction at every signal pin (the architecture, Current amplifier and Current comparator). The amplifier's gain is the real part of the current into ``out`` over the current into ``in``, so an inverted output fails ``spec:gain``. The comparator mirrors its threshold through an NMOS mirror and then a PMOS mirror, sources it into its input node and trips on current drawn out of ``in``. In the second round a threshold mirror of this kind delivered 9.5 to 10.3 uA into a node held at 0.57 to 0.97 V over the corners. The receiver rows judge both extracted blocks together, with the amplifier's ``out`` joined to the comparator's ``in`` (the architecture, Receiver front end).
+     - Not built yet. It comes with the comparator and is judged by ``spec:gain`` of the amplifier and the rows of the ``receiver`` bench. It is listed in ``signoff/pending`` as ``truma:miss:review_output_polarity``.
    * - C3
      - The level of ``wake`` is not defined in power-down or during start-up, and a comparator that parks it high meets every row while it wakes the sleeping receiver. On release the two output devices of the amplifier start through different chains and carry about 60 uA each when on, and a transient imbalance above the 10 uA threshold can make the comparator (4 to 14 ns) pulse ``wake`` with no signal. The start-up time of the comparator has no bound, and the ``trip`` and ``delay`` benches only exercise a comparator that is already on.
      - medium
-     - Open. The rule is that ``wake`` is held low while ``pd`` is high and until both blocks have settled after the release. A bench must cycle ``pd`` on the connected blocks with no signal and fail on any pulse of ``wake``.
-     - Not built yet. It comes with the comparator and the bench of the connected blocks, and is listed in ``signoff/pending`` as ``truma:miss:review_wake_power_down``.
+     - ``wake`` is held low while ``pd`` is high and for a blanking time after the release, which a current derived from ``iref`` sets by charging a MOS capacitor. The blanking time must exceed the start-up time of the amplifier at every corner (the architecture, Current comparator). In the second round 1 uA into a 10 by 10 um ``nfet_01v8`` capacitor gave 427, 526 and 382 ns at tt, ss and ff, longest where the amplifier starts slowest.
+     - Not built yet. The blanking comes with the comparator, and the rule is judged by the ``receiver`` bench as ``spec:false_wake`` (no rise of ``wake`` above 0.9 V with no input while ``pd`` is cycled three times) and ``spec:wake_low``. It is listed in ``signoff/pending`` as ``truma:miss:review_wake_power_down``.
+   * - R10
+     - The first answer to C1 was a transmission gate of ``nfet_01v8`` and ``pfet_01v8``. With X at 0.9 V both devices are near threshold at ss and -40 C. In the second round the gate gave 678, 2100 and 332 Ohm per 10 um at tt, ss and ff (L = 0.15 um), with the PMOS adding almost nothing, and at the crossings 6.6 kOhm with ``vcm`` at 0.95 V and 15.5 kOhm at a 1.71 V supply. Against the 444 Ohm that the core's 556 Ohm at ss leaves within the 1 kOhm row, the input resistance reached 1.9 to 3.8 kOhm at the crossings. A PMOS as wide as the NMOS leaks 40 nA per 10 um at ff and 85 C with ``in`` at 1.8 V, about 190 nA in all, which fails ``spec:supply_pd``. The plan's reason for avoiding LVT devices held only for the LVT PMOS.
+     - high
+     - The input switch is one ``nfet_01v8_lvt`` pass device with its body on ``vss``, sized with the core (the architecture, Power-down and start-up, and Sizing). At L = 0.5 um the second round gave 724 Ohm, 1.45 kOhm and 2.9 kOhm per 10 um in the three cases where the gate was weakest, and the device leaks about 0.3 nA per 10 um when off at ff and 85 C. A trial on the unsized schematic with a 66 um switch gave 700, 672 and 732 Ohm at tt, ss and ff and 896 Ohm at ss, -40 C and 1.71 V, but 1182 Ohm with ``vcm`` also at 0.95 V, where the core alone gave 802 Ohm. The core's target input resistance must therefore leave room for the switch at the low supply. Shorter switches are worse there (5.7 kOhm per 10 um at L = 0.15 um), because the LVT threshold rises at short L.
+     - Not built yet. It comes with the sizing (the switch sized with the core, and the core's target input resistance) and with the amplifier schematic, as ``spec:input_resistance`` and ``spec:supply_pd``, and with the crossing runs outside CI. It is listed in ``signoff/pending`` as ``truma:miss:review_input_switch``.
+   * - R11
+     - The receiver bench as first planned shared one 10 uA ``iref`` source between M12 and the comparator's reference diode. Sized alike, each takes about 5 uA, so the amplifier's branches run at about 30 uA and the blanking and hysteresis currents halve. In power-down the amplifier's ``iref`` shunt also grounds the comparator's reference. The joined run would then judge a bias at which neither block is signed off.
+     - low
+     - Each block's ``iref`` and the comparator's ``ith`` get a 10 uA source of their own with 1 pF on the pin, as in the benches of each block (the architecture, Receiver front end).
+     - Not built yet. It comes with the ``receiver`` bench, and is listed in ``signoff/pending`` as ``truma:miss:review_reference_sources``.
 
 Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time of the primitive grid is measured: ``.ci/run`` on a clean clone of commit e8bba9f took 3 minutes 24 seconds on two cores with the build, the tests, the guard-ring check and ``signoff run signoff/primitives.toml``, against the 20 minutes that the architecture's split gives the build, the tests and the grid.
+
+In the second round the current-direction convention, the blanking time against the start-up row and the reading of the one-sided receiver limits were also checked, and none of them was found to fail.

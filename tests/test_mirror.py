@@ -87,11 +87,11 @@ def test_least_output_width_is_accepted():
 
 
 def test_trim_drawn_ratio_against_hand_calculation():
-    # one input unit of 4 fingers of 2.0 um, one output unit of 4 fingers of 1.9 um: 7.6 / 8.0
+    # one input unit of 4 fingers of 2.0 um, one output unit of 4 fingers of 1.95 um: 7.8 / 8.0
     mirror = mirrors["mirror_pfet_01v8_lvt_trim_nf4"]
-    assert mirror.drawn_ratio == pytest.approx(0.95, abs=1e-12)
+    assert mirror.drawn_ratio == pytest.approx(0.975, abs=1e-12)
     device = {d.name: d for d in mirror.devices()}
-    assert device["MOUT"].w / device["MIN"].w == pytest.approx(0.95, abs=1e-12)
+    assert device["MOUT"].w / device["MIN"].w == pytest.approx(0.975, abs=1e-12)
     assert device["MOUT"].fingers == device["MIN"].fingers == 4
 
 
@@ -102,9 +102,9 @@ def test_bench_deck_is_current():
     text = module.deck()
     assert (bench / "mirrors.sp").read_text() == text
     assert text.count('echo "ratio_error_pct = $&error"') == len(mirrors) == 56
-    trim = text.split("* mirror_nfet_01v8_lvt_trim_nf4, drawn ratio 0.95\n")[1].split("\n\n")[0]
+    trim = text.split("* mirror_nfet_01v8_lvt_trim_nf4, drawn ratio 0.975\n")[1].split("\n\n")[0]
     index = trim.split()[0][1:]
-    assert f"let error = 100 * (-i(Vout{index}) / (1e-05 * 0.95) - 1)" in text
+    assert f"let error = 100 * (-i(Vout{index}) / (1e-05 * 0.975) - 1)" in text
 
 
 def test_bench_senses_current_by_polarity():
@@ -116,3 +116,10 @@ def test_bench_senses_current_by_polarity():
     nmos_index = re.search(r"^X(\d+) ", nmos, re.M).group(1)
     pmos_index = re.search(r"^X(\d+) ", pmos, re.M).group(1)
     assert f"(-i(Vout{nmos_index}) /" in text and f"(i(Vout{pmos_index}) /" in text
+
+
+def test_names_carry_every_field_that_differs():
+    assert Mirror(unit(fingers=2)).name == "mirror_nfet_01v8_lvt_1to1_nf2"
+    assert Mirror(unit(fingers=2), dummies=2).name == "mirror_nfet_01v8_lvt_1to1_dummies2_nf2"
+    assert Mirror(unit(fingers=4), output_w=1.95, dummies=3).name == "mirror_nfet_01v8_lvt_trim_dummies3_nf4"
+    assert Mirror(unit(fingers=1), (2, 3), output_w=1.5, dummies=2).name == "mirror_nfet_01v8_lvt_2to3_out1p5_dummies2_nf1"

@@ -91,3 +91,28 @@ def test_isolated_body_is_its_own_net():
     assert {device.terminals[3] for device in cell.devices()} == {"b"}
     with pytest.raises(ValueError, match="^well_net:"):
         GuardRing("deep_nwell", net="nwell")
+
+
+@pytest.mark.parametrize("first, second", [
+    (GuardRing("substrate"), GuardRing("substrate", inner_width=2.005)),
+    (GuardRing("substrate"), GuardRing("substrate", inner_height=2.005)),
+    (GuardRing("substrate", 3.0, 2.0), GuardRing("substrate", 2.0, 3.0)),
+    (GuardRing("nwell"), GuardRing("nwell", width=0.295)),
+    (GuardRing("nwell"), GuardRing("nwell", net="vdd")),
+    (GuardRing("deep_nwell"), GuardRing("deep_nwell", well_net="vdd")),
+    (GuardRing("deep_nwell", net="vdd"), GuardRing("deep_nwell", well_net="vdd")),
+    (GuardRing("substrate"), GuardRing("nwell")),
+])
+def test_rings_that_differ_have_different_names(first, second):
+    assert first.name != second.name
+    assert first.layout().name == first.name and second.layout().name == second.name
+
+
+def test_equal_rings_have_equal_names():
+    assert GuardRing("nwell", 3.5, 2.0, width=0.5, net="vdd").name == GuardRing("nwell", 3.5, 2.0, 0.5, "vdd").name
+    assert GuardRing("substrate", 2.0, 2.0, 0.29, "b").name == GuardRing("substrate").name == "ring_substrate"
+
+
+def test_ring_name_from_fields():
+    assert GuardRing("deep_nwell", 4.0, 4.0, net="pwell", well_net="vdd").name == "ring_deep_nwell_inner4x4_netpwell_wellvdd"
+    assert GuardRing("nwell", 3.5, 2.0, width=0.5, net="vdd").name == "ring_nwell_inner3p5x2_width0p5_netvdd"

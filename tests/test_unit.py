@@ -45,6 +45,11 @@ def test_names_from_fields():
     (dict(inner_height=0.325), "inner_height"),
     (dict(inner_width=2.001), "inner_width"),
     (dict(net="1b"), "net"),
+    (dict(net="b_1"), "net"),
+    (dict(kind="deep_nwell", well_net="n_well"), "well_net"),
+    (dict(kind="substrate", well_net="vdd"), "well_net"),
+    (dict(kind="deep_nwell", inner_width=0.425), "inner_width"),
+    (dict(kind="deep_nwell", inner_height=0.415, width=0.295), "inner_height"),
 ])
 def test_ring_field_just_past_limit_names_field(fields, field_name):
     with pytest.raises(ValueError, match=rf"^{field_name}:"):

@@ -19,12 +19,12 @@ def build(primitive, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m truma.build")
     parser.add_argument("--out", type=Path, default=Path("build"))
-    parser.add_argument("cells", nargs="*", help="grid cells to build, all by default")
+    parser.add_argument("cells", nargs="*", help="grid or regression cells to build, all by default")
     args = parser.parse_args(argv)
-    cells = grid.cells()
+    cells = grid.cells() | grid.regression()
     unknown = [name for name in args.cells if name not in cells]
     if unknown:
-        print(f"not a built grid cell: {' '.join(unknown)}", file=sys.stderr)
+        print(f"not a grid or regression cell: {' '.join(unknown)}", file=sys.stderr)
         return 2
     for name in args.cells or cells:
         build(cells[name], args.out)

@@ -30,3 +30,43 @@ def cells():
     chosen += [UnitArray(UnitTransistor(device, fingers=2), three_pattern) for device in ("nfet_01v8", "pfet_01v8")]
     chosen += [GuardRing(kind) for kind in ("substrate", "nwell", "deep_nwell")]
     return {cell.name: cell for cell in chosen}
+
+
+def regression():
+    """Off-grid cells judged with the grid: odd 5 nm lengths, one finger at the least length, other output
+    widths, three or more device letters, isolated wells and rings of other sizes and nets."""
+    few = ("DABCD", "DCBAD")
+    many = ("DABCEFD", "DFECBAD")
+    chosen = [
+        UnitTransistor("nfet_01v8_lvt", w=1.0, l=0.15),
+        UnitTransistor("pfet_01v8_lvt", w=1.0, l=0.35),
+        UnitTransistor("nfet_01v8", w=0.42, l=0.15),
+        UnitTransistor("pfet_01v8", w=3.975, l=0.165),
+        UnitTransistor("nfet_01v8_lvt", w=0.5, l=0.15, well="isolated"),
+        UnitTransistor("nfet_01v8_lvt", w=1.5, l=0.585, fingers=3),
+        UnitTransistor("pfet_01v8_lvt", l=1.005, fingers=2),
+        UnitTransistor("pfet_01v8", w=0.84, l=1.755),
+        Mirror(UnitTransistor("nfet_01v8_lvt", l=0.585, fingers=2)),
+        Mirror(UnitTransistor("pfet_01v8_lvt", l=1.005, fingers=3), (1, 2), output_w=2.1),
+        Mirror(UnitTransistor("nfet_01v8", w=0.6, l=0.15), dummies=2),
+        Mirror(UnitTransistor("pfet_01v8", w=1.2, l=0.165), (2, 3)),
+        Mirror(UnitTransistor("nfet_01v8_lvt", l=0.755, fingers=2, well="isolated"), (1, 4)),
+        Mirror(UnitTransistor("pfet_01v8_lvt", fingers=4), output_w=1.5),
+        Mirror(UnitTransistor("nfet_01v8_lvt", l=0.35), (3, 1), output_w=1.2),
+        CommonCentroidPair(UnitTransistor("nfet_01v8", w=0.42, l=0.15)),
+        CommonCentroidPair(UnitTransistor("pfet_01v8_lvt", l=0.355)),
+        CommonCentroidPair(UnitTransistor("nfet_01v8_lvt", l=1.005, well="isolated"), 3),
+        CommonCentroidPair(UnitTransistor("pfet_01v8", w=1.0, l=0.585), 2),
+        UnitArray(UnitTransistor("nfet_01v8_lvt", l=0.585, fingers=2)),
+        UnitArray(UnitTransistor("pfet_01v8_lvt", w=1.0, l=0.35), few),
+        UnitArray(UnitTransistor("nfet_01v8", w=0.42, l=0.15), few + ("DABCD",)),
+        UnitArray(UnitTransistor("pfet_01v8", w=0.84, l=0.155), three_pattern),
+        UnitArray(UnitTransistor("nfet_01v8_lvt", w=1.0, l=0.755, well="isolated"), few),
+        UnitArray(UnitTransistor("nfet_01v8_lvt", w=1.0, l=0.15), ("DDABCDD",)),
+        UnitArray(UnitTransistor("pfet_01v8_lvt", l=1.005, fingers=2), many),
+        GuardRing("substrate", 5.0, 3.0, net="vss"),
+        GuardRing("nwell", 0.33, 2.0, width=0.5, net="vdd"),
+        GuardRing("deep_nwell", 0.43, 4.0, net="pwell", well_net="vdd"),
+        GuardRing("substrate", 0.33, 0.33, width=0.4),
+    ]
+    return {cell.name: cell for cell in chosen}

@@ -291,13 +291,13 @@ I48 in48 0 1e-05
 Vout48 out48 0 0.9
 E48 s48 0 ref in48 10000
 
-* mirror_nfet_01v8_lvt_trim_nf4, drawn ratio 0.95
+* mirror_nfet_01v8_lvt_trim_nf4, drawn ratio 0.975
 X49 in49 out49 s49 0 mirror_nfet_01v8_lvt_trim_nf4
 I49 vdd in49 1e-05
 Vout49 out49 0 0.9
 E49 s49 0 ref in49 10000
 
-* mirror_pfet_01v8_lvt_trim_nf4, drawn ratio 0.95
+* mirror_pfet_01v8_lvt_trim_nf4, drawn ratio 0.975
 X50 in50 out50 s50 vdd mirror_pfet_01v8_lvt_trim_nf4
 I50 in50 0 1e-05
 Vout50 out50 0 0.9
@@ -438,9 +438,9 @@ let error = 100 * (i(Vout47) / (1e-05 * 4) - 1)
 echo "ratio_error_pct = $&error"
 let error = 100 * (i(Vout48) / (1e-05 * 4) - 1)
 echo "ratio_error_pct = $&error"
-let error = 100 * (-i(Vout49) / (1e-05 * 0.95) - 1)
+let error = 100 * (-i(Vout49) / (1e-05 * 0.975) - 1)
 echo "ratio_error_pct = $&error"
-let error = 100 * (i(Vout50) / (1e-05 * 0.95) - 1)
+let error = 100 * (i(Vout50) / (1e-05 * 0.975) - 1)
 echo "ratio_error_pct = $&error"
 let error = 100 * (-i(Vout51) / (1e-05 * 1) - 1)
 echo "ratio_error_pct = $&error"

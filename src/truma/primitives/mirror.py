@@ -11,7 +11,7 @@ terminals = {
 }
 names = {"A": "MIN", "B": "MOUT", "D": "MDUMMY"}
 # output finger width of the grid's trim cells
-trim_width = 1.9
+trim_width = 1.95
 
 
 def _whole(value):
@@ -75,11 +75,12 @@ class Mirror:
         unit = self.unit
         base = f"mirror_{unit.device}{unit.size_name}{unit.well_name}"
         inputs, outputs = self.ratio
+        ends = "" if self.dummies == 1 else f"_dummies{self.dummies}"
         if not self.trimmed:
-            return f"{base}_{inputs}to{outputs}_nf{unit.fingers}"
+            return f"{base}_{inputs}to{outputs}{ends}_nf{unit.fingers}"
         if self.ratio == (1, 1) and nm(self.output_w) == nm(trim_width):
-            return f"{base}_trim_nf{unit.fingers}"
-        return f"{base}_{inputs}to{outputs}_out{format_um(nm(self.output_w))}_nf{unit.fingers}"
+            return f"{base}_trim{ends}_nf{unit.fingers}"
+        return f"{base}_{inputs}to{outputs}_out{format_um(nm(self.output_w))}{ends}_nf{unit.fingers}"
 
     @property
     def drawn_ratio(self):

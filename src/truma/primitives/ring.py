@@ -11,12 +11,20 @@ contact_pitch = rule["licon.1"] + rule["licon.2"]
 via_pitch = rule["ct.1"] + rule["ct.2"]
 least_width = 290
 default_width = 0.29
+default_inner = 2.0
+default_net = "b"
+default_well_net = "nwell"
 # keeps contacts on two sides of a corner apart (licon.2, ct.2)
 corner_margin = 80
 
 
 def _um(value):
     return round(value * 1000)
+
+
+def format_um(value_nm):
+    text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p")
 
 
 def spread(start, stop, size, pitch):
@@ -34,11 +42,11 @@ def spread(start, stop, size, pitch):
 @dataclass(frozen=True)
 class GuardRing:
     kind: str = "substrate"
-    inner_width: float = 2.0
-    inner_height: float = 2.0
+    inner_width: float = default_inner
+    inner_height: float = default_inner
     width: float = default_width
-    net: str = "b"
-    well_net: str = "nwell"
+    net: str = default_net
+    well_net: str = default_well_net
 
     def __post_init__(self):
         if self.kind not in kinds:
@@ -55,14 +63,34 @@ class GuardRing:
                 raise ValueError(f"{field_name}: {getattr(self, field_name)} um is under {least_inner / 1000} um, which leaves a side without contacts")
         for field_name in ("net", "well_net"):
             value = getattr(self, field_name)
-            if not isinstance(value, str) or not value.isidentifier():
-                raise ValueError(f"{field_name}: {value!r} is not a port name")
+            # the cell name holds the nets between underscores
+            if not isinstance(value, str) or not value.isidentifier() or not value.isalnum():
+                raise ValueError(f"{field_name}: {value!r} is not a port name of letters and digits")
+        if self.kind != "deep_nwell" and self.well_net != default_well_net:
+            raise ValueError(f"well_net: {self.well_net!r} is set, but only the deep_nwell ring has a well port")
         if self.kind == "deep_nwell" and self.net == self.well_net:
             raise ValueError(f"well_net: {self.well_net!r} must differ from the p-well's net")
+        if self.kind == "deep_nwell":
+            # the p-well opening in the n-well ring must be as wide as nwell.2a
+            least_well = rule["nwell.2a"] - 2 * (_um(self.width) + rule["difftap.11"])
+            for field_name in ("inner_width", "inner_height"):
+                if _um(getattr(self, field_name)) < least_well:
+                    raise ValueError(f"{field_name}: {getattr(self, field_name)} um is under {least_well / 1000} um, "
+                                     f"which leaves the p-well opening of a {self.width} um deep_nwell ring narrower than nwell.2a")
 
     @property
     def name(self):
-        return f"ring_{self.kind}"
+        """ring_KIND for the default ring, then a part for each field that differs."""
+        parts = [f"ring_{self.kind}"]
+        if (_um(self.inner_width), _um(self.inner_height)) != (_um(default_inner), _um(default_inner)):
+            parts.append(f"inner{format_um(_um(self.inner_width))}x{format_um(_um(self.inner_height))}")
+        if _um(self.width) != _um(default_width):
+            parts.append(f"width{format_um(_um(self.width))}")
+        if self.net != default_net:
+            parts.append(f"net{self.net}")
+        if self.well_net != default_well_net:
+            parts.append(f"well{self.well_net}")
+        return "_".join(parts)
 
     def draw(self, layout, left, bottom, right, top):
         """Draws the ring around the inner box (nm) into layout, and returns its outer box."""
@@ -116,7 +144,16 @@ def _tap_ring(layout, inner, width, implant, net):
                 (outer[0], bottom, left, top), (right, bottom, outer[2], top)):
         layout.add("tap", *box, net=net)
         layout.add("met1", *box, net=net)
-    _frame(layout, implant, outer, inner, rule["psd.5a"] if implant == "psdm" else rule["nsd.5a"], net)
+    # a met1 hole under the m1.7 area is filled, as nothing fits in it
+    if (right - left) * (top - bottom) < rule["m1.7"]:
+        layout.add("met1", *inner, net=net)
+    grow = rule["psd.5a"] if implant == "psdm" else rule["nsd.5a"]
+    hole = min(right - left, top - bottom) - 2 * grow
+    # an implant hole narrower than psd.1 or nsd.1 is filled; it is too small to hold a device
+    if hole < rule["psd.1" if implant == "psdm" else "nsd.1"]:
+        layout.add(implant, *_grown(outer, grow))
+    else:
+        _frame(layout, implant, outer, inner, grow, net)
 
     # li1 strap on the centre line
     half = rule["li.1"] // 2

@@ -18,6 +18,8 @@ bus_width = rule["via.1a"] + 2 * rule["via.5a"]
 bus_pitch = bus_width + max(rule["m1.2"], rule["m2.2"])
 contact = rule["licon.1"]
 half = contact // 2
+# least half width of poly around a gate contact
+pad_half = half + rule["licon.8"]
 
 
 @dataclass(frozen=True)
@@ -150,19 +152,19 @@ def draw_row(layout, plan, kind, terminals, top, bottom, outer_metal1=True):
     strap_bottom = gate_contact - rule["licon.8a"]
     strap_top = gate_contact + contact + rule["licon.8a"]
     low_contact = -gate_contact_space - contact
-    pad_half = max(length // 2, half + rule["licon.8"])
     runs = []
+    lows = []
     for finger in plan.fingers:
         gate = terminals[finger.letter].gate
         if gate in bottom_nets:
-            centre = finger.left + length // 2
             layout.add("poly", finger.left, low_contact - rule["licon.8a"], finger.left + length, tallest + rule["poly.8"])
-            layout.add("poly", centre - pad_half, low_contact - rule["licon.8a"], centre + pad_half, low_contact + contact + rule["licon.8a"])
-            layout.add("licon", centre - half, low_contact, centre + half, low_contact + contact, net=gate)
-            layout.add("li1", centre - half - rule["li.5"], low_contact, centre + half + rule["li.5"], low_contact + contact, net=gate)
-            layout.add("mcon", centre - half, low_contact, centre + half, low_contact + contact, net=gate)
-            layout.add("npc", centre - half - rule["npc.5"], low_contact - rule["npc.5"],
-                       centre + half + rule["npc.5"], low_contact + contact + rule["npc.5"])
+            centre = snap(finger.left + length // 2)
+            # pads of dummies on one diffusion would sit closer than poly.2, li.3 and npc.2, so they join
+            if lows and lows[-1][0] == gate and lows[-1][2] >= finger.left - diffusion_length:
+                lows[-1][2] = finger.left + length
+                lows[-1][3].append(centre)
+            else:
+                lows.append([gate, finger.left, finger.left + length, [centre]])
             runs.append(None)
             continue
         layout.add("poly", finger.left, -rule["poly.8"], finger.left + length, strap_bottom)
@@ -170,16 +172,28 @@ def draw_row(layout, plan, kind, terminals, top, bottom, outer_metal1=True):
             runs[-1][2] = finger.left + length
         else:
             runs.append([gate, finger.left, finger.left + length])
+    for gate, left, right, centres in lows:
+        pad_left = min(left, centres[0] - pad_half)
+        pad_right = max(right, centres[-1] + pad_half)
+        layout.add("poly", pad_left, low_contact - rule["licon.8a"], pad_right, low_contact + contact + rule["licon.8a"])
+        for centre in centres:
+            layout.add("licon", centre - half, low_contact, centre + half, low_contact + contact, net=gate)
+            layout.add("mcon", centre - half, low_contact, centre + half, low_contact + contact, net=gate)
+        layout.add("li1", centres[0] - half - rule["li.5"], low_contact, centres[-1] + half + rule["li.5"], low_contact + contact, net=gate)
+        layout.add("npc", centres[0] - half - rule["npc.5"], low_contact - rule["npc.5"],
+                   centres[-1] + half + rule["npc.5"], low_contact + contact + rule["npc.5"])
     gate_cuts = []
     risers = []
     for run in runs:
         if run is None:
             continue
         gate, left, right = run
+        if right - left < 2 * pad_half:
+            # a short single gate widens into a pad, clear of its neighbours by poly.2
+            centre = snap((left + right) // 2)
+            left, right = min(left, centre - pad_half), max(right, centre + pad_half)
         layout.add("poly", left, strap_bottom, right, strap_top, net=gate)
         cuts = spread(left + rule["licon.8"], right - rule["licon.8"], contact, contact + rule["licon.2"])
-        if not cuts:
-            raise ValueError(f"l: a gate strap of {right - left} nm has no room for a contact")
         for x in cuts:
             layout.add("licon", x - half, gate_contact, x + half, gate_contact + contact, net=gate)
         gate_cuts += cuts
@@ -265,6 +279,10 @@ def draw_row(layout, plan, kind, terminals, top, bottom, outer_metal1=True):
     inner = layout.bbox(layers=("diff", "poly", "met1", "met2", "li1"))
     space = max(rule["difftap.3"], rule["m1.2"], rule["li.3"])
     return buses, (inner[0] - space, inner[1] - space, inner[2] + space, inner[3] + space)
+
+
+def snap(value):
+    return value - value % tech.grid
 
 
 def via(layout, x, y, net):

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from truma.layout import Layout
 from truma.primitives import row
-from truma.primitives.ring import GuardRing
+from truma.primitives.ring import GuardRing, format_um
 from truma.tech import sky130 as tech
 
 wells = {"n": ("substrate", "isolated"), "p": ("nwell",)}
@@ -21,11 +21,6 @@ def on_grid(field_name, value):
         raise ValueError(f"{field_name}: {value!r} is not a number")
     if abs(value * 1000 - nm(value)) > 1e-6 or nm(value) % tech.grid:
         raise ValueError(f"{field_name}: {value} um is not on the {tech.grid} nm grid")
-
-
-def format_um(value_nm):
-    text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
-    return text.replace(".", "p")
 
 
 def ringed(layout, inner, well, net="b"):

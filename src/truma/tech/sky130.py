@@ -65,6 +65,7 @@ rules = {
     "difftap.10": 180,
     "difftap.11": 130,
     "nwell.1": 840,
+    "nwell.2a": 1270,
     "nwell.5": 400,
     "nwell.6": 1030,
     "poly.1a": 150,
@@ -94,7 +95,8 @@ rules = {
     "m1.2": 140,
     "m1.4": 30,
     "m1.5": 60,
-    "m1.6": 83000,
+    # least area of a hole, in nm2
+    "m1.7": 140000,
     "via.1a": 150,
     "via.4a": 55,
     "via.5a": 85,
@@ -102,6 +104,7 @@ rules = {
     "nsd.5a": 125,
     "psd.5a": 125,
     "nsd.1": 380,
+    "psd.1": 380,
     "lvtn.4b": 180,
     "lvtn.1a": 380,
 }

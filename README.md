@@ -48,7 +48,9 @@ The layer map, the rule values and the device table are in `src/truma/tech/sky13
 | GDS | `build/gds/CELL.gds` |
 | LEF | `build/lef/CELL.lef`, CLASS BLOCK, one PIN per port on its metal, OBS over li1 and the remaining metal |
 
-`python -m truma.build [CELL ...]` builds some or all of the 145 grid cells.
+`python -m truma.build [CELL ...]` builds some or all of the 145 grid cells and the 30 regression cells. The regression cells (`regression()` in `src/truma/grid.py`) are drawn off the grid: lengths that are odd multiples of 5 nm, one finger at the least length, other output finger widths, three to five device letters in several rows, isolated wells, two dummies an end, and rings of other sizes, widths and nets. `signoff/primitives.toml` lists them as `[[cell]]` entries, so they are judged with the grid.
+
+A cell name follows from every field that differs from its default. A mirror with more than one dummy an end carries `_dummiesN`, and a ring other than the default 2 by 2 um, 0.29 um wide ring on `b` carries `innerWxH`, `widthW`, `netNET` and `wellNET` parts, so a ring's nets must be letters and digits only.
 
 `make trim` runs the bench of the Mirror trim study: the 1:1 nf4 mirror of each LVT device over output finger widths of 1.80 to 2.00 um at tt, ss_cold and ff_hot, simulated from the schematic view under the kit's ngspice start-up file.
 
