@@ -4,7 +4,7 @@ VENV := .venv
 RUN := PYTHONPATH=src $(VENV)/bin/python
 RINGS ?= build/gds/*.gds
 
-.PHONY: all cells check test rings trim signoff clean
+.PHONY: all cells check test rings trim sizing signoff clean
 
 all: cells
 
@@ -33,6 +33,10 @@ trim: $(VENV)/installed
 	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/trim/.spiceinit
 	cd build/trim && for corner in tt ss_cold ff_hot; do ngspice -b $$corner.sp > $$corner.log || exit 1; done
 	@grep -h ratio_error_pct build/trim/*.log
+
+# the amplifier's sizing; writes designs/amplifier/sizes.toml, doc/sizing.rst and its plot
+sizing: $(VENV)/installed
+	$(RUN) -m truma.sizing
 
 signoff: cells
 	signoff run signoff/primitives.toml

@@ -1,0 +1,121 @@
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from truma.primitives.array import UnitArray
+from truma.primitives.mirror import Mirror
+from truma.primitives.unit import UnitTransistor, well_ports
+from truma.views import spice
+
+name = "truma_amplifier"
+ports = ("vdd", "vss", "iref", "vcm", "pd", "in", "out")
+sizes_path = Path(__file__).with_name("sizes.toml")
+
+# M1 is four units of M2 and M3 four of M4, so the bias branch carries a quarter of the input branch
+input_pattern = ("DBBABBD",)
+
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    primitive: object
+    nets: dict
+    # paper device name to the primitive's device name
+    devices: dict
+
+
+def bias_pattern(units):
+    """One row of the reference array: M11 and M13 (B, C) alternate on both sides of M12 (A)."""
+    reference, sink, feed = units["m12"], units["m11"], units["m13"]
+    pairs = min(sink, feed) // 2
+    half = "BC" * pairs
+    centre = "B" * (sink - 2 * pairs) + "A" * reference + "C" * (feed - 2 * pairs)
+    return ("D" + half + centre + half[::-1] + "D",)
+
+
+def unit(device, fields, well=""):
+    return UnitTransistor(device, w=fields["w"], l=fields["l"], fingers=fields["fingers"], well=well)
+
+
+def groups(sizes):
+    """The device groups as the layout draws them, each with the amplifier nets on its ports."""
+    core = sizes["input"]
+    return [
+        Group("m1_m2", UnitArray(unit("nfet_01v8_lvt", core["m1"], "isolated"), input_pattern),
+              {"da": "g1", "ga": "g1", "sa": "vcm", "db": "g5", "gb": "g1", "sb": "x", "b": "vcm", "nwell": "vdd"},
+              {"M1": "MB", "M2": "MA"}),
+        Group("m3_m4", UnitArray(unit("pfet_01v8_lvt", core["m3"]), input_pattern),
+              {"da": "g3", "ga": "g3", "sa": "vcm", "db": "g7", "gb": "g3", "sb": "x", "b": "vcm"},
+              {"M3": "MB", "M4": "MA"}),
+        Group("m5_m6", Mirror(unit("pfet_01v8_lvt", sizes["m5_m6"]), output_w=sizes["m5_m6"]["output_w"]),
+              {"in": "g5", "out": "out", "s": "h", "b": "vdd"},
+              {"M5": "MIN", "M6": "MOUT"}),
+        Group("m7_m8", Mirror(unit("nfet_01v8_lvt", sizes["m7_m8"]), output_w=sizes["m7_m8"]["output_w"]),
+              {"in": "g7", "out": "out", "s": "vss", "b": "vss"},
+              {"M7": "MIN", "M8": "MOUT"}),
+        Group("m10_m9", Mirror(unit("pfet_01v8", sizes["m10_m9"])),
+              {"in": "pbias", "out": "g1", "s": "vdd", "b": "vdd"},
+              {"M10": "MIN", "M9": "MOUT"}),
+        Group("m12_m11_m13", UnitArray(unit("nfet_01v8", sizes["m12_m11_m13"]), bias_pattern(sizes["m12_m11_m13"]["units"])),
+              {"da": "iref", "ga": "iref", "sa": "vss", "db": "g3", "gb": "iref", "sb": "vss",
+               "dc": "pbias", "gc": "iref", "sc": "vss", "b": "vss"},
+              {"M12": "MA", "M11": "MB", "M13": "MC"}),
+        # the gate goes to the complement of pd once the power-down devices exist
+        Group("switch", unit("nfet_01v8_lvt", sizes["switch"]),
+              {"d": "in", "g": "vdd", "s": "x", "b": "vss"},
+              {"MS": "M1"}),
+        Group("header", unit("pfet_01v8", sizes["header"]),
+              {"d": "h", "g": "pd", "s": "vdd", "b": "vdd"},
+              {"MH": "M1"}),
+    ]
+
+
+def load(path=sizes_path):
+    return tomllib.loads(Path(path).read_text())
+
+
+def probes(sizes):
+    """Each paper device with the ngspice paths of its fingers' kit models, below the amplifier instance."""
+    found = {}
+    for group in groups(sizes):
+        devices = {device.name: device for device in group.primitive.devices()}
+        for paper, local in group.devices.items():
+            device = devices[local]
+            model = "m" + device.model.lower()
+            found[paper] = [f"x{group.name}.x{local.lower()}_{finger}.{model}" for finger in range(1, device.fingers + 1)]
+    return found
+
+
+def netlist(sizes, source="designs/amplifier/amplifier.py"):
+    """The primitives' own subcircuits, each once, then truma_amplifier built of one instance a group."""
+    parts = [f"* {name}: written by {source} from its sizes; change the description, not this file"]
+    seen = set()
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for group in groups(sizes):
+        primitive = group.primitive
+        layout_ports = primitive_ports(primitive)
+        cell = primitive.name
+        if cell not in seen:
+            seen.add(cell)
+            parts.append(spice.text(cell, layout_ports, primitive.devices()))
+        missing = [port for port in layout_ports if port not in group.nets]
+        if missing:
+            raise ValueError(f"group {group.name}: ports {', '.join(missing)} have no net")
+        lines.append(f"X{group.name} {' '.join(group.nets[port] for port in layout_ports)} {cell}")
+    lines.append(f".ends {name}")
+    return "\n".join(parts + lines) + "\n"
+
+
+def primitive_ports(primitive):
+    if isinstance(primitive, UnitArray):
+        return primitive.ports
+    if isinstance(primitive, Mirror):
+        return ("in", "out", "s") + well_ports(primitive.unit.well)
+    return ("d", "g", "s") + well_ports(primitive.well)
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/spice") / f"{name}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(netlist(load()))

@@ -1,0 +1,207 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from truma.sizing import bench, choices, method, report
+from truma.sizing.ngspice import Corner, Run, SizingError, execute, figures, table
+
+root = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("amplifier", root / "designs" / "amplifier" / "amplifier.py")
+design = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(design)
+sizes = design.load()
+tt = Corner("tt", "tt", 27)
+
+
+@pytest.mark.parametrize("fraction", [0.0999, 0.1501, -0.1])
+def test_veff_outside_ten_to_fifteen_percent_is_refused(fraction):
+    with pytest.raises(ValueError, match="outside"):
+        choices.veff(1.8, fraction)
+
+
+@pytest.mark.parametrize("fraction", [0.10, 0.15])
+def test_veff_at_the_edges_is_taken(fraction):
+    assert choices.veff(1.8, fraction) == pytest.approx(1.8 * fraction)
+
+
+@pytest.mark.parametrize("ratio, factor", [(0.049, 2.0), (0.051, 2.2), (0.0, 2.0), (0.2, 2.2)])
+def test_factor_on_each_side_of_five_percent(ratio, factor):
+    assert choices.factor(ratio) == factor
+
+
+@pytest.mark.parametrize("ratio", [-0.01, float("nan")])
+def test_factor_of_a_garbled_ratio_fails(ratio):
+    with pytest.raises(ValueError):
+        choices.factor(ratio)
+
+
+@pytest.mark.parametrize("vds, vdsat, met", [(0.2499, 0.2, False), (0.2501, 0.2, True), (-0.2499, -0.2, False), (-0.2501, -0.2, True)])
+def test_margin_just_under_and_just_over_fifty_millivolts(vds, vdsat, met):
+    assert choices.margin_met(vds, vdsat) is met
+
+
+@pytest.mark.parametrize("positive, negative", [(120e-6, -80e-6), (80e-6, -120e-6)])
+def test_largest_current_from_unequal_limits_in_both_orders(positive, negative):
+    assert choices.largest_current(positive, negative) == pytest.approx(80e-6)
+
+
+def test_largest_current_of_wrong_signs_fails():
+    with pytest.raises(ValueError):
+        choices.largest_current(-1e-6, -2e-6)
+
+
+def test_sweep_edges_in_both_orders():
+    currents = [-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0]
+    assert method.edges(currents, [False, True, True, True, True, False, True]) == (1.0, -2.0)
+    assert method.edges(currents, [True, False, True, True, True, True, False]) == (2.0, -1.0)
+    assert method.edges(currents, [True, True, True, False, True, True, True]) == (0.0, 0.0)
+
+
+def test_sweep_edges_of_an_empty_sweep_fail():
+    with pytest.raises(SizingError):
+        method.edges([], [])
+
+
+def test_missing_figure_names_the_run():
+    with pytest.raises(SizingError, match="^final_tt: no rin_1meg"):
+        figures("final_tt", "gain_100k = 0.99\n", ["gain_100k", "rin_1meg"])
+
+
+def test_empty_output_names_the_run():
+    with pytest.raises(SizingError, match="^final_tt: no gain_100k"):
+        figures("final_tt", "", ["gain_100k"])
+
+
+def test_garbled_figure_names_the_run():
+    with pytest.raises(SizingError, match="^final_tt: gain_100k = '0.9x9'"):
+        figures("final_tt", "gain_100k = 0.9x9\n", ["gain_100k"])
+
+
+def test_zero_resistance_is_not_taken(tmp_path):
+    probes = {"M1": ["x.y.m"]}
+    lines = [f"M1.{quantity} = 1" for quantity in bench.quantities_summed + bench.quantities_first]
+    lines += ["iout = 0", "vx = 0.9", "idd = -1e-4", "icm = 0", "gain_100k = 1", "f3db = 1e8", "rin_1meg = 0", "rcore_1meg = 500"]
+    with pytest.raises(SizingError, match="^final_tt: rin_1meg"):
+        bench.point(Run("final_tt", ""), "\n".join(lines), probes)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "wrote no"),
+    ("", "holds no data"),
+    ("i-sweep m1_vds\n0 0.3\n1e-6\n", "has 1 columns"),
+    ("i-sweep m1_vds\n0 0.3x\n", "not a number"),
+    ("i-sweep m2_vds\n0 0.3\n1e-6 0.2\n", "no m1_vds"),
+])
+def test_garbled_sweep_names_the_run(tmp_path, text, message):
+    path = tmp_path / "sweep.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SizingError, match=f"^range_tt: .*{message}"):
+        table("range_tt", path, ["m1_vds"])
+
+
+def test_failing_deck_names_the_run(tmp_path):
+    run = Run("broken_tt", "broken deck\nV1 a 0 1\n.control\nlet x = nosuchvector + 1\necho \"x = $&x\"\n.endc\n.end\n")
+    with pytest.raises(SizingError, match="^broken_tt: "):
+        execute(run, tmp_path)
+
+
+def test_sizes_file_says_it_is_generated():
+    first = (root / "designs" / "amplifier" / "sizes.toml").read_text().splitlines()[0]
+    assert first == report.generated
+
+
+def test_sizes_file_is_what_the_generator_writes():
+    assert (root / "designs" / "amplifier" / "sizes.toml").read_text() == report.sizes_toml(sizes)
+
+
+def test_netlist_repeats_instances_and_has_no_multiplier():
+    text = design.netlist(sizes)
+    assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
+    assert text.count(".subckt truma_amplifier vdd vss iref vcm pd in out") == 1
+
+
+def document_number(pattern):
+    found = re.search(pattern, (root / "doc" / "sizing.rst").read_text())
+    assert found, pattern
+    return [float(value) for value in found.groups()]
+
+
+def test_eq6_against_hand_calculation_from_the_printed_figures():
+    predicted, lambda6, lambda8, veff = document_number(
+        r"of (\d+), with lambda6 = ([\d.]+) /V and lambda8 = ([\d.]+) /V from gds/ID and a mean Veff of M1 and M3 of ([\d.]+) V")
+    assert 4.4 / ((lambda6 + lambda8) * veff) == pytest.approx(predicted, rel=0.02)
+
+
+def test_eq6_function_against_hand_calculation():
+    devices = {
+        "M6": {"gds": 2e-6, "id": -100e-6, "vgs": 0.6, "vth": 0.4},
+        "M8": {"gds": 3e-6, "id": 100e-6, "vgs": 0.7, "vth": 0.5},
+        "M1": {"gds": 0, "id": 1, "vgs": 0.70, "vth": 0.52},
+        "M3": {"gds": 0, "id": 1, "vgs": 0.60, "vth": 0.40},
+    }
+    found = report.eq6(devices, 1.0, 500.0)
+    # lambda 0.02 and 0.03 /V, Veff 0.18 and 0.20 V
+    assert found["predicted"] == pytest.approx(4.4 / (0.05 * 0.19))
+    assert found["simulated"] == pytest.approx(200e3 / 500.0)
+
+
+def test_gm_target_against_hand_calculation():
+    gm, = document_number(r"gm = 1/\(F Ri\) = ([\d.]+) mS")
+    factor, = document_number(r"so F = ([\d.]+)\.")
+    assert gm * 1e-3 == pytest.approx(1 / (factor * method.target_ri), rel=1e-3)
+
+
+@pytest.fixture(scope="module")
+def tt_point(tmp_path_factory):
+    work = tmp_path_factory.mktemp("sizing")
+    probes = design.probes(sizes)
+    run = bench.amplifier_run("check_tt", design.netlist(sizes), probes, tt)
+    folder, text = execute(run, work)
+    return bench.point(run, text, probes)
+
+
+def test_gm_of_m1_against_the_target(tt_point):
+    devices, _ = tt_point
+    # the bias takes whole units, so M1 lands near and not on the target
+    factor, = document_number(r"so F = ([\d.]+)\.")
+    assert devices["M1"]["gm"] == pytest.approx(1 / (factor * method.target_ri), rel=0.15)
+
+
+def test_input_resistance_of_eq2_against_the_ac_run(tt_point):
+    devices, figures_tt = tt_point
+    conductance = sum(devices[device]["gm"] + devices[device]["gmbs"] for device in ("M1", "M3"))
+    assert 1 / conductance == pytest.approx(figures_tt["rcore_1meg"], rel=0.05)
+    assert figures_tt["rcore_1meg"] <= 1.1 * method.target_ri
+
+
+def test_largest_current_against_a_ramp(tmp_path):
+    positive, = document_number(r"\* - tt\n     - (\d+)\n")
+    probes = design.probes(sizes)
+    # a slow ramp to 20 uA past the limit, 1 uA a microsecond
+    top = (positive + 20) * 1e-6
+    run, names = bench.ramp_run("ramp_tt", design.netlist(sizes), probes, tt, top, top * 1e6 * 1e-6)
+    folder, _ = execute(run, tmp_path)
+    columns = table(run.name, folder / "ramp.txt")
+    current = columns["i_in"]
+
+    def state(value):
+        index = min(range(len(current)), key=lambda row: abs(current[row] - value))
+        return method.held(columns, probes, index)
+
+    assert state((positive - 2) * 1e-6)
+    assert not state((positive + 2) * 1e-6)
+
+
+def test_monte_carlo_sample_repeats_with_its_seed(tmp_path):
+    probes = design.probes(sizes)
+    netlist = design.netlist(sizes)
+    currents = []
+    for name, seed in (("first", 7), ("again", 7), ("other", 8)):
+        run = bench.amplifier_run(name, netlist, probes, tt, ac=False, seed=seed)
+        folder, text = execute(run, tmp_path)
+        currents.append(bench.point(run, text, probes, ac=False)[1]["iout"])
+    assert currents[0] == currents[1]
+    assert currents[2] != currents[0]

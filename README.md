@@ -54,6 +54,21 @@ A cell name follows from every field that differs from its default. A mirror wit
 
 `make trim` runs the bench of the Mirror trim study: the 1:1 nf4 mirror of each LVT device over output finger widths of 1.80 to 2.00 um at tt, ss_cold and ff_hot, simulated from the schematic view under the kit's ngspice start-up file.
 
+## Amplifier sizing
+
+`make sizing` sizes the core of the amplifier by the method of the reference paper, section 3, with ngspice and the kit's LVT devices, and writes `designs/amplifier/sizes.toml`, `doc/sizing.rst` and its plot `doc/sizing_curves.svg`. The amplifier description, `designs/amplifier/amplifier.py`, builds `truma_amplifier` from those sizes, one primitive a device group, and writes its subcircuit from the primitives' own SPICE views (`python designs/amplifier/amplifier.py [PATH]`).
+
+| Step | Code | Result |
+|---|---|---|
+| 1 | `truma.sizing.curves` | gm/W, ID/W, Vth and gmb/gm against VGS of one 2 um unit finger of each LVT device at VDS = 0.9 V, VSB = 0, tt |
+| 2, 3 | `Sizing.input_point` | Veff at 10 % of VDD, F from gmb/gm, gm = 1/(F Ri) for the target Ri |
+| 4 | `first_sizes`, `bias_current`, `bias`, `equalise` | W1, ID and W3; bias units for the current that M1 carries; the bias widths for 50 mV of margin; W3 swept for gm3 = gm1 |
+| 5 | `output_mirrors` | M5 to M8 raised for 50 mV of margin at every corner, 100 MHz and 3 sigma of at most 4.5 uA over 40 samples |
+| switch | `switch` | the narrowest input switch for 900 Ohm at every corner and at ss, -40 C and 1.71 V |
+| 6 | `trim` | M6 and M8 output finger widths for a gain of 1.00 and no output current at tt |
+
+Every ngspice run has one thread and a folder of its own under `build/sizing`, and runs go side by side, one process each. A missing, empty or garbled output stops the sizing with the name of the run.
+
 ## Guard-ring check
 
 `python -m truma.checks.rings GDS [CELL]` judges the guard rings of one cell, the top cell by default; `make rings` runs it on every built cell. Every connected tap region of one implant is a ring candidate: P+ tap is a `substrate` ring, or a `deep_nwell` ring inside deep n-well, and N+ tap an `nwell` ring.
