@@ -4,7 +4,7 @@ VENV := .venv
 RUN := PYTHONPATH=src $(VENV)/bin/python
 RINGS ?= build/gds/*.gds
 
-.PHONY: all cells check test rings trim sizing signoff clean
+.PHONY: all cells check test rings trim sizing removal signoff clean
 
 all: cells
 
@@ -15,6 +15,7 @@ $(VENV)/installed: pyproject.toml
 
 cells: $(VENV)/installed
 	$(RUN) -m truma.build --out build
+	$(RUN) designs/amplifier/amplifier.py build/spice/truma_amplifier.spice
 
 test: $(VENV)/installed
 	$(RUN) -m pytest -q tests
@@ -38,6 +39,10 @@ trim: $(VENV)/installed
 sizing: $(VENV)/installed
 	$(RUN) -m truma.sizing
 
+# outside CI: idd_pd at ff_hot with each power-down switch removed in turn, and with in left open
+removal: $(VENV)/installed
+	$(RUN) designs/amplifier/benches/removal.py build/removal
+
 signoff: cells
 	signoff run signoff/primitives.toml
 
@@ -46,6 +51,7 @@ check: cells
 	$(RUN) -m pytest -q tests
 	$(MAKE) --no-print-directory rings
 	signoff run signoff/primitives.toml
+	signoff run signoff/amplifier.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -22,67 +22,67 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
      - 2.095
      - 4
      - 0.5
-     - 81.4
+     - 71.4
    * - M2
      - ``nfet_01v8_lvt``
      - 2.095
      - 1
      - 0.5
-     - 21.7
+     - 19.3
    * - M3
      - ``pfet_01v8_lvt``
      - 4.425
      - 12
      - 0.5
-     - 81.4
+     - 71.4
    * - M4
      - ``pfet_01v8_lvt``
      - 4.425
      - 3
      - 0.5
-     - 21.5
+     - 19.1
    * - M5
      - ``pfet_01v8_lvt``
      - 4.98
-     - 96
+     - 48
      - 0.75
-     - 81.4
+     - 71.4
    * - M6
      - ``pfet_01v8_lvt``
-     - 4.52
-     - 96
+     - 4.7
+     - 48
      - 0.75
-     - 91.4
+     - 78.8
    * - M7
      - ``nfet_01v8_lvt``
-     - 4.905
-     - 41
+     - 4.79
+     - 21
      - 1
-     - 81.4
+     - 71.4
    * - M8
      - ``nfet_01v8_lvt``
-     - 4.97
-     - 41
+     - 4.86
+     - 21
      - 1
-     - 91.4
+     - 78.7
    * - M9
      - ``pfet_01v8``
      - 5
-     - 16
+     - 12
      - 1
-     - 21.7
+     - 19.3
    * - M10
      - ``pfet_01v8``
      - 5
-     - 16
+     - 12
      - 1
-     - 22.8
+     - 20.3
    * - M11
      - ``nfet_01v8``
      - 2
-     - 18
+     - 16
      - 1
-     - 21.5
+     - 19.1
    * - M12
      - ``nfet_01v8``
      - 2
@@ -92,23 +92,101 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
    * - M13
      - ``nfet_01v8``
      - 2
-     - 18
+     - 16
      - 1
-     - 22.8
+     - 20.3
    * - MS
      - ``nfet_01v8_lvt``
      - 5
-     - 12
+     - 16
      - 0.5
      - 0.0
    * - MH
      - ``pfet_01v8``
      - 5
-     - 8
+     - 16
+     - 0.5
+     - 150.2
+   * - MF
+     - ``nfet_01v8_lvt``
+     - 5
+     - 4
+     - 0.5
+     - 71.4
+   * - MPI
+     - ``pfet_01v8``
+     - 1
+     - 1
      - 0.15
-     - 172.8
+     - 0.0
+   * - MNI
+     - ``nfet_01v8``
+     - 0.5
+     - 1
+     - 0.15
+     - 0.0
+   * - MG5N
+     - ``nfet_01v8``
+     - 1
+     - 1
+     - 0.15
+     - 0.0
+   * - MG5P
+     - ``pfet_01v8``
+     - 1
+     - 1
+     - 0.15
+     - 0.0
+   * - MG7
+     - ``nfet_01v8``
+     - 1
+     - 1
+     - 0.15
+     - 0.0
+   * - MG1
+     - ``nfet_01v8_lvt``
+     - 1
+     - 1
+     - 0.15
+     - 0.0
+   * - MG3
+     - ``nfet_01v8_lvt``
+     - 1
+     - 1
+     - 0.15
+     - 0.0
+   * - MX
+     - ``nfet_01v8``
+     - 1
+     - 1
+     - 0.15
+     - 0.0
+   * - MR
+     - ``nfet_01v8``
+     - 1
+     - 1
+     - 0.15
+     - 0.0
+   * - MRP
+     - ``pfet_01v8``
+     - 1
+     - 1
+     - 0.15
+     - 0.0
+   * - MSE
+     - ``nfet_01v8``
+     - 0.42
+     - 1
+     - 0.15
+     - 0.0
+   * - MSI
+     - ``nfet_01v8``
+     - 0.42
+     - 1
+     - 2
+     - 0.0
 
-M1 is four units of M2 and M3 four units of M4 in one array each, so the bias branch carries a quarter of the input branch. M5 to M8 are drawn as two mirrors, M10 and M9 as a third, and M12, M11 and M13 as one array of 2.5 uA units. The input switch (MS) is the one ``nfet_01v8_lvt`` pass device of the architecture, its gate on ``vdd`` until the power-down devices exist. The header (MH) is the ``pfet_01v8`` that feeds H, sized for headroom only.
+M1 is four units of M2 and M3 four units of M4 in one array each, so the bias branch carries a quarter of the input branch. M5 to M8 are drawn as two mirrors, M10 and M9 as a third, and M12, M11 and M13 as one array of 2.5 uA units. The input switch (MS) is the one ``nfet_01v8_lvt`` pass device of the architecture. The header (MH) is the ``pfet_01v8`` that feeds H, sized for headroom and, at l = 0.5 um, for its leakage in power-down. The power-down and start-up devices that follow are not sized by the method; their sizes are fixed in the description.
 
 Steps
 -----
@@ -143,7 +221,7 @@ Veff of M1 and M3 is set to 10 % of VDD, 0.180 V, the lowest that the method all
 
 The mean gmb/gm of 0.189 gives 2 (1 + gmb/gm) = 2.378, nearer to 2.2 than to 2.0, so F = 2.2.
 
-The core's target input resistance is 550 Ohm, a little over half of the 1 kOhm row, so that the input switch, the rise of the core at the low supply and with ``vcm`` at 0.95 V (802 against 556 Ohm on the unsized schematic, the architecture, Power-down and start-up) and up to 10 % from extraction fit within the row. gm = 1/(F Ri) = 0.826 mS gives W1 = 8.82 um and ID = 84.3 uA. The bias array takes whole 2.5 uA units, and M1 carries less than four times M2 because its VDS is lower (3.77 times in run ``current_tt``), so the units of M11 and M13 are set for that ratio. The input branch then carries 81.4 uA.
+The core's target input resistance is 600 Ohm, a little over half of the 1 kOhm row, so that the input switch, the rise of the core at the low supply and with ``vcm`` at 0.95 V (802 against 556 Ohm on the unsized schematic, the architecture, Power-down and start-up) and up to 10 % from extraction fit within the row. gm = 1/(F Ri) = 0.758 mS gives W1 = 8.08 um and ID = 77.3 uA. The bias array takes whole 2.5 uA units, and M1 carries less than four times M2 because its VDS is lower (3.75 times in run ``current_tt``), so the units of M11 and M13 are set for that ratio. The input branch then carries 71.4 uA.
 
 gm1 and gm3 are equalised by a sweep of W3 at tt, with M5 to M8 held at four times the width of M3 and M1 so that M3 saturates during the sweep:
 
@@ -154,46 +232,46 @@ gm1 and gm3 are equalised by a sweep of W3 at tt, with M5 to M8 held at four tim
      - gm1 (mS)
      - gm3 (mS)
    * - 30.32
-     - 0.7556
-     - 0.5903
+     - 0.7116
+     - 0.5509
    * - 32.24
-     - 0.7565
-     - 0.6088
+     - 0.7125
+     - 0.5677
    * - 34.12
-     - 0.7574
-     - 0.6260
+     - 0.7133
+     - 0.5833
    * - 36.04
-     - 0.7581
-     - 0.6427
+     - 0.7139
+     - 0.5984
    * - 37.92
-     - 0.7588
-     - 0.6583
+     - 0.7145
+     - 0.6125
    * - 39.80
-     - 0.7594
-     - 0.6733
+     - 0.7150
+     - 0.6260
    * - 41.70
-     - 0.7610
-     - 0.6749
+     - 0.7167
+     - 0.6272
    * - 43.62
-     - 0.7615
-     - 0.6889
+     - 0.7172
+     - 0.6399
    * - 45.48
-     - 0.7620
-     - 0.7021
+     - 0.7176
+     - 0.6517
    * - 47.40
-     - 0.7624
-     - 0.7151
+     - 0.7179
+     - 0.6634
    * - 49.32
-     - 0.7628
-     - 0.7277
+     - 0.7182
+     - 0.6746
    * - 51.18
-     - 0.7631
-     - 0.7394
+     - 0.7185
+     - 0.6852
    * - 53.10
-     - 0.7634
-     - 0.7512
+     - 0.7188
+     - 0.6957
 
-The kept width gives gm1 = 0.7634 mS and gm3 = 0.7512 mS (run ``equalise12_tt``).
+The kept width gives gm1 = 0.7188 mS and gm3 = 0.6957 mS (run ``equalise12_tt``).
 
 Bias devices
 ~~~~~~~~~~~~
@@ -210,43 +288,43 @@ The bias devices take the least widths for which every bias device keeps 50 mV o
      - Runs
    * - 1
      - 4
-     - 1
-     - 38
+     - 17
+     - 47
      - ``bias00_tt`` to ``bias00_ff_hot``
    * - 2
      - 8
-     - 35
-     - 56
+     - 49
+     - 65
      - ``bias01_tt`` to ``bias01_ff_hot``
    * - 3
      - 12
-     - 50
      - 64
+     - 73
      - ``bias02_tt`` to ``bias02_ff_hot``
    * - 4
      - 16
-     - 59
-     - 68
+     - 72
+     - 78
      - ``bias03_tt`` to ``bias03_ff_hot``
    * - 6
      - 24
-     - 69
-     - 74
+     - 82
+     - 83
      - ``bias04_tt`` to ``bias04_ff_hot``
    * - 8
      - 32
-     - 76
-     - 77
+     - 88
+     - 86
      - ``bias05_tt`` to ``bias05_ff_hot``
    * - 12
      - 48
-     - 83
-     - 80
+     - 95
+     - 90
      - ``bias06_tt`` to ``bias06_ff_hot``
    * - 16
      - 64
-     - 87
-     - 82
+     - 99
+     - 92
      - ``bias07_tt`` to ``bias07_ff_hot``
 
 Output mirrors
@@ -263,43 +341,43 @@ M5 and M7 start as M3 and M1, and M6 and M8 equal them by eq. (1) for a gain of 
      - Runs
    * - 2
      - 0.5
-     - 50
+     - 60
      - ``mirrors_pmos00_tt to mirrors_pmos00_ff_hot``
    * - 3
      - 0.5
-     - 73
+     - 83
      - ``mirrors_pmos01_tt to mirrors_pmos01_ff_hot``
    * - 4
      - 0.5
-     - 89
+     - 99
      - ``mirrors_pmos02_tt to mirrors_pmos02_ff_hot``
    * - 6
      - 0.5
-     - 110
+     - 120
      - ``mirrors_pmos03_tt to mirrors_pmos03_ff_hot``
    * - 8
      - 0.5
-     - 125
+     - 135
      - ``mirrors_pmos04_tt to mirrors_pmos04_ff_hot``
    * - 2
      - 0.75
-     - 17
+     - 28
      - ``mirrors_pmos05_tt to mirrors_pmos05_ff_hot``
    * - 3
      - 0.75
-     - 40
+     - 51
      - ``mirrors_pmos06_tt to mirrors_pmos06_ff_hot``
    * - 4
      - 0.75
-     - 56
+     - 66
      - ``mirrors_pmos07_tt to mirrors_pmos07_ff_hot``
    * - 6
      - 0.75
-     - 78
+     - 87
      - ``mirrors_pmos08_tt to mirrors_pmos08_ff_hot``
    * - 8
      - 0.75
-     - 92
+     - 102
      - ``mirrors_pmos09_tt to mirrors_pmos09_ff_hot``
 
 .. list-table::
@@ -311,102 +389,102 @@ M5 and M7 start as M3 and M1, and M6 and M8 equal them by eq. (1) for a gain of 
      - Runs
    * - 2
      - 0.5
-     - 91
+     - 95
      - ``mirrors_nmos00_tt to mirrors_nmos00_ff_hot``
    * - 4
      - 0.5
-     - 143
+     - 147
      - ``mirrors_nmos01_tt to mirrors_nmos01_ff_hot``
    * - 6
      - 0.5
-     - 163
+     - 166
      - ``mirrors_nmos02_tt to mirrors_nmos02_ff_hot``
    * - 8
      - 0.5
-     - 176
+     - 179
      - ``mirrors_nmos03_tt to mirrors_nmos03_ff_hot``
    * - 12
      - 0.5
-     - 193
+     - 196
      - ``mirrors_nmos04_tt to mirrors_nmos04_ff_hot``
    * - 16
      - 0.5
-     - 205
+     - 207
      - ``mirrors_nmos05_tt to mirrors_nmos05_ff_hot``
    * - 2
      - 0.75
-     - 112
+     - 117
      - ``mirrors_nmos06_tt to mirrors_nmos06_ff_hot``
    * - 4
      - 0.75
-     - 165
+     - 169
      - ``mirrors_nmos07_tt to mirrors_nmos07_ff_hot``
    * - 6
      - 0.75
-     - 186
+     - 189
      - ``mirrors_nmos08_tt to mirrors_nmos08_ff_hot``
    * - 8
      - 0.75
-     - 199
+     - 202
      - ``mirrors_nmos09_tt to mirrors_nmos09_ff_hot``
    * - 12
      - 0.75
-     - 216
+     - 219
      - ``mirrors_nmos10_tt to mirrors_nmos10_ff_hot``
    * - 16
      - 0.75
-     - 227
+     - 230
      - ``mirrors_nmos11_tt to mirrors_nmos11_ff_hot``
    * - 2
      - 1
-     - 125
+     - 130
      - ``mirrors_nmos12_tt to mirrors_nmos12_ff_hot``
    * - 4
      - 1
-     - 176
+     - 181
      - ``mirrors_nmos13_tt to mirrors_nmos13_ff_hot``
    * - 6
      - 1
-     - 198
+     - 201
      - ``mirrors_nmos14_tt to mirrors_nmos14_ff_hot``
    * - 8
      - 1
-     - 211
+     - 214
      - ``mirrors_nmos15_tt to mirrors_nmos15_ff_hot``
    * - 12
      - 1
-     - 228
+     - 231
      - ``mirrors_nmos16_tt to mirrors_nmos16_ff_hot``
    * - 16
      - 1
-     - 239
+     - 242
      - ``mirrors_nmos17_tt to mirrors_nmos17_ff_hot``
    * - 2
      - 1.5
-     - 135
+     - 140
      - ``mirrors_nmos18_tt to mirrors_nmos18_ff_hot``
    * - 4
      - 1.5
-     - 187
+     - 191
      - ``mirrors_nmos19_tt to mirrors_nmos19_ff_hot``
    * - 6
      - 1.5
-     - 212
+     - 215
      - ``mirrors_nmos20_tt to mirrors_nmos20_ff_hot``
    * - 8
      - 1.5
-     - 224
+     - 227
      - ``mirrors_nmos21_tt to mirrors_nmos21_ff_hot``
    * - 12
      - 1.5
-     - 241
+     - 244
      - ``mirrors_nmos22_tt to mirrors_nmos22_ff_hot``
    * - 16
      - 1.5
-     - 252
+     - 255
      - ``mirrors_nmos23_tt to mirrors_nmos23_ff_hot``
 
-Pairs that pass both are tried in order of gate area until every device keeps 50 mV at every corner, the bandwidth is at least 100 MHz at every corner and 40 fixed-seed Monte Carlo samples at tt (seeds 1 to 40) give 3 sigma of at most 4.5 uA, which leaves 0.5 uA of the 5 uA row to the trim. The mean is left to the trim.
+Pairs of passing options are tried in order of the PMOS mirror's area, each with the least NMOS option of at least 0.5 times that area, because the PMOS mirror carries most of the mismatch. A pair must keep every device at 50 mV of margin and the bandwidth at 110 MHz or more at every corner, which leaves 10 % of the 100 MHz row to extraction. Each such pair is judged by 40 fixed-seed Monte Carlo samples at tt (seeds 1 to 40) until 3 sigma is at most 4.5 uA, which leaves 0.5 uA of the 5 uA row to the trim, and otherwise the pair with the least sigma is kept. The mean is left to the trim.
 
 .. list-table::
    :header-rows: 1
@@ -418,48 +496,43 @@ Pairs that pass both are tried in order of gate area until every device keeps 50
      - Least bandwidth (MHz)
      - Offset mean / sigma (uA)
      - Runs
+   * - 2 at 0.5
+     - 2 at 1
+     - 173
+     - 63
+     - 242
+     - -11.29 / 2.11
+     - ``pair00_tt to pair00_ff_hot``
    * - 3 at 0.5
      - 12 at 0.5
      - 260
-     - 59
-     - 301
-     - -12.99 / 2.65
-     - ``pair00_tt to pair00_ff_hot``
+     - 64
+     - 216
+     - -12.16 / 2.45
+     - ``pair01_tt to pair01_ff_hot``
    * - 4 at 0.5
      - 6 at 0.75
      - 326
-     - 59
-     - 265
-     - -17.13 / 2.45
-     - ``pair01_tt to pair01_ff_hot``
+     - 64
+     - 190
+     - -15.89 / 2.23
+     - ``pair02_tt to pair02_ff_hot``
    * - 6 at 0.5
      - 6 at 1
      - 520
-     - 59
-     - 194
-     - -20.81 / 1.67
-     - ``pair02_tt to pair02_ff_hot``
-   * - 8 at 0.5
-     - 12 at 0.75
-     - 651
-     - 59
-     - 168
-     - -22.73 / 1.73
+     - 64
+     - 144
+     - -19.18 / 1.53
      - ``pair03_tt to pair03_ff_hot``
-   * - 4 at 0.75
-     - 8 at 1
-     - 746
-     - 57
-     - 137
-     - -5.44 / 1.70
+   * - 3 at 0.75
+     - 6 at 1
+     - 560
+     - 52
+     - 125
+     - -4.48 / 1.35
      - ``pair04_tt to pair04_ff_hot``
-   * - 6 at 0.75
-     - 12 at 1
-     - 1119
-     - 59
-     - 102
-     - -6.76 / 1.32
-     - ``pair05_tt to pair05_ff_hot``
+
+The kept pair gives 3 sigma = 4.05 uA, within the budget of 4.5 uA (runs ``offset04_tt_seed01 to offset04_tt_seed40``).
 
 Input switch
 ~~~~~~~~~~~~
@@ -476,52 +549,52 @@ The switch is the narrowest of the sweep that keeps the whole input at 900 Ohm o
      - ss_cold, 1.71 V (Ohm)
      - Least bandwidth (MHz)
    * - 20
-     - 536 / 922
-     - 507 / 896
-     - 559 / 947
-     - 569 / 1303
-     - 102
+     - 586 / 972
+     - 563 / 951
+     - 608 / 996
+     - 658 / 1385
+     - 137
    * - 40
-     - 536 / 729
-     - 507 / 702
-     - 559 / 753
-     - 569 / 936
-     - 102
+     - 586 / 779
+     - 563 / 757
+     - 608 / 802
+     - 658 / 1022
+     - 131
    * - 60
-     - 536 / 665
-     - 507 / 637
-     - 559 / 689
-     - 569 / 814
-     - 102
+     - 585 / 714
+     - 563 / 692
+     - 608 / 737
+     - 658 / 900
+     - 125
    * - 80
-     - 536 / 633
-     - 507 / 605
-     - 559 / 656
-     - 569 / 752
-     - 101
+     - 585 / 682
+     - 563 / 660
+     - 608 / 705
+     - 658 / 840
+     - 120
    * - 100
-     - 536 / 614
-     - 507 / 585
-     - 559 / 637
-     - 569 / 716
-     - 100
+     - 585 / 663
+     - 563 / 640
+     - 608 / 685
+     - 658 / 804
+     - 116
    * - 120
-     - 536 / 601
-     - 507 / 572
-     - 559 / 624
-     - 569 / 691
-     - 99
+     - 585 / 650
+     - 563 / 627
+     - 608 / 672
+     - 658 / 779
+     - 113
    * - 160
-     - 536 / 585
-     - 507 / 556
-     - 559 / 608
-     - 569 / 661
-     - 96
+     - 585 / 634
+     - 563 / 611
+     - 608 / 656
+     - 658 / 749
+     - 107
 
 Gain trim
 ~~~~~~~~~
 
-With equal areas the gain at tt is 1.0231 and the output current with no input -7.04 uA (run ``equal_tt``). The output finger widths of M6 and M8 are swept apart by 1 % steps at tt, and the two targets, a gain of 1.00 and no output current, are solved from the slopes, 3 times from each result in turn. The best of the grid points around the last solution gives a gain of 0.9997 and 0.008 uA (run ``trimmed07_tt``).
+With equal areas the gain at tt is 1.0121 and the output current with no input -4.45 uA (run ``equal_tt``). The output finger widths of M6 and M8 are swept apart by 1 % steps at tt, and the two targets, a gain of 1.00 and no output current, are solved from the slopes, 3 times from each result in turn. The best of the grid points around the last solution gives a gain of 1.0000 and -0.038 uA (run ``trimmed04_tt``).
 
 Results
 -------
@@ -541,42 +614,42 @@ On the sized core with its switch and header, one run a corner:
      - Supply (uA)
    * - tt
      - ``final_tt``
-     - 0.9997
-     - 536
-     - 665
-     - 111
-     - 0.01
-     - 218
+     - 1.0000
+     - 585
+     - 682
+     - 131
+     - -0.04
+     - 190
    * - ss_cold
      - ``final_ss_cold``
-     - 0.9811
-     - 507
-     - 637
-     - 115
-     - 5.14
-     - 186
+     - 0.9847
+     - 562
+     - 659
+     - 141
+     - 3.81
+     - 162
    * - ff_hot
      - ``final_ff_hot``
-     - 1.0161
-     - 559
-     - 689
-     - 106
-     - -6.06
-     - 243
+     - 1.0148
+     - 608
+     - 705
+     - 122
+     - -4.47
+     - 212
    * - ss_cold_1v71
      - ``final_ss_cold_1v71``
-     - 0.9793
-     - 568
-     - 813
-     - 104
-     - 6.89
-     - 165
+     - 0.9847
+     - 657
+     - 839
+     - 124
+     - 5.16
+     - 142
 
-The core's input resistance must stay within the target plus 10 %, 605 Ohm, and the gain within 0.9 to 1.1 at the three corners. The supply counts the ``vdd`` and ``vcm`` currents.
+The core's input resistance must stay within the target plus 10 %, 660 Ohm, and the gain within 0.9 to 1.1 at the three corners. The supply counts the ``vdd`` and ``vcm`` currents.
 
-Ai Ro/Ri at tt is 34 with Ro = 1/(gds6 + gds8) = 18.2 kOhm, against eq. (6), 4.4/((lambda6 + lambda8) Veff), of 42, with lambda6 = 0.369 /V and lambda8 = 0.232 /V from gds/ID and a mean Veff of M1 and M3 of 0.173 V (run ``final_tt``).
+Ai Ro/Ri at tt is 41 with Ro = 1/(gds6 + gds8) = 24.0 kOhm, against eq. (6), 4.4/((lambda6 + lambda8) Veff), of 52, with lambda6 = 0.327 /V and lambda8 = 0.202 /V from gds/ID and a mean Veff of M1 and M3 of 0.162 V (run ``final_tt``).
 
-Monte Carlo after the trim, 40 samples at tt: output current mean 0.25 uA, sigma 1.35 uA, so mean plus or minus 3 sigma reaches 4.30 uA (runs ``offset_final_tt_seed01 to offset_final_tt_seed40``).
+Monte Carlo after the trim, 40 samples at tt: output current mean -0.10 uA, sigma 1.27 uA, so mean plus or minus 3 sigma reaches 3.91 uA against the 5 uA of the offset row (runs ``offset_final_tt_seed01 to offset_final_tt_seed40``).
 
 VDS minus VDSAT
 ~~~~~~~~~~~~~~~
@@ -591,59 +664,59 @@ Every device that should saturate, in mV, at each corner. The switch and the hea
      - ss_cold
      - ff_hot
    * - M1
-     - 246
-     - 78
-     - 399
+     - 212
+     - 52
+     - 359
    * - M2
-     - 534
-     - 614
-     - 466
-   * - M3
-     - 238
-     - 228
-     - 242
-   * - M4
-     - 393
-     - 632
-     - 175
-   * - M5
-     - 382
+     - 531
      - 610
-     - 176
+     - 462
+   * - M3
+     - 207
+     - 202
+     - 206
+   * - M4
+     - 390
+     - 629
+     - 172
+   * - M5
+     - 402
+     - 629
+     - 197
    * - M6
-     - 804
-     - 836
-     - 773
+     - 782
+     - 821
+     - 746
    * - M7
-     - 429
-     - 506
-     - 363
+     - 445
+     - 521
+     - 380
    * - M8
-     - 834
-     - 846
-     - 826
+     - 821
+     - 838
+     - 809
    * - M10
-     - 958
-     - 1094
-     - 840
+     - 963
+     - 1098
+     - 846
    * - M9
-     - 87
-     - 59
-     - 115
+     - 93
+     - 64
+     - 121
    * - M12
      - 549
      - 627
      - 484
    * - M11
-     - 257
-     - 84
-     - 414
+     - 268
+     - 93
+     - 428
    * - M13
-     - 658
-     - 555
-     - 751
+     - 647
+     - 545
+     - 738
 
-The least margin is 59 mV, against 50 mV.
+The least margin is 52 mV, against 50 mV.
 
 gm/ID of the output devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -658,13 +731,13 @@ The ``startup`` bench takes the largest of these for its 2 % band.
      - ss_cold
      - ff_hot
    * - M6
-     - 14.43
-     - 17.51
-     - 12.60
+     - 13.15
+     - 16.45
+     - 11.28
    * - M8
-     - 20.04
-     - 23.40
-     - 17.70
+     - 18.12
+     - 21.42
+     - 16.00
 
 Input range
 ~~~~~~~~~~~
@@ -679,21 +752,21 @@ A DC sweep of the input current from -400 to 400 uA in 1 uA steps at each corner
      - Negative (uA)
      - Run
    * - tt
-     - 262
+     - 267
      - -400 (end of sweep)
      - ``range_tt``
    * - ss_cold
-     - 205
-     - -286
+     - 212
+     - -123
      - ``range_ss_cold``
    * - ff_hot
-     - 306
+     - 309
      - -400 (end of sweep)
      - ``range_ff_hot``
 
-The largest input current of either sign is 205 uA.
+The largest input current of either sign is 123 uA.
 
 Runs
 ----
 
-``make sizing`` made 514 ngspice runs, each with one thread in a folder of its own.
+``make sizing`` made 471 ngspice runs, each with one thread in a folder of its own.

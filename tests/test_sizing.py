@@ -189,7 +189,7 @@ def test_largest_current_against_a_ramp(tmp_path):
 
     def state(value):
         index = min(range(len(current)), key=lambda row: abs(current[row] - value))
-        return method.held(columns, probes, index)
+        return method.held(columns, probes, index, design.switching)
 
     assert state((positive - 2) * 1e-6)
     assert not state((positive + 2) * 1e-6)
@@ -205,3 +205,24 @@ def test_monte_carlo_sample_repeats_with_its_seed(tmp_path):
         currents.append(bench.point(run, text, probes, ac=False)[1]["iout"])
     assert currents[0] == currents[1]
     assert currents[2] != currents[0]
+
+
+def columns_of(vds, vdsat, vgs=0.5, vbs=0.0):
+    return {"m1_vds": [vds], "m1_vdsat": [vdsat], "m1_vgs": [vgs], "m1_vbs": [vbs]}
+
+
+@pytest.mark.parametrize("values, held", [
+    (dict(vds=0.2001, vdsat=0.2), True),
+    (dict(vds=0.1999, vdsat=0.2), False),
+    (dict(vds=-0.1999, vdsat=-0.2), False),
+    (dict(vds=1.0, vdsat=0.2, vgs=1.8009), True),
+    (dict(vds=1.0, vdsat=0.2, vgs=1.8011), False),
+    (dict(vds=1.0, vdsat=0.2, vgs=-0.8011), False),
+    (dict(vds=0.5, vdsat=0.2, vgs=0.5, vbs=-1.3011), False),
+])
+def test_held_just_past_each_limit(values, held):
+    assert method.held(columns_of(**values), {"M1": ["path"]}, 0, set()) is held
+
+
+def test_held_skips_saturation_of_switches():
+    assert method.held(columns_of(0.01, 0.2), {"M1": ["path"]}, 0, {"M1"})

@@ -9,7 +9,8 @@ from truma.primitives.unit import UnitTransistor, well_ports
 from truma.views import spice
 
 name = "truma_amplifier"
-ports = ("vdd", "vss", "iref", "vcm", "pd", "in", "out")
+# h, g5 and g7 are ports so that the benches can probe the output branch
+ports = ("vdd", "vss", "iref", "vcm", "pd", "in", "out", "h", "g5", "g7")
 sizes_path = Path(__file__).with_name("sizes.toml")
 
 # M1 is four units of M2 and M3 four of M4, so the bias branch carries a quarter of the input branch
@@ -46,7 +47,7 @@ def groups(sizes):
               {"da": "g1", "ga": "g1", "sa": "vcm", "db": "g5", "gb": "g1", "sb": "x", "b": "vcm", "nwell": "vdd"},
               {"M1": "MB", "M2": "MA"}),
         Group("m3_m4", UnitArray(unit("pfet_01v8_lvt", core["m3"]), input_pattern),
-              {"da": "g3", "ga": "g3", "sa": "vcm", "db": "g7", "gb": "g3", "sb": "x", "b": "vcm"},
+              {"da": "g3", "ga": "g3", "sa": "vcm", "db": "d3", "gb": "g3", "sb": "x", "b": "vcm"},
               {"M3": "MB", "M4": "MA"}),
         Group("m5_m6", Mirror(unit("pfet_01v8_lvt", sizes["m5_m6"]), output_w=sizes["m5_m6"]["output_w"]),
               {"in": "g5", "out": "out", "s": "h", "b": "vdd"},
@@ -61,14 +62,40 @@ def groups(sizes):
               {"da": "iref", "ga": "iref", "sa": "vss", "db": "g3", "gb": "iref", "sb": "vss",
                "dc": "pbias", "gc": "iref", "sc": "vss", "b": "vss"},
               {"M12": "MA", "M11": "MB", "M13": "MC"}),
-        # the gate goes to the complement of pd once the power-down devices exist
         Group("switch", unit("nfet_01v8_lvt", sizes["switch"]),
-              {"d": "in", "g": "vdd", "s": "x", "b": "vss"},
+              {"d": "in", "g": "enable", "s": "x", "b": "vss"},
               {"MS": "M1"}),
         Group("header", unit("pfet_01v8", sizes["header"]),
               {"d": "h", "g": "pd", "s": "vdd", "b": "vdd"},
               {"MH": "M1"}),
-    ]
+    ] + [Group(name, UnitTransistor(device, w=w, l=l, fingers=fingers), nets | {"b": "vdd" if device.startswith("p") else "vss"},
+               {paper: "M1"})
+         for name, paper, device, w, l, fingers, nets in parking]
+
+
+# power-down and start-up devices: group, device name, kind, w and l in um, fingers, nets
+parking = (
+    # M3 would leak from X, parked at Y, into G7 at ff and 85 C (about 0.6 uA), so its drain is cut in power-down
+    ("foot", "MF", "nfet_01v8_lvt", 5.0, 0.5, 4, {"d": "d3", "g": "enable", "s": "g7"}),
+    ("inverter_p", "MPI", "pfet_01v8", 1.0, 0.15, 1, {"d": "enable", "g": "pd", "s": "vdd"}),
+    ("inverter_n", "MNI", "nfet_01v8", 0.5, 0.15, 1, {"d": "enable", "g": "pd", "s": "vss"}),
+    # G5 follows H, which drifts to mid-supply with the header off, so both halves of a gate
+    ("gate5_n", "MG5N", "nfet_01v8", 1.0, 0.15, 1, {"d": "g5", "g": "pd", "s": "h"}),
+    ("gate5_p", "MG5P", "pfet_01v8", 1.0, 0.15, 1, {"d": "g5", "g": "enable", "s": "h"}),
+    ("park7", "MG7", "nfet_01v8", 1.0, 0.15, 1, {"d": "g7", "g": "pd", "s": "vss"}),
+    ("park1", "MG1", "nfet_01v8_lvt", 1.0, 0.15, 1, {"d": "g1", "g": "pd", "s": "vcm"}),
+    ("park3", "MG3", "nfet_01v8_lvt", 1.0, 0.15, 1, {"d": "g3", "g": "pd", "s": "vcm"}),
+    ("clamp", "MX", "nfet_01v8", 1.0, 0.15, 1, {"d": "x", "g": "pd", "s": "vcm"}),
+    ("shunt", "MR", "nfet_01v8", 1.0, 0.15, 1, {"d": "iref", "g": "pd", "s": "vss"}),
+    ("pullup", "MRP", "pfet_01v8", 1.0, 0.15, 1, {"d": "pbias", "g": "enable", "s": "vdd"}),
+    # start-up: while M10 carries nothing pbias sits high and feeds iref; at the operating point pbias lies
+    # below iref, which leaves the injector off
+    ("enabler", "MSE", "nfet_01v8", 0.42, 0.15, 1, {"d": "vdd", "g": "enable", "s": "kick"}),
+    ("injector", "MSI", "nfet_01v8", 0.42, 2.0, 1, {"d": "kick", "g": "pbias", "s": "iref"}),
+)
+
+# devices that run as switches, in triode or off, and are not held to a saturation margin
+switching = {"MS", "MH"} | {paper for _, paper, *_ in parking}
 
 
 def load(path=sizes_path):

@@ -2,8 +2,15 @@ from truma.sizing.ngspice import Run, SizingError, figures, lib_line
 
 quantities_summed = ("id", "gm", "gmbs", "gds")
 quantities_first = ("vdsat", "vds", "vgs", "vth")
-# devices meant to run in triode: the input switch and the supply header
-switches = ("MS", "MH")
+
+
+def instance(netlist):
+    """The amplifier instance, each port on a net of its own name, from the netlist's last subcircuit."""
+    heads = [line.split() for line in netlist.splitlines() if line.lower().startswith(".subckt")]
+    if not heads:
+        raise SizingError("the amplifier netlist holds no subcircuit")
+    name, *ports = heads[-1][1:]
+    return f"Xamp {' '.join(ports)} {name}"
 
 
 def header(title, corner, seed=None):
@@ -22,7 +29,6 @@ def header(title, corner, seed=None):
         "Vsense load out 0",
         "RL load rail 1k",
         "Vrail rail 0 0.9",
-        "Xamp vdd vss iref vcm pd in out truma_amplifier",
     ]
 
 
@@ -64,7 +70,7 @@ ac_figures = ("gain_100k", "f3db", "rin_1meg", "rcore_1meg")
 
 def amplifier_run(name, netlist, probes, corner, ac=True, seed=None):
     """Operating point, and the small-signal figures with an AC current of 1 into in."""
-    lines = header(f"sizing run {name} at {corner.name}", corner, seed)
+    lines = header(f"sizing run {name} at {corner.name}", corner, seed) + [instance(netlist)]
     lines += ["Iin 0 in dc 0 ac 1", ".control", "set num_threads=1", "op"]
     lines += operating_point(probes)
     if ac:
@@ -87,9 +93,9 @@ def point(run, text, probes, ac=True):
     return devices, bench
 
 
-def margins(devices):
-    """VDS minus VDSAT by magnitude of every device that is meant to saturate."""
-    return {device: abs(values["vds"]) - abs(values["vdsat"]) for device, values in devices.items() if device not in switches}
+def margins(devices, switching):
+    """VDS minus VDSAT by magnitude of every device that is meant to saturate, which the switching ones are not."""
+    return {device: abs(values["vds"]) - abs(values["vdsat"]) for device, values in devices.items() if device not in switching}
 
 
 def sweep_run(name, netlist, probes, corner, low, high, step):
@@ -104,7 +110,7 @@ def ramp_run(name, netlist, probes, corner, top, duration):
 
 
 def terminal_run(name, netlist, probes, corner, source, analysis, output, scale=""):
-    lines = header(f"sizing {name} at {corner.name}", corner) + [source]
+    lines = header(f"sizing {name} at {corner.name}", corner) + [instance(netlist), source]
     vectors = {f"{device.lower()}_{quantity}": f"@m.xamp.{paths[0]}[{quantity}]"
                for device, paths in probes.items() for quantity in ("vds", "vdsat", "vgs", "vbs")}
     lines.append(".save " + " ".join(vectors.values()))

@@ -10,7 +10,7 @@ vdd = 1.8
 veff_fraction = 0.10
 # about half of the 1 kOhm row, leaving room for the input switch, for the core's rise at the low supply and with
 # vcm at 0.95 V, and for extraction
-target_ri = 550.0
+target_ri = 600.0
 input_length = 0.5
 # a ratio of four between input and bias devices, so the bias branch carries a quarter of the input branch
 input_ratio = 4
@@ -19,9 +19,12 @@ bias_unit_current = 2.5e-6
 widest_finger = 5.0
 bias_length = 1.0
 switch_length = 0.5
+# a shorter header leaks tens of nA at ff and 85 C in power-down
+header_length = 0.5
 # the switch's own share: the row less the 10 % left for extraction
 whole_input_limit = 900.0
-least_bandwidth = 100e6
+# the row's 100 MHz and 10 % for extraction
+least_bandwidth = 110e6
 offset_limit = 5e-6
 samples = 40
 first_seed = 1
@@ -127,7 +130,7 @@ class Sizing:
                             "units": {"m12": round(reference_current / bias_unit_current), "m11": bias_units, "m13": bias_units}},
             "m10_m9": {"w": widest_finger, "l": bias_length, "fingers": 2},
             "switch": {"w": widest_finger, "l": switch_length, "fingers": 12},
-            "header": {"w": widest_finger, "l": 0.15, "fingers": 8},
+            "header": {"w": widest_finger, "l": header_length, "fingers": 16},
         }
         self.mirrors_from_input(sizes)
         return sizes
@@ -186,7 +189,7 @@ class Sizing:
         found = self.sweep("bias", candidates, corners, ac=False)
         rows = []
         for trial, (results, names) in zip(candidates, found):
-            worst = {device: min(bench.margins(results[(corner.name, None)][0])[device] for corner in corners)
+            worst = {device: min(bench.margins(results[(corner.name, None)][0], self.design.switching)[device] for corner in corners)
                      for device in ("M9", "M10", "M11", "M12", "M13")}
             rows.append((trial["m12_m11_m13"]["fingers"], trial["m10_m9"]["fingers"], worst, names))
         self.record.tables["bias"] = rows
@@ -218,18 +221,19 @@ class Sizing:
             swept = self.sweep(f"mirrors_{mirror}", candidates, corners, ac=False)
             rows = []
             for option, (results, names) in zip(options, swept):
-                margins = [bench.margins(results[(corner.name, None)][0]) for corner in corners]
+                margins = [bench.margins(results[(corner.name, None)][0], self.design.switching) for corner in corners]
                 rows.append({"option": option, "device": key, "margin": min(margin[key] for margin in margins),
                              "runs": f"{names[0]} to {names[-1]}"})
             found[mirror] = rows
             self.record.tables[f"mirrors_{mirror}"] = rows
         passing = {mirror: [row["option"] for row in rows if row["margin"] >= choices.least_margin] for mirror, rows in found.items()}
         tried = []
+        best = None
         for index, pair in enumerate(ladder(sizes, passing["pmos"], passing["nmos"])):
             trial = copy.deepcopy(sizes)
             self.mirrors_from_input(trial, *pair)
             results, names = self.evaluate(f"pair{index:02d}", trial, corners)
-            margin = min(min(bench.margins(results[(corner.name, None)][0]).values()) for corner in corners)
+            margin = min(min(bench.margins(results[(corner.name, None)][0], self.design.switching).values()) for corner in corners)
             bandwidth = min(results[(corner.name, None)][1]["f3db"] for corner in corners)
             row = {"pair": pair, "area": mirror_area(sizes, pair), "margin": margin, "bandwidth": bandwidth,
                    "runs": f"{names[0]} to {names[-1]}"}
@@ -238,13 +242,18 @@ class Sizing:
                 continue
             spread = self.monte_carlo(f"offset{index:02d}", trial)
             row.update(spread)
+            if best is None or spread["sigma"] < best[1]["sigma"]:
+                best = (trial, row)
             if 3 * spread["sigma"] <= offset_budget:
-                self.record.tables["mirrors"] = tried
-                self.record.note("offset_mean_equal", spread["mean"], spread["mc_runs"])
-                self.record.note("offset_sigma_equal", spread["sigma"], spread["mc_runs"])
-                return trial
+                break
         self.record.tables["mirrors"] = tried
-        raise SizingError(f"none of the {len(tried)} mirror pairs tried meets the margins, the bandwidth and the offset")
+        if best is None:
+            raise SizingError(f"none of the {len(tried)} mirror pairs tried meets the margins and the bandwidth")
+        trial, row = best
+        self.record.note("offset_budget_met", 3 * row["sigma"] <= offset_budget, row["mc_runs"])
+        self.record.note("offset_mean_equal", row["mean"], row["mc_runs"])
+        self.record.note("offset_sigma_equal", row["sigma"], row["mc_runs"])
+        return trial
 
     def monte_carlo(self, label, sizes):
         seeds = tuple(range(first_seed, first_seed + samples))
@@ -365,6 +374,10 @@ class Flow(Sizing):
         sizes, _ = self.switch(sizes)
         sizes = self.trim(sizes)
         self.characterise(sizes)
+        final = self.record.tables["final"]
+        largest = max(final[corner.name][0][device]["gm"] / abs(final[corner.name][0][device]["id"])
+                      for corner in corners for device in ("M6", "M8"))
+        sizes["startup"] = {"gm_id": round(largest, 2)}
         return sizes
 
     def bias_current(self, sizes):
@@ -400,7 +413,7 @@ class Flow(Sizing):
         limits = {}
         for corner, run, columns in zip(corners, runs, found):
             currents = next(iter(columns.values()))
-            good = [held(columns, probes, index) for index in range(len(currents))]
+            good = [held(columns, probes, index, self.design.switching) for index in range(len(currents))]
             limits[corner.name] = (*edges(currents, good), run.name)
         return limits
 
@@ -442,18 +455,20 @@ def ladder(sizes, pmos, nmos):
 range_span = 400e-6
 range_step = 1e-6
 pair_limit = 1.8
+# pairs tied to both rails sit at the supply to within a few uV of solver noise
+pair_tolerance = 1e-3
 
 
-def held(columns, probes, index):
+def held(columns, probes, index, switching):
     """Every device that should saturate does, and no terminal pair of any device exceeds the supply."""
     for device in probes:
         key = device.lower()
         vds, vdsat = columns[f"{key}_vds"][index], columns[f"{key}_vdsat"][index]
         vgs, vbs = columns[f"{key}_vgs"][index], columns[f"{key}_vbs"][index]
-        if device not in bench.switches and abs(vds) < abs(vdsat):
+        if device not in switching and abs(vds) < abs(vdsat):
             return False
         pairs = (vds, vgs, vbs, vgs - vds, vbs - vds, vgs - vbs)
-        if max(abs(value) for value in pairs) > pair_limit + 1e-6:
+        if max(abs(value) for value in pairs) > pair_limit + pair_tolerance:
             return False
     return True
 

@@ -1,0 +1,33 @@
+startup bench of truma_amplifier: release of pd at 100 ns, with no input and with 20 uA stepped on either way
+.param istep=0
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 0.9
+Iref 0 iref 10u
+Cref iref 0 1p
+Vpd pd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+Iin 0 in pwl(0 0 100n 0 101n {istep})
+Vsense load out 0
+RL load rail 1k
+Vrail rail 0 0.9
+Xdut vdd vss iref vcm pd in out h g5 g7 truma_amplifier
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 3u 0 0.5n
+let vsg6 = v(h) - v(g5)
+let vgs8 = v(g7)
+wrdata startup.txt vsg6 vgs8
+alterparam istep=20u
+reset
+tran 0.5n 3u 0 0.5n
+let iout = i(vsense)
+wrdata startup_up.txt iout
+alterparam istep=-20u
+reset
+tran 0.5n 3u 0 0.5n
+let iout = i(vsense)
+wrdata startup_down.txt iout
+.endc
+.end

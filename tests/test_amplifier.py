@@ -1,0 +1,54 @@
+import importlib.util
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from truma.sizing.ngspice import Corner, Run, execute, figures, lib_line
+
+root = Path(__file__).resolve().parents[1]
+benches = root / "designs" / "amplifier" / "benches"
+spec = importlib.util.spec_from_file_location("amplifier", root / "designs" / "amplifier" / "amplifier.py")
+design = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(design)
+sizes = design.load()
+
+
+def bench_run(name, corner):
+    """A bench deck as the sign-off runs it: models, temperature and vdd ahead of the deck's own lines."""
+    deck = (benches / f"{name}.sp").read_text().splitlines()
+    lines = [deck[0], lib_line(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ".include amplifier.spice"] + deck[1:]
+    return Run(f"{name}_{corner.name}", "\n".join(lines) + "\n", {"amplifier.spice": design.netlist(sizes)})
+
+
+def test_subcircuit_ports_hold_the_probed_nodes():
+    text = design.netlist(sizes)
+    assert ".subckt truma_amplifier vdd vss iref vcm pd in out h g5 g7" in text
+
+
+def test_every_parked_node_has_its_switch():
+    nets = {group.name: group.nets for group in design.groups(sizes)}
+    parked = {"g5": "h", "g7": "vss", "g1": "vcm", "g3": "vcm", "x": "vcm", "iref": "vss", "pbias": "vdd"}
+    for node, level in parked.items():
+        assert any({group["d"], group["s"]} == {node, level} and group["g"] in ("pd", "enable")
+                   for name, group in nets.items() if "d" in group), node
+    assert nets["header"] == {"d": "h", "g": "pd", "s": "vdd", "b": "vdd"}
+    assert nets["switch"]["g"] == "enable" and nets["foot"]["g"] == "enable"
+
+
+def test_power_down_current_is_the_sum_of_the_pins(tmp_path):
+    run = bench_run("supply", Corner("ff_hot", "ff", 85))
+    _, text = execute(run, tmp_path)
+    printed = [line for line in text.splitlines() if line.startswith(("vdd_pd", "vcm_pd", "in_pd", "idd_pd"))]
+    assert len(printed) == 12
+    for start in range(0, 12, 4):
+        values = figures(run.name, "\n".join(printed[start:start + 4]), ["vdd_pd", "vcm_pd", "in_pd", "idd_pd"])
+        assert values["idd_pd"] == pytest.approx(values["vdd_pd"] + values["vcm_pd"] + values["in_pd"], rel=1e-4)
+        assert values["vcm_pd"] >= 0 and values["in_pd"] >= 0
+
+
+@pytest.mark.parametrize("patch", sorted((root / "tests" / "faults").glob("*.patch")), ids=lambda path: path.stem)
+def test_fault_patch_applies_to_the_tree(patch):
+    result = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(patch)], cwd=root,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

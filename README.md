@@ -9,7 +9,7 @@ Two commands do all set-up on a fresh machine, from the root of a clone that sit
 | Command | What it does |
 |---|---|
 | `make` | makes the virtual environment `.venv` and builds every layout, netlist and LEF from source into `build/gds`, `build/spice` and `build/lef` |
-| `make check` | runs `signoff lock`, the tests, the guard-ring check on every built cell, `signoff run signoff/primitives.toml`, and prints `signoff/pending` |
+| `make check` | runs `signoff lock`, the tests, the guard-ring check on every built cell, `signoff run signoff/primitives.toml` and `signoff run signoff/amplifier.toml`, and prints `signoff/pending` |
 
 `.ci/run` installs what is missing and calls `make check`.
 
@@ -53,6 +53,32 @@ The layer map, the rule values and the device table are in `src/truma/tech/sky13
 A cell name follows from every field that differs from its default. A mirror with more than one dummy an end carries `_dummiesN`, and a ring other than the default 2 by 2 um, 0.29 um wide ring on `b` carries `innerWxH`, `widthW`, `netNET` and `wellNET` parts, so a ring's nets must be letters and digits only.
 
 `make trim` runs the bench of the Mirror trim study: the 1:1 nf4 mirror of each LVT device over output finger widths of 1.80 to 2.00 um at tt, ss_cold and ff_hot, simulated from the schematic view under the kit's ngspice start-up file.
+
+## Amplifier
+
+`truma_amplifier` is the class-AB current amplifier of the reference paper with power-down and start-up. `make` writes its schematic netlist, `build/spice/truma_amplifier.spice`, from the description; the layout is not built yet.
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V and ground |
+| `iref` | input | 10 uA into the pin |
+| `vcm` | input | 0.9 V reference for Y |
+| `pd` | input | power-down, active high |
+| `in` | input | signal current into the pin |
+| `out` | output | signal current into the pin, RL = 1 kOhm to 0.9 V in the benches |
+| `h`, `g5`, `g7` | probe | the header output and the gates of the output mirrors, for the `startup` bench |
+
+In power-down the header cuts H from `vdd`, a transmission gate ties G5 to H, and switches tie G7 and the reference gate to `vss`, G1, G3 and X to `vcm`, and the PMOS reference gate to `vdd`. The input switch opens, so `in` may sit anywhere from 0 to 1.8 V, and a foot switch opens the drain of M3, which would otherwise leak from X into G7 at ff and 85 C. While `pd` is low, the start-up injector feeds `iref` from `vdd` as long as the PMOS reference gate lies above `iref`, which it does only before M10 conducts.
+
+| Bench | Figures |
+|---|---|
+| `ac` | `gain_100k`, the real part of the current into `out` over the current into `in`; `rin_1meg`; `f3db` (MHz); `rout` (kOhm) |
+| `supply` | `idd_on` (uA) and `idd_pd` (nA) with `in` held at 0, 0.9 and 1.8 V, each the sum of the `vdd`, `vcm` and `in` currents, which are printed apart |
+| `startup` | `t_settle` (ns) three times: VSG6 and VGS8 within 0.02/(gm/ID) with no input, and the output current within 2 % with +20 and -20 uA stepped on at the release |
+| `thd` | `thd` (%) at 10 kHz and 20 uA peak, over five periods after one |
+| `offset` | `iout` (uA) with no input |
+
+The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes `thd` and `t_settle` from the waveforms the decks write. `signoff run signoff/amplifier.toml` judges every row on the schematic at the three corners until the layout exists. `make removal` (outside CI) prints `idd_pd` at ff_hot with each power-down switch removed in turn and with `in` left open.
 
 ## Amplifier sizing
 
