@@ -16,13 +16,16 @@ $(VENV)/installed: pyproject.toml
 cells: $(VENV)/installed
 	$(RUN) -m truma.build --out build
 	$(RUN) designs/amplifier/amplifier.py build/spice/truma_amplifier.spice
+	$(RUN) designs/amplifier/layout.py build
 
 test: $(VENV)/installed
 	$(RUN) -m pytest -q tests
 
-# one process a layout, numpy kept to one thread; prints the findings and a count of clean cells
+# one process a layout, numpy kept to one thread; prints the findings and a count of clean cells.
+# the log is opened for appending, because parallel writers that share one offset can overwrite a line
 rings: cells
-	@ls $(RINGS) | OPENBLAS_NUM_THREADS=1 xargs -n 1 -P $$(nproc) env PYTHONPATH=src $(VENV)/bin/python -m truma.checks.rings > build/rings.log; \
+	@: > build/rings.log; \
+	ls $(RINGS) | OPENBLAS_NUM_THREADS=1 xargs -n 1 -P $$(nproc) env PYTHONPATH=src $(VENV)/bin/python -m truma.checks.rings >> build/rings.log; \
 	status=$$?; \
 	grep -v ': rings closed and tapped$$' build/rings.log; \
 	echo "rings: $$(grep -c ': rings closed and tapped$$' build/rings.log) of $$(ls $(RINGS) | wc -l) cells closed and tapped"; \

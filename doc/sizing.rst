@@ -22,7 +22,7 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
      - 2.095
      - 4
      - 0.5
-     - 71.4
+     - 72.0
    * - M2
      - ``nfet_01v8_lvt``
      - 2.095
@@ -34,7 +34,7 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
      - 4.425
      - 12
      - 0.5
-     - 71.4
+     - 72.0
    * - M4
      - ``pfet_01v8_lvt``
      - 4.425
@@ -44,27 +44,27 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
    * - M5
      - ``pfet_01v8_lvt``
      - 4.98
-     - 48
-     - 0.75
-     - 71.4
+     - 64
+     - 0.5
+     - 72.0
    * - M6
      - ``pfet_01v8_lvt``
-     - 4.7
-     - 48
-     - 0.75
-     - 78.8
+     - 3.725
+     - 64
+     - 0.5
+     - 84.1
    * - M7
      - ``nfet_01v8_lvt``
      - 4.79
      - 21
      - 1
-     - 71.4
+     - 72.0
    * - M8
      - ``nfet_01v8_lvt``
-     - 4.86
+     - 5.14
      - 21
      - 1
-     - 78.7
+     - 84.2
    * - M9
      - ``pfet_01v8``
      - 5
@@ -98,7 +98,7 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
    * - MS
      - ``nfet_01v8_lvt``
      - 5
-     - 16
+     - 12
      - 0.5
      - 0.0
    * - MH
@@ -106,13 +106,13 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
      - 5
      - 16
      - 0.5
-     - 150.2
+     - 156.2
    * - MF
      - ``nfet_01v8_lvt``
      - 5
      - 4
      - 0.5
-     - 71.4
+     - 72.0
    * - MPI
      - ``pfet_01v8``
      - 1
@@ -221,7 +221,7 @@ Veff of M1 and M3 is set to 10 % of VDD, 0.180 V, the lowest that the method all
 
 The mean gmb/gm of 0.189 gives 2 (1 + gmb/gm) = 2.378, nearer to 2.2 than to 2.0, so F = 2.2.
 
-The core's target input resistance is 600 Ohm, a little over half of the 1 kOhm row, so that the input switch, the rise of the core at the low supply and with ``vcm`` at 0.95 V (802 against 556 Ohm on the unsized schematic, the architecture, Power-down and start-up) and up to 10 % from extraction fit within the row. gm = 1/(F Ri) = 0.758 mS gives W1 = 8.08 um and ID = 77.3 uA. The bias array takes whole 2.5 uA units, and M1 carries less than four times M2 because its VDS is lower (3.75 times in run ``current_tt``), so the units of M11 and M13 are set for that ratio. The input branch then carries 71.4 uA.
+The core's target input resistance is 600 Ohm, a little over half of the 1 kOhm row, so that the input switch, the rise of the core at the low supply and with ``vcm`` at 0.95 V (802 against 556 Ohm on the unsized schematic, the architecture, Power-down and start-up) and up to 10 % from extraction fit within the row. gm = 1/(F Ri) = 0.758 mS gives W1 = 8.08 um and ID = 77.3 uA. The bias array takes whole 2.5 uA units, and M1 carries less than four times M2 because its VDS is lower (3.75 times in run ``current_tt``), so the units of M11 and M13 are set for that ratio. The input branch then carries 72.0 uA.
 
 gm1 and gm3 are equalised by a sweep of W3 at tt, with M5 to M8 held at four times the width of M3 and M1 so that M3 saturates during the sweep:
 
@@ -484,7 +484,7 @@ M5 and M7 start as M3 and M1, and M6 and M8 equal them by eq. (1) for a gain of 
      - 255
      - ``mirrors_nmos23_tt to mirrors_nmos23_ff_hot``
 
-Pairs of passing options are tried in order of the PMOS mirror's area, each with the least NMOS option of at least 0.5 times that area, because the PMOS mirror carries most of the mismatch. A pair must keep every device at 50 mV of margin and the bandwidth at 110 MHz or more at every corner, which leaves 10 % of the 100 MHz row to extraction. Each such pair is judged by 40 fixed-seed Monte Carlo samples at tt (seeds 1 to 40) until 3 sigma is at most 4.5 uA, which leaves 0.5 uA of the 5 uA row to the trim, and otherwise the pair with the least sigma is kept. The mean is left to the trim.
+Pairs of passing options are tried in order of the PMOS mirror's area, each with the least NMOS option of at least 0.5 times that area, because the PMOS mirror carries most of the mismatch. A pair must keep every device at 50 mV of margin and the bandwidth at 140 MHz or more at every corner, which leaves room for extraction (it took 16 % at tt and ff_hot in the layout of the amplifier). Each such pair is judged by 40 fixed-seed Monte Carlo samples at tt (seeds 1 to 40) until 3 sigma is at most 4.5 uA, which leaves 0.5 uA of the 5 uA row to the trim, and otherwise the pair with the least sigma is kept. The mean is left to the trim.
 
 .. list-table::
    :header-rows: 1
@@ -529,10 +529,38 @@ Pairs of passing options are tried in order of the PMOS mirror's area, each with
      - 560
      - 52
      - 125
-     - -4.48 / 1.35
+     - not run
      - ``pair04_tt to pair04_ff_hot``
+   * - 8 at 0.5
+     - 12 at 0.75
+     - 651
+     - 64
+     - 127
+     - not run
+     - ``pair05_tt to pair05_ff_hot``
+   * - 4 at 0.75
+     - 8 at 1
+     - 746
+     - 64
+     - 107
+     - not run
+     - ``pair06_tt to pair06_ff_hot``
+   * - 6 at 0.75
+     - 12 at 1
+     - 1119
+     - 64
+     - 82
+     - not run
+     - ``pair07_tt to pair07_ff_hot``
+   * - 8 at 0.75
+     - 16 at 1
+     - 1492
+     - 64
+     - 67
+     - not run
+     - ``pair08_tt to pair08_ff_hot``
 
-The kept pair gives 3 sigma = 4.05 uA, within the budget of 4.5 uA (runs ``offset04_tt_seed01 to offset04_tt_seed40``).
+The kept pair gives 3 sigma = 4.59 uA, over the budget of 4.5 uA (runs ``offset03_tt_seed01 to offset03_tt_seed40``).
 
 Input switch
 ~~~~~~~~~~~~
@@ -549,52 +577,52 @@ The switch is the narrowest of the sweep that keeps the whole input at 900 Ohm o
      - ss_cold, 1.71 V (Ohm)
      - Least bandwidth (MHz)
    * - 20
-     - 586 / 972
-     - 563 / 951
-     - 608 / 996
-     - 658 / 1385
-     - 137
+     - 580 / 968
+     - 546 / 938
+     - 604 / 993
+     - 593 / 1355
+     - 155
    * - 40
-     - 586 / 779
-     - 563 / 757
-     - 608 / 802
-     - 658 / 1022
-     - 131
+     - 580 / 774
+     - 546 / 742
+     - 604 / 798
+     - 593 / 974
+     - 149
    * - 60
-     - 585 / 714
-     - 563 / 692
-     - 608 / 737
-     - 658 / 900
-     - 125
+     - 580 / 709
+     - 546 / 677
+     - 604 / 733
+     - 593 / 847
+     - 144
    * - 80
-     - 585 / 682
-     - 563 / 660
-     - 608 / 705
-     - 658 / 840
-     - 120
+     - 580 / 677
+     - 546 / 644
+     - 604 / 701
+     - 593 / 784
+     - 138
    * - 100
-     - 585 / 663
-     - 563 / 640
-     - 608 / 685
-     - 658 / 804
-     - 116
+     - 580 / 658
+     - 546 / 625
+     - 604 / 682
+     - 593 / 746
+     - 134
    * - 120
-     - 585 / 650
-     - 563 / 627
-     - 608 / 672
-     - 658 / 779
-     - 113
+     - 580 / 645
+     - 546 / 611
+     - 604 / 669
+     - 593 / 720
+     - 130
    * - 160
-     - 585 / 634
-     - 563 / 611
-     - 608 / 656
-     - 658 / 749
-     - 107
+     - 580 / 629
+     - 546 / 595
+     - 604 / 652
+     - 593 / 689
+     - 124
 
 Gain trim
 ~~~~~~~~~
 
-With equal areas the gain at tt is 1.0121 and the output current with no input -4.45 uA (run ``equal_tt``). The output finger widths of M6 and M8 are swept apart by 1 % steps at tt, and the two targets, a gain of 1.00 and no output current, are solved from the slopes, 3 times from each result in turn. The best of the grid points around the last solution gives a gain of 1.0000 and -0.038 uA (run ``trimmed04_tt``).
+With equal areas the gain at tt is 1.0441 and the output current with no input -19.46 uA (run ``equal_tt``). The output finger widths of M6 and M8 are swept apart by 1 % steps at tt, and the two targets, a gain of 1.00 and no output current, are solved from the slopes, 3 times from each result in turn. The best of the grid points around the last solution gives a gain of 1.0001 and 0.032 uA (run ``trimmed07_tt``).
 
 Results
 -------
@@ -614,42 +642,42 @@ On the sized core with its switch and header, one run a corner:
      - Supply (uA)
    * - tt
      - ``final_tt``
-     - 1.0000
-     - 585
-     - 682
-     - 131
-     - -0.04
-     - 190
+     - 1.0001
+     - 580
+     - 709
+     - 155
+     - 0.03
+     - 196
    * - ss_cold
      - ``final_ss_cold``
-     - 0.9847
-     - 562
-     - 659
-     - 141
-     - 3.81
-     - 162
+     - 0.9864
+     - 546
+     - 676
+     - 161
+     - 6.17
+     - 167
    * - ff_hot
      - ``final_ff_hot``
-     - 1.0148
-     - 608
-     - 705
-     - 122
-     - -4.47
-     - 212
+     - 1.0108
+     - 603
+     - 733
+     - 149
+     - -9.45
+     - 223
    * - ss_cold_1v71
      - ``final_ss_cold_1v71``
-     - 0.9847
-     - 657
-     - 839
-     - 124
-     - 5.16
-     - 142
+     - 0.9781
+     - 593
+     - 846
+     - 147
+     - 8.45
+     - 150
 
 The core's input resistance must stay within the target plus 10 %, 660 Ohm, and the gain within 0.9 to 1.1 at the three corners. The supply counts the ``vdd`` and ``vcm`` currents.
 
-Ai Ro/Ri at tt is 41 with Ro = 1/(gds6 + gds8) = 24.0 kOhm, against eq. (6), 4.4/((lambda6 + lambda8) Veff), of 52, with lambda6 = 0.327 /V and lambda8 = 0.202 /V from gds/ID and a mean Veff of M1 and M3 of 0.162 V (run ``final_tt``).
+Ai Ro/Ri at tt is 28 with Ro = 1/(gds6 + gds8) = 16.2 kOhm, against eq. (6), 4.4/((lambda6 + lambda8) Veff), of 37, with lambda6 = 0.535 /V and lambda8 = 0.198 /V from gds/ID and a mean Veff of M1 and M3 of 0.162 V (run ``final_tt``).
 
-Monte Carlo after the trim, 40 samples at tt: output current mean -0.10 uA, sigma 1.27 uA, so mean plus or minus 3 sigma reaches 3.91 uA against the 5 uA of the offset row (runs ``offset_final_tt_seed01 to offset_final_tt_seed40``).
+Monte Carlo after the trim, 40 samples at tt: output current mean 0.17 uA, sigma 1.50 uA, so mean plus or minus 3 sigma reaches 4.67 uA against the 5 uA of the offset row (runs ``offset_final_tt_seed01 to offset_final_tt_seed40``).
 
 VDS minus VDSAT
 ~~~~~~~~~~~~~~~
@@ -664,37 +692,37 @@ Every device that should saturate, in mV, at each corner. The switch and the hea
      - ss_cold
      - ff_hot
    * - M1
-     - 212
-     - 52
-     - 359
+     - 296
+     - 122
+     - 451
    * - M2
      - 531
      - 610
      - 462
    * - M3
-     - 207
-     - 202
+     - 206
+     - 201
      - 206
    * - M4
      - 390
      - 629
      - 172
    * - M5
-     - 402
-     - 629
-     - 197
+     - 339
+     - 575
+     - 127
    * - M6
-     - 782
-     - 821
-     - 746
+     - 798
+     - 834
+     - 757
    * - M7
      - 445
      - 521
      - 380
    * - M8
      - 821
-     - 838
-     - 809
+     - 835
+     - 814
    * - M10
      - 963
      - 1098
@@ -716,7 +744,7 @@ Every device that should saturate, in mV, at each corner. The switch and the hea
      - 545
      - 738
 
-The least margin is 52 mV, against 50 mV.
+The least margin is 64 mV, against 50 mV.
 
 gm/ID of the output devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -731,12 +759,12 @@ The ``startup`` bench takes the largest of these for its 2 % band.
      - ss_cold
      - ff_hot
    * - M6
-     - 13.15
-     - 16.45
-     - 11.28
+     - 13.82
+     - 16.61
+     - 11.98
    * - M8
-     - 18.12
-     - 21.42
+     - 18.10
+     - 21.34
      - 16.00
 
 Input range
@@ -752,21 +780,21 @@ A DC sweep of the input current from -400 to 400 uA in 1 uA steps at each corner
      - Negative (uA)
      - Run
    * - tt
-     - 267
+     - 244
      - -400 (end of sweep)
      - ``range_tt``
    * - ss_cold
-     - 212
-     - -123
+     - 192
+     - -398
      - ``range_ss_cold``
    * - ff_hot
-     - 309
+     - 284
      - -400 (end of sweep)
      - ``range_ff_hot``
 
-The largest input current of either sign is 123 uA.
+The largest input current of either sign is 192 uA.
 
 Runs
 ----
 
-``make sizing`` made 471 ngspice runs, each with one thread in a folder of its own.
+``make sizing`` made 443 ngspice runs, each with one thread in a folder of its own.

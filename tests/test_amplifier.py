@@ -52,3 +52,10 @@ def test_fault_patch_applies_to_the_tree(patch):
     result = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(patch)], cwd=root,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_m6_half_width_patch_is_what_its_generator_writes():
+    spec = importlib.util.spec_from_file_location("m6_half_width", root / "tests" / "faults" / "m6_half_width.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert (root / "tests" / "faults" / "m6_half_width.patch").read_text() == generator.patch()

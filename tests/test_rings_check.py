@@ -28,7 +28,7 @@ def run(capsys, *argv):
     return code, captured.out, captured.err
 
 
-@pytest.mark.parametrize("case", ["closed_device", "closed_empty", "shared_side", "untapped_within"])
+@pytest.mark.parametrize("case", ["closed_device", "closed_empty", "shared_side", "untapped_within", "stacked_label"])
 def test_good_rings_pass(drawn, capsys, case):
     code, out, _ = run(capsys, drawn / f"{case}.gds")
     assert code == 0
@@ -131,3 +131,9 @@ def test_module_exit_codes(drawn):
     assert subprocess.run(command + [str(drawn / "closed_device.gds")], capture_output=True).returncode == 0
     assert subprocess.run(command + [str(drawn / "gapped_empty.gds")], capture_output=True).returncode == 1
     assert subprocess.run(command + [str(drawn / "absent.gds")], capture_output=True).returncode == 2
+
+
+def test_ring_reached_from_met3_without_via2_is_untapped(drawn, capsys):
+    code, out, _ = run(capsys, drawn / "stacked_no_via2.gds")
+    assert code == 1
+    assert "has no contact strapped to a labelled net" in out

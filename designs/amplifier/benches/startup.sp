@@ -15,18 +15,18 @@ Xdut vdd vss iref vcm pd in out h g5 g7 truma_amplifier
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 3u 0 0.5n
+tran 2n 3u 0 2n
 let vsg6 = v(h) - v(g5)
 let vgs8 = v(g7)
 wrdata startup.txt vsg6 vgs8
 alterparam istep=20u
 reset
-tran 0.5n 3u 0 0.5n
+tran 2n 3u 0 2n
 let iout = i(vsense)
 wrdata startup_up.txt iout
 alterparam istep=-20u
 reset
-tran 0.5n 3u 0 0.5n
+tran 2n 3u 0 2n
 let iout = i(vsense)
 wrdata startup_down.txt iout
 .endc

@@ -14,7 +14,7 @@ Xdut vdd vss iref vcm pd in out h g5 g7 truma_amplifier
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50n 600u 0 50n
+tran 200n 600u 0 200n
 let iout = i(vsense)
 wrdata thd.txt iout
 .endc

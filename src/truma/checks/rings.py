@@ -15,7 +15,7 @@ from truma.tech import sky130 as tech
 limit = 5000
 # raster of the distance along a ring
 step = 20
-label_layers = (tech.labels["met1"], tech.pins["met1"], tech.layers["met1"])
+metals = ("met1", "met2", "met3")
 
 
 class CheckError(Exception):
@@ -70,9 +70,9 @@ def shapes(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def labels(layout, cell):
+def labels(layout, cell, metal):
     texts = db.Texts()
-    for layer in label_layers:
+    for layer in (tech.labels[metal], tech.pins[metal], tech.layers[metal]):
         index = layout.find_layer(*layer)
         if index is not None:
             texts.insert(db.Texts(cell.begin_shapes_rec(index)))
@@ -82,12 +82,17 @@ def labels(layout, cell):
 def check(layout, cell):
     """Findings of one cell, sorted by kind and place."""
     layer = {name: shapes(layout, cell, name) for name in
-             ("tap", "diff", "psdm", "nsdm", "nwell", "dnwell", "licon", "li1", "mcon", "met1")}
+             ("tap", "diff", "psdm", "nsdm", "nwell", "dnwell", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3")}
     if layer["tap"].is_empty() and layer["diff"].is_empty():
         raise CheckError(f"{cell.name}: no tap and no diffusion to judge")
 
+    # a met1 net is labelled on met1, or reaches a labelled met2 or met3 shape through the via stack
+    labelled = layer["met3"].interacting(labels(layout, cell, "met3"))
+    for metal, cut in (("met2", "via2"), ("met1", "via")):
+        joined = layer[metal].interacting(layer[cut].interacting(labelled))
+        labelled = layer[metal].interacting(labels(layout, cell, metal)) + joined
+
     # contacts strapped through li1 and mcon to a labelled met1 net
-    labelled = layer["met1"].interacting(labels(layout, cell))
     strapped_li1 = layer["li1"].interacting(layer["mcon"].interacting(labelled))
     strapped = layer["licon"].interacting(strapped_li1)
 

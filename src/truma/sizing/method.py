@@ -23,8 +23,8 @@ switch_length = 0.5
 header_length = 0.5
 # the switch's own share: the row less the 10 % left for extraction
 whole_input_limit = 900.0
-# the row's 100 MHz and 10 % for extraction
-least_bandwidth = 110e6
+# the row's 100 MHz with room for extraction, which took 16 % at tt and ff_hot in the amplifier's layout
+least_bandwidth = 140e6
 offset_limit = 5e-6
 samples = 40
 first_seed = 1

@@ -184,7 +184,7 @@ def document(design, sizes, record, runs_made):
     lines += [f"Pairs of passing options are tried in order of the PMOS mirror's area, each with the least NMOS option of "
               f"at least {method.nmos_share:g} times that area, because the PMOS mirror carries most of the mismatch. A pair "
               f"must keep every device at 50 mV of margin and the bandwidth at {method.least_bandwidth / 1e6:g} MHz or more at "
-              "every corner, which leaves 10 % of the 100 MHz row to extraction. Each such pair is judged by "
+              "every corner, which leaves room for extraction (it took 16 % at tt and ff_hot in the layout of the amplifier). Each such pair is judged by "
               f"{method.samples} fixed-seed Monte Carlo samples at tt (seeds {method.first_seed} to "
               f"{method.first_seed + method.samples - 1}) until 3 sigma is at most {method.offset_budget * 1e6:g} uA, which "
               "leaves 0.5 uA of the 5 uA row to the trim, and otherwise the pair with the least sigma is kept. The mean is "

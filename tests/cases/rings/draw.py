@@ -30,7 +30,7 @@ class Drawing:
         self.library.write(str(path), options)
 
 
-def ring(drawing, left, bottom, right, top, implant="psdm", net="b", gap=None, bottom_contacts=None):
+def ring(drawing, left, bottom, right, top, implant="psdm", net="b", gap=None, bottom_contacts=None, label=True):
     """A tap ring of width 0.29 um around the inner box (nm), contacted and strapped in li1 and met1.
 
     gap leaves the bottom side open from x = gap[0] to gap[1]. bottom lists the
@@ -64,7 +64,8 @@ def ring(drawing, left, bottom, right, top, implant="psdm", net="b", gap=None, b
             x, y = (position, fixed) if axis == "x" else (fixed, position)
             for layer in ("licon", "mcon"):
                 drawing.add(layer, x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2)
-    drawing.label(net, (left + right) // 2, top + centre)
+    if label:
+        drawing.label(net, (left + right) // 2, top + centre)
 
 
 def device(drawing, left, bottom, right, top, implant="nsdm"):
@@ -175,9 +176,30 @@ def two_open_large_first():
     return _two_gaps("two_open_large_first", 1200, 400)
 
 
+def _stacked(name, with_via2):
+    # the ring's met1 carries no label; a via, met2, via2 and a labelled met3 shape reach it from above
+    drawing = Drawing(name)
+    ring(drawing, 0, 0, 4000, 3000, label=False)
+    drawing.add("via", 1925, -220, 2075, -70)
+    drawing.add("met2", 1840, -300, 2160, 10)
+    if with_via2:
+        drawing.add("via2", 1900, -245, 2100, -45)
+    drawing.add("met3", 1835, -315, 2165, 1000)
+    drawing.cell.shapes(drawing.library.layer(*tech.labels["met3"])).insert(db.Text("b", db.Trans(2000, 800)))
+    return drawing
+
+
+def stacked_label():
+    return _stacked("stacked_label", True)
+
+
+def stacked_no_via2():
+    return _stacked("stacked_no_via2", False)
+
+
 cases = [closed_device, gapped_device, gapped_empty, closed_empty, shared_side, untapped_past, untapped_within,
          missing, missing_nwell, isolated_no_well_ring, two_open_small_first, two_open_large_first, two_untapped_small_first,
-         two_untapped_large_first]
+         two_untapped_large_first, stacked_label, stacked_no_via2]
 
 
 def main(out):

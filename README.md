@@ -56,7 +56,7 @@ A cell name follows from every field that differs from its default. A mirror wit
 
 ## Amplifier
 
-`truma_amplifier` is the class-AB current amplifier of the reference paper with power-down and start-up. `make` writes its schematic netlist, `build/spice/truma_amplifier.spice`, from the description; the layout is not built yet.
+`truma_amplifier` is the class-AB current amplifier of the reference paper with power-down and start-up. `make` writes its schematic netlist, `build/spice/truma_amplifier.spice`, from the description, and `designs/amplifier/layout.py` draws its GDS and LEF (`build/gds`, `build/lef`) from the same description. The LEF is also committed as `lef/truma_amplifier.lef`, which `signoff` holds equal to the build.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -78,7 +78,9 @@ In power-down the header cuts H from `vdd`, a transmission gate ties G5 to H, an
 | `thd` | `thd` (%) at 10 kHz and 20 uA peak, over five periods after one |
 | `offset` | `iout` (uA) with no input |
 
-The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes `thd` and `t_settle` from the waveforms the decks write. `signoff run signoff/amplifier.toml` judges every row on the schematic at the three corners until the layout exists. `make removal` (outside CI) prints `idd_pd` at ff_hot with each power-down switch removed in turn and with `in` left open.
+The layout stacks the groups' primitives, each in its own guard ring, right-aligned on a routing channel: the output branch at the top, then the upper bias and M1 and M2 in their isolated well, the input switch and the X clamp, M3 and M4 with the foot switch, the lower mirror, and the reference and power-down logic at the bottom. Every pin of a primitive runs in met2 to a met3 trunk of its net in the channel, and each port's trunk rises to a labelled met3 pin at the top edge. The supplies are routed as the other nets are, in met3 trunks to the rings and rails of each primitive.
+
+The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes `thd` and `t_settle` from the waveforms the decks write. `signoff run signoff/amplifier.toml` judges every row on the netlist that Magic extracts with wire resistance and capacitance, at the three corners. `make removal` (outside CI) prints `idd_pd` at ff_hot with each power-down switch removed in turn and with `in` left open.
 
 ## Amplifier sizing
 
@@ -103,6 +105,6 @@ Every ngspice run has one thread and a folder of its own under `build/sizing`, a
 |---|---|
 | `open` | a candidate has no hole; the two ends of the gap are given in um |
 | `missing` | device diffusion lies in no hole of a ring of its kind: `substrate` for NMOS, `nwell` for PMOS, and both `deep_nwell` and `nwell` for NMOS in deep n-well |
-| `untapped` | a part of a ring lies farther than 5 um along the ring from a contact strapped through li1 and mcon to a labelled met1 net; one finding for each such stretch, at its farthest point |
+| `untapped` | a part of a ring lies farther than 5 um along the ring from a contact strapped through li1 and mcon to a labelled met1 net, where met1 counts as labelled when it carries a label or reaches a labelled met2 or met3 shape through via and via2; one finding for each such stretch, at its farthest point |
 
 The distance along a ring is measured inside its tap on a 20 nm raster with eight neighbours. The check exits 1 on any finding, and 2 on a missing or unreadable file, a cell that is not in the file, a file with several top cells and no cell named, and a cell with no tap and no diffusion.
