@@ -87,7 +87,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - Each block's ``iref`` and the comparator's ``ith`` get a 10 uA source of their own with 1 pF on the pin, as in the benches of each block (the architecture, Receiver front end).
      - Not built yet. It comes with the ``receiver`` bench, and is listed in ``signoff/pending`` as ``truma:miss:review_reference_sources``.
 
-Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time of the primitive grid is measured: ``.ci/run`` on a clean clone of commit e8bba9f took 3 minutes 24 seconds on two cores with the build, the tests, the guard-ring check and ``signoff run signoff/primitives.toml``, against the 20 minutes that the architecture's split gives the build, the tests and the grid.
+Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 68db515 took 17 minutes 10 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier. The amplifier's own sign-off spent 737 s on its benches after extraction and 36 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 
 In the second round the current-direction convention, the blanking time against the start-up row and the reading of the one-sided receiver limits were also checked, and none of them was found to fail.
 

@@ -1,5 +1,6 @@
 import importlib.util
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -59,3 +60,19 @@ def test_m6_half_width_patch_is_what_its_generator_writes():
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
     assert (root / "tests" / "faults" / "m6_half_width.patch").read_text() == generator.patch()
+
+
+def test_layout_puts_every_port_on_the_top_edge():
+    spec = importlib.util.spec_from_file_location("layout", root / "designs" / "amplifier" / "layout.py")
+    # the layout imports the description by its module name
+    sys.path.insert(0, str(root / "designs" / "amplifier"))
+    try:
+        layout_module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(layout_module)
+        cell = layout_module.draw(sizes)
+    finally:
+        sys.path.remove(str(root / "designs" / "amplifier"))
+    top = cell.bbox()[3]
+    assert sorted(pin.net for pin in cell.pins) == sorted(design.ports)
+    assert all(pin.layer == "met3" and pin.rect.top == top for pin in cell.pins)
+    assert all(value % 5 == 0 for rect in cell.rects for value in rect.box)
