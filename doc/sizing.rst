@@ -682,7 +682,7 @@ Monte Carlo after the trim, 40 samples at tt: output current mean 0.17 uA, sigma
 VDS minus VDSAT
 ~~~~~~~~~~~~~~~
 
-Every device that should saturate, in mV, at each corner. The switch and the header run in triode by design.
+Every device that should saturate, in mV, at each corner. The input switch, the header and the power-down and start-up devices are switches and are left out.
 
 .. list-table::
    :header-rows: 1

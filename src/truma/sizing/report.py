@@ -242,7 +242,7 @@ def document(design, sizes, record, runs_made):
         "VDS minus VDSAT",
         "~~~~~~~~~~~~~~~",
         "",
-        "Every device that should saturate, in mV, at each corner. The switch and the header run in triode by design.",
+        "Every device that should saturate, in mV, at each corner. The input switch, the header and the power-down and start-up devices are switches and are left out.",
         "",
     ]
     margin_rows = []
