@@ -4,7 +4,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from truma.checks import rings

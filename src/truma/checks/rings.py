@@ -15,7 +15,6 @@ from truma.tech import sky130 as tech
 limit = 5000
 # raster of the distance along a ring
 step = 20
-metals = ("met1", "met2", "met3")
 
 
 class CheckError(Exception):

@@ -194,6 +194,8 @@ def draw_row(layout, plan, kind, terminals, top, bottom, outer_metal1=True):
             left, right = min(left, centre - pad_half), max(right, centre + pad_half)
         layout.add("poly", left, strap_bottom, right, strap_top, net=gate)
         cuts = spread(left + rule["licon.8"], right - rule["licon.8"], contact, contact + rule["licon.2"])
+        if not cuts:
+            raise ValueError(f"l: a gate strap of {right - left} nm has no room for a contact")
         for x in cuts:
             layout.add("licon", x - half, gate_contact, x + half, gate_contact + contact, net=gate)
         gate_cuts += cuts

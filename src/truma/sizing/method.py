@@ -1,10 +1,9 @@
 import copy
-import math
 import statistics
 from dataclasses import dataclass, field
 
 from truma.sizing import bench, choices, curves
-from truma.sizing.ngspice import Corner, SizingError, figures, run_all, table
+from truma.sizing.ngspice import Corner, SizingError, run_all, table
 
 vdd = 1.8
 veff_fraction = 0.10
@@ -25,7 +24,6 @@ header_length = 0.5
 whole_input_limit = 900.0
 # the row's 100 MHz with room for extraction, which took 16 % at tt and ff_hot in the amplifier's layout
 least_bandwidth = 140e6
-offset_limit = 5e-6
 samples = 40
 first_seed = 1
 trim_target_gain = 1.0
@@ -193,12 +191,12 @@ class Sizing:
                      for device in ("M9", "M10", "M11", "M12", "M13")}
             rows.append((trial["m12_m11_m13"]["fingers"], trial["m10_m9"]["fingers"], worst, names))
         self.record.tables["bias"] = rows
-        met = True
         for group, devices, position in (("m12_m11_m13", ("M11", "M12", "M13"), 0), ("m10_m9", ("M9", "M10"), 1)):
             passing = [row for row in rows if min(row[2][device] for device in devices) >= choices.least_margin]
-            met = met and bool(passing)
-            sizes[group]["fingers"] = (passing[0] if passing else rows[-1])[position]
-        return sizes, met
+            if not passing:
+                raise SizingError(f"no width of {group} gives {', '.join(devices)} 50 mV of margin at every corner")
+            sizes[group]["fingers"] = passing[0][position]
+        return sizes
 
     # step 5
 
@@ -207,7 +205,7 @@ class Sizing:
         3 sigma of at most the offset budget.
 
         M5 sets the headroom of M1 and M7 that of M3, so each mirror's options are swept for margins with the
-        other at its largest; pairs that pass both are then tried in order of gate area.
+        other at its largest; pairs of passing options are then tried along the ladder.
         """
         found = {}
         for mirror, options, key, other in (("pmos", pmos_options, "M1", nmos_options[-1]),
@@ -283,7 +281,7 @@ class Sizing:
         for row in rows:
             if max(row["whole"].values()) <= whole_input_limit:
                 sizes["switch"]["fingers"] = row["fingers"]
-                return sizes, row
+                return sizes
         raise SizingError(f"no switch of the candidates keeps the whole input under {whole_input_limit:g} Ohm")
 
     # step 6
@@ -367,11 +365,10 @@ class Flow(Sizing):
         sizes = self.first_sizes(point, gm)
         self.mirrors_from_input(sizes, *provisional_mirrors)
         sizes = self.bias_current(sizes)
-        sizes, bias_met = self.bias(sizes)
-        self.record.note("bias_met", bias_met, "bias sweep")
+        sizes = self.bias(sizes)
         sizes = self.equalise(sizes)
         sizes = self.output_mirrors(sizes)
-        sizes, _ = self.switch(sizes)
+        sizes = self.switch(sizes)
         sizes = self.trim(sizes)
         self.characterise(sizes)
         final = self.record.tables["final"]
@@ -452,6 +449,8 @@ def ladder(sizes, pmos, nmos):
         partner = next((other for other in nmos if option_area(sizes, "m1", other) >= wanted), nmos[-1])
         pairs.append((option, partner))
     return pairs
+
+
 range_span = 400e-6
 range_step = 1e-6
 pair_limit = 1.8

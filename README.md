@@ -91,7 +91,7 @@ The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes
 | 1 | `truma.sizing.curves` | gm/W, ID/W, Vth and gmb/gm against VGS of one 2 um unit finger of each LVT device at VDS = 0.9 V, VSB = 0, tt |
 | 2, 3 | `Sizing.input_point` | Veff at 10 % of VDD, F from gmb/gm, gm = 1/(F Ri) for the target Ri |
 | 4 | `first_sizes`, `bias_current`, `bias`, `equalise` | W1, ID and W3; bias units for the current that M1 carries; the bias widths for 50 mV of margin; W3 swept for gm3 = gm1 |
-| 5 | `output_mirrors` | M5 to M8 raised for 50 mV of margin at every corner, 100 MHz and 3 sigma of at most 4.5 uA over 40 samples |
+| 5 | `output_mirrors` | M5 to M8 raised for 50 mV of margin at every corner and 140 MHz on the schematic, until 40 samples give 3 sigma of at most 4.5 uA, or else the pair with the least sigma |
 | switch | `switch` | the narrowest input switch for 900 Ohm at every corner and at ss, -40 C and 1.71 V |
 | 6 | `trim` | M6 and M8 output finger widths for a gain of 1.00 and no output current at tt |
 
