@@ -4,7 +4,7 @@ VENV := .venv
 RUN := PYTHONPATH=src $(VENV)/bin/python
 RINGS ?= build/gds/*.gds
 
-.PHONY: all cells check test rings trim sizing removal signoff clean
+.PHONY: all cells check test rings trim sizing removal crossings signoff clean
 
 all: cells
 
@@ -45,6 +45,14 @@ sizing: $(VENV)/installed
 # outside CI: idd_pd at ff_hot with each power-down switch removed in turn, and with in left open
 removal: $(VENV)/installed
 	$(RUN) designs/amplifier/benches/removal.py build/removal
+
+# outside CI: the amplifier's ac, supply and offset benches with signoff sim on the extracted netlist at the
+# corners and crossings, each at 1.71, 1.8 and 1.89 V and vcm_level 0.85, 0.9 and 0.95 V; writes doc/crossings.csv
+# and doc/crossings.rst. A corner's res and cap leave the extracted wiring nominal, so the cases of low and high
+# R and C run on copies of the extraction in build/crossings_rc, scaled by the kit's OpenRCX min and max rules
+CROSSINGS_JOBS ?= 4
+crossings: cells
+	$(RUN) designs/amplifier/crossings.py run --jobs $(CROSSINGS_JOBS)
 
 signoff: cells
 	signoff run signoff/primitives.toml

@@ -5,6 +5,8 @@ The plan for the TRUMA primitives, the class-AB current amplifier and the curren
 
 Every finding R1 to R9 led to a change of the plan, and no limit of the specification was changed. Rows C1 to C3 come from a second reading of the plan and the specification, made without simulation after the primitives were built. In the second round of the design review a reviewer then took the plan's answers to them through single-device and sub-circuit runs at the three corners, and rows R10 and R11 came out of that round. The plan was fixed as the rows below state, again without changing a limit. The simulated figures in rows C2, C3 and R10 are those of the second round, taken on single devices and on the unsized schematic, and none of them is a run of this project.
 
+Rows R12 to R19 come from a third round, after the amplifier was signed off. Runs of the extracted block at the crossings, its output current at every corner and a reading of the open-item list gave R12 to R15. Readers who had no part in the plan then worked the interfaces between the amplifier, the comparator and the receiver by hand, found that the budget of R15 did not close, and added R16 to R19. Again no limit was changed. Rows R14, R18 and R19 are met. Rows R12, R16 and R17 wait for the cascoded output mirrors, and R13 and R15 for the comparator and the receiver bench.
+
 Rows C2, C3 and R11 are open, and each is carried into the part that will bring it and listed in ``signoff/pending``. Rows C1 and R10 are met on the amplifier, on its schematic and after extraction. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI. The amplifier exists with its schematic, layout and benches, and is judged after extraction; the comparator and the receiver bench are not built yet.
 
 .. list-table::
@@ -20,12 +22,12 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - With ``pd`` high at any corner, G3 was pulled to ``vdd`` while the n-well of M4 sits on Y at 0.9 V, which forward-biases the p+ drain of M4 by 0.9 V. The current flows from ``vdd`` into ``vcm`` and exceeds the specification's 100 nA by orders of magnitude, and the schematic hides it while the kit defaults ``ad`` and ``pd`` to zero.
      - high
      - G1 and G3 are parked at Y by ``nfet_01v8_lvt`` switches, and every gate is parked at the source and body potential of its device (the architecture, Power-down and start-up). The SPICE view writes ``as``, ``ad``, ``ps`` and ``pd`` from the drawn diffusion.
-     - The SPICE view writes the four diffusion parameters now, and ``tests/test_views.py::test_diffusion_parasitics_match_hand_calculation`` compares them with a hand calculation for ``unit_nfet_01v8_lvt_nf3``. G1 and G3 are parked at Y by ``park1`` and ``park3`` in ``designs/amplifier/amplifier.py``, and ``spec:supply_pd`` of ``signoff run signoff/amplifier.toml`` meets the row at the three corners after extraction (at most 41.4 nA, at ff_hot).
+     - The SPICE view writes the four diffusion parameters now, and ``tests/test_views.py::test_diffusion_parasitics_match_hand_calculation`` compares them with a hand calculation for ``unit_nfet_01v8_lvt_nf3``. G1 and G3 are parked at Y by ``park1`` and ``park3`` in ``designs/amplifier/amplifier.py``, and ``spec:supply_pd`` of ``signoff run signoff/amplifier.toml`` meets the row at the three corners after extraction (at most 45.6 nA, at ff_hot).
    * - R2
      - With ``pd`` high at ff and 85 C, G5 was pulled to ``vdd``, and M5 conducts backwards at zero VGS into the header output H while M6 leaks from H into ``out``. The path carries 0.1 to 4 uA depending on the length of M5 and M6, which fails the power-down row and leaves the fault ``pd_switch_removed`` unable to turn a passing row into a failing one.
      - high
      - G5 is parked at H by a transmission gate, and the wells of M5 and M6 stay on ``vdd``, which leaves the header as the one path from ``vdd``. A schematic run with this arrangement drew 33 nA at ff and 85 C, and 700 nA with the header shorted.
-     - The header and the transmission gate on G5 are in the description, and ``spec:supply_pd`` holds at ``ff_hot`` after extraction (41.4 nA). The fault ``pd_switch_removed`` moves M5, M6 and the gate off H onto ``vdd``, and ``spec:supply_pd`` catches it with 3553 nA at ``ff_hot``.
+     - The header and the transmission gate on G5 are in the description, and ``spec:supply_pd`` holds at ``ff_hot`` after extraction (45.6 nA). The fault ``pd_switch_removed`` moves M5, M6 and the gate off H onto ``vdd``, and ``spec:supply_pd`` catches it with 3553 nA at ``ff_hot``.
    * - R3
      - In every mirror cell the diode input settles near its VGS (0.35 to 0.6 V at 10 uA per unit) while the output is held at 0.9 V. Channel-length modulation then gives a ratio error of 2 to 10 % against the specification's 1 %.
      - high
@@ -50,7 +52,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - The output current is a difference of two branches, and at a 20 uA input a branch that is 20 % low moves it by only 0.36 uA, inside its 2 % band. With no input, 2 % of the supply current is 3.4 uA, which lets the 60 uA output branch be 5.7 % off.
      - medium
      - H, G5 and G7 are labelled in the top cell, and the bench judges VSG6 and VGS8 against a band of 0.02/(gm/ID), with the largest gm/ID of M6 and M8 taken from the sizing report. The output-current runs remain as further runs, with the input stepped on at the release.
-     - The ``startup`` bench judges VSG6 and VGS8 against 0.02/(gm/ID) with the largest gm/ID of M6 and M8 that ``make sizing`` writes to ``sizes.toml``, and two more runs step +20 and -20 uA onto ``in`` at the release. ``spec:startup`` takes the worst of the three and gives 69 to 138 ns at the three corners after extraction. The measurement (``designs/amplifier/benches/measure.py``) is held to an RC step in ``tests/test_measure.py``.
+     - The ``startup`` bench judges VSG6 and VGS8 against 0.02/(gm/ID) with the largest gm/ID of M6 and M8 that ``make sizing`` writes to ``sizes.toml``, and two more runs step +20 and -20 uA onto ``in`` at the release. ``spec:startup`` takes the worst of the three and gives 72 to 105 ns at the three corners after extraction. The measurement (``designs/amplifier/benches/measure.py``) is held to an RC step in ``tests/test_measure.py``.
    * - R8
      - The check took a ring to be tap that encloses diffusion, and an open ring to be one that is not a closed loop. A ring with a gap encloses nothing and was reported as no ring at all, ring cells without devices were not judged, and the fault ``ring_open`` could not print ``open``.
      - medium
@@ -60,12 +62,12 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - The start-up bench held a 20 uA input through power-down. With every device off, X rose until M3 conducted, to about 2.4 V with G3 at ``vdd``, which is beyond the rating of the 1.8 V devices.
      - low
      - With G3 parked at Y, X is limited to about Y plus the PMOS threshold. The bench steps the input on at the release, because the envelope detector wakes together with the amplifier.
-     - G3 is parked at Y, X is parked at Y by the clamp, and the input switch is open in power-down, so the input no longer reaches X. The ``startup`` bench steps the input on at the release (``spec:startup``). The crossing runs outside CI are not made yet and are listed as ``truma:crossings:amplifier``.
+     - G3 is parked at Y, X is parked at Y by the clamp, and the input switch is open in power-down, so the input no longer reaches X. The ``startup`` bench steps the input on at the release (``spec:startup``).
    * - C1
      - With ``pd`` high, ``vcm`` at 0.9 V and the envelope detector off at 0 V, M1 conducts with 0.9 V of VGS and a p-well to source junction forward-biased by 0.9 V, because nothing isolates X while G1 and the p-well sit on Y. The ``vcm`` source then supplies far more than the specification's 100 nA, and the deep n-well on ``vdd`` collects as a parasitic NPN. With ``in`` at 0.9 V instead, M3 (48/0.5 LVT) leaks up to 0.7 uA at ff through the G7 switch (the architecture, Technology). The ``supply`` bench as first planned set no condition on ``in`` and passed with the pin open.
      - high
      - An ``nfet_01v8_lvt`` input switch joins ``in`` to X and is off in power-down (see R10), and an ``nfet_01v8`` clamp parks X at Y (the architecture, Power-down and start-up). ``idd_pd`` counts the current of the ``in`` pin together with the ``vdd`` and ``vcm`` currents, and the ``supply`` bench prints and judges it with ``in`` held by a source at 0, 0.9 and 1.8 V. The description of ``supply_pd`` states these conditions, and its limit of 100 nA is unchanged.
-     - The input switch, the X clamp and the ``supply`` bench exist, and ``spec:supply_pd`` meets the row with ``in`` at 0, 0.9 and 1.8 V at every corner. With X parked at Y, M3 still leaked about 0.6 uA from X into G7 at ff and 85 C (652 nA of ``idd_pd`` without the foot switch), so a foot switch (``foot``, ``nfet_01v8_lvt``, off in power-down) opens the drain of M3. After extraction ``spec:supply_pd`` gives at most 41.4 nA.
+     - The input switch, the X clamp and the ``supply`` bench exist, and ``spec:supply_pd`` meets the row with ``in`` at 0, 0.9 and 1.8 V at every corner. With X parked at Y, M3 still leaked about 0.6 uA from X into G7 at ff and 85 C (652 nA of ``idd_pd`` without the foot switch), so a foot switch (``foot``, ``nfet_01v8_lvt``, off in power-down) opens the drain of M3. After extraction ``spec:supply_pd`` gives at most 45.6 nA.
    * - C2
      - A current of +20 uA into ``in`` raises X, which turns M1 down and M3 up, and ``out`` then sinks 20 uA from its load. The comparator as first planned mirrored its threshold through an NMOS sink at ``in`` and woke on current into the pin, so the joined blocks never wake. Each block passed its own rows, because no bench fixed the sign of the output current or joined the two blocks.
      - high
@@ -80,12 +82,53 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - The first answer to C1 was a transmission gate of ``nfet_01v8`` and ``pfet_01v8``. With X at 0.9 V both devices are near threshold at ss and -40 C. In the second round the gate gave 678, 2100 and 332 Ohm per 10 um at tt, ss and ff (L = 0.15 um), with the PMOS adding almost nothing, and at the crossings 6.6 kOhm with ``vcm`` at 0.95 V and 15.5 kOhm at a 1.71 V supply. Against the 444 Ohm that the core's 556 Ohm at ss leaves within the 1 kOhm row, the input resistance reached 1.9 to 3.8 kOhm at the crossings. A PMOS as wide as the NMOS leaks 40 nA per 10 um at ff and 85 C with ``in`` at 1.8 V, about 190 nA in all, which fails ``spec:supply_pd``. The plan's reason for avoiding LVT devices held only for the LVT PMOS.
      - high
      - The input switch is one ``nfet_01v8_lvt`` pass device with its body on ``vss``, sized with the core (the architecture, Power-down and start-up, and Sizing). At L = 0.5 um the second round gave 724 Ohm, 1.45 kOhm and 2.9 kOhm per 10 um in the three cases where the gate was weakest, and the device leaks about 0.3 nA per 10 um when off at ff and 85 C. A trial on the unsized schematic with a 66 um switch gave 700, 672 and 732 Ohm at tt, ss and ff and 896 Ohm at ss, -40 C and 1.71 V, but 1182 Ohm with ``vcm`` also at 0.95 V, where the core alone gave 802 Ohm. The core's target input resistance must therefore leave room for the switch at the low supply. Shorter switches are worse there (5.7 kOhm per 10 um at L = 0.15 um), because the LVT threshold rises at short L.
-     - ``make sizing`` keeps the core at a target of 600 Ohm and picks the narrowest switch that holds the whole input at 900 Ohm at every corner and at ss, -40 C and 1.71 V (60 um at L = 0.5 um, 847 Ohm there on the schematic; the Amplifier sizing document, Input switch). After extraction ``spec:input_resistance`` gives 746 to 801 Ohm and ``spec:supply_pd`` at most 41.4 nA. The crossing with ``vcm`` at 0.95 V is not run yet and is listed as ``truma:crossings:amplifier``.
+     - ``make sizing`` keeps the core at a target of 600 Ohm and picks the switch that holds the whole input at 875 Ohm at every corner and low-supply case, now with ``vcm`` at 0.95 V as well (see R14): 120 um at l = 0.35 um (the Amplifier sizing document, Input switch). After extraction ``spec:input_resistance`` gives 665 to 717 Ohm, ``spec:input_resistance_low_supply`` 778 to 931 Ohm and ``spec:supply_pd`` at most 45.6 nA. The crossings are listed in the Amplifier at its crossings document.
    * - R11
      - The receiver bench as first planned shared one 10 uA ``iref`` source between M12 and the comparator's reference diode. Sized alike, each takes about 5 uA, so the amplifier's branches run at about 30 uA and the blanking and hysteresis currents halve. In power-down the amplifier's ``iref`` shunt also grounds the comparator's reference. The joined run would then judge a bias at which neither block is signed off.
      - low
      - Each block's ``iref`` and the comparator's ``ith`` get a 10 uA source of their own with 1 pF on the pin, as in the benches of each block (the architecture, Receiver front end).
      - Not built yet. It comes with the ``receiver`` bench, and is listed in ``signoff/pending`` as ``truma:miss:review_reference_sources``.
+
+   * - R12
+     - With no input the extracted amplifier, trimmed at tt, gave +0.47 uA at tt, +6.4 uA at ss and -40 C and -8.7 uA at ff and 85 C. The comparator adds this current to the signal, and the wake decision has 5 uA of room, so at ss and -40 C a +5 uA input lies near the 10 uA trip while every block row passes. M5 and M6 run in weak inversion at unequal drain voltages, and their drain-induced barrier lowering changes with the corner.
+     - high
+     - The locked row ``offset_corners`` holds the output current within 2.5 uA at every corner after extraction, and the output mirrors become wide-swing cascoded mirrors (see R16 and R17).
+     - ``spec:offset_corners`` of ``signoff run signoff/amplifier.toml``, missed with +6.42 uA at ss_cold and -8.75 uA at ff_hot and listed in ``signoff/pending`` until the cascoded mirrors are built.
+   * - R13
+     - A comparator input held only at an inverter's threshold moves by more than 100 mV over the corners. The amplifier's output current changes by about 60 uA/V with the voltage at ``out``, so the trip moves by about 1 uA for every 16 mV.
+     - high
+     - The comparator holds its input at ``vcm`` by local feedback and has a ``vcm`` pin, and its ``trip`` bench prints ``vin_trip``, the input minus ``vcm`` at the rising trip.
+     - ``spec:input_at_trip`` of the comparator (within 15 mV of ``vcm``). Not built yet, and covered by ``comparator:*`` in ``signoff/pending``.
+   * - R14
+     - An input resistance of 1182 Ohm at ss, -40 C, 1.71 V and 0.95 V on ``vcm`` (R10) dropped out of the open-item list, and the extracted block gave 1161 Ohm there and 1108 Ohm at ss and 85 C while no row judged the case.
+     - high
+     - The case is the locked row ``input_resistance_low_supply``. The benches take ``vcm`` from ``vcm_level`` (see R18), and the sizing's switch step evaluates the whole input at 1.71 V with 0.95 V on ``vcm`` at tt, ss and ff at -40 and 85 C. It now chooses a 120 um switch at l = 0.35 um in place of 60 um at l = 0.5 um (853 Ohm on the schematic at ss_cold, the Amplifier sizing document, Input switch).
+     - ``spec:input_resistance_low_supply`` of ``signoff run signoff/amplifier.toml`` meets the row after extraction with 778 to 931 Ohm, the worst at ss_cold. The crossings are listed in the Amplifier at its crossings document.
+   * - R15
+     - With every block row at its limit the receiver's threshold can lie anywhere from 5.05 to 16.0 uA. At ff and 85 C a gain of 1.04, a trip of 9.96 uA and 2.5 uA of output current in the adverse sense give (9.96 - 2.5)/1.04 = 7.17 uA, below the 7.5 uA of ``wake_threshold``.
+     - high
+     - The sizing of both blocks aims inside their rows: output current at most 1.0 uA, trip within 10 plus or minus 0.4 uA, input at the trip within 5 mV of ``vcm`` and gain within 5 %, which add to 2.2 uA. The locked rows are unchanged.
+     - ``spec:wake_threshold`` of the receiver configuration. Not built yet, and covered by ``receiver:*`` in ``signoff/pending``.
+   * - R16
+     - M6 sees ``vdd`` minus ``vcm`` and M8 sees ``vcm``, so the output current follows the supply and ``vcm`` at about 60 uA/V. With no input the extracted block gave +5.8 uA at tt with 1.71 V and 0.95 V on ``vcm``, -6.1 uA at tt with 1.89 V and 0.85 V, and +9.4 uA at ss and -40 C and -15.7 uA at ff and 85 C at those crossings. At 1.71 V the receiver would trip near 3 uA and wake on the +5 uA case.
+     - high
+     - The output mirrors become wide-swing cascoded mirrors with an output conductance of at most 3.5 uA/V. The ``offset`` bench returns RL to ``vcm_level``, ``make crossings`` runs it, and two locked rows keep the crossing cases.
+     - ``spec:offset_low_supply`` (+9.40 uA at ss_cold) and ``spec:offset_high_supply`` (-15.71 uA at ff_hot), both listed in ``signoff/pending`` until the cascoded mirrors are built. RL returns to ``vcm_level`` in every bench, which ``tests/test_vcm_level.py`` checks.
+   * - R17
+     - Doubling the length of M5 and M6 gave +2.8 and -3.5 uA at the corners with 81 to 98 MHz. The drift falls to about 0.4 of itself for each doubling, so 2.5 uA needs about 2.6 times the first length, where the G5 pole alone takes the bandwidth to about 65 MHz. A larger branch current scales the drift with it and takes the supply at ff to about 256 uA, and narrower mirrors raise VSG5 about 40 mV into M1's margin at ss and -40 C.
+     - medium
+     - Longer mirrors are dropped as a remedy, and the cascode of R16 is the chosen design. The doubled length is recorded as an attempt in the Amplifier sizing document with the cascoded mirrors.
+     - ``spec:bandwidth`` and ``spec:offset_corners`` together. The cascoded mirrors and the recorded attempt are not built yet.
+   * - R18
+     - ``input_resistance_low_supply`` sets ``vcm_level``, but an ``ac`` deck that gives ``vcm`` a fixed 0.9 V source never reads it. The row then runs at 1.71 V with 0.9 V on ``vcm`` (896 Ohm on the schematic against 1182 Ohm at 0.95 V), and the miss becomes a silent pass.
+     - medium
+     - Every bench drives ``vcm`` and the return of RL from ``{vcm_level}`` with a deck default of ``.param vcm_level=0.9``.
+     - ``tests/test_vcm_level.py`` reads every bench for the parameter, and runs the deck that ``signoff sim signoff/amplifier.toml ac --at vdd=1.71 --at vcm_level=0.95`` writes to its operating point, where it finds ``vcm`` and the rail of RL at 0.95 V and ``vdd`` at 1.71 V.
+   * - R19
+     - The gate band of the ``startup`` bench is 0.02 over the largest gm/ID of M6 and M8 over the corners. At tt that band stands for a smaller drain-current band of each device, so a cross-check against a 2 % drain band compares unlike bands, and a correct bench can fail a 10 % agreement.
+     - low
+     - Each drain current is judged at the band that the gate band implies for it at tt, 0.02 times its own gm/ID at tt over the largest gm/ID, and the two times must agree within 10 %.
+     - ``tests/test_startup_comparison.py`` runs the no-input transient of the ``startup`` bench once on the schematic at tt. The gate band is 0.937 mV (gm/ID of 21.34 /V), which stands for 1.29 % of the current of M6 and 1.70 % of M8, and the gate and drain times are both 76.5 ns.
 
 Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 68db515 took 17 minutes 10 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier. The amplifier's own sign-off spent 737 s on its benches after extraction and 36 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 
@@ -94,7 +137,7 @@ In the second round the current-direction convention, the blanking time against 
 Power-down switches removed
 ---------------------------
 
-Each power-down switch of the amplifier was removed in turn and ``idd_pd`` taken at ff_hot, the worst of ``in`` at 0, 0.9 and 1.8 V, by ``make removal`` outside CI, on the schematic. A parallel switch was left open and the series foot switch shorted. The header is the fault ``pd_switch_removed``.
+Each power-down switch of the amplifier was removed in turn and ``idd_pd`` taken at ff_hot, the worst of ``in`` at 0, 0.9 and 1.8 V, by ``make removal`` outside CI, on the schematic. A parallel switch was left open and the series foot switch shorted. The header is the fault ``pd_switch_removed``. The figures are those of the sizes with the 120 um input switch.
 
 .. list-table::
    :header-rows: 1
@@ -102,26 +145,26 @@ Each power-down switch of the amplifier was removed in turn and ``idd_pd`` taken
    * - Removed
      - idd_pd (nA)
    * - nothing
-     - 41.4
+     - 45.6
    * - nothing, ``in`` left open
      - 38.1
    * - foot switch of M3
-     - 652
+     - 656
    * - G5 gate, NMOS half
-     - 41.4
+     - 45.6
    * - G5 gate, PMOS half
-     - 41.4
+     - 45.6
    * - G7 switch
-     - 41.3
+     - 45.5
    * - G1 switch
-     - 41.4
+     - 45.6
    * - G3 switch
-     - 41.4
+     - 45.6
    * - X clamp
-     - 39.2
+     - 41.2
    * - reference NMOS gate shunt
      - 43000
    * - reference PMOS gate pull-up
-     - 41.4
+     - 45.6
 
 Only the foot switch and the shunt of ``iref`` carry the row at ff_hot on their own. The others park nodes that the remaining switches and the devices' own leakage already hold near their parked level, so removing one of them does not change the DC current at ff_hot. The study did not cover the other corners or transients.

@@ -98,8 +98,8 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
    * - MS
      - ``nfet_01v8_lvt``
      - 5
-     - 12
-     - 0.5
+     - 24
+     - 0.35
      - 0.0
    * - MH
      - ``pfet_01v8``
@@ -549,7 +549,7 @@ Pairs of passing options are tried in order of the PMOS mirror's area, each with
      - 12 at 1
      - 1119
      - 64
-     - 82
+     - 83
      - not run
      - ``pair07_tt to pair07_ff_hot``
    * - 8 at 0.75
@@ -565,59 +565,118 @@ The kept pair gives 3 sigma = 4.59 uA, over the budget of 4.5 uA (runs ``offset0
 Input switch
 ~~~~~~~~~~~~
 
-The switch is the narrowest of the sweep that keeps the whole input at 900 Ohm or less at every corner and at ss, -40 C and 1.71 V, which leaves 10 % of the row to extraction. The core column is the impedance at X and the whole input that at ``in``, both at 1 MHz.
+The switch is swept over l = 0.35 and 0.5 um and 8 to 32 fingers of 5 um. A switch passes when the whole input stays at 875 Ohm or less at every corner, at ss, -40 C and 1.71 V, and at 1.71 V with 0.95 V on ``vcm`` at tt, ss and ff, each at -40 C and 85 C, and the bandwidth stays at 125 MHz or more at the three corners, which is the row's 100 MHz with the 18 % that extraction took from the first layout. With ``vcm`` at 0.95 V the switch's gate drive is least, so those cases bind. Extraction of the first layout added 68 to 77 Ohm to the whole input, so 12.5 % of the row is left to it. The narrowest passing switch of each length is kept, and of those the one with the most bandwidth. The resistances are those at ``in`` at 1 MHz.
 
 .. list-table::
    :header-rows: 1
 
-   * - W (um)
-     - tt (Ohm)
-     - ss_cold (Ohm)
-     - ff_hot (Ohm)
-     - ss_cold, 1.71 V (Ohm)
+   * - l (um)
+     - W (um)
+     - Worst at the corners (Ohm)
+     - Worst at 1.71 V (Ohm)
      - Least bandwidth (MHz)
-   * - 20
-     - 580 / 968
-     - 546 / 938
-     - 604 / 993
-     - 593 / 1355
-     - 155
-   * - 40
-     - 580 / 774
-     - 546 / 742
-     - 604 / 798
-     - 593 / 974
-     - 149
-   * - 60
-     - 580 / 709
-     - 546 / 677
-     - 604 / 733
-     - 593 / 847
-     - 144
-   * - 80
-     - 580 / 677
-     - 546 / 644
-     - 604 / 701
-     - 593 / 784
+     - Passes
+     - Runs
+   * - 0.35
+     - 40
+     - 746
+     - 1263 (ss_cold_1v71_0v95)
+     - 157
+     - no
+     - ``switch00_tt`` to ``switch00_ff_cold_1v71_0v95``
+   * - 0.35
+     - 60
+     - 699
+     - 1059 (ss_cold_1v71_0v95)
+     - 151
+     - no
+     - ``switch01_tt`` to ``switch01_ff_cold_1v71_0v95``
+   * - 0.35
+     - 80
+     - 675
+     - 957 (ss_cold_1v71_0v95)
+     - 146
+     - no
+     - ``switch02_tt`` to ``switch02_ff_cold_1v71_0v95``
+   * - 0.35
+     - 100
+     - 661
+     - 895 (ss_cold_1v71_0v95)
+     - 142
+     - no
+     - ``switch03_tt`` to ``switch03_ff_cold_1v71_0v95``
+   * - 0.35
+     - 120
+     - 651
+     - 854 (ss_cold_1v71_0v95)
      - 138
-   * - 100
-     - 580 / 658
-     - 546 / 625
-     - 604 / 682
-     - 593 / 746
+     - yes
+     - ``switch04_tt`` to ``switch04_ff_cold_1v71_0v95``
+   * - 0.35
+     - 140
+     - 644
+     - 825 (ss_cold_1v71_0v95)
+     - 135
+     - yes
+     - ``switch05_tt`` to ``switch05_ff_cold_1v71_0v95``
+   * - 0.35
+     - 160
+     - 639
+     - 803 (ss_cold_1v71_0v95)
+     - 132
+     - yes
+     - ``switch06_tt`` to ``switch06_ff_cold_1v71_0v95``
+   * - 0.5
+     - 40
+     - 798
+     - 1301 (ss_cold_1v71_0v95)
+     - 151
+     - no
+     - ``switch07_tt`` to ``switch07_ff_cold_1v71_0v95``
+   * - 0.5
+     - 60
+     - 733
+     - 1084 (ss_cold_1v71_0v95)
+     - 144
+     - no
+     - ``switch08_tt`` to ``switch08_ff_cold_1v71_0v95``
+   * - 0.5
+     - 80
+     - 701
+     - 976 (ss_cold_1v71_0v95)
+     - 139
+     - no
+     - ``switch09_tt`` to ``switch09_ff_cold_1v71_0v95``
+   * - 0.5
+     - 100
+     - 682
+     - 911 (ss_cold_1v71_0v95)
      - 134
-   * - 120
-     - 580 / 645
-     - 546 / 611
-     - 604 / 669
-     - 593 / 720
+     - no
+     - ``switch10_tt`` to ``switch10_ff_cold_1v71_0v95``
+   * - 0.5
+     - 120
+     - 669
+     - 867 (ss_cold_1v71_0v95)
      - 130
-   * - 160
-     - 580 / 629
-     - 546 / 595
-     - 604 / 652
-     - 593 / 689
-     - 124
+     - yes
+     - ``switch11_tt`` to ``switch11_ff_cold_1v71_0v95``
+   * - 0.5
+     - 140
+     - 659
+     - 840 (ss_hot_1v71_0v95)
+     - 127
+     - yes
+     - ``switch12_tt`` to ``switch12_ff_cold_1v71_0v95``
+   * - 0.5
+     - 160
+     - 652
+     - 822 (ss_hot_1v71_0v95)
+     - 125
+     - no
+     - ``switch13_tt`` to ``switch13_ff_cold_1v71_0v95``
+
+The narrowest passing switches are 120 um at l = 0.35 um (138 MHz) and 120 um at l = 0.5 um (130 MHz), so the switch is 120 um at l = 0.35 um, in 24 fingers.
 
 Gain trim
 ~~~~~~~~~
@@ -627,12 +686,12 @@ With equal areas the gain at tt is 1.0441 and the output current with no input -
 Results
 -------
 
-On the sized core with its switch and header, one run a corner:
+On the sized core with its switch and header, one run a case. The last six cases are at 1.71 V, the first of them with 0.9 V on ``vcm`` and the others with 0.95 V.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Case
      - Run
      - Gain
      - Core Ri (Ohm)
@@ -644,40 +703,82 @@ On the sized core with its switch and header, one run a corner:
      - ``final_tt``
      - 1.0001
      - 580
-     - 709
-     - 155
+     - 629
+     - 150
      - 0.03
      - 196
    * - ss_cold
      - ``final_ss_cold``
      - 0.9864
      - 546
-     - 676
-     - 161
+     - 598
+     - 157
      - 6.17
      - 167
    * - ff_hot
      - ``final_ff_hot``
      - 1.0108
      - 603
-     - 733
-     - 149
+     - 651
+     - 143
      - -9.45
      - 223
    * - ss_cold_1v71
      - ``final_ss_cold_1v71``
      - 0.9781
      - 593
-     - 846
-     - 147
+     - 704
+     - 144
      - 8.45
      - 150
+   * - tt_1v71_0v95
+     - ``final_tt_1v71_0v95``
+     - 0.9868
+     - 615
+     - 735
+     - 140
+     - 5.62
+     - 177
+   * - ss_cold_1v71_0v95
+     - ``final_ss_cold_1v71_0v95``
+     - 0.9865
+     - 649
+     - 853
+     - 130
+     - 9.46
+     - 137
+   * - ff_hot_1v71_0v95
+     - ``final_ff_hot_1v71_0v95``
+     - 0.9940
+     - 619
+     - 712
+     - 139
+     - -2.78
+     - 210
+   * - ss_hot_1v71_0v95
+     - ``final_ss_hot_1v71_0v95``
+     - 0.9764
+     - 691
+     - 837
+     - 124
+     - 8.53
+     - 170
+   * - ff_cold_1v71_0v95
+     - ``final_ff_cold_1v71_0v95``
+     - 0.9932
+     - 530
+     - 631
+     - 160
+     - 3.56
+     - 179
 
 The core's input resistance must stay within the target plus 10 %, 660 Ohm, and the gain within 0.9 to 1.1 at the three corners. The supply counts the ``vdd`` and ``vcm`` currents.
 
+At 1.71 V with 0.95 V on ``vcm`` the upper bias branch holds VSD9 and VGS2 in 0.76 V. The least VDS minus VDSAT at those cases is -47 mV, of M9 at ss_hot_1v71_0v95, so M9 leaves saturation there. These cases are crossings, and the 50 mV margin is held at the three corners alone.
+
 Ai Ro/Ri at tt is 28 with Ro = 1/(gds6 + gds8) = 16.2 kOhm, against eq. (6), 4.4/((lambda6 + lambda8) Veff), of 37, with lambda6 = 0.535 /V and lambda8 = 0.198 /V from gds/ID and a mean Veff of M1 and M3 of 0.162 V (run ``final_tt``).
 
-Monte Carlo after the trim, 40 samples at tt: output current mean 0.17 uA, sigma 1.50 uA, so mean plus or minus 3 sigma reaches 4.67 uA against the 5 uA of the offset row (runs ``offset_final_tt_seed01 to offset_final_tt_seed40``).
+Monte Carlo after the trim, 40 samples at tt: output current mean 0.17 uA, sigma 1.50 uA, so mean plus or minus 3 sigma reaches 4.66 uA against the 5 uA of the offset row (runs ``offset_final_tt_seed01 to offset_final_tt_seed40``).
 
 VDS minus VDSAT
 ~~~~~~~~~~~~~~~
@@ -780,21 +881,21 @@ A DC sweep of the input current from -400 to 400 uA in 1 uA steps at each corner
      - Negative (uA)
      - Run
    * - tt
-     - 244
+     - 309
      - -400 (end of sweep)
      - ``range_tt``
    * - ss_cold
-     - 192
+     - 243
      - -398
      - ``range_ss_cold``
    * - ff_hot
-     - 284
+     - 338
      - -400 (end of sweep)
      - ``range_ff_hot``
 
-The largest input current of either sign is 192 uA.
+The largest input current of either sign is 243 uA.
 
 Runs
 ----
 
-``make sizing`` made 443 ngspice runs, each with one thread in a folder of its own.
+``make sizing`` made 546 ngspice runs, each with one thread in a folder of its own.

@@ -1,5 +1,6 @@
 import importlib.util
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -177,6 +178,19 @@ def test_input_resistance_of_eq2_against_the_ac_run(tt_point):
     assert figures_tt["rcore_1meg"] <= 1.1 * method.target_ri
 
 
+def test_sizing_bench_against_the_signed_off_ac_deck(tt_point):
+    _, sizing_figures = tt_point
+    command = ["signoff", "sim", "signoff/amplifier.toml", "ac", "--corner", "tt", "--schematic", "--samples", "0"]
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    logs = list((root / "build" / "signoff").glob("amplifier.sim.ac/spec/ac/tt/run.log"))
+    assert len(logs) == 1, f"expected one ac log at tt, found {logs}"
+    deck_figures = figures("ac at tt", logs[0].read_text(), ["gain_100k", "rin_1meg", "f3db"])
+    assert deck_figures["gain_100k"] == pytest.approx(sizing_figures["gain_100k"], rel=1e-3)
+    assert deck_figures["rin_1meg"] == pytest.approx(sizing_figures["rin_1meg"], rel=1e-3)
+    assert deck_figures["f3db"] * 1e6 == pytest.approx(sizing_figures["f3db"], rel=5e-3)
+
+
 def test_largest_current_against_a_ramp(tmp_path):
     positive, = document_number(r"\* - tt\n     - (\d+)\n")
     probes = design.probes(sizes)
@@ -226,3 +240,39 @@ def test_held_just_past_each_limit(values, held):
 
 def test_held_skips_saturation_of_switches():
     assert method.held(columns_of(0.01, 0.2), {"M1": ["path"]}, 0, {"M1"})
+
+
+def switch_row(length, fingers, worst, least):
+    return {"l": length, "fingers": fingers, "whole": {"tt": 600.0, "ss_cold_1v71_0v95": worst},
+            "least_bandwidth": least, "runs": [f"switch_{length}_{fingers}"]}
+
+
+@pytest.mark.parametrize("worst, passes", [(method.whole_input_limit, True), (method.whole_input_limit + 0.1, False)])
+def test_switch_at_and_just_past_its_input_limit(worst, passes):
+    assert method.switch_passes(switch_row(0.5, 24, worst, 150e6)) is passes
+
+
+@pytest.mark.parametrize("least, passes", [(method.switch_bandwidth, True), (method.switch_bandwidth - 1e3, False)])
+def test_switch_at_and_just_under_its_bandwidth_floor(least, passes):
+    assert method.switch_passes(switch_row(0.5, 24, 800.0, least)) is passes
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switch_pick_takes_the_narrowest_of_each_length_then_the_most_bandwidth(order):
+    rows = [switch_row(0.35, 16, 950.0, 160e6), switch_row(0.35, 24, 850.0, 150e6), switch_row(0.35, 28, 820.0, 148e6),
+            switch_row(0.5, 24, 860.0, 131e6), switch_row(0.5, 28, 840.0, 124e6)]
+    chosen, narrowest = method.pick_switch(rows[::order])
+    assert (chosen["l"], chosen["fingers"]) == (0.35, 24)
+    assert sorted((row["l"], row["fingers"]) for row in narrowest) == [(0.35, 24), (0.5, 24)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switch_pick_between_lengths_in_both_orders(order):
+    rows = [switch_row(0.35, 20, 860.0, 142e6), switch_row(0.5, 20, 850.0, 146e6)]
+    chosen, _ = method.pick_switch(rows[::order])
+    assert chosen["l"] == 0.5
+
+
+def test_switch_pick_with_no_passing_switch_fails():
+    with pytest.raises(SizingError, match="no switch"):
+        method.pick_switch([switch_row(0.35, 32, 910.0, 150e6), switch_row(0.5, 32, 860.0, 120e6)])

@@ -1,14 +1,15 @@
 offset bench of truma_amplifier: output current into RL with no input
+.param vcm_level=0.9
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vcm vcm 0 0.9
+Vcm vcm 0 {vcm_level}
 Iref 0 iref 10u
 Cref iref 0 1p
 Vpd pd 0 0
 Iin 0 in 0
 Vsense load out 0
 RL load rail 1k
-Vrail rail 0 0.9
+Vrail rail 0 {vcm_level}
 Xdut vdd vss iref vcm pd in out h g5 g7 truma_amplifier
 .control
 set num_threads=1

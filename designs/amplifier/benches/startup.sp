@@ -1,15 +1,16 @@
 startup bench of truma_amplifier: release of pd at 100 ns, with no input and with 20 uA stepped on either way
+.param vcm_level=0.9
 .param istep=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vcm vcm 0 0.9
+Vcm vcm 0 {vcm_level}
 Iref 0 iref 10u
 Cref iref 0 1p
 Vpd pd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 Iin 0 in pwl(0 0 100n 0 101n {istep})
 Vsense load out 0
 RL load rail 1k
-Vrail rail 0 0.9
+Vrail rail 0 {vcm_level}
 Xdut vdd vss iref vcm pd in out h g5 g7 truma_amplifier
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 supply bench of truma_amplifier: vdd, vcm and in currents, powered up and down
+.param vcm_level=0.9
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vcm vcm 0 0.9
+Vcm vcm 0 {vcm_level}
 Iref 0 iref 10u
 Cref iref 0 1p
 .param down=0 held=0 hold=1e12
@@ -11,7 +12,7 @@ Vin hold 0 {held}
 Rhold hold in {hold}
 Vsense load out 0
 RL load rail 1k
-Vrail rail 0 0.9
+Vrail rail 0 {vcm_level}
 Xdut vdd vss iref vcm pd in out h g5 g7 truma_amplifier
 .control
 set num_threads=1

@@ -25,10 +25,11 @@ def header(title, corner, seed=None):
         "Vss vss 0 0",
         f"Vcm vcm 0 {corner.vcm:g}",
         "Iref 0 iref 10u",
+        "Cref iref 0 1p",
         "Vpd pd 0 0",
         "Vsense load out 0",
         "RL load rail 1k",
-        "Vrail rail 0 0.9",
+        f"Vrail rail 0 {corner.vcm:g}",
     ]
 
 

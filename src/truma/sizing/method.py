@@ -17,11 +17,14 @@ reference_current = 10e-6
 bias_unit_current = 2.5e-6
 widest_finger = 5.0
 bias_length = 1.0
-switch_length = 0.5
 # a shorter header leaks tens of nA at ff and 85 C in power-down
 header_length = 0.5
-# the switch's own share: the row less the 10 % left for extraction
-whole_input_limit = 900.0
+# the first layout's extraction added 68 to 77 Ohm to the whole input, so 12.5 % of the row is left to it
+whole_input_limit = 875.0
+# the switch may take the bandwidth down to the row's 100 MHz plus the 18 % that extraction took from the first layout
+switch_bandwidth = 125e6
+switch_lengths = (0.35, 0.5)
+switch_fingers = (8, 12, 16, 20, 24, 28, 32)
 # the row's 100 MHz with room for extraction, which took 16 % at tt and ff_hot in the amplifier's layout
 least_bandwidth = 140e6
 samples = 40
@@ -31,6 +34,10 @@ trim_iterations = 3
 
 corners = (Corner("tt", "tt", 27), Corner("ss_cold", "ss", -40), Corner("ff_hot", "ff", 85))
 low_supply = Corner("ss_cold_1v71", "ss", -40, vdd=1.71)
+# the low supply with vcm at its top, where the switch has the least gate drive, at every process and temperature
+low_supply_crossings = tuple(Corner(f"{name}_1v71_0v95", process, temp, vdd=1.71, vcm=0.95)
+                             for name, process, temp in (("tt", "tt", 27), ("ss_cold", "ss", -40), ("ff_hot", "ff", 85),
+                                                         ("ss_hot", "ss", 85), ("ff_cold", "ff", -40)))
 
 
 @dataclass
@@ -127,7 +134,7 @@ class Sizing:
             "m12_m11_m13": {"w": 2.0, "l": bias_length, "fingers": 1,
                             "units": {"m12": round(reference_current / bias_unit_current), "m11": bias_units, "m13": bias_units}},
             "m10_m9": {"w": widest_finger, "l": bias_length, "fingers": 2},
-            "switch": {"w": widest_finger, "l": switch_length, "fingers": 12},
+            "switch": {"w": widest_finger, "l": switch_lengths[-1], "fingers": 12},
             "header": {"w": widest_finger, "l": header_length, "fingers": 16},
         }
         self.mirrors_from_input(sizes)
@@ -263,26 +270,30 @@ class Sizing:
     # input switch
 
     def switch(self, sizes):
-        """The narrowest switch that keeps the whole input under its limit at every corner and at 1.71 V."""
-        cases = corners + (low_supply,)
-        options = (4, 8, 12, 16, 20, 24, 32)
+        """The switch that keeps the whole input under its limit at every corner and low-supply case and the bandwidth
+        at every corner: the narrowest of each length, then the length with the most bandwidth."""
+        cases = corners + (low_supply,) + low_supply_crossings
+        options = [(length, count) for length in switch_lengths for count in switch_fingers]
         candidates = []
-        for fingers in options:
+        for length, count in options:
             trial = copy.deepcopy(sizes)
-            trial["switch"]["fingers"] = fingers
+            trial["switch"]["l"] = length
+            trial["switch"]["fingers"] = count
             candidates.append(trial)
         rows = []
-        for fingers, (results, names) in zip(options, self.sweep("switch", candidates, cases)):
-            whole = {case.name: results[(case.name, None)][1]["rin_1meg"] for case in cases}
-            core = {case.name: results[(case.name, None)][1]["rcore_1meg"] for case in cases}
-            bandwidth = {case.name: results[(case.name, None)][1]["f3db"] for case in cases}
-            rows.append({"fingers": fingers, "whole": whole, "core": core, "bandwidth": bandwidth, "runs": names})
+        for (length, count), (results, names) in zip(options, self.sweep("switch", candidates, cases)):
+            figures = {case.name: results[(case.name, None)][1] for case in cases}
+            whole = {name: values["rin_1meg"] for name, values in figures.items()}
+            core = {name: values["rcore_1meg"] for name, values in figures.items()}
+            bandwidth = {name: values["f3db"] for name, values in figures.items()}
+            rows.append({"l": length, "fingers": count, "whole": whole, "core": core, "bandwidth": bandwidth,
+                         "least_bandwidth": min(bandwidth[corner.name] for corner in corners), "runs": names})
         self.record.tables["switch"] = rows
-        for row in rows:
-            if max(row["whole"].values()) <= whole_input_limit:
-                sizes["switch"]["fingers"] = row["fingers"]
-                return sizes
-        raise SizingError(f"no switch of the candidates keeps the whole input under {whole_input_limit:g} Ohm")
+        chosen, narrowest = pick_switch(rows)
+        sizes["switch"]["l"] = chosen["l"]
+        sizes["switch"]["fingers"] = chosen["fingers"]
+        self.record.tables["switch_kept"] = narrowest
+        return sizes
 
     # step 6
 
@@ -348,6 +359,23 @@ class Sizing:
         return best
 
 
+def switch_passes(row):
+    return max(row["whole"].values()) <= whole_input_limit and row["least_bandwidth"] >= switch_bandwidth
+
+
+def pick_switch(rows):
+    """The narrowest passing switch of each length, and of those the one with the most bandwidth at the corners."""
+    narrowest = []
+    for length in sorted({row["l"] for row in rows}):
+        passing = [row for row in rows if row["l"] == length and switch_passes(row)]
+        if passing:
+            narrowest.append(min(passing, key=lambda row: row["fingers"]))
+    if not narrowest:
+        raise SizingError(f"no switch of the candidates keeps the whole input under {whole_input_limit:g} Ohm "
+                          f"and the bandwidth at {switch_bandwidth / 1e6:g} MHz")
+    return max(narrowest, key=lambda row: (row["least_bandwidth"], -row["l"])), narrowest
+
+
 def slope(xs, ys):
     mean_x, mean_y = statistics.fmean(xs), statistics.fmean(ys)
     spread = sum((x - mean_x) ** 2 for x in xs)
@@ -389,7 +417,7 @@ class Flow(Sizing):
         return sizes
 
     def characterise(self, sizes):
-        results, names = self.evaluate("final", sizes, corners + (low_supply,))
+        results, names = self.evaluate("final", sizes, corners + (low_supply,) + low_supply_crossings)
         self.record.tables["final"] = {corner: results[(corner, None)] for corner, _ in results}
         self.record.tables["final_runs"] = dict(zip([key[0] for key in results], names))
         spread = self.monte_carlo("offset_final", sizes)

@@ -201,32 +201,57 @@ def document(design, sizes, record, runs_made):
     verdict = "within" if values["offset_budget_met"] else "over"
     lines += [f"The kept pair gives 3 sigma = {3 * sigma * 1e6:.2f} uA, {verdict} the budget of {method.offset_budget * 1e6:g} uA "
               f"(runs ``{runs['offset_sigma_equal']}``).", ""]
+    low_names = [case.name for case in (method.low_supply,) + method.low_supply_crossings]
+    lengths = " and ".join(f"{length:g}" for length in method.switch_lengths)
     lines += ["Input switch", "~~~~~~~~~~~~", "",
-              f"The switch is the narrowest of the sweep that keeps the whole input at {method.whole_input_limit:g} Ohm or less at "
-              "every corner and at ss, -40 C and 1.71 V, which leaves 10 % of the row to extraction. The core column is the "
-              "impedance at X and the whole input that at ``in``, both at 1 MHz.", ""]
+              f"The switch is swept over l = {lengths} um and {method.switch_fingers[0]} to {method.switch_fingers[-1]} fingers "
+              f"of {sizes['switch']['w']:g} um. A switch passes when the whole input stays at {method.whole_input_limit:g} Ohm "
+              "or less at every corner, at ss, -40 C and 1.71 V, and at 1.71 V with 0.95 V on ``vcm`` at tt, ss and ff, each "
+              f"at -40 C and 85 C, and the bandwidth stays at {method.switch_bandwidth / 1e6:g} MHz or more at the three corners, "
+              "which is the row's 100 MHz with the 18 % that extraction took from the first layout. "
+              "With ``vcm`` at 0.95 V the switch's gate drive is least, so those cases bind. Extraction of the first layout "
+              "added 68 to 77 Ohm to the whole input, so 12.5 % of the row is left to it. The narrowest passing switch of "
+              "each length is kept, and of those the one with the most bandwidth. The resistances are those at ``in`` at "
+              "1 MHz.", ""]
     switch_rows = []
     for row in tables["switch"]:
-        switch_rows.append([f"{row['fingers'] * sizes['switch']['w']:g}"] +
-                           [f"{row['core'][name]:.0f} / {row['whole'][name]:.0f}" for name in corner_names + [method.low_supply.name]] +
-                           [f"{min(row['bandwidth'].values()) / 1e6:.0f}"])
-    lines += table(["W (um)", "tt (Ohm)", "ss_cold (Ohm)", "ff_hot (Ohm)", "ss_cold, 1.71 V (Ohm)", "Least bandwidth (MHz)"], switch_rows)
+        worst_low = max(low_names, key=lambda name: row["whole"][name])
+        switch_rows.append([f"{row['l']:g}", f"{row['fingers'] * sizes['switch']['w']:g}",
+                            f"{max(row['whole'][name] for name in corner_names):.0f}",
+                            f"{row['whole'][worst_low]:.0f} ({worst_low})", f"{row['least_bandwidth'] / 1e6:.0f}",
+                            "yes" if method.switch_passes(row) else "no", f"``{row['runs'][0]}`` to ``{row['runs'][-1]}``"])
+    lines += table(["l (um)", "W (um)", "Worst at the corners (Ohm)", "Worst at 1.71 V (Ohm)", "Least bandwidth (MHz)",
+                    "Passes", "Runs"], switch_rows)
+    kept = " and ".join(f"{row['fingers'] * sizes['switch']['w']:g} um at l = {row['l']:g} um "
+                        f"({row['least_bandwidth'] / 1e6:.0f} MHz)" for row in tables["switch_kept"])
+    lines += [f"The narrowest passing switches are {kept}, so the switch is {sizes['switch']['fingers'] * sizes['switch']['w']:g} um "
+              f"at l = {sizes['switch']['l']:g} um, in {sizes['switch']['fingers']} fingers.", ""]
     lines += ["Gain trim", "~~~~~~~~~", "",
               f"With equal areas the gain at tt is {values['gain_equal']:.4f} and the output current with no input "
               f"{values['iout_equal'] * 1e6:.2f} uA (run ``{runs['gain_equal']}``). The output finger widths of M6 and M8 are swept "
               "apart by 1 % steps at tt, and the two targets, a gain of 1.00 and no output current, are solved from the slopes, "
               f"{method.trim_iterations} times from each result in turn. The best of the grid points around the last solution gives a gain of {values['gain_trimmed']:.4f} and {values['iout_trimmed'] * 1e6:.3f} uA "
               f"(run ``{runs['gain_trimmed']}``).", ""]
-    lines += ["Results", "-------", "", "On the sized core with its switch and header, one run a corner:", ""]
+    lines += ["Results", "-------", "",
+              "On the sized core with its switch and header, one run a case. The last six cases are at 1.71 V, the first "
+              "of them with 0.9 V on ``vcm`` and the others with 0.95 V.", ""]
     result_rows = []
-    for name in corner_names + [method.low_supply.name]:
+    for name in corner_names + low_names:
         devices, figures = final[name]
         supply = abs(figures["idd"]) + abs(figures["icm"])
         result_rows.append([name, f"``{runs_final[name]}``", f"{figures['gain_100k']:.4f}", f"{figures['rcore_1meg']:.0f}",
                             f"{figures['rin_1meg']:.0f}", f"{figures['f3db'] / 1e6:.0f}", f"{figures['iout'] * 1e6:.2f}", f"{supply * 1e6:.0f}"])
-    lines += table(["Corner", "Run", "Gain", "Core Ri (Ohm)", "Whole Ri (Ohm)", "Bandwidth (MHz)", "Output current (uA)", "Supply (uA)"], result_rows)
+    lines += table(["Case", "Run", "Gain", "Core Ri (Ohm)", "Whole Ri (Ohm)", "Bandwidth (MHz)", "Output current (uA)", "Supply (uA)"], result_rows)
     lines += [f"The core's input resistance must stay within the target plus 10 %, {method.target_ri * 1.1:.0f} Ohm, and the gain "
               "within 0.9 to 1.1 at the three corners. The supply counts the ``vdd`` and ``vcm`` currents.", ""]
+    squeezed = {name: bench.margins(final[name][0], design.switching) for name in low_names[1:]}
+    worst_case = min(squeezed, key=lambda name: min(squeezed[name].values()))
+    worst_device = min(squeezed[worst_case], key=squeezed[worst_case].get)
+    least = squeezed[worst_case][worst_device]
+    outcome = f", so {worst_device} leaves saturation there" if least < 0 else ""
+    lines += [f"At 1.71 V with 0.95 V on ``vcm`` the upper bias branch holds VSD9 and VGS2 in 0.76 V. The least VDS minus VDSAT "
+              f"at those cases is {least * 1e3:.0f} mV, of {worst_device} at {worst_case}{outcome}. These cases are crossings, "
+              "and the 50 mV margin is held at the three corners alone.", ""]
     check = eq6(tt_devices, tt_bench["gain_100k"], tt_bench["rcore_1meg"])
     lines += [
         f"Ai Ro/Ri at tt is {check['simulated']:.0f} with Ro = 1/(gds6 + gds8) = {check['ro'] / 1e3:.1f} kOhm, against "

@@ -41,6 +41,9 @@ pins = {
 
 routing = ("li1", "met1", "met2", "met3")
 
+# the kit's OpenRCX rules count their metals from li1 up
+rcx_metals = {"li1": 1, "met1": 2, "met2": 3, "met3": 4, "met4": 5, "met5": 6}
+
 
 @dataclass(frozen=True)
 class Device:

@@ -65,7 +65,7 @@ A cell name follows from every field that differs from its default. A mirror wit
 | `vcm` | input | 0.9 V reference for Y |
 | `pd` | input | power-down, active high |
 | `in` | input | signal current into the pin |
-| `out` | output | signal current into the pin, RL = 1 kOhm to 0.9 V in the benches |
+| `out` | output | signal current into the pin, RL = 1 kOhm to `vcm_level` in the benches |
 | `h`, `g5`, `g7` | probe | the header output and the gates of the output mirrors, for the `startup` bench |
 
 In power-down the header cuts H from `vdd`, a transmission gate ties G5 to H, and switches tie G7 and the reference gate to `vss`, G1, G3 and X to `vcm`, and the PMOS reference gate to `vdd`. The input switch opens, so `in` may sit anywhere from 0 to 1.8 V, and a foot switch opens the drain of M3, which would otherwise leak from X into G7 at ff and 85 C. While `pd` is low, the start-up injector feeds `iref` from `vdd` as long as the PMOS reference gate lies above `iref`, which it does only before M10 conducts.
@@ -80,7 +80,18 @@ In power-down the header cuts H from `vdd`, a transmission gate ties G5 to H, an
 
 The layout stacks the groups' primitives, each in its own guard ring, right-aligned on a routing channel: the output branch at the top, then the upper bias and M1 and M2 in their isolated well, the input switch and the X clamp, M3 and M4 with the foot switch, the lower mirror, and the reference and power-down logic at the bottom. Every pin of a primitive runs in met2 to a met3 trunk of its net in the channel, and each port's trunk rises to a labelled met3 pin at the top edge. The supplies are routed as the other nets are, in met3 trunks to the rings and rails of each primitive.
 
-The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes `thd` and `t_settle` from the waveforms the decks write. `signoff run signoff/amplifier.toml` judges every row on the netlist that Magic extracts with wire resistance and capacitance, at the three corners. `make removal` (outside CI) prints `idd_pd` at ff_hot with each power-down switch removed in turn and with `in` left open.
+The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes `thd` and `t_settle` from the waveforms the decks write. Every bench drives `vcm` and the return of RL from `.param vcm_level=0.9`, which a row's `at` or `signoff sim --at vcm_level=0.95` overrides. `signoff run signoff/amplifier.toml` judges every row on the netlist that Magic extracts with wire resistance and capacitance, at the three corners. `make removal` (outside CI) prints `idd_pd` at ff_hot with each power-down switch removed in turn and with `in` left open.
+
+`make crossings` (outside CI) runs the `ac`, `supply` and `offset` benches with `signoff sim` on the extracted netlist at the three corners and at the crossings that the specification allows, each at 1.71, 1.8 and 1.89 V and with `vcm_level` at 0.85, 0.9 and 0.95 V, and writes `doc/crossings.rst` with the worst value of every row and the case that made it. Its configurations are `designs/amplifier/crossings*.toml`.
+
+| Case | Process | Temperature (C) | Wiring |
+|---|---|---|---|
+| `tt`, `ss_cold`, `ff_hot` | tt, ss, ff | 27, -40, 85 | as extracted |
+| `ss_hot`, `ff_cold` | ss, ff | 85, -40 | as extracted |
+| `ss_cold_high_rc`, `ff_hot_low_rc` | ss, ff | -40, 85 | the corner's own R and C |
+| `ss_cold_low_rc`, `ff_hot_high_rc` | ss, ff | -40, 85 | R and C against the process |
+
+A corner's `res` and `cap` select only the kit's resistor and capacitor models, and the extracted wire R and C are the same at every corner. The last four cases therefore run on copies of Magic's extraction whose wire resistors are scaled by the kit's OpenRCX min or max sheet resistance over nom (li1 sets both factors, 0.72 and 1.33). The kit's rules give one capacitance at min, nom and max, so the wire capacitance stays as extracted.
 
 ## Amplifier sizing
 
@@ -92,7 +103,7 @@ The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes
 | 2, 3 | `Sizing.input_point` | Veff at 10 % of VDD, F from gmb/gm, gm = 1/(F Ri) for the target Ri |
 | 4 | `first_sizes`, `bias_current`, `bias`, `equalise` | W1, ID and W3; bias units for the current that M1 carries; the bias widths for 50 mV of margin; W3 swept for gm3 = gm1 |
 | 5 | `output_mirrors` | M5 to M8 raised for 50 mV of margin at every corner and 140 MHz on the schematic, until 40 samples give 3 sigma of at most 4.5 uA, or else the pair with the least sigma |
-| switch | `switch` | the narrowest input switch for 900 Ohm at every corner and at ss, -40 C and 1.71 V |
+| switch | `switch` | for l = 0.35 and 0.5 um, the narrowest input switch for 875 Ohm at every corner, at ss, -40 C and 1.71 V, and at 1.71 V with 0.95 V on `vcm` at tt, ss and ff at -40 and 85 C, with 125 MHz at the corners; of those the one with the most bandwidth |
 | 6 | `trim` | M6 and M8 output finger widths for a gain of 1.00 and no output current at tt |
 
 Every ngspice run has one thread and a folder of its own under `build/sizing`, and runs go side by side, one process each. A missing, empty or garbled output stops the sizing with the name of the run.
