@@ -52,7 +52,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - The output current is a difference of two branches, and at a 20 uA input a branch that is 20 % low moves it by only 0.36 uA, inside its 2 % band. With no input, 2 % of the supply current is 3.4 uA, which lets the 60 uA output branch be 5.7 % off.
      - medium
      - H, G5 and G7 are labelled in the top cell, and the bench judges VSG6 and VGS8 against a band of 0.02/(gm/ID), with the largest gm/ID of M6 and M8 taken from the sizing report. The output-current runs remain as further runs, with the input stepped on at the release.
-     - The ``startup`` bench judges VSG6 and VGS8 against 0.02/(gm/ID) with the largest gm/ID of M6 and M8 that ``make sizing`` writes to ``sizes.toml``, and two more runs step +20 and -20 uA onto ``in`` at the release. ``spec:startup`` takes the worst of the three and gives 72 to 105 ns at the three corners after extraction. The measurement (``designs/amplifier/benches/measure.py``) is held to an RC step in ``tests/test_measure.py``.
+     - The ``startup`` bench judges VSG6 and VGS8 against 0.02/(gm/ID) with the largest gm/ID of M6 and M8 that ``make sizing`` writes to ``sizes.toml``, and two more runs step +20 and -20 uA onto ``in`` at the release. ``spec:startup`` takes the worst of the three and gives 72 to 109 ns at the three corners after extraction. The measurement (``designs/amplifier/benches/measure.py``) is held to an RC step in ``tests/test_measure.py``.
    * - R8
      - The check took a ring to be tap that encloses diffusion, and an open ring to be one that is not a closed loop. A ring with a gap encloses nothing and was reported as no ring at all, ring cells without devices were not judged, and the fault ``ring_open`` could not print ``open``.
      - medium
@@ -130,7 +130,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - Each drain current is judged at the band that the gate band implies for it at tt, 0.02 times its own gm/ID at tt over the largest gm/ID, and the two times must agree within 10 %.
      - ``tests/test_startup_comparison.py`` runs the no-input transient of the ``startup`` bench once on the schematic at tt. The gate band is 0.937 mV (gm/ID of 21.34 /V), which stands for 1.29 % of the current of M6 and 1.70 % of M8, and the gate and drain times are both 76.5 ns.
 
-Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 68db515 took 17 minutes 10 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier. The amplifier's own sign-off spent 737 s on its benches after extraction and 36 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
+Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 0d685b7 took 19 minutes 42 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier with its rows at the low and high supply. The amplifier's own sign-off spent 892 s on its benches after extraction and 44 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 
 In the second round the current-direction convention, the blanking time against the start-up row and the reading of the one-sided receiver limits were also checked, and none of them was found to fail.
 

@@ -117,7 +117,7 @@ def test_round_trip_and_document(tmp_path):
     assert "R times 0.75, C times 0.9" in text
     assert "The low wiring is R times 0.75, set by li1, and C times 0.9, set by li1." in text
     assert "The high wiring is R times 1.3, set by met1, and C times 1.1, set by met1." in text
-    assert "RC crossings against their corners" in text
+    assert "Scaled wiring against the corners" in text
     # stored factors that the stored ratios do not give
     corners[-1] = crossings.Corner("ff_hot_high_rc", "tt", 27.0, "high", 1.25, 1.1)
     with pytest.raises(CrossingsError, match="not the high factors"):

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from waveforms import rc, release, steps, tau
 
 root = Path(__file__).resolve().parents[1]
 script = root / "designs" / "amplifier" / "benches" / "measure.py"
@@ -13,8 +14,6 @@ spec = importlib.util.spec_from_file_location("measure", script)
 measure = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(measure)
 
-release = 100e-9
-tau = 50e-9
 gm_id = 10.0
 band = 0.02 / gm_id
 
@@ -142,18 +141,6 @@ def test_folder_is_required(tmp_path):
 
 
 # settle
-
-def steps(end=3e-6, step=0.5e-9, start=0.0):
-    count = round((end - start) / step)
-    times = [start + (end - start) * k / count for k in range(count + 1)]
-    times[-1] = end
-    return times
-
-
-def rc(times, before, after, constant=tau):
-    return [before if time < release else after + (before - after) * math.exp(-(time - release) / constant)
-            for time in times]
-
 
 def sizes_file(folder, text=f"[startup]\ngm_id = {gm_id}\n"):
     path = folder / "sizes.toml"

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from truma.sizing.ngspice import Corner, Run, SizingError, execute, figures, lib_line
+from waveforms import rc, release, steps, tau
 
 root = Path(__file__).resolve().parents[1]
 amplifier = root / "designs" / "amplifier"
@@ -102,23 +103,9 @@ def test_gate_settling_matches_drain_settling(tmp_path):
 
 # drain settling on synthetic waveforms
 
-release = 100e-9
-tau = 50e-9
 gate_band = 0.02 / 21.34
 gm_ids = {"id6": 13.82, "id8": 18.10}
 level = 84e-6
-
-
-def steps(end=3e-6, step=0.5e-9, start=0.0):
-    count = round((end - start) / step)
-    times = [start + (end - start) * k / count for k in range(count + 1)]
-    times[-1] = end
-    return times
-
-
-def rc(times, before, after, constant=tau):
-    return [before if time < release else after + (before - after) * math.exp(-(time - release) / constant)
-            for time in times]
 
 
 def drain_file(folder, times, id6, id8):

@@ -308,12 +308,7 @@ def parse_where(text, where):
 
 def read_values(path, rows):
     """The values of the judged rows, {row name: {case: [values in the order printed]}}."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise CrossingsError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CrossingsError(f"{path}: cannot read: {error}") from None
+    text = read_text(path)
     records = list(csv.reader(io.StringIO(text)))
     if not records or records[0] != VALUES_HEADER:
         raise CrossingsError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
@@ -547,12 +542,7 @@ def write_csv(path, meta, corners, figures, table):
 
 def read_csv(path):
     """(meta, corners, table) from the stored values; anything missing or garbled is an error."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise CrossingsError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CrossingsError(f"{path}: cannot read: {error}") from None
+    text = read_text(path)
     lines = text.splitlines()
     meta = {}
     while lines and lines[0].startswith("#"):
@@ -683,7 +673,7 @@ def wiring_section(meta, corners):
         if any(abs(value - wanted) > 1e-9 * wanted for value, wanted in zip((corner.wire_r, corner.wire_c), expected)):
             raise CrossingsError(f"corner {corner.name}: wiring {corner.wire_r:g} and {corner.wire_c:g} is not "
                                  f"the {corner.rc} factors {expected[0]:g} and {expected[1]:g} of the layer ratios")
-    title = "Wiring of the RC crossings"
+    title = "Scaled wiring"
     lines = [title, "-" * len(title), "",
              "The ``res`` and ``cap`` of a ``signoff sim`` corner select the kit's resistor and capacitor models, "
              "which ``truma_amplifier`` does not contain. The wire resistance and capacitance that Magic extracts "
@@ -691,7 +681,8 @@ def wiring_section(meta, corners):
              "sign-off, whatever its ``res`` and ``cap``.", ""]
     if not scaled:
         return lines + ["No case was run on scaled wiring.", ""]
-    lines += [f"{' and '.join(f'``{corner.name}``' for corner in scaled)} "
+    names = [f"``{corner.name}``" for corner in scaled]
+    lines += [f"{', '.join(names[:-1]) + ' and ' if len(names) > 1 else ''}{names[-1]} "
               f"{'were' if len(scaled) > 1 else 'was'} therefore run on scaled copies of the extraction. "
               "``signoff extract`` writes the netlist with ``parasitics = \"rc\"``, and it must hold the same "
               "devices and wire values as the netlist that ``signoff sim`` ran at the other corners. Every wire "
@@ -730,7 +721,7 @@ def scaled_section(corners, results, table):
                 pairs.append((base, *scaled))
     if not pairs:
         return []
-    title = "RC crossings against their corners"
+    title = "Scaled wiring against the corners"
     lines = [title, "-" * len(title), "",
              "Each value is the row's worst over the cases of one corner that lie within the row's conditions, "
              "for each case of scaled wiring beside the locked corner of the same process and temperature.", ""]
@@ -744,6 +735,14 @@ def scaled_section(corners, results, table):
     return lines + list_table(header, body)
 
 
+def kind(corner, corners):
+    if corner.name in LOCKED:
+        return "locked corner"
+    own = [other for other in corners if other.name in LOCKED and
+           (other.process, other.temp, other.rc) == (corner.process, corner.temp, corner.rc)]
+    return f"``{own[0].name}`` with its own R and C" if own and corner.scaled else "crossing"
+
+
 def render(meta, corners, rows, table):
     results = judge(judged_rows(rows), table)
     not_run = [row for row in rows if not judged(row)]
@@ -754,7 +753,7 @@ def render(meta, corners, rows, table):
               "the netlist that Magic extracts with wire resistance and capacitance, at the crossings that the "
               "specification allows (*TRUMA architecture*, section *Verification*), with no mismatch samples. "
               "The cases of low and high R and C were run on copies of that netlist with the wiring "
-              "scaled, as described under *Wiring of the RC crossings* below. "
+              "scaled, as described under *Scaled wiring* below. "
               "Every row of these benches in the amplifier's locked specification that needs no mismatch samples is "
               "judged here; the sign-off itself judges the rows at the three locked corners only.", ""]
 
@@ -773,7 +772,7 @@ def render(meta, corners, rows, table):
               f"A case is written CORNER SUPPLY vcm LEVEL.", ""]
     lines += list_table(["Corner", "Process", "Temperature (C)", "Resistor and capacitor models", "Wiring", "Kind"],
                         [[f"``{corner.name}``", corner.process, f"{corner.temp:g}", corner.rc, corner.wiring(),
-                          "locked corner" if corner.name in LOCKED else "crossing"] for corner in corners])
+                          kind(corner, corners)] for corner in corners])
 
     for earlier, later in same_figures(corners, table):
         text = (f"``{later.name}`` gave the same values as ``{earlier.name}`` at every supply and ``vcm_level``, "
