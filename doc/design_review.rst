@@ -102,7 +102,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
    * - R14
      - An input resistance of 1182 Ohm at ss, -40 C, 1.71 V and 0.95 V on ``vcm`` (R10) dropped out of the open-item list, and the extracted block gave 1161 Ohm there and 1108 Ohm at ss and 85 C while no row judged the case.
      - high
-     - The case is the locked row ``input_resistance_low_supply``. The benches take ``vcm`` from ``vcm_level`` (see R18), and the sizing's switch step evaluates the whole input at 1.71 V with 0.95 V on ``vcm`` at tt, ss and ff at -40 and 85 C. It now chooses a 120 um switch at l = 0.35 um in place of 60 um at l = 0.5 um (853 Ohm on the schematic at ss_cold, the Amplifier sizing document, Input switch).
+     - The case is the locked row ``input_resistance_low_supply``. The benches take ``vcm`` from ``vcm_level`` (see R18), and the sizing's switch step evaluates the whole input at 1.71 V with 0.95 V on ``vcm`` at tt, ss and ff at -40 and 85 C. It now chooses a 120 um switch at l = 0.35 um in place of 60 um at l = 0.5 um (853 Ohm on the schematic at ss_cold, the Amplifier sizing document, Input switch and Results).
      - ``spec:input_resistance_low_supply`` of ``signoff run signoff/amplifier.toml`` meets the row after extraction with 778 to 931 Ohm, the worst at ss_cold. ``make crossings`` gives at most 957 Ohm at 1.71 V with 0.95 V on ``vcm``, at ss and -40 C with the wire resistance scaled to the kit's maximum (the Amplifier at its crossings document).
    * - R15
      - With every block row at its limit the receiver's threshold can lie anywhere from 5.05 to 16.0 uA. At ff and 85 C a gain of 1.04, a trip of 9.96 uA and 2.5 uA of output current in the adverse sense give (9.96 - 2.5)/1.04 = 7.17 uA, below the 7.5 uA of ``wake_threshold``.

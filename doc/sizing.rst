@@ -565,7 +565,7 @@ The kept pair gives 3 sigma = 4.59 uA, over the budget of 4.5 uA (runs ``offset0
 Input switch
 ~~~~~~~~~~~~
 
-The switch is swept over l = 0.35 and 0.5 um and 8 to 32 fingers of 5 um. A switch passes when the whole input stays at 875 Ohm or less at every corner, at ss, -40 C and 1.71 V, and at 1.71 V with 0.95 V on ``vcm`` at tt, ss and ff, each at -40 C and 85 C, and the bandwidth stays at 125 MHz or more at the three corners, which is the row's 100 MHz with the 18 % that extraction took from the first layout. With ``vcm`` at 0.95 V the switch's gate drive is least, so those cases bind. Extraction of the first layout added 68 to 77 Ohm to the whole input, so 12.5 % of the row is left to it. The narrowest passing switch of each length is kept, and of those the one with the most bandwidth. The resistances are those at ``in`` at 1 MHz.
+The switch is swept over l = 0.35 and 0.5 um and 8 to 32 fingers of 5 um. A switch passes when the whole input stays at 875 Ohm or less at every corner, at ss, -40 C and 1.71 V, and at 1.71 V with 0.95 V on ``vcm`` at tt, ss and ff, each at -40 C and 85 C, and the bandwidth stays at 125 MHz or more at the three corners. With ``vcm`` at 0.95 V the switch's gate drive is least, so those cases bind. ``signoff sim`` of the first layout (commit 8f8143f, with the 60 um switch) gave 68 to 77 Ohm more whole input and 18 % less bandwidth on the extracted netlist than on the schematic, at the three corners and at ss_cold with 1.71 V and 0.95 V on ``vcm``. The limits leave 12.5 % of the row to extraction, and the bandwidth floor is the row's 100 MHz with those 18 %. The narrowest passing switch of each length is kept, and of those the one with the most bandwidth. The resistances are those at ``in`` at 1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -686,7 +686,7 @@ With equal areas the gain at tt is 1.0441 and the output current with no input -
 Results
 -------
 
-On the sized core with its switch and header, one run a case. The last six cases are at 1.71 V, the first of them with 0.9 V on ``vcm`` and the others with 0.95 V.
+On the sized core with its switch and header, one run a case. The last 6 cases are at 1.71 V, the first of them with 0.9 V on ``vcm`` and the others with 0.95 V.
 
 .. list-table::
    :header-rows: 1

@@ -95,7 +95,9 @@ def test_row_conditions_limit_its_cases(tmp_path):
 
 def test_round_trip_and_document(tmp_path):
     def value_of(row, case):
-        return 1003.5 if row.figure == "ac.rin_1meg" and case == hot else nominal(row, case)
+        # every corner a little apart, as scaled wiring makes them
+        spread = 1e-3 * crossings.CORNERS.index(case.corner)
+        return 1003.5 if row.figure == "ac.rin_1meg" and case == hot else nominal(row, case) + spread
 
     values = crossings.read_values(values_csv(tmp_path / "values.csv", value_of), rows)
     table = crossings.figure_table(values, rows)
@@ -225,6 +227,17 @@ def test_corners_with_equal_figures_are_named_once():
     assert pairs == [("ss_cold", "ss_cold_low_rc")]
     table[("offset.iout", Case("ss_cold_low_rc", 1.89, 0.95))] = [1.5]
     assert crossings.same_figures(corners, table) == []
+
+
+def test_scaled_wiring_that_changes_no_figure_fails(tmp_path):
+    values = crossings.read_values(values_csv(tmp_path / "values.csv", nominal), rows)
+    table = crossings.figure_table(values, rows)
+    meta = {"generated": "test", "commit": "abc1234", "tree": "the working tree was clean",
+            "date": "2026-01-01 00:00 UTC", "command": "signoff sim a", "seconds": "60", "wiring": wiring}
+    corners = [crossings.Corner(name, "tt", 27.0, "nominal") for name in crossings.CORNERS]
+    corners[-1] = crossings.Corner("ff_hot_high_rc", "tt", 27.0, "high", 1.3, 1.1)
+    with pytest.raises(CrossingsError, match="reached no simulation"):
+        crossings.render(meta, corners, rows, table)
 
 
 def test_configurations_give_the_rc_crossings():

@@ -774,13 +774,10 @@ def render(meta, corners, rows, table):
                         [[f"``{corner.name}``", corner.process, f"{corner.temp:g}", corner.rc, corner.wiring(),
                           kind(corner, corners)] for corner in corners])
 
+    # a scaled copy that signoff did not simulate would repeat its corner's figures exactly
     for earlier, later in same_figures(corners, table):
-        text = (f"``{later.name}`` gave the same values as ``{earlier.name}`` at every supply and ``vcm_level``, "
-                f"to the last digit printed.")
-        if earlier.wiring() == later.wiring():
-            text += (" Both ran on the same wiring, and the R and C of a case select only the kit's resistor and "
-                     "capacitor models, which ``truma_amplifier`` does not contain.")
-        lines += [text, ""]
+        raise CrossingsError(f"{later.name} gave the same figures as {earlier.name} at every supply and vcm_level, "
+                             f"so its wiring ({later.wiring()}) reached no simulation")
 
     lines += wiring_section(meta, corners)
 

@@ -207,12 +207,13 @@ def document(design, sizes, record, runs_made):
               f"The switch is swept over l = {lengths} um and {method.switch_fingers[0]} to {method.switch_fingers[-1]} fingers "
               f"of {sizes['switch']['w']:g} um. A switch passes when the whole input stays at {method.whole_input_limit:g} Ohm "
               "or less at every corner, at ss, -40 C and 1.71 V, and at 1.71 V with 0.95 V on ``vcm`` at tt, ss and ff, each "
-              f"at -40 C and 85 C, and the bandwidth stays at {method.switch_bandwidth / 1e6:g} MHz or more at the three corners, "
-              "which is the row's 100 MHz with the 18 % that extraction took from the first layout. "
-              "With ``vcm`` at 0.95 V the switch's gate drive is least, so those cases bind. Extraction of the first layout "
-              "added 68 to 77 Ohm to the whole input, so 12.5 % of the row is left to it. The narrowest passing switch of "
-              "each length is kept, and of those the one with the most bandwidth. The resistances are those at ``in`` at "
-              "1 MHz.", ""]
+              f"at -40 C and 85 C, and the bandwidth stays at {method.switch_bandwidth / 1e6:g} MHz or more at the three corners. "
+              "With ``vcm`` at 0.95 V the switch's gate drive is least, so those cases bind. ``signoff sim`` of the first "
+              "layout (commit 8f8143f, with the 60 um switch) gave 68 to 77 Ohm more whole input and 18 % less bandwidth on "
+              "the extracted netlist than on the schematic, at the three corners and at ss_cold with 1.71 V and 0.95 V on "
+              "``vcm``. The limits leave 12.5 % of the row to extraction, and the bandwidth floor is the row's 100 MHz "
+              "with those 18 %. The narrowest passing switch of each length is kept, and of those the one with the most "
+              "bandwidth. The resistances are those at ``in`` at 1 MHz.", ""]
     switch_rows = []
     for row in tables["switch"]:
         worst_low = max(low_names, key=lambda name: row["whole"][name])
@@ -233,8 +234,8 @@ def document(design, sizes, record, runs_made):
               f"{method.trim_iterations} times from each result in turn. The best of the grid points around the last solution gives a gain of {values['gain_trimmed']:.4f} and {values['iout_trimmed'] * 1e6:.3f} uA "
               f"(run ``{runs['gain_trimmed']}``).", ""]
     lines += ["Results", "-------", "",
-              "On the sized core with its switch and header, one run a case. The last six cases are at 1.71 V, the first "
-              "of them with 0.9 V on ``vcm`` and the others with 0.95 V.", ""]
+              f"On the sized core with its switch and header, one run a case. The last {len(low_names)} cases are at 1.71 V, "
+              "the first of them with 0.9 V on ``vcm`` and the others with 0.95 V.", ""]
     result_rows = []
     for name in corner_names + low_names:
         devices, figures = final[name]
