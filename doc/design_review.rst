@@ -5,7 +5,7 @@ The plan for the TRUMA primitives, the class-AB current amplifier and the curren
 
 Every finding R1 to R9 led to a change of the plan, and no limit of the specification was changed. Rows C1 to C3 come from a second reading of the plan and the specification, made without simulation after the primitives were built. In the second round of the design review a reviewer then took the plan's answers to them through single-device and sub-circuit runs at the three corners, and rows R10 and R11 came out of that round. The plan was fixed as the rows below state, again without changing a limit. The simulated figures in rows C2, C3 and R10 are those of the second round, taken on single devices and on the unsized schematic, and none of them is a run of this project.
 
-Rows R12 to R19 come from a third round, after the amplifier was signed off. Runs of the extracted block at the crossings, its output current at every corner and a reading of the open-item list gave R12 to R15. Readers who had no part in the plan then worked the interfaces between the amplifier, the comparator and the receiver by hand, found that the budget of R15 did not close, and added R16 to R19. Again no limit was changed. Rows R14, R18 and R19 are met. Rows R12, R16 and R17 wait for the cascoded output mirrors, and R13 and R15 for the comparator and the receiver bench.
+Rows R12 to R19 come from a third round, after the amplifier was signed off. Runs of the extracted block at the crossings, its output current at every corner and a reading of the open-item list gave R12 to R15. Readers who had no part in the plan then worked the interfaces between the amplifier, the comparator and the receiver by hand, found that the budget of R15 did not close, and added R16 to R19. Again no limit was changed. Rows R12, R14, R16, R17, R18 and R19 are met, and R13 and R15 wait for the comparator and the receiver bench.
 
 Rows C2, C3 and R11 are open, and each is carried into the part that will bring it and listed in ``signoff/pending``. Rows C1 and R10 are met on the amplifier, on its schematic and after extraction. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI. The amplifier exists with its schematic, layout and benches, and is judged after extraction; the comparator and the receiver bench are not built yet.
 
@@ -92,8 +92,8 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
    * - R12
      - With no input the extracted amplifier, trimmed at tt, gave +0.47 uA at tt, +6.4 uA at ss and -40 C and -8.7 uA at ff and 85 C. The comparator adds this current to the signal, and the wake decision has 5 uA of room, so at ss and -40 C a +5 uA input lies near the 10 uA trip while every block row passes. M5 and M6 run in weak inversion at unequal drain voltages, and their drain-induced barrier lowering changes with the corner.
      - high
-     - The locked row ``offset_corners`` holds the output current within 2.5 uA at every corner after extraction, and the output mirrors become wide-swing cascoded mirrors (see R16 and R17).
-     - ``spec:offset_corners`` of ``signoff run signoff/amplifier.toml``, missed with +6.42 uA at ss_cold and -8.75 uA at ff_hot and listed in ``signoff/pending`` until the cascoded mirrors are built.
+     - The locked row ``offset_corners`` holds the output current within 2.5 uA at every corner after extraction, and the output mirrors are cascoded (see R16 and R17).
+     - ``spec:offset_corners`` of ``signoff run signoff/amplifier.toml``, met after extraction with -0.99 to +0.04 uA over the three corners, the worst at ff_hot.
    * - R13
      - A comparator input held only at an inverter's threshold moves by more than 100 mV over the corners. The amplifier's output current changes by about 60 uA/V with the voltage at ``out``, so the trip moves by about 1 uA for every 16 mV.
      - high
@@ -103,7 +103,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - An input resistance of 1182 Ohm at ss, -40 C, 1.71 V and 0.95 V on ``vcm`` (R10) dropped out of the open-item list, and the extracted block gave 1161 Ohm there and 1108 Ohm at ss and 85 C while no row judged the case.
      - high
      - The case is the locked row ``input_resistance_low_supply``. The benches take ``vcm`` from ``vcm_level`` (see R18), and the sizing's switch step evaluates the whole input at 1.71 V with 0.95 V on ``vcm`` at tt, ss and ff at -40 and 85 C. It now chooses a 120 um switch at l = 0.35 um in place of 60 um at l = 0.5 um (853 Ohm on the schematic at ss_cold, the Amplifier sizing document, Input switch and Results).
-     - ``spec:input_resistance_low_supply`` of ``signoff run signoff/amplifier.toml`` meets the row after extraction with 778 to 931 Ohm, the worst at ss_cold. ``make crossings`` gives at most 957 Ohm at 1.71 V with 0.95 V on ``vcm``, at ss and -40 C with the wire resistance scaled to the kit's maximum (the Amplifier at its crossings document).
+     - ``spec:input_resistance_low_supply`` of ``signoff run signoff/amplifier.toml`` meets the row after extraction with 788 to 950 Ohm, the worst at ss_cold. ``make crossings`` gives at most 981 Ohm at 1.71 V with 0.95 V on ``vcm``, at ss and -40 C with the wire resistance scaled to the kit's maximum (the Amplifier at its crossings document).
    * - R15
      - With every block row at its limit the receiver's threshold can lie anywhere from 5.05 to 16.0 uA. At ff and 85 C a gain of 1.04, a trip of 9.96 uA and 2.5 uA of output current in the adverse sense give (9.96 - 2.5)/1.04 = 7.17 uA, below the 7.5 uA of ``wake_threshold``.
      - high
@@ -112,13 +112,13 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
    * - R16
      - M6 sees ``vdd`` minus ``vcm`` and M8 sees ``vcm``, so the output current follows the supply and ``vcm`` at about 60 uA/V. With no input the extracted block gave +5.8 uA at tt with 1.71 V and 0.95 V on ``vcm``, -6.1 uA at tt with 1.89 V and 0.85 V, and +9.4 uA at ss and -40 C and -15.7 uA at ff and 85 C at those crossings. At 1.71 V the receiver would trip near 3 uA and wake on the +5 uA case.
      - high
-     - The output mirrors become wide-swing cascoded mirrors with an output conductance of at most 3.5 uA/V. The ``offset`` bench returns RL to ``vcm_level``, ``make crossings`` runs it, and two locked rows keep the crossing cases.
-     - ``spec:offset_low_supply`` (+9.40 uA at ss_cold) and ``spec:offset_high_supply`` (-15.71 uA at ff_hot), both listed in ``signoff/pending`` until the cascoded mirrors are built. RL returns to ``vcm_level`` in every bench, which ``tests/test_vcm_level.py`` checks.
+     - The output mirrors carry cascodes on M6 and M8 with an output conductance of at most 3.5 uA/V. The plan's wide-swing mirror needs VSG5 to hold 0.2 V for M5 and the saturation of a cascode on it, and VSG5 is 0.23 V at ff_hot, so only the outputs are cascoded. A replica diode of each cascode stands on the diode node of its mirror and sets the cascode gate, so M6 runs at the drain voltage of M5 and M8 at that of M7 (the Amplifier sizing document, Output current). The ``offset`` bench returns RL to ``vcm_level``, ``make crossings`` runs it, and two locked rows keep the crossing cases.
+     - ``spec:offset_low_supply`` (-0.71 to +0.46 uA) and ``spec:offset_high_supply`` (-1.15 to -0.11 uA) of ``signoff run signoff/amplifier.toml``, met after extraction. ``spec:output_resistance`` gives 375 to 491 kOhm, an output conductance of 2.0 to 2.7 uA/V. RL returns to ``vcm_level`` in every bench, which ``tests/test_vcm_level.py`` checks.
    * - R17
      - Doubling the length of M5 and M6 gave +2.8 and -3.5 uA at the corners with 81 to 98 MHz. The drift falls to about 0.4 of itself for each doubling, so 2.5 uA needs about 2.6 times the first length, where the G5 pole alone takes the bandwidth to about 65 MHz. A larger branch current scales the drift with it and takes the supply at ff to about 256 uA, and narrower mirrors raise VSG5 about 40 mV into M1's margin at ss and -40 C.
      - medium
-     - Longer mirrors are dropped as a remedy, and the cascode of R16 is the chosen design. The doubled length is recorded as an attempt in the Amplifier sizing document with the cascoded mirrors.
-     - ``spec:bandwidth`` and ``spec:offset_corners`` together. The cascoded mirrors and the recorded attempt are not built yet.
+     - Longer mirrors are dropped as a remedy, and the cascode of R16 is the chosen design. The doubled length, the doubled length on half the fingers and the trim by finger count are run by ``make sizing`` and recorded with the cascoded mirrors in the Amplifier sizing document, Output current.
+     - ``spec:bandwidth`` (102.8 to 122.8 MHz) and ``spec:offset_corners`` together, both met after extraction.
    * - R18
      - ``input_resistance_low_supply`` sets ``vcm_level``, but an ``ac`` deck that gives ``vcm`` a fixed 0.9 V source never reads it. The row then runs at 1.71 V with 0.9 V on ``vcm`` (896 Ohm on the schematic against 1182 Ohm at 0.95 V), and the miss becomes a silent pass.
      - medium
@@ -128,7 +128,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - The gate band of the ``startup`` bench is 0.02 over the largest gm/ID of M6 and M8 over the corners. At tt that band stands for a smaller drain-current band of each device, so a cross-check against a 2 % drain band compares unlike bands, and a correct bench can fail a 10 % agreement.
      - low
      - Each drain current is judged at the band that the gate band implies for it at tt, 0.02 times its own gm/ID at tt over the largest gm/ID, and the two times must agree within 10 %.
-     - ``tests/test_startup_comparison.py`` runs the no-input transient of the ``startup`` bench once on the schematic at tt. The gate band is 0.937 mV (gm/ID of 21.34 /V), which stands for 1.29 % of the current of M6 and 1.70 % of M8, and the gate and drain times are both 76.5 ns.
+     - ``tests/test_startup_comparison.py`` runs the no-input transient of the ``startup`` bench once on the schematic at tt. The gate band is 0.942 mV (gm/ID of 21.24 /V), which stands for 1.40 % of the current of M6 and 1.68 % of M8, and the gate time, which now also holds the cascode gates within 17.7 mV, is 229.7 ns against 233.7 ns for the drain currents.
 
 Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 0d685b7 took 19 minutes 42 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier with its rows at the low and high supply. The amplifier's own sign-off spent 892 s on its benches after extraction and 44 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 
@@ -137,7 +137,7 @@ In the second round the current-direction convention, the blanking time against 
 Power-down switches removed
 ---------------------------
 
-Each power-down switch of the amplifier was removed in turn and ``idd_pd`` taken at ff_hot, the worst of ``in`` at 0, 0.9 and 1.8 V, by ``make removal`` outside CI, on the schematic. A parallel switch was left open and the series foot switch shorted. The header is the fault ``pd_switch_removed``. The figures are those of the sizes with the 120 um input switch.
+Each power-down switch of the amplifier was removed in turn and ``idd_pd`` taken at ff_hot, the worst of ``in`` at 0, 0.9 and 1.8 V, by ``make removal`` outside CI, on the schematic. A parallel switch was left open and the series foot switch shorted. The header is the fault ``pd_switch_removed``. The figures are those of the sizes with the cascoded output mirrors.
 
 .. list-table::
    :header-rows: 1
@@ -145,26 +145,32 @@ Each power-down switch of the amplifier was removed in turn and ``idd_pd`` taken
    * - Removed
      - idd_pd (nA)
    * - nothing
-     - 45.6
+     - 46.1
    * - nothing, ``in`` left open
-     - 38.1
+     - 38.6
    * - foot switch of M3
      - 656
    * - G5 gate, NMOS half
-     - 45.6
+     - 46.1
    * - G5 gate, PMOS half
-     - 45.6
+     - 46.1
    * - G7 switch
-     - 45.5
+     - 45.9
    * - G1 switch
-     - 45.6
+     - 46.1
    * - G3 switch
-     - 45.6
+     - 46.1
    * - X clamp
      - 41.2
+   * - PMOS cascode gate, NMOS half
+     - 46.1
+   * - PMOS cascode gate, PMOS half
+     - 46.1
+   * - NMOS cascode gate switch
+     - 46.0
    * - reference NMOS gate shunt
      - 43000
    * - reference PMOS gate pull-up
-     - 45.6
+     - 46.1
 
 Only the foot switch and the shunt of ``iref`` carry the row at ff_hot on their own. The others park nodes that the remaining switches and the devices' own leakage already hold near their parked level, so removing one of them does not change the DC current at ff_hot. The study did not cover the other corners or transients.

@@ -22,7 +22,7 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
      - 2.095
      - 4
      - 0.5
-     - 72.0
+     - 71.7
    * - M2
      - ``nfet_01v8_lvt``
      - 2.095
@@ -34,7 +34,7 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
      - 4.425
      - 12
      - 0.5
-     - 72.0
+     - 71.7
    * - M4
      - ``pfet_01v8_lvt``
      - 4.425
@@ -44,27 +44,27 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
    * - M5
      - ``pfet_01v8_lvt``
      - 4.98
-     - 64
+     - 57
      - 0.5
-     - 72.0
+     - 75.9
    * - M6
      - ``pfet_01v8_lvt``
-     - 3.725
+     - 5.095
      - 64
      - 0.5
-     - 84.1
+     - 85.8
    * - M7
      - ``nfet_01v8_lvt``
      - 4.79
-     - 21
+     - 19
      - 1
-     - 72.0
+     - 76.4
    * - M8
      - ``nfet_01v8_lvt``
-     - 5.14
+     - 4.855
      - 21
      - 1
-     - 84.2
+     - 85.8
    * - M9
      - ``pfet_01v8``
      - 5
@@ -106,13 +106,49 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
      - 5
      - 16
      - 0.5
-     - 156.2
+     - 166.3
+   * - M6C
+     - ``pfet_01v8_lvt``
+     - 5
+     - 21
+     - 0.75
+     - 85.8
+   * - M6R
+     - ``pfet_01v8_lvt``
+     - 5
+     - 1
+     - 0.75
+     - 4.2
+   * - M8C
+     - ``nfet_01v8_lvt``
+     - 5
+     - 21
+     - 0.5
+     - 85.8
+   * - M8R
+     - ``nfet_01v8_lvt``
+     - 5
+     - 1
+     - 0.5
+     - 4.6
+   * - MT5
+     - ``pfet_01v8_lvt``
+     - 4.98
+     - 3
+     - 0.5
+     - 4.6
+   * - MT7
+     - ``nfet_01v8_lvt``
+     - 4.79
+     - 1
+     - 1
+     - 4.2
    * - MF
      - ``nfet_01v8_lvt``
      - 5
      - 4
      - 0.5
-     - 72.0
+     - 71.7
    * - MPI
      - ``pfet_01v8``
      - 1
@@ -161,6 +197,24 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
      - 1
      - 0.15
      - 0.0
+   * - MGCN
+     - ``nfet_01v8``
+     - 1
+     - 1
+     - 0.15
+     - 0.0
+   * - MGCP
+     - ``pfet_01v8``
+     - 1
+     - 1
+     - 0.15
+     - 0.0
+   * - MGC8
+     - ``nfet_01v8``
+     - 1
+     - 1
+     - 0.15
+     - 0.0
    * - MR
      - ``nfet_01v8``
      - 1
@@ -172,6 +226,18 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
      - 1
      - 1
      - 0.15
+     - 0.0
+   * - MCP
+     - ``pfet_01v8``
+     - 5
+     - 6
+     - 4
+     - 0.0
+   * - MCN
+     - ``nfet_01v8``
+     - 5
+     - 6
+     - 4
      - 0.0
    * - MSE
      - ``nfet_01v8``
@@ -186,7 +252,7 @@ Currents are those of run ``final_tt`` (tt, 27 C). Widths are per finger, in um.
      - 2
      - 0.0
 
-M1 is four units of M2 and M3 four units of M4 in one array each, so the bias branch carries a quarter of the input branch. M5 to M8 are drawn as two mirrors, M10 and M9 as a third, and M12, M11 and M13 as one array of 2.5 uA units. The input switch (MS) is the one ``nfet_01v8_lvt`` pass device of the architecture. The header (MH) is the ``pfet_01v8`` that feeds H, sized for headroom and, at l = 0.5 um, for its leakage in power-down. The power-down and start-up devices that follow are not sized by the method; their sizes are fixed in the description.
+M1 is four units of M2 and M3 four units of M4 in one array each, so the bias branch carries a quarter of the input branch. M5 to M8 are drawn as two mirrors, M10 and M9 as a third, and M12, M11 and M13 as one array of 2.5 uA units. M6C and M8C are the cascodes of M6 and M8, each drawn in one array with its replica diode (M6R, M8R), and MT5 and MT7 are the taps, fingers of M5 and M7, that feed the replicas. The input switch (MS) is the one ``nfet_01v8_lvt`` pass device of the architecture. The header (MH) is the ``pfet_01v8`` that feeds H, sized for headroom and, at l = 0.5 um, for its leakage in power-down. The power-down and start-up devices that follow are not sized by the method; their sizes are fixed in the description.
 
 Steps
 -----
@@ -221,7 +287,7 @@ Veff of M1 and M3 is set to 10 % of VDD, 0.180 V, the lowest that the method all
 
 The mean gmb/gm of 0.189 gives 2 (1 + gmb/gm) = 2.378, nearer to 2.2 than to 2.0, so F = 2.2.
 
-The core's target input resistance is 600 Ohm, a little over half of the 1 kOhm row, so that the input switch, the rise of the core at the low supply and with ``vcm`` at 0.95 V (802 against 556 Ohm on the unsized schematic, the architecture, Power-down and start-up) and up to 10 % from extraction fit within the row. gm = 1/(F Ri) = 0.758 mS gives W1 = 8.08 um and ID = 77.3 uA. The bias array takes whole 2.5 uA units, and M1 carries less than four times M2 because its VDS is lower (3.75 times in run ``current_tt``), so the units of M11 and M13 are set for that ratio. The input branch then carries 72.0 uA.
+The core's target input resistance is 600 Ohm, a little over half of the 1 kOhm row, so that the input switch, the rise of the core at the low supply and with ``vcm`` at 0.95 V (802 against 556 Ohm on the unsized schematic, the architecture, Power-down and start-up) and up to 10 % from extraction fit within the row. gm = 1/(F Ri) = 0.758 mS gives W1 = 8.08 um and ID = 77.3 uA. The bias array takes whole 2.5 uA units, and M1 carries less than four times M2 because its VDS is lower (3.75 times in run ``current_tt``), so the units of M11 and M13 are set for that ratio. The input branch then carries 71.7 uA.
 
 gm1 and gm3 are equalised by a sweep of W3 at tt, with M5 to M8 held at four times the width of M3 and M1 so that M3 saturates during the sweep:
 
@@ -678,15 +744,269 @@ The switch is swept over l = 0.35 and 0.5 um and 8 to 32 fingers of 5 um. A swit
 
 The narrowest passing switches are 120 um at l = 0.35 um (138 MHz) and 120 um at l = 0.5 um (130 MHz), so the switch is 120 um at l = 0.35 um, in 24 fingers.
 
+Output current
+~~~~~~~~~~~~~~
+
+With no input the output current must stay within 2.5 uA of zero at every corner and at 1.71 V with 0.95 V and 1.89 V with 0.85 V on ``vcm``, and the sizing aims at 1 uA. M5 and M6 run in weak inversion, where the drain voltage changes the current through drain-induced barrier lowering. Without cascodes M5 sits at VSG5 and M6 at ``vdd`` minus ``out``, so a trim at tt holds nowhere else. Each remedy below is zeroed at tt by one output width and then run at every case, in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirrors
+     - ss_cold
+     - ff_hot
+     - tt_1v71_0v95
+     - ss_cold_1v71_0v95
+     - ff_hot_1v71_0v95
+     - tt_1v89_0v85
+     - ss_cold_1v89_0v85
+     - ff_hot_1v89_0v85
+     - Bandwidth (MHz)
+     - Least margin of M1 (mV)
+     - Runs
+   * - M5, M6 at l = 0.5 um
+     - +8.46
+     - +1.42
+     - +10.13
+     - +10.30
+     - +6.27
+     - +0.84
+     - +3.14
+     - -4.15
+     - 151 to 167
+     - 124
+     - ``attempt00_tt`` to ``attempt00_ff_hot_1v89_0v85``
+   * - M5, M6 at l = 1 um
+     - +2.91
+     - -2.54
+     - +3.18
+     - +4.59
+     - +0.38
+     - -2.65
+     - -0.26
+     - -5.52
+     - 84 to 103
+     - 42
+     - ``attempt01_tt`` to ``attempt01_ff_hot_1v89_0v85``
+   * - M5, M6 at l = 1 um, half the fingers
+     - +1.84
+     - -2.25
+     - +2.51
+     - +3.43
+     - +0.33
+     - -2.64
+     - -0.93
+     - -4.79
+     - 109 to 130
+     - 2
+     - ``attempt02_tt`` to ``attempt02_ff_hot_1v89_0v85``
+   * - M6 three units to four of M5
+     - +7.29
+     - -10.45
+     - +5.48
+     - +10.40
+     - -3.79
+     - -6.39
+     - +1.52
+     - -17.36
+     - 149 to 165
+     - 124
+     - ``attempt03_tt`` to ``attempt03_ff_hot_1v89_0v85``
+
+The drift, the largest distance from the value at tt, is 10.40 uA at l = 0.5 um. Doubling the length of M5 and M6 gives 5.94 uA with 84 MHz at the worst corner, and 4.81 uA with 109 MHz on half the fingers, where M1 keeps 2 mV. Trimming M6 by finger count in place of finger width gives 17.36 uA. None of these reaches the aim, so the mirrors are cascoded.
+
+The plan's wide-swing mirror puts a cascode in series with M5 as well, with G5 left at VSG5, so VSG5 must hold the drain voltage of M5 and the saturation of its cascode. At ff_hot VSG5 is 0.230 V (run ``attempt00_ff_hot``), against 0.2 V for M5, a VDSAT of the cascode of at least 0.110 V (up to 0.242 V over the options below) and 50 mV of margin, 0.360 V in all. A narrower M5 raises VSG5 at ss_cold as well, where M1 keeps only its margin in the table above, so the wide-swing mirror is dropped.
+
+The cascodes are kept on the outputs alone. Each cascode gate is set by a replica diode of the cascode, of the same unit and current density, whose source stands on the diode node of the mirror (G5 for M6, G7 for M8). The cascode's source then sits at the diode node, so M6 runs at the drain voltage of M5 and M8 at that of M7 at every corner, supply and ``vcm``. The replica currents are taps of the mirrors themselves, fingers of M7 for the PMOS replica and of M5 for the NMOS replica, so that the currents follow the branch current, which the corners and the supply move by a third. One finger of M5 carries 1.13 uA and one of M7 3.43 uA at tt with equal mirror widths (run ``density_tt``), and the cascode counts follow from them. Each tap adds its current to the diode node of the other mirror, about equally on both sides, so the output current is nearly unchanged and the gain falls by the tap fraction, which the trim restores. A MOS capacitor of about 1 pF on each cascode gate (MCP and MCN, fixed in the description) holds the gate at high frequency, where the replica's own 1/gm would let it follow the diode node.
+
+An option passes when every device keeps 50 mV of VDS minus VDSAT at the corners and every device of the output branch at the crossings too, M5 to M8 keep at least 0.2 V of drain voltage, and the bandwidth is at least 125 MHz and the supply at most 230 uA at the corners, with M6 and M8 as wide as M5 and M7. The trim that follows takes input fingers away, so it only raises the bandwidth. Of the passing options, those with at most 3.5 uS of output conductance at the corners are preferred, then those within the aim of the output current's value at tt, and of them the one with the most bandwidth is kept. The drift is the largest distance of the output current from its value at tt over the cases above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - l of M6C, M8C (um)
+     - M6C fingers
+     - M8C fingers
+     - Replica fingers
+     - Taps of M7, M5
+     - Least margin (mV)
+     - Least drain (V)
+     - Output conductance (uS)
+     - Least bandwidth (MHz)
+     - Supply (uA)
+     - Drift (uA)
+     - Passes
+     - Runs
+   * - 0.5, 0.5
+     - 21
+     - 21
+     - 1
+     - 1, 3
+     - 64
+     - 0.231
+     - 3.59
+     - 133
+     - 217
+     - 1.50
+     - yes
+     - ``cascode00_tt`` to ``cascode00_ff_hot_1v89_0v85``
+   * - 0.5, 0.5
+     - 42
+     - 43
+     - 2
+     - 1, 3
+     - 64
+     - 0.231
+     - 3.64
+     - 122
+     - 218
+     - 1.55
+     - no
+     - ``cascode01_tt`` to ``cascode01_ff_hot_1v89_0v85``
+   * - 0.5, 0.5
+     - 10
+     - 11
+     - 1
+     - 2, 6
+     - 53
+     - 0.235
+     - 3.86
+     - 145
+     - 233
+     - 0.59
+     - no
+     - ``cascode02_tt`` to ``cascode02_ff_hot_1v89_0v85``
+   * - 0.5, 0.5
+     - 21
+     - 21
+     - 2
+     - 2, 6
+     - 64
+     - 0.235
+     - 3.73
+     - 134
+     - 234
+     - 0.76
+     - no
+     - ``cascode03_tt`` to ``cascode03_ff_hot_1v89_0v85``
+   * - 0.6, 0.5
+     - 21
+     - 21
+     - 1
+     - 1, 3
+     - 64
+     - 0.231
+     - 2.95
+     - 132
+     - 217
+     - 1.10
+     - yes
+     - ``cascode04_tt`` to ``cascode04_ff_hot_1v89_0v85``
+   * - 0.6, 0.5
+     - 42
+     - 43
+     - 2
+     - 1, 3
+     - 64
+     - 0.231
+     - 3.01
+     - 121
+     - 217
+     - 1.11
+     - no
+     - ``cascode05_tt`` to ``cascode05_ff_hot_1v89_0v85``
+   * - 0.6, 0.5
+     - 10
+     - 11
+     - 1
+     - 2, 6
+     - 43
+     - 0.235
+     - 3.20
+     - 144
+     - 232
+     - 0.21
+     - no
+     - ``cascode06_tt`` to ``cascode06_ff_hot_1v89_0v85``
+   * - 0.6, 0.5
+     - 21
+     - 21
+     - 2
+     - 2, 6
+     - 64
+     - 0.235
+     - 3.07
+     - 132
+     - 233
+     - 0.35
+     - no
+     - ``cascode07_tt`` to ``cascode07_ff_hot_1v89_0v85``
+   * - 0.75, 0.5
+     - 21
+     - 21
+     - 1
+     - 1, 3
+     - 62
+     - 0.231
+     - 2.28
+     - 129
+     - 217
+     - 0.74
+     - yes
+     - ``cascode08_tt`` to ``cascode08_ff_hot_1v89_0v85``
+   * - 0.75, 0.5
+     - 42
+     - 43
+     - 2
+     - 1, 3
+     - 64
+     - 0.231
+     - 2.31
+     - 118
+     - 217
+     - 0.71
+     - no
+     - ``cascode09_tt`` to ``cascode09_ff_hot_1v89_0v85``
+   * - 0.75, 0.5
+     - 10
+     - 11
+     - 1
+     - 2, 6
+     - 30
+     - 0.235
+     - 2.76
+     - 143
+     - 232
+     - 0.28
+     - no
+     - ``cascode10_tt`` to ``cascode10_ff_hot_1v89_0v85``
+   * - 0.75, 0.5
+     - 21
+     - 21
+     - 2
+     - 2, 6
+     - 57
+     - 0.235
+     - 2.37
+     - 130
+     - 233
+     - 0.14
+     - no
+     - ``cascode11_tt`` to ``cascode11_ff_hot_1v89_0v85``
+
+The kept option has 21 fingers of l = 0.75 um on M6 and 21 of l = 0.5 um on M8, replicas of 1 finger, and taps of 1 and 3 fingers of M7 and M5, with a drift of 0.74 uA.
+
 Gain trim
 ~~~~~~~~~
 
-With equal areas the gain at tt is 1.0441 and the output current with no input -19.46 uA (run ``equal_tt``). The output finger widths of M6 and M8 are swept apart by 1 % steps at tt, and the two targets, a gain of 1.00 and no output current, are solved from the slopes, 3 times from each result in turn. The best of the grid points around the last solution gives a gain of 1.0001 and 0.032 uA (run ``trimmed07_tt``).
+With equal areas the gain at tt is 0.8904 and the output current with no input 0.57 uA (run ``equal_tt``). The output finger widths of M6 and M8 are swept apart by 1 % steps at tt, and the two targets, a gain of 1.00 and no output current, are solved from the slopes, 3 times from each result in turn. The best of the grid points around the last solution gives a gain of 1.0003 and 0.007 uA (run ``trimmed05_tt``), with output fingers of 6.335 um on M6 and 5.28 um on M8.
+
+The cascodes' loss of gain makes the outputs wider than the inputs, and wider output fingers load G5 and G7. Each ratio is therefore turned into a count of input fingers at the unit width. Counts of 50 to 61 for M5 and 18 to 20 for M7 are run at tt (runs ``count00_tt`` to ``count35_tt``), and the pair nearest a gain of 1 and no output current is kept, 57 of M5 against 64 of M6 and 19 of M7 against 21 of M8, with the taps scaled to keep their share of the input current (taps of 1 and 3 fingers of M7 and M5), and the same trim is run again on the output widths. With the counts the gain at tt is 0.9860 and the output current -0.52 uA before the trim (run ``count_equal_tt``), and 0.9998 and -0.014 uA after it (run ``count_trimmed04_tt``).
 
 Results
 -------
 
-On the sized core with its switch and header, one run a case. The last 6 cases are at 1.71 V, the first of them with 0.9 V on ``vcm`` and the others with 0.95 V.
+On the sized core with its switch and header, one run a case. The cases after the corners are at 1.71 V, the first of them with 0.9 V on ``vcm`` and the next 5 with 0.95 V, and the last 3 at 1.89 V with 0.85 V.
 
 .. list-table::
    :header-rows: 1
@@ -698,87 +1018,195 @@ On the sized core with its switch and header, one run a case. The last 6 cases a
      - Whole Ri (Ohm)
      - Bandwidth (MHz)
      - Output current (uA)
+     - Output conductance (uS)
      - Supply (uA)
    * - tt
      - ``final_tt``
-     - 1.0001
-     - 580
-     - 629
-     - 150
-     - 0.03
-     - 196
+     - 0.9998
+     - 581
+     - 630
+     - 141
+     - -0.01
+     - 1.99
+     - 206
    * - ss_cold
      - ``final_ss_cold``
-     - 0.9864
-     - 546
-     - 598
-     - 157
-     - 6.17
-     - 167
+     - 1.0126
+     - 548
+     - 600
+     - 153
+     - 0.32
+     - 2.54
+     - 178
    * - ff_hot
      - ``final_ff_hot``
-     - 1.0108
-     - 603
-     - 651
-     - 143
-     - -9.45
-     - 223
+     - 0.9628
+     - 604
+     - 652
+     - 129
+     - -0.38
+     - 2.51
+     - 229
    * - ss_cold_1v71
      - ``final_ss_cold_1v71``
-     - 0.9781
-     - 593
-     - 704
-     - 144
-     - 8.45
-     - 150
+     - 1.0107
+     - 597
+     - 708
+     - 138
+     - 0.46
+     - 4.03
+     - 162
    * - tt_1v71_0v95
      - ``final_tt_1v71_0v95``
-     - 0.9868
-     - 615
-     - 735
-     - 140
-     - 5.62
-     - 177
+     - 0.9984
+     - 616
+     - 736
+     - 132
+     - 0.16
+     - 2.56
+     - 190
    * - ss_cold_1v71_0v95
      - ``final_ss_cold_1v71_0v95``
-     - 0.9865
-     - 649
-     - 853
-     - 130
-     - 9.46
-     - 137
+     - 1.0082
+     - 657
+     - 860
+     - 125
+     - 0.62
+     - 5.40
+     - 148
    * - ff_hot_1v71_0v95
      - ``final_ff_hot_1v71_0v95``
-     - 0.9940
-     - 619
+     - 0.9601
+     - 620
      - 712
-     - 139
-     - -2.78
-     - 210
+     - 126
+     - -0.14
+     - 2.86
+     - 220
    * - ss_hot_1v71_0v95
      - ``final_ss_hot_1v71_0v95``
-     - 0.9764
-     - 691
-     - 837
-     - 124
-     - 8.53
-     - 170
+     - 0.9997
+     - 693
+     - 839
+     - 117
+     - -0.06
+     - 2.30
+     - 187
    * - ff_cold_1v71_0v95
      - ``final_ff_cold_1v71_0v95``
-     - 0.9932
-     - 530
-     - 631
-     - 160
-     - 3.56
-     - 179
+     - 0.9991
+     - 531
+     - 632
+     - 154
+     - 0.33
+     - 2.92
+     - 188
+   * - tt_1v89_0v85
+     - ``final_tt_1v89_0v85``
+     - 1.0003
+     - 579
+     - 610
+     - 142
+     - -0.10
+     - 1.77
+     - 209
+   * - ss_cold_1v89_0v85
+     - ``final_ss_cold_1v89_0v85``
+     - 1.0136
+     - 542
+     - 569
+     - 154
+     - 0.18
+     - 1.79
+     - 182
+   * - ff_hot_1v89_0v85
+     - ``final_ff_hot_1v89_0v85``
+     - 0.9646
+     - 604
+     - 637
+     - 129
+     - -0.57
+     - 2.33
+     - 231
 
-The core's input resistance must stay within the target plus 10 %, 660 Ohm, and the gain within 0.9 to 1.1 at the three corners. The supply counts the ``vdd`` and ``vcm`` currents.
+The core's input resistance must stay within the target plus 10 %, 660 Ohm, and the gain within 0.9 to 1.1 at the three corners. The supply counts the ``vdd`` and ``vcm`` currents, and with them the taps that bias the cascodes. The output conductance is the change of the current into ``out`` for a 0.1 V step of RL's return about ``vcm``, with RL taken out. Of the corners and the crossings of the output current rows, the output current is largest at ss_cold_1v71_0v95, 0.62 uA, against the aim of 1 uA.
+
+The cascode gates and the tap currents at each case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - H minus pcascode (V)
+     - ncascode (V)
+     - MT7 (uA)
+     - MT5 (uA)
+   * - tt
+     - 1.095
+     - 1.150
+     - 4.15
+     - 4.63
+   * - ss_cold
+     - 1.512
+     - 1.260
+     - 3.09
+     - 3.09
+   * - ff_hot
+     - 0.721
+     - 1.057
+     - 5.00
+     - 6.24
+   * - ss_cold_1v71
+     - 1.497
+     - 1.247
+     - 2.69
+     - 2.59
+   * - tt_1v71_0v95
+     - 1.079
+     - 1.137
+     - 3.72
+     - 4.03
+   * - ss_cold_1v71_0v95
+     - 1.481
+     - 1.237
+     - 2.39
+     - 2.32
+   * - ff_hot_1v71_0v95
+     - 0.712
+     - 1.049
+     - 4.72
+     - 5.74
+   * - ss_hot_1v71_0v95
+     - 1.048
+     - 1.118
+     - 3.64
+     - 3.97
+   * - ff_cold_1v71_0v95
+     - 1.146
+     - 1.172
+     - 3.63
+     - 3.82
+   * - tt_1v89_0v85
+     - 1.097
+     - 1.153
+     - 4.26
+     - 4.93
+   * - ss_cold_1v89_0v85
+     - 1.514
+     - 1.264
+     - 3.21
+     - 3.35
+   * - ff_hot_1v89_0v85
+     - 0.723
+     - 1.061
+     - 5.09
+     - 6.55
 
 At 1.71 V with 0.95 V on ``vcm`` the upper bias branch holds VSD9 and VGS2 in 0.76 V. The least VDS minus VDSAT at those cases is -47 mV, of M9 at ss_hot_1v71_0v95, so M9 leaves saturation there. These cases are crossings, and the 50 mV margin is held at the three corners alone.
 
-Ai Ro/Ri at tt is 28 with Ro = 1/(gds6 + gds8) = 16.2 kOhm, against eq. (6), 4.4/((lambda6 + lambda8) Veff), of 37, with lambda6 = 0.535 /V and lambda8 = 0.198 /V from gds/ID and a mean Veff of M1 and M3 of 0.162 V (run ``final_tt``).
+Ai Ro/Ri at tt is 19 with Ro = 1/(gds6 + gds8) = 11.2 kOhm, against eq. (6), 4.4/((lambda6 + lambda8) Veff), of 26, with lambda6 = 0.817 /V and lambda8 = 0.219 /V from gds/ID and a mean Veff of M1 and M3 of 0.162 V (run ``final_tt``).
 
-Monte Carlo after the trim, 40 samples at tt: output current mean 0.17 uA, sigma 1.50 uA, so mean plus or minus 3 sigma reaches 4.66 uA against the 5 uA of the offset row (runs ``offset_final_tt_seed01 to offset_final_tt_seed40``).
+Monte Carlo after the trim, 40 samples at tt: output current mean -0.00 uA, sigma 1.64 uA, so mean plus or minus 3 sigma reaches 4.92 uA against the 5 uA of the offset row (runs ``offset_final_tt_seed01 to offset_final_tt_seed40``).
 
 VDS minus VDSAT
 ~~~~~~~~~~~~~~~
@@ -793,37 +1221,37 @@ Every device that should saturate, in mV, at each corner. The input switch, the 
      - ss_cold
      - ff_hot
    * - M1
-     - 296
-     - 122
-     - 451
+     - 284
+     - 112
+     - 438
    * - M2
      - 531
      - 610
      - 462
    * - M3
-     - 206
-     - 201
-     - 206
+     - 198
+     - 194
+     - 195
    * - M4
      - 390
      - 629
      - 172
    * - M5
-     - 339
-     - 575
-     - 127
+     - 346
+     - 581
+     - 133
    * - M6
-     - 798
-     - 834
-     - 757
+     - 342
+     - 560
+     - 144
    * - M7
-     - 445
-     - 521
-     - 380
+     - 449
+     - 525
+     - 385
    * - M8
-     - 821
-     - 835
-     - 814
+     - 451
+     - 517
+     - 397
    * - M10
      - 963
      - 1098
@@ -844,8 +1272,139 @@ Every device that should saturate, in mV, at each corner. The input switch, the 
      - 647
      - 545
      - 738
+   * - M6C
+     - 313
+     - 165
+     - 441
+   * - M6R
+     - 528
+     - 788
+     - 287
+   * - M8C
+     - 293
+     - 266
+     - 314
+   * - M8R
+     - 544
+     - 622
+     - 476
+   * - MT5
+     - 549
+     - 470
+     - 611
+   * - MT7
+     - 601
+     - 210
+     - 954
 
 The least margin is 64 mV, against 50 mV.
+
+The devices of the output branch at the crossings, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt_1v71_0v95
+     - ss_cold_1v71_0v95
+     - ff_hot_1v71_0v95
+     - ss_hot_1v71_0v95
+     - ff_cold_1v71_0v95
+     - tt_1v89_0v85
+     - ss_cold_1v89_0v85
+     - ff_hot_1v89_0v85
+   * - M5
+     - 342
+     - 572
+     - 132
+     - 314
+     - 396
+     - 346
+     - 581
+     - 133
+   * - M6
+     - 334
+     - 544
+     - 139
+     - 307
+     - 385
+     - 347
+     - 566
+     - 148
+   * - M7
+     - 447
+     - 519
+     - 383
+     - 422
+     - 483
+     - 449
+     - 525
+     - 385
+   * - M8
+     - 448
+     - 510
+     - 395
+     - 425
+     - 481
+     - 453
+     - 519
+     - 399
+   * - M6C
+     - 186
+     - 52
+     - 308
+     - 188
+     - 173
+     - 452
+     - 303
+     - 581
+   * - M8C
+     - 351
+     - 331
+     - 369
+     - 348
+     - 351
+     - 240
+     - 214
+     - 262
+   * - M6R
+     - 524
+     - 779
+     - 285
+     - 496
+     - 575
+     - 528
+     - 789
+     - 287
+   * - M8R
+     - 539
+     - 612
+     - 474
+     - 517
+     - 573
+     - 546
+     - 624
+     - 478
+   * - MT5
+     - 474
+     - 409
+     - 529
+     - 482
+     - 457
+     - 637
+     - 557
+     - 699
+   * - MT7
+     - 530
+     - 157
+     - 874
+     - 546
+     - 483
+     - 691
+     - 299
+     - 1044
+
+The least is 52 mV. The least drain voltage of M5 to M8 is 0.239 V, at ff_hot_1v71_0v95, against 0.2 V.
 
 gm/ID of the output devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -860,13 +1419,31 @@ The ``startup`` bench takes the largest of these for its 2 % band.
      - ss_cold
      - ff_hot
    * - M6
-     - 13.82
-     - 16.61
-     - 11.98
+     - 14.90
+     - 17.79
+     - 13.01
    * - M8
-     - 18.10
-     - 21.34
-     - 16.00
+     - 17.85
+     - 21.24
+     - 15.70
+
+A cascode gate that strays moves the drain of its mirror device about as far, so the bench holds both cascode gates within 2 % of the output current over the drain conductance of M6 or M8, the conductance of the output without its cascodes. The least over the corners is 17.7 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_cold
+     - ff_hot
+   * - M6
+     - 24.5
+     - 24.4
+     - 17.7
+   * - M8
+     - 91.3
+     - 74.8
+     - 102.8
 
 Input range
 ~~~~~~~~~~~
@@ -881,21 +1458,21 @@ A DC sweep of the input current from -400 to 400 uA in 1 uA steps at each corner
      - Negative (uA)
      - Run
    * - tt
-     - 309
-     - -400 (end of sweep)
+     - 273
+     - -272
      - ``range_tt``
    * - ss_cold
-     - 243
-     - -398
+     - 242
+     - -156
      - ``range_ss_cold``
    * - ff_hot
-     - 338
-     - -400 (end of sweep)
+     - 291
+     - -251
      - ``range_ff_hot``
 
-The largest input current of either sign is 243 uA.
+The largest input current of either sign is 156 uA.
 
 Runs
 ----
 
-``make sizing`` made 546 ngspice runs, each with one thread in a folder of its own.
+``make sizing`` made 777 ngspice runs, each with one thread in a folder of its own.

@@ -24,12 +24,36 @@ def bench_run(name, corner):
 
 def test_subcircuit_ports_hold_the_probed_nodes():
     text = design.netlist(sizes)
-    assert ".subckt truma_amplifier vdd vss iref vcm pd in out h g5 g7" in text
+    assert ".subckt truma_amplifier vdd vss iref vcm pd in out h g5 g7 pcascode ncascode\n" in text
+
+
+def test_uncascoded_attempts_keep_the_first_ports():
+    plain = {name: fields for name, fields in sizes.items() if name not in ("m6_cascode", "m8_cascode", "taps")}
+    text = design.netlist(plain)
+    assert ".subckt truma_amplifier vdd vss iref vcm pd in out h g5 g7\n" in text
+    assert " d6 " not in text and "pcascode" not in text
+
+
+def test_cascodes_stand_on_the_diode_nodes():
+    nets = {group.name: group.nets for group in design.groups(sizes)}
+    assert nets["m6_cascode"] == {"da": "pcascode", "ga": "pcascode", "sa": "g5", "db": "out", "gb": "pcascode",
+                                       "sb": "d6", "b": "vdd"}
+    assert nets["m8_cascode"] == {"da": "ncascode", "ga": "ncascode", "sa": "g7", "db": "out", "gb": "ncascode",
+                                  "sb": "d8", "b": "vss"}
+    assert nets["m5_m6"]["out"] == "d6" and nets["m7_m8"]["out"] == "d8"
+    assert nets["tap5"] == {"d": "ncascode", "g": "g5", "s": "h", "b": "vdd"}
+    assert nets["tap7"] == {"d": "pcascode", "g": "g7", "s": "vss", "b": "vss"}
+
+
+def test_cascode_pattern_centres_the_replica():
+    assert design.cascode_pattern({"replica": 2, "cascode": 5}) == ("DBBAABBBD",)
+    assert design.cascode_pattern({"replica": 1, "cascode": 4}) == ("DBBABBD",)
 
 
 def test_every_parked_node_has_its_switch():
     nets = {group.name: group.nets for group in design.groups(sizes)}
-    parked = {"g5": "h", "g7": "vss", "g1": "vcm", "g3": "vcm", "x": "vcm", "iref": "vss", "pbias": "vdd"}
+    parked = {"g5": "h", "g7": "vss", "g1": "vcm", "g3": "vcm", "x": "vcm", "iref": "vss", "pbias": "vdd",
+              "pcascode": "h", "ncascode": "vss"}
     for node, level in parked.items():
         assert any({group["d"], group["s"]} == {node, level} and group["g"] in ("pd", "enable")
                    for name, group in nets.items() if "d" in group), node

@@ -16,6 +16,7 @@ spec.loader.exec_module(measure)
 
 gm_id = 10.0
 band = 0.02 / gm_id
+cascode_band = 0.005
 
 
 def write(path, names, times, *columns):
@@ -142,14 +143,22 @@ def test_folder_is_required(tmp_path):
 
 # settle
 
-def sizes_file(folder, text=f"[startup]\ngm_id = {gm_id}\n"):
+def sizes_file(folder, text=f"[startup]\ngm_id = {gm_id}\ncascode_band = {cascode_band}\n"):
     path = folder / "sizes.toml"
     path.write_text(text)
     return path
 
 
-def startup_file(folder, times, vsg6, vgs8):
-    return write(folder / "startup.txt", ("time", "vsg6", "vgs8"), times, vsg6, vgs8)
+def flat(times):
+    return {"vsg6": [0.7] * len(times), "vgs8": [0.6] * len(times), "vsgc6": [1.1] * len(times),
+            "vgsc8": [0.8] * len(times)}
+
+
+def startup_file(folder, times, vsg6, vgs8, vsgc6=None, vgsc8=None):
+    levels = flat(times)
+    vsgc6 = levels["vsgc6"] if vsgc6 is None else vsgc6
+    vgsc8 = levels["vgsc8"] if vgsc8 is None else vgsc8
+    return write(folder / "startup.txt", ("time", "vsg6", "vgs8", "vsgc6", "vgsc8"), times, vsg6, vgs8, vsgc6, vgsc8)
 
 
 def startup_settle(folder):
@@ -177,15 +186,45 @@ def test_startup_inside_the_band_is_zero(tmp_path):
     assert startup_settle(tmp_path) == 0
 
 
-@pytest.mark.parametrize("column", ["vsg6", "vgs8"])
+@pytest.mark.parametrize("column, limit", [("vsg6", band), ("vgs8", band), ("vsgc6", cascode_band),
+                                           ("vgsc8", cascode_band)])
 @pytest.mark.parametrize("factor, expected", [(1.01, 1.9e-6), (0.99, 0.0)], ids=["outside", "inside"])
-def test_startup_single_late_sample(tmp_path, column, factor, expected):
+def test_startup_single_late_sample(tmp_path, column, limit, factor, expected):
     times = steps()
-    late = times.index(2e-6)
-    signals = {"vsg6": [0.7] * len(times), "vgs8": [0.6] * len(times)}
-    signals[column][late] += factor * band
-    startup_file(tmp_path, times, signals["vsg6"], signals["vgs8"])
+    signals = flat(times)
+    signals[column][times.index(2e-6)] += factor * limit
+    startup_file(tmp_path, times, *signals.values())
     assert startup_settle(tmp_path) == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("first, second", [("vsgc6", "vgsc8"), ("vgsc8", "vsgc6")])
+def test_startup_takes_the_later_cascode_excursion(tmp_path, first, second):
+    times = steps()
+    signals = flat(times)
+    signals[first][times.index(1.2e-6)] -= 2 * cascode_band
+    signals[second][times.index(2e-6)] += 2 * cascode_band
+    startup_file(tmp_path, times, *signals.values())
+    assert startup_settle(tmp_path) == pytest.approx(1.9e-6, abs=1e-15)
+
+
+@pytest.mark.parametrize("column", ["vsgc6", "vgsc8"])
+@pytest.mark.parametrize("gate, cascode", [(50e-9, 80e-9), (80e-9, 50e-9)])
+def test_startup_weighs_the_cascode_in_its_own_band(tmp_path, column, gate, cascode):
+    times = steps()
+    signals = flat(times) | {"vsg6": rc(times, 0.4, 0.7, gate), column: rc(times, 0.5, 0.8, cascode)}
+    startup_file(tmp_path, times, *signals.values())
+    expected = max(gate * math.log(0.3 / band), cascode * math.log(0.3 / cascode_band))
+    assert startup_settle(tmp_path) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("column", ["vsgc6", "vgsc8"])
+def test_startup_missing_cascode_column_fails(tmp_path, column):
+    times = steps()
+    signals = flat(times)
+    del signals[column]
+    write(tmp_path / "startup.txt", ("time", *signals), times, *signals.values())
+    with pytest.raises(measure.MeasureError, match=f"no column {column} in the header"):
+        startup_settle(tmp_path)
 
 
 def test_startup_ignores_samples_before_the_release(tmp_path):
@@ -204,6 +243,13 @@ def test_startup_ignores_samples_before_the_release(tmp_path):
     ("[startup]\ngm_id = \"ten\"\n", "gm_id = 'ten' is not a positive number"),
     ("[startup]\ngm_id = true\n", "gm_id = True is not a positive number"),
     ("[startup]\ngm_id = nan\n", "gm_id = nan is not a positive number"),
+    ("[startup]\ngm_id = 10.0\n", "no cascode_band in \\[startup\\]"),
+    ("[startup]\ngm_id = 10.0\ncascode_band = \"5 mV\"\n", "cascode_band = '5 mV' is not a positive number"),
+    ("[startup]\ngm_id = 10.0\ncascode_band = true\n", "cascode_band = True is not a positive number"),
+    ("[startup]\ngm_id = 10.0\ncascode_band = nan\n", "cascode_band = nan is not a positive number"),
+    ("[startup]\ngm_id = 10.0\ncascode_band = inf\n", "cascode_band = inf is not a positive number"),
+    ("[startup]\ngm_id = 10.0\ncascode_band = 0\n", "cascode_band = 0 is not a positive number"),
+    ("[startup]\ngm_id = 10.0\ncascode_band = -0.005\n", "cascode_band = -0.005 is not a positive number"),
     ("[startup\ngm_id = 10.0\n", "cannot read"),
 ])
 def test_startup_bad_sizes_fail(tmp_path, text, problem):
@@ -221,8 +267,8 @@ def test_startup_missing_sizes_fails(tmp_path):
 
 
 def test_startup_garbled_line_fails(tmp_path):
-    (tmp_path / "startup.txt").write_text("time vsg6 vgs8\n0 0.7 0.6\n1e-9 0.7\n")
-    with pytest.raises(measure.MeasureError, match="line 3 has 2 columns, not 3"):
+    (tmp_path / "startup.txt").write_text("time vsg6 vgs8 vsgc6 vgsc8\n0 0.7 0.6 1.1 0.8\n1e-9 0.7 0.6 1.1\n")
+    with pytest.raises(measure.MeasureError, match="line 3 has 4 columns, not 5"):
         startup_settle(tmp_path)
 
 

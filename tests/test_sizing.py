@@ -83,7 +83,8 @@ def test_garbled_figure_names_the_run():
 def test_zero_resistance_is_not_taken(tmp_path):
     probes = {"M1": ["x.y.m"]}
     lines = [f"M1.{quantity} = 1" for quantity in bench.quantities_summed + bench.quantities_first]
-    lines += ["iout = 0", "vx = 0.9", "idd = -1e-4", "icm = 0", "gain_100k = 1", "f3db = 1e8", "rin_1meg = 0", "rcore_1meg = 500"]
+    lines += ["iout = 0", "vx = 0.9", "idd = -1e-4", "icm = 0", "gain_100k = 1", "f3db = 1e8", "rin_1meg = 0", "rcore_1meg = 500",
+              "gout = 3e-6"]
     with pytest.raises(SizingError, match="^final_tt: rin_1meg"):
         bench.point(Run("final_tt", ""), "\n".join(lines), probes)
 
@@ -185,8 +186,10 @@ def test_sizing_bench_against_the_signed_off_ac_deck(tt_point):
     assert result.returncode == 0, result.stdout + result.stderr
     logs = list((root / "build" / "signoff").glob("amplifier.sim.ac/spec/ac/tt/run.log"))
     assert len(logs) == 1, f"expected one ac log at tt, found {logs}"
-    deck_figures = figures("ac at tt", logs[0].read_text(), ["gain_100k", "rin_1meg", "f3db"])
+    deck_figures = figures("ac at tt", logs[0].read_text(), ["gain_100k", "rin_1meg", "f3db", "rout"])
     assert deck_figures["gain_100k"] == pytest.approx(sizing_figures["gain_100k"], rel=1e-3)
+    # the sizing's output conductance from a DC step of RL's return, against the deck's AC output resistance
+    assert 1 / (deck_figures["rout"] * 1e3) == pytest.approx(sizing_figures["gout"], rel=0.05)
     assert deck_figures["rin_1meg"] == pytest.approx(sizing_figures["rin_1meg"], rel=1e-3)
     assert deck_figures["f3db"] * 1e6 == pytest.approx(sizing_figures["f3db"], rel=5e-3)
 
@@ -276,3 +279,101 @@ def test_switch_pick_between_lengths_in_both_orders(order):
 def test_switch_pick_with_no_passing_switch_fails():
     with pytest.raises(SizingError, match="no switch"):
         method.pick_switch([switch_row(0.35, 32, 910.0, 150e6), switch_row(0.5, 32, 860.0, 120e6)])
+
+
+def judged_case(margin=0.06, branch=0.06, drain=0.25, conductance=3.0e-6, bandwidth=140e6, supply=230e-6, currents=None):
+    names = [case.name for case in method.current_cases]
+    devices = {name: {device: {"vds": drain, "vdsat": 0.0} for device in ("M5", "M6", "M7", "M8")} for name in names}
+    margins = {name: {"M1": margin if name in ("tt", "ss_cold", "ff_hot") else 1.0}
+               | {device: branch for device in method.output_branch} for name in names}
+    figures = {name: {"idd": -supply, "icm": 0.0} for name in names}
+    currents = currents or {name: 0.0 for name in names}
+    return {"margins": margins, "devices": devices, "figures": figures, "iout": currents,
+            "gout": {name: conductance for name in names}, "bandwidth": {name: bandwidth for name in names}}
+
+
+@pytest.mark.parametrize("change, passes", [
+    ({"margin": choices.least_margin}, True), ({"margin": choices.least_margin - 1e-4}, False),
+    ({"branch": choices.least_margin}, True), ({"branch": choices.least_margin - 1e-4}, False),
+    ({"drain": method.least_drain}, True), ({"drain": method.least_drain - 1e-4}, False),
+    ({"bandwidth": method.cascode_bandwidth}, True), ({"bandwidth": method.cascode_bandwidth - 1e3}, False),
+    ({"supply": method.supply_ceiling}, True), ({"supply": method.supply_ceiling + 1e-7}, False),
+])
+def test_cascode_option_at_and_just_past_each_limit(change, passes):
+    assert method.cascode_verdict(judged_case(**change))["passes"] is passes
+
+
+@pytest.mark.parametrize("conductance, met", [(method.output_conductance_limit, True), (method.output_conductance_limit + 1e-8, False)])
+def test_cascode_conductance_at_and_just_past_its_limit(conductance, met):
+    verdict = method.cascode_verdict(judged_case(conductance=conductance))
+    assert verdict["conductance_met"] is met and verdict["passes"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_is_the_largest_distance_from_tt_in_both_orders(order):
+    items = [("tt", 1e-6), ("ss_cold", 1.5e-6), ("ff_hot", -0.8e-6)][::order]
+    assert method.drift(dict(items)) == pytest.approx(1.8e-6)
+
+
+def cascode_row(name, passes=True, met=True, drift=0.5e-6, bandwidth=140e6):
+    return {"name": name, "passes": passes, "conductance_met": met, "drift": drift, "least_bandwidth": bandwidth}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cascode_pick_prefers_the_conductance_then_the_aim_then_bandwidth(order):
+    rows = [cascode_row("wide", met=False, bandwidth=160e6), cascode_row("slow", bandwidth=136e6),
+            cascode_row("fast", bandwidth=150e6), cascode_row("drifting", drift=1.2e-6, bandwidth=155e6),
+            cascode_row("failing", passes=False, bandwidth=170e6)]
+    assert method.pick_cascode(rows[::order])["name"] == "fast"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cascode_pick_without_the_conductance_or_the_aim_takes_the_least_drift(order):
+    rows = [cascode_row("near", met=False, drift=1.1e-6, bandwidth=140e6),
+            cascode_row("far", met=False, drift=1.6e-6, bandwidth=150e6)]
+    assert method.pick_cascode(rows[::order])["name"] == "near"
+
+
+def test_cascode_pick_with_no_passing_option_fails():
+    with pytest.raises(SizingError, match="none of the 2 cascode options"):
+        method.pick_cascode([cascode_row("a", passes=False), cascode_row("b", passes=False)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cascode_band_against_hand_calculation_in_both_orders(order):
+    # 2 % of 100 uA over 50 uS is 40 mV, the least of the four
+    currents = [(100e-6, 50e-6), (100e-6, 20e-6)][::order]
+    final = {corner.name: ({"M6": {"id": -currents[0][0], "gds": currents[0][1]},
+                            "M8": {"id": currents[1][0], "gds": currents[1][1]}}, {}) for corner in method.corners}
+    assert method.cascode_band(final) == pytest.approx(0.04)
+
+
+def test_zero_current_solves_the_secant_and_refuses_a_flat_width(tmp_path):
+    flow = method.Sizing(design, tmp_path)
+
+    def sweep(label, candidates, chosen, ac):
+        # 2 uA at 4 um falling by 1 uA for each um
+        return [({("tt", None): ({}, {"iout": 2e-6 - 1e-6 * (trial["m5_m6"]["output_w"] - 4.0)})}, [label])
+                for trial in candidates]
+
+    flow.sweep = sweep
+    trial = {"m5_m6": {"w": 4.0, "output_w": 4.0}}
+    assert flow.zero_current("check", trial, "m5_m6")["m5_m6"]["output_w"] == pytest.approx(6.0)
+    flow.sweep = lambda label, candidates, chosen, ac: [({("tt", None): ({}, {"iout": 1e-6})}, [label]) for _ in candidates]
+    with pytest.raises(SizingError, match="does not change"):
+        flow.zero_current("check", trial, "m5_m6")
+
+
+def test_counted_keeps_the_unit_width_and_the_tap_share():
+    plain = {"m5_m6": {"w": 4.98, "l": 0.5, "fingers": 64, "output_w": 6.5},
+             "m7_m8": {"w": 4.79, "l": 1.0, "fingers": 21, "output_w": 5.5}, "taps": {"m5": 6, "m7": 2}}
+    trial = method.counted(plain, 55, 18)
+    assert trial["m5_m6"] == {"w": 4.98, "l": 0.5, "fingers": 1, "output_w": 4.98, "ratio": (55, 64)}
+    assert trial["m7_m8"]["ratio"] == (18, 21) and trial["m7_m8"]["output_w"] == 4.79
+    assert trial["taps"] == {"m5": 5, "m7": 2}
+    assert plain["m5_m6"]["fingers"] == 64
+
+
+def test_sizes_file_writes_a_ratio_as_an_array():
+    text = report.sizes_toml(sizes | {"m5_m6": sizes["m5_m6"] | {"ratio": (55, 64)}})
+    assert "ratio = [55, 64]\n" in text

@@ -9,8 +9,10 @@ from truma.primitives.unit import UnitTransistor, well_ports
 from truma.views import spice
 
 name = "truma_amplifier"
-# h, g5 and g7 are ports so that the benches can probe the output branch
-ports = ("vdd", "vss", "iref", "vcm", "pd", "in", "out", "h", "g5", "g7")
+# h, g5, g7 and the cascode gates are ports so that the benches can probe the output branch
+ports = ("vdd", "vss", "iref", "vcm", "pd", "in", "out", "h", "g5", "g7", "pcascode", "ncascode")
+# the landed mirrors of the first sizing had no cascodes, and the sizing still runs them as attempts
+plain_ports = ports[:10]
 sizes_path = Path(__file__).with_name("sizes.toml")
 
 # M1 is four units of M2 and M3 four of M4, so the bias branch carries a quarter of the input branch
@@ -35,6 +37,16 @@ def bias_pattern(units):
     return ("D" + half + centre + half[::-1] + "D",)
 
 
+def cascode_pattern(units):
+    """One row of a cascode array: the replica diode (A) between the two halves of the cascode (B)."""
+    half = units["cascode"] // 2
+    return ("D" + "B" * half + "A" * units["replica"] + "B" * (units["cascode"] - half) + "D",)
+
+
+def cascoded(sizes):
+    return "m6_cascode" in sizes
+
+
 def unit(device, fields, well=""):
     return UnitTransistor(device, w=fields["w"], l=fields["l"], fingers=fields["fingers"], well=well)
 
@@ -42,6 +54,8 @@ def unit(device, fields, well=""):
 def groups(sizes):
     """The device groups as the layout draws them, each with the amplifier nets on its ports."""
     core = sizes["input"]
+    # the mirror outputs reach out through their cascodes
+    drain6, drain8 = ("d6", "d8") if cascoded(sizes) else ("out", "out")
     return [
         Group("m1_m2", UnitArray(unit("nfet_01v8_lvt", core["m1"], "isolated"), input_pattern),
               {"da": "g1", "ga": "g1", "sa": "vcm", "db": "g5", "gb": "g1", "sb": "x", "b": "vcm", "nwell": "vdd"},
@@ -49,11 +63,13 @@ def groups(sizes):
         Group("m3_m4", UnitArray(unit("pfet_01v8_lvt", core["m3"]), input_pattern),
               {"da": "g3", "ga": "g3", "sa": "vcm", "db": "d3", "gb": "g3", "sb": "x", "b": "vcm"},
               {"M3": "MB", "M4": "MA"}),
-        Group("m5_m6", Mirror(unit("pfet_01v8_lvt", sizes["m5_m6"]), output_w=sizes["m5_m6"]["output_w"]),
-              {"in": "g5", "out": "out", "s": "h", "b": "vdd"},
+        Group("m5_m6", Mirror(unit("pfet_01v8_lvt", sizes["m5_m6"]), ratio=tuple(sizes["m5_m6"].get("ratio", (1, 1))),
+                              output_w=sizes["m5_m6"]["output_w"]),
+              {"in": "g5", "out": drain6, "s": "h", "b": "vdd"},
               {"M5": "MIN", "M6": "MOUT"}),
-        Group("m7_m8", Mirror(unit("nfet_01v8_lvt", sizes["m7_m8"]), output_w=sizes["m7_m8"]["output_w"]),
-              {"in": "g7", "out": "out", "s": "vss", "b": "vss"},
+        Group("m7_m8", Mirror(unit("nfet_01v8_lvt", sizes["m7_m8"]), ratio=tuple(sizes["m7_m8"].get("ratio", (1, 1))),
+                              output_w=sizes["m7_m8"]["output_w"]),
+              {"in": "g7", "out": drain8, "s": "vss", "b": "vss"},
               {"M7": "MIN", "M8": "MOUT"}),
         Group("m10_m9", Mirror(unit("pfet_01v8", sizes["m10_m9"])),
               {"in": "pbias", "out": "g1", "s": "vdd", "b": "vdd"},
@@ -68,9 +84,34 @@ def groups(sizes):
         Group("header", unit("pfet_01v8", sizes["header"]),
               {"d": "h", "g": "pd", "s": "vdd", "b": "vdd"},
               {"MH": "M1"}),
-    ] + [Group(name, UnitTransistor(device, w=w, l=l, fingers=fingers), nets | {"b": "vdd" if device.startswith("p") else "vss"},
-               {paper: "M1"})
-         for name, paper, device, w, l, fingers, nets in parking]
+    ] + (cascode_groups(sizes) if cascoded(sizes) else []) + [
+        Group(name, UnitTransistor(device, w=w, l=l, fingers=fingers), nets | {"b": "vdd" if device.startswith("p") else "vss"},
+              {paper: "M1"})
+        for name, paper, device, w, l, fingers, nets in parking if cascoded(sizes) or name not in cascode_parking]
+
+
+def cascode_groups(sizes):
+    """The cascodes of M6 and M8, each array with the replica diode that sets its gate, and the taps that feed them.
+
+    Each replica takes the gate-source voltage of its cascode at the same current density and stands on the diode
+    node of the mirror, so the cascode holds the output device at the drain voltage of the diode. One finger of M7
+    feeds the PMOS replica and fingers of M5 the NMOS replica, so both currents follow the branch current.
+    """
+    taps = sizes["taps"]
+    return [
+        Group("m6_cascode", UnitArray(unit("pfet_01v8_lvt", sizes["m6_cascode"]), cascode_pattern(sizes["m6_cascode"]["units"])),
+              {"da": "pcascode", "ga": "pcascode", "sa": "g5", "db": "out", "gb": "pcascode", "sb": "d6", "b": "vdd"},
+              {"M6C": "MB", "M6R": "MA"}),
+        Group("m8_cascode", UnitArray(unit("nfet_01v8_lvt", sizes["m8_cascode"]), cascode_pattern(sizes["m8_cascode"]["units"])),
+              {"da": "ncascode", "ga": "ncascode", "sa": "g7", "db": "out", "gb": "ncascode", "sb": "d8", "b": "vss"},
+              {"M8C": "MB", "M8R": "MA"}),
+        Group("tap5", unit("pfet_01v8_lvt", sizes["m5_m6"] | {"fingers": taps["m5"]}),
+              {"d": "ncascode", "g": "g5", "s": "h", "b": "vdd"},
+              {"MT5": "M1"}),
+        Group("tap7", unit("nfet_01v8_lvt", sizes["m7_m8"] | {"fingers": taps["m7"]}),
+              {"d": "pcascode", "g": "g7", "s": "vss", "b": "vss"},
+              {"MT7": "M1"}),
+    ]
 
 
 # power-down and start-up devices: group, device name, kind, w and l in um, fingers, nets
@@ -86,15 +127,27 @@ parking = (
     ("park1", "MG1", "nfet_01v8_lvt", 1.0, 0.15, 1, {"d": "g1", "g": "pd", "s": "vcm"}),
     ("park3", "MG3", "nfet_01v8_lvt", 1.0, 0.15, 1, {"d": "g3", "g": "pd", "s": "vcm"}),
     ("clamp", "MX", "nfet_01v8", 1.0, 0.15, 1, {"d": "x", "g": "pd", "s": "vcm"}),
+    # the PMOS cascode gate follows H as G5 does. Parked at vdd it would take the leakage of the M7 tap, and parked
+    # at vss its replica would pull H down from G5 and draw the header's leakage at full supply (236 nA at ff_hot)
+    ("cascode_n", "MGCN", "nfet_01v8", 1.0, 0.15, 1, {"d": "pcascode", "g": "pd", "s": "h"}),
+    ("cascode_p", "MGCP", "pfet_01v8", 1.0, 0.15, 1, {"d": "pcascode", "g": "enable", "s": "h"}),
+    ("park8", "MGC8", "nfet_01v8", 1.0, 0.15, 1, {"d": "ncascode", "g": "pd", "s": "vss"}),
     ("shunt", "MR", "nfet_01v8", 1.0, 0.15, 1, {"d": "iref", "g": "pd", "s": "vss"}),
     ("pullup", "MRP", "pfet_01v8", 1.0, 0.15, 1, {"d": "pbias", "g": "enable", "s": "vdd"}),
+    # the cascode gates held to the supplies at high frequency, where the replicas alone let them follow G5 and G7
+    # through their own 1/gm; on the sizes of the count trim the schematic gave 127 MHz at ff_hot without them and
+    # 132 MHz with 1 pF on each gate. More would slow the start-up, where only the M7 tap pulls the PMOS gate down
+    ("bypass_p", "MCP", "pfet_01v8", 5.0, 4.0, 6, {"d": "vdd", "g": "pcascode", "s": "vdd"}),
+    ("bypass_n", "MCN", "nfet_01v8", 5.0, 4.0, 6, {"d": "vss", "g": "ncascode", "s": "vss"}),
     # start-up: while M10 carries nothing pbias sits high and feeds iref; at the operating point pbias lies
     # below iref, which leaves the injector off
     ("enabler", "MSE", "nfet_01v8", 0.42, 0.15, 1, {"d": "vdd", "g": "enable", "s": "kick"}),
     ("injector", "MSI", "nfet_01v8", 0.42, 2.0, 1, {"d": "kick", "g": "pbias", "s": "iref"}),
 )
 
-# devices that run as switches, in triode or off, and are not held to a saturation margin
+cascode_parking = {"cascode_n", "cascode_p", "park8", "bypass_p", "bypass_n"}
+
+# devices that run as switches, in triode or off, or as capacitors, and are not held to a saturation margin
 switching = {"MS", "MH"} | {paper for _, paper, *_ in parking}
 
 
@@ -118,7 +171,7 @@ def netlist(sizes, source="designs/amplifier/amplifier.py"):
     """The primitives' own subcircuits, each once, then truma_amplifier built of one instance a group."""
     parts = [f"* {name}: written by {source} from its sizes; change the description, not this file"]
     seen = set()
-    lines = [f".subckt {name} {' '.join(ports)}"]
+    lines = [f".subckt {name} {' '.join(ports if cascoded(sizes) else plain_ports)}"]
     for group in groups(sizes):
         primitive = group.primitive
         layout_ports = primitive_ports(primitive)

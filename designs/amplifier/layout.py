@@ -8,13 +8,15 @@ from truma.views import gds, lef
 
 rule = tech.rules
 
-# top to bottom: the output branch, the upper half with G1, the input node, the lower half with G3, then the
-# reference and the power-down logic, so that X and the input gates stay short and the switches sit apart
+# top to bottom: the output branch with its cascodes, the upper half with G1, the input node, the lower half with G3,
+# then the reference and the power-down logic, so that X and the input gates stay short and the switches sit apart.
+# Each tap sits beside its mirror, because vss drops along its trunk to the top edge: with the tap of M7 at the top,
+# taking the wire resistance of vss out of the extracted netlist moved the output current at tt by 1.9 uA
 order = (
-    "header", "m5_m6", "gate5_n", "gate5_p",
+    "header", "m5_m6", "m6_cascode", "tap5", "bypass_p", "gate5_n", "gate5_p", "cascode_n", "cascode_p",
     "m10_m9", "pullup", "park1", "m1_m2",
     "switch", "clamp",
-    "m3_m4", "park3", "foot", "m7_m8", "park7",
+    "m3_m4", "park3", "foot", "m7_m8", "tap7", "m8_cascode", "bypass_n", "park7", "park8",
     "m12_m11_m13", "shunt", "enabler", "injector", "inverter_p", "inverter_n",
 )
 gap = 2000

@@ -11,7 +11,7 @@ Iin 0 in dc 0 ac 1
 Vsense load out dc 0 ac 0
 RL load rail 1k
 Vrail rail 0 {vcm_level}
-Xdut vdd vss iref vcm pd in out h g5 g7 truma_amplifier
+Xdut vdd vss iref vcm pd in out h g5 g7 pcascode ncascode truma_amplifier
 .control
 set num_threads=1
 ac dec 40 1k 10G

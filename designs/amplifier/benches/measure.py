@@ -117,7 +117,7 @@ def thd(folder):
     return 100 * math.sqrt(sum(amplitude ** 2 for amplitude in overtones)) / fundamental
 
 
-def gm_id(sizes):
+def startup_table(sizes):
     try:
         with open(sizes, "rb") as file:
             table = tomllib.load(file)
@@ -125,19 +125,25 @@ def gm_id(sizes):
         raise MeasureError(f"{sizes}: no such file") from None
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise MeasureError(f"{sizes}: cannot read: {error}") from None
-
-    # startup table
     startup = table.get("startup")
     if not isinstance(startup, dict):
         raise MeasureError(f"{sizes}: no [startup] table")
-    if "gm_id" not in startup:
-        raise MeasureError(f"{sizes}: no gm_id in [startup]")
+    return startup
+
+
+def positive(sizes, startup, key):
+    if key not in startup:
+        raise MeasureError(f"{sizes}: no {key} in [startup]")
 
     # bool is an int to Python, and tomllib reads inf and nan as floats
-    value = startup["gm_id"]
+    value = startup[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise MeasureError(f"{sizes}: [startup] gm_id = {value!r} is not a positive number")
+        raise MeasureError(f"{sizes}: [startup] {key} = {value!r} is not a positive number")
     return float(value)
+
+
+def gm_id(sizes):
+    return positive(sizes, startup_table(sizes), "gm_id")
 
 
 def settling_time(times, traces):
@@ -152,12 +158,15 @@ def settling_time(times, traces):
 
 def startup_settle(folder, sizes):
     path = Path(folder) / "startup.txt"
-    columns = read_table(path, ("time", "vsg6", "vgs8"))
+    columns = read_table(path, ("time", "vsg6", "vgs8", "vsgc6", "vgsc8"))
     require_span(path, columns["time"], RELEASE, STARTUP_END)
+    startup = startup_table(sizes)
 
-    # gm/id refers the 2 % current band to the gate voltages
-    band = BAND / gm_id(sizes)
-    return settling_time(columns["time"], [(columns["vsg6"], band), (columns["vgs8"], band)])
+    # gm/id refers the 2 % current band to the mirror gates, and the cascode gates have their own band in volts
+    band = BAND / positive(sizes, startup, "gm_id")
+    cascode_band = positive(sizes, startup, "cascode_band")
+    return settling_time(columns["time"], [(columns["vsg6"], band), (columns["vgs8"], band),
+                                           (columns["vsgc6"], cascode_band), (columns["vgsc8"], cascode_band)])
 
 
 def current_settle(path):
@@ -181,7 +190,7 @@ def main(argv=None):
     parser.add_argument("command", choices=("thd", "settle"))
     parser.add_argument("--folder", type=Path, help="run folder, SIGNOFF_DIR by default")
     parser.add_argument("--sizes", type=Path, default=Path("designs/amplifier/sizes.toml"),
-                        help="sizes with [startup] gm_id, for settle")
+                        help="sizes with [startup] gm_id and cascode_band, for settle")
     args = parser.parse_args(argv)
     folder = args.folder or os.environ.get("SIGNOFF_DIR") or None
 

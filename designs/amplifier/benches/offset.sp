@@ -10,7 +10,7 @@ Iin 0 in 0
 Vsense load out 0
 RL load rail 1k
 Vrail rail 0 {vcm_level}
-Xdut vdd vss iref vcm pd in out h g5 g7 truma_amplifier
+Xdut vdd vss iref vcm pd in out h g5 g7 pcascode ncascode truma_amplifier
 .control
 set num_threads=1
 op

@@ -26,7 +26,7 @@ def main(work):
     netlist = design.netlist(sizes)
     runs = [supply_run("complete", netlist), supply_run("input_open", netlist, open_input=True)]
     for name, *_ in design.parking:
-        if name in ("inverter_p", "inverter_n", "enabler", "injector"):
+        if name in ("inverter_p", "inverter_n", "enabler", "injector", "bypass_p", "bypass_n"):
             continue
         lines = [line for line in netlist.splitlines() if not line.startswith(f"X{name} ")]
         text = "\n".join(lines) + "\n"

@@ -11,7 +11,7 @@ Iin 0 in pwl(0 0 100n 0 101n {istep})
 Vsense load out 0
 RL load rail 1k
 Vrail rail 0 {vcm_level}
-Xdut vdd vss iref vcm pd in out h g5 g7 truma_amplifier
+Xdut vdd vss iref vcm pd in out h g5 g7 pcascode ncascode truma_amplifier
 .control
 set num_threads=1
 set wr_singlescale
@@ -19,7 +19,9 @@ set wr_vecnames
 tran 2n 3u 0 2n
 let vsg6 = v(h) - v(g5)
 let vgs8 = v(g7)
-wrdata startup.txt vsg6 vgs8
+let vsgc6 = v(h) - v(pcascode)
+let vgsc8 = v(ncascode)
+wrdata startup.txt vsg6 vgs8 vsgc6 vgsc8
 alterparam istep=20u
 reset
 tran 2n 3u 0 2n

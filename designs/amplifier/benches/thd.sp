@@ -10,7 +10,7 @@ Iin 0 in sin(0 20u 10k)
 Vsense load out 0
 RL load rail 1k
 Vrail rail 0 {vcm_level}
-Xdut vdd vss iref vcm pd in out h g5 g7 truma_amplifier
+Xdut vdd vss iref vcm pd in out h g5 g7 pcascode ncascode truma_amplifier
 .control
 set num_threads=1
 set wr_singlescale

@@ -66,16 +66,32 @@ ac_lines = [
     'echo "rin_1meg = $&rin_1meg"',
     'echo "rcore_1meg = $&rcore_1meg"',
 ]
-ac_figures = ("gain_100k", "f3db", "rin_1meg", "rcore_1meg")
+ac_figures = ("gain_100k", "f3db", "rin_1meg", "rcore_1meg", "gout")
+# observation ports whose voltages each run echoes when the cell has them
+observed = ("h", "g5", "g7", "pcascode", "ncascode")
+# the rail of RL is stepped by this much about vcm for the output conductance
+rail_step = 0.1
+
+
+def conductance_lines(corner):
+    """The output conductance from a step of RL's rail: the current change over the step, less RL, inverted."""
+    low, high = corner.vcm - rail_step / 2, corner.vcm + rail_step / 2
+    return [
+        f"dc Vrail {low:g} {high:g} {rail_step:g}",
+        f"let gout = 1 / ({rail_step:g} / (i(vsense)[1] - i(vsense)[0]) - 1k)",
+        'echo "gout = $&gout"',
+    ]
 
 
 def amplifier_run(name, netlist, probes, corner, ac=True, seed=None):
     """Operating point, and the small-signal figures with an AC current of 1 into in."""
-    lines = header(f"sizing run {name} at {corner.name}", corner, seed) + [instance(netlist)]
+    cell = instance(netlist)
+    lines = header(f"sizing run {name} at {corner.name}", corner, seed) + [cell]
     lines += ["Iin 0 in dc 0 ac 1", ".control", "set num_threads=1", "op"]
     lines += operating_point(probes)
+    lines += [f'echo "v_{port} = $&v({port})"' for port in observed if port in cell.split()[1:-1]]
     if ac:
-        lines += ac_lines
+        lines += ac_lines + conductance_lines(corner)
     lines += [".endc", ".end"]
     return Run(name, "\n".join(lines) + "\n", {"amplifier.spice": netlist})
 
@@ -88,7 +104,8 @@ def point(run, text, probes, ac=True):
     devices = {device: {quantity: found[f"{device}.{quantity}"] for quantity in quantities_summed + quantities_first}
                for device in probes}
     bench = {name: found[name] for name in required if "." not in name}
-    for name in ("f3db", "rin_1meg", "rcore_1meg"):
+    bench.update({name: value for name, value in found.items() if name.startswith("v_")})
+    for name in ("f3db", "rin_1meg", "rcore_1meg", "gout"):
         if name in bench and not bench[name] > 0:
             raise SizingError(f"{run.name}: {name} = {bench[name]!r} is not positive")
     return devices, bench

@@ -38,6 +38,28 @@ low_supply = Corner("ss_cold_1v71", "ss", -40, vdd=1.71)
 low_supply_crossings = tuple(Corner(f"{name}_1v71_0v95", process, temp, vdd=1.71, vcm=0.95)
                              for name, process, temp in (("tt", "tt", 27), ("ss_cold", "ss", -40), ("ff_hot", "ff", 85),
                                                          ("ss_hot", "ss", 85), ("ff_cold", "ff", -40)))
+# the high supply with vcm at its foot, where M8 and its cascode have the least room
+high_supply_crossings = tuple(Corner(f"{corner.name}_1v89_0v85", corner.process, corner.temp, vdd=1.89, vcm=0.85)
+                              for corner in corners)
+# the cases of the output current rows: the corners, then each at both supply crossings
+current_cases = corners + low_supply_crossings[:3] + high_supply_crossings
+
+# output current with no input, at every corner and crossing, for the receiver's threshold
+current_aim = 1.0e-6
+output_conductance_limit = 3.5e-6
+# the PMOS cascode carries most of the output conductance, since M6 is the shorter mirror, and each length is swept
+cascode_lengths = ((0.5, 0.5), (0.6, 0.5), (0.75, 0.5))
+cascode_taps = (1, 2)
+cascode_replicas = (1, 2)
+# the supply row's 250 uA, less the 17 uA that the trim added at ff_hot in the sizing's own runs and 1 % for
+# extraction, which took the supply at ff_hot from 250 to 253 uA
+supply_ceiling = 230e-6
+# the count trim that follows takes input fingers away, so the bandwidth only rises after it
+cascode_bandwidth = switch_bandwidth
+# a mirror device's drain at 0.2 V or more holds the weak-inversion drain term under 0.1 %
+least_drain = 0.2
+# devices of the output branch, held to their margins at the crossings as well as at the corners
+output_branch = ("M5", "M6", "M7", "M8", "M6C", "M8C", "M6R", "M8R", "MT5", "MT7")
 
 
 @dataclass
@@ -295,14 +317,93 @@ class Sizing:
         self.record.tables["switch_kept"] = narrowest
         return sizes
 
+    # output current over corners
+
+    def zero_current(self, label, sizes, mirror):
+        """The output finger width of one mirror that gives no output current at tt, by a secant from two widths."""
+        base = sizes[mirror]["output_w"]
+        candidates = []
+        for factor in (1.0, 1.03):
+            trial = copy.deepcopy(sizes)
+            trial[mirror]["output_w"] = choices.snap(base * factor)
+            candidates.append(trial)
+        found = self.sweep(f"{label}_zero", candidates, corners[:1], ac=False)
+        points = [(trial[mirror]["output_w"], result[("tt", None)][1]["iout"]) for trial, (result, _) in zip(candidates, found)]
+        (first, current_first), (second, current_second) = points
+        if current_second == current_first:
+            raise SizingError(f"{label}: the output current does not change with the width of {mirror}")
+        zeroed = copy.deepcopy(sizes)
+        zeroed[mirror]["output_w"] = choices.snap(first - current_first * (second - first) / (current_second - current_first))
+        return zeroed
+
+    def judge(self, label, sizes):
+        """Output current, bandwidth and margins of a design at every case of the output current rows."""
+        results, names = self.evaluate(label, sizes, current_cases)
+        figures = {case.name: results[(case.name, None)][1] for case in current_cases}
+        devices = {case.name: results[(case.name, None)][0] for case in current_cases}
+        margins = {name: bench.margins(found, self.design.switching) for name, found in devices.items()}
+        return {"iout": {name: values["iout"] for name, values in figures.items()},
+                "bandwidth": {name: values["f3db"] for name, values in figures.items()},
+                "gout": {name: values["gout"] for name, values in figures.items()},
+                "gain": {name: values["gain_100k"] for name, values in figures.items()},
+                "margins": margins, "devices": devices, "figures": figures, "runs": names}
+
+    def attempts(self, sizes):
+        """The uncascoded mirrors of the first sizing and the remedies tried on them, each zeroed at tt by an output width."""
+        variants = []
+        for label, change, mirror in attempt_variants:
+            trial = copy.deepcopy(sizes)
+            trial["m5_m6"].update(change)
+            if "ratio" in change:
+                trial["m5_m6"]["output_w"] = trial["m5_m6"]["w"]
+            variants.append((label, self.zero_current(f"attempt{len(variants):02d}", trial, mirror), mirror))
+        rows = []
+        for index, (label, trial, mirror) in enumerate(variants):
+            judged = self.judge(f"attempt{index:02d}", trial)
+            rows.append({"label": label, "sizes": trial, "mirror": mirror} | judged)
+        self.record.tables["attempts"] = rows
+        return sizes
+
+    def cascodes(self, sizes):
+        """Cascodes of M6 and M8 with replica-biased gates, their length, replica and taps chosen over every case.
+
+        The taps are fingers of M7 and M5, and the replica and cascode counts give each replica the current density of
+        its cascode at tt with equal mirror widths.
+        """
+        equal = copy.deepcopy(sizes)
+        for mirror in ("m5_m6", "m7_m8"):
+            equal[mirror]["output_w"] = equal[mirror]["w"]
+        results, names = self.evaluate("density", equal, corners[:1], ac=False)
+        devices = results[("tt", None)][0]
+        finger5 = abs(devices["M5"]["id"]) / sizes["m5_m6"]["fingers"]
+        finger7 = abs(devices["M7"]["id"]) / sizes["m7_m8"]["fingers"]
+        self.record.note("density_finger5", finger5, names[0])
+        self.record.note("density_finger7", finger7, names[0])
+        options = []
+        for length in cascode_lengths:
+            for tap7 in cascode_taps:
+                tap5 = max(1, round(tap7 * finger7 / finger5))
+                for replica in cascode_replicas:
+                    cascode6 = round(replica * abs(devices["M5"]["id"]) / (tap7 * finger7))
+                    cascode8 = round(replica * abs(devices["M7"]["id"]) / (tap5 * finger5))
+                    options.append(cascode_sizes(equal, *length, replica, cascode6, cascode8, tap5, tap7))
+        rows = []
+        for index, trial in enumerate(options):
+            judged = self.judge(f"cascode{index:02d}", trial)
+            rows.append({"sizes": trial} | judged | cascode_verdict(judged))
+        self.record.tables["cascodes"] = rows
+        chosen = pick_cascode(rows)
+        self.record.tables["cascode_kept"] = chosen
+        return copy.deepcopy(chosen["sizes"])
+
     # step 6
 
-    def trim(self, sizes):
+    def trim(self, sizes, prefix=""):
         """Output finger widths of M6 and M8 swept apart at tt, then solved for a gain of 1.00 and no offset."""
-        results, names = self.evaluate("equal", sizes, corners[:1])
+        results, names = self.evaluate(f"{prefix}equal", sizes, corners[:1])
         devices, figures_equal = results[("tt", None)]
-        self.record.note("gain_equal", figures_equal["gain_100k"], names[0])
-        self.record.note("iout_equal", figures_equal["iout"], names[0])
+        self.record.note(f"{prefix}gain_equal", figures_equal["gain_100k"], names[0])
+        self.record.note(f"{prefix}iout_equal", figures_equal["iout"], names[0])
         steps = range(-6, 7)
         sensitivity = {}
         for mirror in ("m5_m6", "m7_m8"):
@@ -312,10 +413,10 @@ class Sizing:
                 trial = copy.deepcopy(sizes)
                 trial[mirror]["output_w"] = choices.snap(base * (1 + 0.01 * step))
                 candidates.append(trial)
-            found = self.sweep(f"trim_{mirror}_", candidates, corners[:1])
+            found = self.sweep(f"{prefix}trim_{mirror}_", candidates, corners[:1])
             rows = [(trial[mirror]["output_w"], result[("tt", None)][1]["gain_100k"], result[("tt", None)][1]["iout"], names[0])
                     for trial, (result, names) in zip(candidates, found)]
-            self.record.tables[f"trim_{mirror}"] = rows
+            self.record.tables[f"{prefix}trim_{mirror}"] = rows
             sensitivity[mirror] = (slope([row[0] for row in rows], [row[1] for row in rows]),
                                    slope([row[0] for row in rows], [row[2] for row in rows]))
         # solve for the two width changes with the swept slopes, then again from each result
@@ -333,10 +434,10 @@ class Sizing:
             change8 = (gain6 * wanted_current - wanted_gain * current6) / determinant
             trimmed["m5_m6"]["output_w"] = choices.snap(trimmed["m5_m6"]["output_w"] + change6)
             trimmed["m7_m8"]["output_w"] = choices.snap(trimmed["m7_m8"]["output_w"] + change8)
-            results, names = self.evaluate(f"solve{iteration}", trimmed, corners[:1])
+            results, names = self.evaluate(f"{prefix}solve{iteration}", trimmed, corners[:1])
             reached = results[("tt", None)][1]
             steps_taken.append((trimmed["m5_m6"]["output_w"], trimmed["m7_m8"]["output_w"], reached["gain_100k"], reached["iout"], names[0]))
-        self.record.tables["trim_steps"] = steps_taken
+        self.record.tables[f"{prefix}trim_steps"] = steps_taken
         # the grid neighbours of the solution, judged on both targets in units of their tolerances
         neighbours = []
         for step6 in (-1, 0, 1):
@@ -345,7 +446,7 @@ class Sizing:
                 trial["m5_m6"]["output_w"] = round(trimmed["m5_m6"]["output_w"] + 0.005 * step6, 3)
                 trial["m7_m8"]["output_w"] = round(trimmed["m7_m8"]["output_w"] + 0.005 * step8, 3)
                 neighbours.append(trial)
-        found = self.sweep("trimmed", neighbours, corners[:1])
+        found = self.sweep(f"{prefix}trimmed", neighbours, corners[:1])
         scored = []
         for trial, (result, names) in zip(neighbours, found):
             figures_trim = result[("tt", None)][1]
@@ -353,10 +454,88 @@ class Sizing:
             scored.append((score, trial["m5_m6"]["output_w"], trial["m7_m8"]["output_w"], trial, figures_trim, names[0]))
         scored.sort(key=lambda row: row[:3])
         _, _, _, best, figures_trim, name = scored[0]
-        self.record.note("gain_trimmed", figures_trim["gain_100k"], name)
-        self.record.note("iout_trimmed", figures_trim["iout"], name)
-        self.record.tables["trim_sensitivity"] = sensitivity
+        self.record.note(f"{prefix}gain_trimmed", figures_trim["gain_100k"], name)
+        self.record.note(f"{prefix}iout_trimmed", figures_trim["iout"], name)
+        self.record.tables[f"{prefix}trim_sensitivity"] = sensitivity
         return best
+
+    def counts(self, sizes):
+        """The width trim of each mirror turned into counts of input fingers at the unit width, then trimmed again.
+
+        The cascodes' loss of gain makes M6 and M8 wider than M5 and M7. Fewer input fingers in place of wider output
+        fingers carry the ratio with less gate capacitance at G5 and G7, and keep every finger of a mirror alike. The
+        counts around the width ratios are run at tt, and the pair nearest a gain of 1 and no output current is trimmed.
+        """
+        self.record.tables["width_trim"] = {mirror: sizes[mirror]["output_w"] for mirror in ("m5_m6", "m7_m8")}
+        estimate = {mirror: round(sizes[mirror]["fingers"] * sizes[mirror]["w"] / sizes[mirror]["output_w"])
+                    for mirror in ("m5_m6", "m7_m8")}
+        options = [(inputs5, inputs7) for inputs5 in range(estimate["m5_m6"] + count_steps[0], estimate["m5_m6"] + count_steps[1])
+                   for inputs7 in range(estimate["m7_m8"] - 1, estimate["m7_m8"] + 2)]
+        candidates = [counted(sizes, inputs5, inputs7) for inputs5, inputs7 in options]
+        found = self.sweep("count", candidates, corners[:1])
+        rows = []
+        for option, trial, (result, names) in zip(options, candidates, found):
+            figures_count = result[("tt", None)][1]
+            score = abs(figures_count["gain_100k"] - trim_target_gain) / 0.001 + abs(figures_count["iout"]) / 0.1e-6
+            rows.append({"counts": option, "gain": figures_count["gain_100k"], "iout": figures_count["iout"], "score": score,
+                         "sizes": trial, "run": names[0]})
+        self.record.tables["counts"] = rows
+        best = min(rows, key=lambda row: (row["score"], row["counts"]))
+        self.record.note("count_kept", best["score"], best["run"])
+        return self.trim(copy.deepcopy(best["sizes"]), prefix="count_")
+
+def counted(sizes, inputs5, inputs7):
+    """Both mirrors at the unit width with the given input counts; each tap keeps its share of the input current."""
+    trial = copy.deepcopy(sizes)
+    for mirror, tap, inputs in (("m5_m6", "m5", inputs5), ("m7_m8", "m7", inputs7)):
+        outputs = sizes[mirror]["fingers"]
+        trial[mirror].update({"fingers": 1, "output_w": sizes[mirror]["w"], "ratio": (inputs, outputs)})
+        trial["taps"][tap] = max(1, round(sizes["taps"][tap] * inputs / outputs))
+    return trial
+
+
+def cascode_sizes(sizes, length6, length8, replica, cascode6, cascode8, tap5, tap7):
+    trial = copy.deepcopy(sizes)
+    for group, length, count in (("m6_cascode", length6, cascode6), ("m8_cascode", length8, cascode8)):
+        trial[group] = {"w": widest_finger, "l": length, "fingers": 1, "units": {"replica": replica, "cascode": count}}
+    trial["taps"] = {"m5": tap5, "m7": tap7}
+    return trial
+
+
+def drift(currents):
+    """The largest distance of the output current from its value at tt, which the trim zeroes."""
+    return max(abs(value - currents["tt"]) for value in currents.values())
+
+
+def cascode_verdict(judged):
+    """Margins, drain voltage, output conductance and bandwidth of one cascode option against the step's limits."""
+    corner_names = [corner.name for corner in corners]
+    held = min(min(margin.values()) for name, margin in judged["margins"].items() if name in corner_names)
+    branch = min(min(margin[device] for device in output_branch) for margin in judged["margins"].values())
+    drain = min(min(abs(found[device]["vds"]) for device in ("M5", "M6", "M7", "M8")) for found in judged["devices"].values())
+    conductance = max(judged["gout"][name] for name in corner_names)
+    bandwidth = min(judged["bandwidth"][name] for name in corner_names)
+    supply = max(abs(judged["figures"][name]["idd"]) + abs(judged["figures"][name]["icm"]) for name in corner_names)
+    passes = (held >= choices.least_margin and branch >= choices.least_margin and drain >= least_drain
+              and bandwidth >= cascode_bandwidth and supply <= supply_ceiling)
+    return {"held": held, "branch": branch, "drain": drain, "conductance": conductance, "least_bandwidth": bandwidth,
+            "supply": supply, "drift": drift(judged["iout"]), "passes": passes,
+            "conductance_met": conductance <= output_conductance_limit}
+
+
+def pick_cascode(rows):
+    """Of the passing options, those within the output conductance limit if any are, then those that keep the output
+    current within the aim of its value at tt, and of them the one with the most bandwidth; with none within the aim,
+    the option of least drift."""
+    passing = [row for row in rows if row["passes"]]
+    if not passing:
+        raise SizingError(f"none of the {len(rows)} cascode options keeps the margins, the drain voltage, "
+                          f"{cascode_bandwidth / 1e6:g} MHz and the supply at every corner")
+    passing = [row for row in passing if row["conductance_met"]] or passing
+    within = [row for row in passing if row["drift"] <= current_aim]
+    if within:
+        return max(within, key=lambda row: (row["least_bandwidth"], -row["drift"]))
+    return min(passing, key=lambda row: (row["drift"], -row["least_bandwidth"]))
 
 
 def switch_passes(row):
@@ -397,12 +576,15 @@ class Flow(Sizing):
         sizes = self.equalise(sizes)
         sizes = self.output_mirrors(sizes)
         sizes = self.switch(sizes)
+        sizes = self.attempts(sizes)
+        sizes = self.cascodes(sizes)
         sizes = self.trim(sizes)
+        sizes = self.counts(sizes)
         self.characterise(sizes)
         final = self.record.tables["final"]
         largest = max(final[corner.name][0][device]["gm"] / abs(final[corner.name][0][device]["id"])
                       for corner in corners for device in ("M6", "M8"))
-        sizes["startup"] = {"gm_id": round(largest, 2)}
+        sizes["startup"] = {"gm_id": round(largest, 2), "cascode_band": cascode_band(final)}
         return sizes
 
     def bias_current(self, sizes):
@@ -417,7 +599,7 @@ class Flow(Sizing):
         return sizes
 
     def characterise(self, sizes):
-        results, names = self.evaluate("final", sizes, corners + (low_supply,) + low_supply_crossings)
+        results, names = self.evaluate("final", sizes, final_cases)
         self.record.tables["final"] = {corner: results[(corner, None)] for corner, _ in results}
         self.record.tables["final_runs"] = dict(zip([key[0] for key in results], names))
         spread = self.monte_carlo("offset_final", sizes)
@@ -442,6 +624,26 @@ class Flow(Sizing):
             limits[corner.name] = (*edges(currents, good), run.name)
         return limits
 
+
+def cascode_band(final):
+    """Volts that a cascode gate may stray for 2 % of the output current: a gate moves its mirror device's drain about
+    as far, so the band is 2 % of the current over the drain conductance of M6 or M8, the least over the corners."""
+    bands = [0.02 * abs(final[corner.name][0][device]["id"]) / final[corner.name][0][device]["gds"]
+             for corner in corners for device in ("M6", "M8")]
+    return round(min(bands), 4)
+
+
+# input counts tried about the width ratio's estimate, which falls short because a denser input needs more VSG
+count_steps = (0, 12)
+final_cases = corners + (low_supply,) + low_supply_crossings + high_supply_crossings
+# remedies tried on the uncascoded mirrors: a label, the change to M5 and M6, and the mirror whose width zeroes the
+# output current at tt
+attempt_variants = (
+    ("M5, M6 at l = 0.5 um", {}, "m5_m6"),
+    ("M5, M6 at l = 1 um", {"l": 1.0}, "m5_m6"),
+    ("M5, M6 at l = 1 um, half the fingers", {"l": 1.0, "fingers": 32}, "m5_m6"),
+    ("M6 three units to four of M5", {"fingers": 16, "ratio": (4, 3)}, "m7_m8"),
+)
 
 provisional_mirrors = ((4, input_length), (4, input_length))
 # W/L factor over the input device and length of each output mirror, in order of gate area

@@ -54,13 +54,15 @@ def prepare(run, work):
 def execute(run, work):
     folder = prepare(run, work)
     made.append(run.name)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    # notes on stderr, such as gmin stepping, would otherwise split echoed lines
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes,
                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
     text = (folder / "run.log").read_text(errors="replace")
+    noted = (folder / "run.err").read_text(errors="replace")
     if result.returncode != 0:
         raise SizingError(f"{run.name}: ngspice exited {result.returncode} (see {folder / 'run.log'})")
-    errors = [line.strip() for line in text.splitlines() if "Error" in line.split(":")[0]]
+    errors = [line.strip() for line in (text + noted).splitlines() if "Error" in line.split(":")[0]]
     if errors:
         raise SizingError(f"{run.name}: {errors[0]} (see {folder / 'run.log'})")
     return folder, text

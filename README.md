@@ -67,14 +67,17 @@ A cell name follows from every field that differs from its default. A mirror wit
 | `in` | input | signal current into the pin |
 | `out` | output | signal current into the pin, RL = 1 kOhm to `vcm_level` in the benches |
 | `h`, `g5`, `g7` | probe | the header output and the gates of the output mirrors, for the `startup` bench |
+| `pcascode`, `ncascode` | probe | the gates of the output cascodes, for the `startup` bench |
 
-In power-down the header cuts H from `vdd`, a transmission gate ties G5 to H, and switches tie G7 and the reference gate to `vss`, G1, G3 and X to `vcm`, and the PMOS reference gate to `vdd`. The input switch opens, so `in` may sit anywhere from 0 to 1.8 V, and a foot switch opens the drain of M3, which would otherwise leak from X into G7 at ff and 85 C. While `pd` is low, the start-up injector feeds `iref` from `vdd` as long as the PMOS reference gate lies above `iref`, which it does only before M10 conducts.
+The output mirrors carry a cascode on M6 and on M8. Each cascode gate is set by a replica diode of the cascode that stands on the diode node of its mirror (G5 or G7), so M6 runs at the drain voltage of M5 and M8 at that of M7 at every corner, supply and `vcm`. Taps of M7 and M5 feed the two replicas, and a MOS capacitor of about 1 pF holds each cascode gate at high frequency. A user leaves the probe pins open.
+
+In power-down the header cuts H from `vdd`, transmission gates tie G5 and `pcascode` to H, and switches tie G7, `ncascode` and the reference gate to `vss`, G1, G3 and X to `vcm`, and the PMOS reference gate to `vdd`. The input switch opens, so `in` may sit anywhere from 0 to 1.8 V, and a foot switch opens the drain of M3, which would otherwise leak from X into G7 at ff and 85 C. While `pd` is low, the start-up injector feeds `iref` from `vdd` as long as the PMOS reference gate lies above `iref`, which it does only before M10 conducts.
 
 | Bench | Figures |
 |---|---|
 | `ac` | `gain_100k`, the real part of the current into `out` over the current into `in`; `rin_1meg`; `f3db` (MHz); `rout` (kOhm) |
 | `supply` | `idd_on` (uA) and `idd_pd` (nA) with `in` held at 0, 0.9 and 1.8 V, each the sum of the `vdd`, `vcm` and `in` currents, which are printed apart |
-| `startup` | `t_settle` (ns) three times: VSG6 and VGS8 within 0.02/(gm/ID) with no input, and the output current within 2 % with +20 and -20 uA stepped on at the release |
+| `startup` | `t_settle` (ns) three times: VSG6 and VGS8 within 0.02/(gm/ID) and both cascode gates within the sizing's `cascode_band` with no input, and the output current within 2 % with +20 and -20 uA stepped on at the release |
 | `thd` | `thd` (%) at 10 kHz and 20 uA peak, over five periods after one |
 | `offset` | `iout` (uA) with no input |
 
@@ -104,7 +107,9 @@ A corner's `res` and `cap` select only the kit's resistor and capacitor models, 
 | 4 | `first_sizes`, `bias_current`, `bias`, `equalise` | W1, ID and W3; bias units for the current that M1 carries; the bias widths for 50 mV of margin; W3 swept for gm3 = gm1 |
 | 5 | `output_mirrors` | M5 to M8 raised for 50 mV of margin at every corner and 140 MHz on the schematic, until 40 samples give 3 sigma of at most 4.5 uA, or else the pair with the least sigma |
 | switch | `switch` | for l = 0.35 and 0.5 um, the narrowest input switch for 875 Ohm at every corner, at ss, -40 C and 1.71 V, and at 1.71 V with 0.95 V on `vcm` at tt, ss and ff at -40 and 85 C, with 125 MHz at the corners; of those the one with the most bandwidth |
-| 6 | `trim` | M6 and M8 output finger widths for a gain of 1.00 and no output current at tt |
+| output current | `attempts` | the uncascoded mirrors as sized, at l = 1 um, at l = 1 um on half the fingers, and with M6 trimmed by finger count, each zeroed at tt and run at the corners and at 1.71 V with 0.95 V and 1.89 V with 0.85 V on `vcm` |
+| cascodes | `cascodes` | cascode lengths, replica fingers and taps for 50 mV of margin, 0.2 V on M5 to M8, 125 MHz and 230 uA at the corners; of those, the ones within 3.5 uS of output conductance, then within 1 uA of drift, and of them the one with the most bandwidth |
+| 6 | `trim`, `counts` | M6 and M8 output finger widths for a gain of 1.00 and no output current at tt; the ratios then turned into counts of input fingers at the unit width, and the widths trimmed again |
 
 Every ngspice run has one thread and a folder of its own under `build/sizing`, and runs go side by side, one process each. A missing, empty or garbled output stops the sizing with the name of the run.
 
