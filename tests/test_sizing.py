@@ -377,3 +377,11 @@ def test_counted_keeps_the_unit_width_and_the_tap_share():
 def test_sizes_file_writes_a_ratio_as_an_array():
     text = report.sizes_toml(sizes | {"m5_m6": sizes["m5_m6"] | {"ratio": (55, 64)}})
     assert "ratio = [55, 64]\n" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_score_weighs_gain_and_current_by_their_tolerances_in_both_orders(order):
+    # 2 thousandths of gain against 0.1 uA: the current is nearer its target
+    rows = [{"gain_100k": 1.002, "iout": 0.0}, {"gain_100k": 1.0, "iout": 0.1e-6}][::order]
+    assert [method.trim_score(row) for row in rows] == pytest.approx([2.0, 1.0][::order])
+    assert min(rows, key=method.trim_score)["iout"] == 0.1e-6

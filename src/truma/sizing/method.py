@@ -450,7 +450,7 @@ class Sizing:
         scored = []
         for trial, (result, names) in zip(neighbours, found):
             figures_trim = result[("tt", None)][1]
-            score = abs(figures_trim["gain_100k"] - trim_target_gain) / 0.001 + abs(figures_trim["iout"]) / 0.1e-6
+            score = trim_score(figures_trim)
             scored.append((score, trial["m5_m6"]["output_w"], trial["m7_m8"]["output_w"], trial, figures_trim, names[0]))
         scored.sort(key=lambda row: row[:3])
         _, _, _, best, figures_trim, name = scored[0]
@@ -476,13 +476,17 @@ class Sizing:
         rows = []
         for option, trial, (result, names) in zip(options, candidates, found):
             figures_count = result[("tt", None)][1]
-            score = abs(figures_count["gain_100k"] - trim_target_gain) / 0.001 + abs(figures_count["iout"]) / 0.1e-6
+            score = trim_score(figures_count)
             rows.append({"counts": option, "gain": figures_count["gain_100k"], "iout": figures_count["iout"], "score": score,
                          "sizes": trial, "run": names[0]})
         self.record.tables["counts"] = rows
         best = min(rows, key=lambda row: (row["score"], row["counts"]))
-        self.record.note("count_kept", best["score"], best["run"])
         return self.trim(copy.deepcopy(best["sizes"]), prefix="count_")
+
+def trim_score(figures):
+    """Distance from a gain of 1 and no output current, each in units of its tolerance."""
+    return abs(figures["gain_100k"] - trim_target_gain) / 0.001 + abs(figures["iout"]) / 0.1e-6
+
 
 def counted(sizes, inputs5, inputs7):
     """Both mirrors at the unit width with the given input counts; each tap keeps its share of the input current."""
