@@ -46,13 +46,12 @@ sizing: $(VENV)/installed
 removal: $(VENV)/installed
 	$(RUN) designs/amplifier/benches/removal.py build/removal
 
-# outside CI: the amplifier's ac, supply and offset benches with signoff sim on the extracted netlist at the
-# corners and crossings, each at 1.71, 1.8 and 1.89 V and vcm_level 0.85, 0.9 and 0.95 V; writes doc/crossings.csv
-# and doc/crossings.rst. A corner's res and cap leave the extracted wiring nominal, so the cases of low and high
-# R and C run on copies of the extraction in build/crossings_rc, scaled by the kit's OpenRCX min and max rules
+# outside CI: a block's benches with signoff sim at the corners and crossings of designs/BLOCK/crossings.toml,
+# on a committed tree; writes doc/crossings/BLOCK.csv and the block's tables in doc/crossings.rst
 CROSSINGS_JOBS ?= 4
 crossings: cells
-	$(RUN) designs/amplifier/crossings.py run --jobs $(CROSSINGS_JOBS)
+	@test -n "$(BLOCK)" || { echo "make crossings BLOCK=NAME, with NAME one of: $$(ls designs/*/crossings.toml | cut -d/ -f2 | xargs)"; exit 2; }
+	$(RUN) -m truma.crossings run $(BLOCK) --jobs $(CROSSINGS_JOBS)
 
 signoff: cells
 	signoff run signoff/primitives.toml

@@ -1,63 +1,89 @@
-import importlib.util
+import dataclasses
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
+from truma.crossings import __main__ as command
+from truma.crossings import document, stored, study, wiring
+from truma.crossings.study import Case, Corner, CrossingsError, Row
+
 root = Path(__file__).resolve().parents[1]
 cases = root / "tests" / "cases" / "crossings"
-script = root / "designs" / "amplifier" / "crossings.py"
-spec = importlib.util.spec_from_file_location("crossings", script)
-crossings = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(crossings)
-
-Row, Case, CrossingsError = crossings.Row, crossings.Case, crossings.CrossingsError
+kit = cases / "kit"
+ratios_text = "li1 0.75 1.25 0.9 1.05; met1 0.8 1.3 0.95 1.1"
 
 gain = Row("gain", "ac.gain_100k", "A/A", "gain", min=0.9, max=1.1)
 rin = Row("input_resistance", "ac.rin_1meg", "Ohm", "rin", max=1000.0)
 bandwidth = Row("bandwidth", "ac.f3db", "MHz", "bandwidth", min=100.0)
 rin_low = Row("input_resistance_low_supply", "ac.rin_1meg", "Ohm", "rin low", max=1000.0,
               at=(("vdd", (1.71,)), ("vcm_level", (0.95,))))
+startup = Row("startup", "startup.t_settle", "ns", "startup", max=500.0)
 rows = [gain, rin, bandwidth, rin_low]
-typical = Case("tt", 1.8, 0.9)
-hot = Case("ss_hot", 1.71, 0.95)
-cold = Case("ff_cold", 1.89, 0.85)
-
+amplifier = study.read_study(root, "amplifier")
+typical = amplifier.case("tt", {"vdd": 1.8, "vcm_level": 0.9})
+hot = amplifier.case("ss_hot", {"vdd": 1.71, "vcm_level": 0.95})
+cold = amplifier.case("ff_cold", {"vdd": 1.89, "vcm_level": 0.85})
 header = "row,where,value,unit,netlist\n"
-kit = cases / "kit"
-wiring = "li1 0.75 1.25 0.9 1.05; met1 0.8 1.3 0.95 1.1"
+meta = {"generated": "test", "block": "amplifier", "commit": "abc1234", "date": "2026-01-01 00:00 UTC",
+        "command": "signoff sim a ; signoff sim b", "seconds": "60", "wiring": ratios_text}
 
 
 def where(case):
-    return f"{case.corner} vcm_level={case.vcm_level:g} vdd={case.vdd:g}"
+    return f"{case.corner} vcm_level={case.value('vcm_level'):g} vdd={case.value('vdd'):g}"
 
 
-def values_csv(path, value_of, skip=()):
+def values_csv(path, value_of, skip=(), chosen=rows, repeats=None):
     """A values.csv in signoff's form with every row at every case; gain printed twice, as the ac bench does."""
     lines = [header]
-    for row in rows:
-        for case in crossings.all_cases():
-            if row.name in skip:
-                continue
-            for _ in range(2 if row is gain else 1):
+    for row in chosen:
+        if row.name in skip:
+            continue
+        for case in amplifier.cases():
+            for _ in range((repeats or {}).get(row.name, 2 if row is gain else 1)):
                 lines.append(f"{row.name},{where(case)},{value_of(row, case)!r},{row.unit},layout\n")
     path.write_text("".join(lines))
     return path
 
 
 def nominal(row, case):
-    return {"gain": 1.0, "input_resistance": 800.0, "bandwidth": 150.0,
-            "input_resistance_low_supply": 800.0}[row.name]
+    return {"gain": 1.0, "input_resistance": 800.0, "bandwidth": 150.0, "input_resistance_low_supply": 800.0,
+            "startup": 300.0}[row.name]
+
+
+def test_amplifier_table():
+    assert amplifier.names == ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold", "ss_cold_high_rc", "ff_hot_low_rc",
+                               "ss_cold_low_rc", "ff_hot_high_rc")
+    assert amplifier.locked == ("tt", "ss_cold", "ff_hot")
+    assert amplifier.scaled == ("ss_cold_high_rc", "ff_hot_low_rc", "ss_cold_low_rc", "ff_hot_high_rc")
+    assert amplifier.benches == ("ac", "supply", "offset", "startup")
+    assert len(amplifier.cases()) == 81
+    corners = {corner.name: corner for corner in amplifier.corners}
+    assert (corners["ss_cold_low_rc"].process, corners["ss_cold_low_rc"].temp, corners["ss_cold_low_rc"].rc) == \
+        ("ss", -40.0, "low")
+    assert corners["ss_cold"].rc == "high" and corners["tt"].rc == "nominal"
+
+
+def test_amplifier_rows_split():
+    read = study.read_rows(root, amplifier.configuration)
+    judged = {row.name for row in study.judged_rows(read, amplifier)}
+    skipped = {row.name for row in read if not study.judged(row, amplifier)}
+    assert {"gain", "input_resistance", "bandwidth", "supply_on", "supply_pd", "offset_corners", "startup",
+            "startup_low_supply", "bandwidth_low_supply"} <= judged
+    assert skipped == {"thd", "gain_mismatch", "offset"}
 
 
 @pytest.mark.parametrize("row, inside, past", [
-    (gain, 0.9, 0.8999), (gain, 1.1, 1.1001), (rin, 1000.0, 1000.01), (bandwidth, 100.0, 99.99)])
+    (gain, 0.9, 0.8999), (gain, 1.1, 1.1001), (rin, 1000.0, 1000.01), (bandwidth, 100.0, 99.99),
+    (startup, 500.0, 500.01)])
 def test_limits(row, inside, past):
     assert row.met(inside)
     assert not row.met(past)
-    table = {(row.figure, case): [inside] for case in crossings.all_cases()}
-    assert crossings.judge([row], table)[0][3] == []
+    table = {(row.figure, case): [inside] for case in amplifier.cases()}
+    assert study.judge([row], table, amplifier)[0][3] == []
     table[(row.figure, hot)] = [past]
-    (_, case, value, misses), = crossings.judge([row], table)
+    (_, case, value, misses), = study.judge([row], table, amplifier)
     assert (case, value) == (hot, past)
     assert misses == [(hot, past)]
 
@@ -69,16 +95,17 @@ def test_limits(row, inside, past):
     (gain, [(typical, 0.97), (hot, 1.04)], (hot, 1.04)),
     (gain, [(typical, 1.2), (hot, 0.85)], (typical, 1.2)),
     (gain, [(typical, 1.0), (hot, 1.1), (cold, 0.9)], (hot, 1.1)),
+    (startup, [(hot, 420.0), (hot, 480.0), (typical, 450.0)], (hot, 480.0)),
 ])
 def test_worst_either_order(row, items, expected):
-    assert crossings.worst(row, items) == expected
-    assert crossings.worst(row, items[::-1]) == expected
+    assert study.worst(row, items) == expected
+    assert study.worst(row, items[::-1]) == expected
 
 
 def test_equal_margins_pick_the_earlier_case_either_order():
     offset = Row("offset_corners", "offset.iout", "uA", "offset", min=-2.5, max=2.5)
     items = [(hot, -2.0), (typical, 2.0)]
-    assert crossings.worst(offset, items) == crossings.worst(offset, items[::-1]) == (typical, 2.0)
+    assert study.worst(offset, items) == study.worst(offset, items[::-1]) == (typical, 2.0)
 
 
 def test_row_conditions_limit_its_cases(tmp_path):
@@ -86,81 +113,97 @@ def test_row_conditions_limit_its_cases(tmp_path):
         # past the limit only away from the row's own conditions
         return 1200.0 if row is rin and case == typical else nominal(row, case)
 
-    values = crossings.read_values(values_csv(tmp_path / "values.csv", value_of), rows)
-    table = crossings.figure_table(values, [gain, bandwidth, rin_low])
-    results = {row.name: result for row, *result in crossings.judge([rin_low], table)}
-    assert results["input_resistance_low_supply"][2] == []
-    assert len({case for case, _ in crossings.row_values(rin_low, table)}) == len(crossings.CORNERS)
+    values = study.read_values(values_csv(tmp_path / "values.csv", value_of), rows, amplifier)
+    table = study.figure_table(values, [gain, bandwidth, rin_low], amplifier)
+    (_, _, _, misses), = study.judge([rin_low], table, amplifier)
+    assert misses == []
+    assert len({case for case, _ in study.row_values(rin_low, table, amplifier)}) == len(amplifier.names)
 
 
-def test_round_trip_and_document(tmp_path):
+def test_a_figure_printed_three_times_gives_its_worst(tmp_path):
     def value_of(row, case):
-        # every corner a little apart, as scaled wiring makes them
-        spread = 1e-3 * crossings.CORNERS.index(case.corner)
-        return 1003.5 if row.figure == "ac.rin_1meg" and case == hot else nominal(row, case) + spread
+        return 300.0
 
-    values = crossings.read_values(values_csv(tmp_path / "values.csv", value_of), rows)
-    table = crossings.figure_table(values, rows)
-    meta = {"generated": "test", "commit": "abc1234", "tree": "the working tree was clean",
-            "date": "2026-01-01 00:00 UTC", "command": "signoff sim a ; signoff sim b", "seconds": "60",
-            "wiring": wiring}
-    corners = [crossings.Corner(name, "tt", 27.0, "nominal") for name in crossings.CORNERS]
-    corners[-2:] = [crossings.Corner("ss_cold_low_rc", "tt", 27.0, "low", 0.75, 0.9),
-                    crossings.Corner("ff_hot_high_rc", "tt", 27.0, "high", 1.3, 1.1)]
+    path = values_csv(tmp_path / "values.csv", value_of, chosen=[startup], repeats={"startup": 3})
+    text = path.read_text().splitlines()
+    # the third print of one case past the limit
+    index = next(number for number, line in enumerate(text) if line.startswith("startup,ss_cold vcm_level=0.95 vdd=1.71"))
+    text[index + 2] = text[index + 2].replace("300.0", "510.0")
+    path.write_text("\n".join(text) + "\n")
+    table = study.figure_table(study.read_values(path, [startup], amplifier), [startup], amplifier)
+    (_, case, value, misses), = study.judge([startup], table, amplifier)
+    assert (case.words(), value) == ("ss_cold vdd=1.71 vcm_level=0.95", 510.0)
+    assert len(misses) == 1
+
+
+def stored_corners():
+    corners = list(amplifier.corners)
+    by_name = {corner.name: index for index, corner in enumerate(corners)}
+    for name, factors in (("ss_cold_high_rc", (1.3, 1.1)), ("ff_hot_low_rc", (0.75, 0.9)),
+                          ("ss_cold_low_rc", (0.75, 0.9)), ("ff_hot_high_rc", (1.3, 1.1))):
+        corners[by_name[name]] = dataclasses.replace(corners[by_name[name]], wire_r=factors[0], wire_c=factors[1])
+    return corners
+
+
+def spread(row, case):
+    # every corner a little apart, as scaled wiring makes them
+    value = nominal(row, case) + 1e-3 * amplifier.names.index(case.corner)
+    return 1003.5 if row.figure == "ac.rin_1meg" and case == hot else value
+
+
+def test_round_trip_and_sections(tmp_path):
+    values = study.read_values(values_csv(tmp_path / "values.csv", spread), rows, amplifier)
+    table = study.figure_table(values, rows, amplifier)
+    corners = stored_corners()
     figures = list(dict.fromkeys(row.figure for row in rows))
-    crossings.write_csv(tmp_path / "crossings.csv", meta, corners, figures, table)
-    meta_read, corners_read, table_read = crossings.read_csv(tmp_path / "crossings.csv")
-    assert (meta_read, corners_read, table_read) == (meta, corners, table)
-    text = crossings.render(meta, corners, rows, table)
-    assert "abc1234" in text and "2026-01-01" in text
+    stored.write_csv(tmp_path / "amplifier.csv", amplifier, meta, corners, figures, table)
+    read = stored.read_csv(tmp_path / "amplifier.csv", amplifier)
+    assert read == (meta, corners, table)
+    generated = document.sections(amplifier, meta, corners, rows, table)
+    assert set(generated) == set(document.SECTIONS)
+    text = "\n".join(line for lines in generated.values() for line in lines)
+    assert "``abc1234``" in text and "2026-01-01" in text
     assert "``signoff sim a``" in text and "``signoff sim b``" in text
-    assert "1003.5 Ohm" in text and "ss_hot 1.71 V vcm 0.95 V" in text
-    assert f"missed at 1 of {len(crossings.all_cases())}" in text and f"missed at 1 of {len(crossings.CORNERS)}" in text
+    assert "1003.5 Ohm" in text and "ss_hot vdd=1.71 vcm_level=0.95" in text
+    assert "missed at 1 of 81" in text and "missed at 1 of 9" in text
     assert "R times 0.75, C times 0.9" in text
     assert "The low wiring is R times 0.75, set by li1, and C times 0.9, set by li1." in text
     assert "The high wiring is R times 1.3, set by met1, and C times 1.1, set by met1." in text
-    assert "Scaled wiring against the corners" in text
+    assert "``ss_cold`` with its own R and C" in text
     # stored factors that the stored ratios do not give
-    corners[-1] = crossings.Corner("ff_hot_high_rc", "tt", 27.0, "high", 1.25, 1.1)
+    corners[-1] = dataclasses.replace(corners[-1], wire_r=1.25)
     with pytest.raises(CrossingsError, match="not the high factors"):
-        crossings.render(meta, corners, rows, table)
-
-
-def test_limits_file_splits_rows():
-    read = crossings.read_rows(root / "signoff" / "amplifier.limits.toml")
-    judged = {row.name for row in crossings.judged_rows(read)}
-    skipped = {row.name for row in read if not crossings.judged(row)}
-    assert {"gain", "input_resistance", "bandwidth", "supply_on", "supply_pd", "offset_corners"} <= judged
-    assert {"startup", "thd", "gain_mismatch", "offset"} <= skipped
+        document.sections(amplifier, meta, corners, rows, table)
 
 
 def test_missing_values_fail(tmp_path):
     with pytest.raises(CrossingsError, match="no such file"):
-        crossings.read_values(tmp_path / "values.csv", rows)
+        study.read_values(tmp_path / "values.csv", rows, amplifier)
 
 
 def test_absent_row_fails(tmp_path):
-    values = crossings.read_values(values_csv(tmp_path / "values.csv", nominal, skip={"bandwidth"}), rows)
+    values = study.read_values(values_csv(tmp_path / "values.csv", nominal, skip={"bandwidth"}), rows, amplifier)
     with pytest.raises(CrossingsError, match="bandwidth at"):
-        crossings.figure_table(values, rows)
+        study.figure_table(values, rows, amplifier)
 
 
 def test_case_file_reads_but_is_incomplete():
-    read = crossings.judged_rows(crossings.read_rows(root / "signoff" / "amplifier.limits.toml"))
-    values = crossings.read_values(cases / "values.csv", read)
-    assert values["supply_pd"][Case("ff_hot_high_rc", 1.89, 0.85)] == [3.2, 41.5, 7.25]
+    read = study.judged_rows(study.read_rows(root, amplifier.configuration), amplifier)
+    values = study.read_values(cases / "values.csv", read, amplifier)
+    assert values["supply_pd"][amplifier.case("ff_hot_high_rc", {"vdd": 1.89, "vcm_level": 0.85})] == [3.2, 41.5, 7.25]
     with pytest.raises(CrossingsError, match="no value for"):
-        crossings.figure_table(values, read)
+        study.figure_table(values, read, amplifier)
 
 
 @pytest.mark.parametrize("line, message", [
     ("gain,tt vcm_level=0.9 vdd=1.8,0.98x,A/A,layout", "not a number"),
     ("gain,tt vcm_level=0.9 vdd=1.8,nan,A/A,layout", "not finite"),
     ("gain,tt vcm_level=0.9 vdd=1.8,,A/A,layout", "not a number"),
-    ("gain,tt vdd=1.8,0.98,A/A,layout", "both vdd and vcm_level"),
+    ("gain,tt vdd=1.8,0.98,A/A,layout", "does not set every one"),
     ("gain,tt vcm_level=0.9 vdd=1.8 sample 1,0.98,A/A,layout", "one setting"),
+    ("gain,tt vcm_level=0.9 vdd=1.75,0.98,A/A,layout", "not one of the crossings"),
     ("gain,slow vcm_level=0.9 vdd=1.8,0.98,A/A,layout", "no crossing corner"),
-    ("gain,tt vcm_level=0.9 vdd=1.8,0.98,A/A,schematic", "extracted layout"),
+    ("gain,tt vcm_level=0.9 vdd=1.8,0.98,A/A,schematic", "not the layout"),
     ("gain,tt vcm_level=0.9 vdd=1.8,0.98,dB,layout", "not 'A/A'"),
     ("gain_mismatch,tt vcm_level=0.9 vdd=1.8,0.98,A/A,layout", "not judged"),
     ("gain,tt vcm_level=0.9 vdd=1.8,0.98,A/A", "fields"),
@@ -169,104 +212,265 @@ def test_garbled_values_fail(tmp_path, line, message):
     path = tmp_path / "values.csv"
     path.write_text(header + line + "\n")
     with pytest.raises(CrossingsError, match=message):
-        crossings.read_values(path, rows)
+        study.read_values(path, rows, amplifier)
+
+
+def test_values_without_header_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("gain,tt vcm_level=0.9 vdd=1.8,0.98,A/A,layout\n")
+    with pytest.raises(CrossingsError, match="header"):
+        study.read_values(path, rows, amplifier)
 
 
 def test_garbled_case_file_fails():
-    read = crossings.judged_rows(crossings.read_rows(root / "signoff" / "amplifier.limits.toml"))
+    read = study.judged_rows(study.read_rows(root, amplifier.configuration), amplifier)
     with pytest.raises(CrossingsError, match="line 6: value '41.5.3' is not a number"):
-        crossings.read_values(cases / "values_garbled.csv", read)
+        study.read_values(cases / "values_garbled.csv", read, amplifier)
 
 
 def test_stored_values_missing_or_garbled_fail(tmp_path):
     with pytest.raises(CrossingsError, match="no such file"):
-        crossings.read_csv(tmp_path / "crossings.csv")
-    values = crossings.read_values(values_csv(tmp_path / "values.csv", nominal), rows)
-    table = crossings.figure_table(values, rows)
-    meta = {key: "x" for key in crossings.META_KEYS} | {"seconds": "12", "wiring": wiring}
-    corners = [crossings.Corner(name, "tt", 27.0, "nominal") for name in crossings.CORNERS]
-    path = tmp_path / "crossings.csv"
-    crossings.write_csv(path, meta, corners, ["ac.gain_100k", "ac.rin_1meg", "ac.f3db"], table)
+        stored.read_csv(tmp_path / "amplifier.csv", amplifier)
+    values = study.read_values(values_csv(tmp_path / "values.csv", spread), rows, amplifier)
+    table = study.figure_table(values, rows, amplifier)
+    path = tmp_path / "amplifier.csv"
+    stored.write_csv(path, amplifier, meta | {"seconds": "12"}, list(amplifier.corners),
+                     ["ac.gain_100k", "ac.rin_1meg", "ac.f3db"], table)
     text = path.read_text()
-    path.write_text(text.replace("# commit: x\n", ""))
-    with pytest.raises(CrossingsError, match="no commit line"):
-        crossings.read_csv(path)
-    path.write_text(text.replace("# seconds: 12\n", "# seconds: twelve\n"))
-    with pytest.raises(CrossingsError, match="not a number"):
-        crossings.read_csv(path)
-    path.write_text(text.replace(",1.0 1.0,", ",1.0 one,", 1))
-    with pytest.raises(CrossingsError, match="not a number"):
-        crossings.read_csv(path)
-    path.write_text(text.replace("met1 0.8 1.3 0.95 1.1", "met1 0.8 1.3 0.95"))
-    with pytest.raises(CrossingsError, match="not LAYER and four ratios"):
-        crossings.read_csv(path)
+    for old, new, message in [
+        ("# commit: abc1234\n", "", "no commit line"),
+        ("# seconds: 12\n", "# seconds: twelve\n", "not a number"),
+        (",1.0 1.0,", ",1.0 one,", "not a number"),
+        ("met1 0.8 1.3 0.95 1.1", "met1 0.8 1.3 0.95", "not LAYER and four ratios"),
+        ("# block: amplifier", "# block: comparator", "not amplifier"),
+        ("ss_hot,ss,85,high", "ss_hot,ss,25,high", "not the one of the block's table"),
+        (",vdd,vcm_level,", ",vcm_level,vdd,", "the header is not"),
+        ("tt,tt,27,nominal,1,1,1.8,0.9,", "tt,tt,27,nominal,1,1,1.8,0.92,", "not one of the crossings"),
+    ]:
+        assert old in text
+        path.write_text(text.replace(old, new))
+        with pytest.raises(CrossingsError, match=message):
+            stored.read_csv(path, amplifier)
     # a figure of a row that the stored values lack
     path.write_text(text)
-    meta_read, corners_read, table_read = crossings.read_csv(path)
+    meta_read, corners_read, table_read = stored.read_csv(path, amplifier)
     supply = Row("supply_on", "supply.idd_on", "uA", "supply", max=250.0)
     with pytest.raises(CrossingsError, match="no value of supply.idd_on"):
-        crossings.render(meta_read, corners_read, [gain, supply], table_read)
-
-
-def test_write_without_stored_values_exits_non_zero(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "root", tmp_path)
-    assert crossings.main(["write"]) != 0
+        document.sections(amplifier, meta_read, corners_read, [gain, supply], table_read)
 
 
 def test_corners_with_equal_figures_are_named_once():
-    corners = [crossings.Corner(name, process, temp, rc) for name, process, temp, rc in [
-        ("tt", "tt", 27.0, "nominal"), ("ss_cold", "ss", -40.0, "high"), ("ff_hot", "ff", 85.0, "low"),
-        ("ss_hot", "ss", 85.0, "high"), ("ff_cold", "ff", -40.0, "low"), ("ss_cold_high_rc", "ss", -40.0, "high"),
-        ("ff_hot_low_rc", "ff", 85.0, "low"), ("ss_cold_low_rc", "ss", -40.0, "low"), ("ff_hot_high_rc", "ff", 85.0, "high")]]
-    # every corner apart, then ss_cold_low_rc equal to ss_cold at every supply and vcm
-    table = {("offset.iout", case): [float(crossings.CORNERS.index(case.corner))] for case in crossings.all_cases()}
-    for case in crossings.all_cases():
-        if case.corner == "ss_cold_low_rc":
-            table[("offset.iout", case)] = table[("offset.iout", Case("ss_cold", case.vdd, case.vcm_level))]
-    pairs = [(a.name, b.name) for a, b in crossings.same_figures(corners, table)]
+    corners = list(amplifier.corners)
+    # every corner apart, then ss_cold_low_rc equal to ss_cold at every setting
+    table = {("offset.iout", case): [float(amplifier.names.index(case.corner))] for case in amplifier.cases()}
+    for case in amplifier.cases(["ss_cold_low_rc"]):
+        table[("offset.iout", case)] = table[("offset.iout", amplifier.case("ss_cold", dict(case.settings)))]
+    pairs = [(a.name, b.name) for a, b in document.same_figures(corners, table, amplifier)]
     assert pairs == [("ss_cold", "ss_cold_low_rc")]
-    table[("offset.iout", Case("ss_cold_low_rc", 1.89, 0.95))] = [1.5]
-    assert crossings.same_figures(corners, table) == []
+    table[("offset.iout", amplifier.case("ss_cold_low_rc", {"vdd": 1.89, "vcm_level": 0.95}))] = [1.5]
+    assert document.same_figures(corners, table, amplifier) == []
 
 
 def test_scaled_wiring_that_changes_no_figure_fails(tmp_path):
-    values = crossings.read_values(values_csv(tmp_path / "values.csv", nominal), rows)
-    table = crossings.figure_table(values, rows)
-    meta = {"generated": "test", "commit": "abc1234", "tree": "the working tree was clean",
-            "date": "2026-01-01 00:00 UTC", "command": "signoff sim a", "seconds": "60", "wiring": wiring}
-    corners = [crossings.Corner(name, "tt", 27.0, "nominal") for name in crossings.CORNERS]
-    corners[-1] = crossings.Corner("ff_hot_high_rc", "tt", 27.0, "high", 1.3, 1.1)
+    values = study.read_values(values_csv(tmp_path / "values.csv", nominal), rows, amplifier)
+    table = study.figure_table(values, rows, amplifier)
     with pytest.raises(CrossingsError, match="reached no simulation"):
-        crossings.render(meta, corners, rows, table)
+        document.sections(amplifier, meta, stored_corners(), rows, table)
 
 
-def test_configurations_give_the_rc_crossings():
-    scaled = {entry.corner: entry for entry in crossings.read_scaled()}
-    assert {name: entry.rc for name, entry in scaled.items()} == {"ss_cold_high_rc": "high", "ff_hot_low_rc": "low",
-                                                                  "ss_cold_low_rc": "low", "ff_hot_high_rc": "high"}
-    assert all(entry.netlist.parent == crossings.RC_OUT for entry in scaled.values())
-    corners = {corner.name: corner for corner in crossings.read_corners()}
-    assert list(corners) == list(crossings.CORNERS)
-    assert (corners["ss_cold_low_rc"].process, corners["ss_cold_low_rc"].temp) == ("ss", -40.0)
-    assert (corners["ff_hot_high_rc"].process, corners["ff_hot_high_rc"].temp) == ("ff", 85.0)
+# the block's table
 
+def write_block(folder, table, limits=None):
+    (folder / "designs" / "block").mkdir(parents=True)
+    (folder / "designs" / "block" / "crossings.toml").write_text(table)
+    (folder / "signoff").mkdir()
+    (folder / "signoff" / "block.toml").write_text(limits or (
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n'
+        '[[spec]]\nname = "gain"\nfigure = "ac.gain_100k"\nmin = 0.9\nunit = "A/A"\n\n'
+        '[[spec]]\nname = "thd"\nfigure = "thd.thd"\nmax = 2.0\nunit = "%"\n'))
+    return folder
+
+
+block_table = '''configuration = "signoff/block.toml"
+cells = ["cell"]
+benches = ["ac"]
+[sweep]
+vdd = [1.71, 1.8]
+[omitted]
+thd = "too long"
+[[crossing]]
+name = "ss_hot"
+process = "ss"
+temp = 85
+rc = "high"
+'''
+
+
+def test_block_table_reads(tmp_path):
+    found = study.read_study(write_block(tmp_path, block_table), "block")
+    assert found.names == ("tt", "ss_hot") and found.sweep == (("vdd", (1.71, 1.8)),)
+    assert [case.words() for case in found.cases()] == ["tt vdd=1.71", "tt vdd=1.8", "ss_hot vdd=1.71",
+                                                        "ss_hot vdd=1.8"]
+    read = study.read_rows(tmp_path, found.configuration)
+    assert [row.name for row in study.judged_rows(read, found)] == ["gain"]
+    assert "too long" in study.not_run_reason(read[1], found)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('cells = ["cell"]\n', "", "no cells"),
+    ("[sweep]\nvdd = [1.71, 1.8]\n", "", "no sweep"),
+    ("benches", "bench", "unknown key bench"),
+    ('vdd = [1.71, 1.8]', 'vdd = [1.71, "1.8"]', "not a list of numbers"),
+    ('vdd = [1.71, 1.8]', 'vdd = [1.71, 1.71]', "one value twice"),
+    ('rc = "high"', 'rc = "higher"', "rc 'higher'"),
+    ('name = "ss_hot"', 'name = "tt"', "defined twice"),
+    ('temp = 85', 'temp = "hot"', "not a number"),
+    ('process = "ss"\n', "", "no 'process'"),
+    ('rc = "high"', 'rc = "high"\nwiring = "scaled"\nmodels = 1', "unknown key models"),
+    ('rc = "high"', 'rc = "nominal"\nwiring = "scaled"', "needs low or high"),
+    ('rc = "high"', 'rc = "high"\nwiring = "rescaled"', "not extracted or scaled"),
+    ('cells = ["cell"]', 'cells = ["cell"]\nrouting = ["poly"]', "not a list of metal layers"),
+    ('thd = "too long"', 'ac = "too long"', "both run and omitted"),
+    ('configuration = "signoff/block.toml"', 'configuration = "signoff/none.toml"', "no such file"),
+    ("[sweep]", "[sweep\n", "cannot read"),
+])
+def test_bad_block_table_fails(tmp_path, old, new, message):
+    assert old in block_table
+    write_block(tmp_path, block_table.replace(old, new))
+    with pytest.raises(CrossingsError, match=message):
+        study.read_study(tmp_path, "block")
+
+
+def test_scaled_wiring_on_the_schematic_fails(tmp_path):
+    table = block_table.replace('cells = ["cell"]', 'cells = ["cell"]\nview = "schematic"')
+    write_block(tmp_path, table.replace('rc = "high"', 'rc = "high"\nwiring = "scaled"'))
+    with pytest.raises(CrossingsError, match="needs the layout"):
+        study.read_study(tmp_path, "block")
+
+
+def test_schematic_view_needs_no_wiring(tmp_path):
+    write_block(tmp_path, block_table.replace('cells = ["cell"]', 'cells = ["cell"]\nview = "schematic"'))
+    found = study.read_study(tmp_path, "block")
+    assert found.view == "schematic" and found.scaled == ()
+    sim = command.sim_command(found, "c.toml", ["tt"], "out", 2)
+    assert "--schematic" in sim and sim[sim.index("--at") + 1] == "vdd=1.71,1.8"
+
+
+def test_a_bench_neither_run_nor_omitted_fails(tmp_path):
+    write_block(tmp_path, block_table.replace('[omitted]\nthd = "too long"\n', ""))
+    found = study.read_study(tmp_path, "block")
+    with pytest.raises(CrossingsError, match="neither run nor omitted"):
+        study.judged_rows(study.read_rows(tmp_path, found.configuration), found)
+
+
+def test_a_row_at_an_unswept_setting_fails(tmp_path):
+    limits = ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n'
+              '[[spec]]\nname = "gain"\nfigure = "ac.gain_100k"\nmin = 0.9\nunit = "A/A"\nat = {vdd = 1.89}\n')
+    write_block(tmp_path, block_table, limits)
+    found = study.read_study(tmp_path, "block")
+    with pytest.raises(CrossingsError, match="vdd=1.89, which is not swept"):
+        study.judged_rows(study.read_rows(tmp_path, found.configuration), found)
+
+
+def test_written_configurations_validate(tmp_path):
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not installed")
+    folder = Path("build") / "crossings" / "test_written"
+    shutil.rmtree(root / folder, ignore_errors=True)
+    (root / folder).mkdir(parents=True)
+    written = command.write_configurations(root, amplifier, folder)
+    assert set(written) == set(amplifier.names)
+    for path in sorted(set(written.values())):
+        result = subprocess.run(["signoff", "validate", str(path)], cwd=root, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    scaled = (root / written["ff_hot_high_rc"]).read_text()
+    assert f'extracted = "{folder}/wiring/truma_amplifier_ff_hot_high_rc.spice"' in scaled
+    assert 'res = "high"' in scaled and "temp = 85" in scaled
+    plain = (root / written["ss_hot"]).read_text()
+    assert "ss_cold" not in plain and 'name = "ff_cold"' in plain
+    shutil.rmtree(root / folder)
+
+
+# the document's markers
+
+def markers(block, section):
+    return [f".. generated {block} {section} begin", f".. generated {block} {section} end"]
+
+
+def test_fill_replaces_only_the_blocks_tables():
+    text = "\n".join(["prose", *markers("amplifier", "worst"), "kept", ".. generated comparator worst begin",
+                      "other", ".. generated comparator worst end", ""])
+    once = document.fill(text.replace(markers("amplifier", "worst")[1], "old\n" + markers("amplifier", "worst")[1]),
+                         "amplifier", {"worst": ["new", ""]})
+    assert "old" not in once and "new" in once and "other" in once and "kept" in once
+    assert document.fill(once, "amplifier", {"worst": ["new", ""]}) == once
+
+
+@pytest.mark.parametrize("text, message", [
+    ("prose\n", "no markers for amplifier worst"),
+    (".. generated amplifier worst begin\n", "has no end"),
+    (".. generated amplifier worst end\n", "ends without its begin"),
+    ("\n".join(markers("amplifier", "worst") * 2), "given twice"),
+    ("\n".join([markers("amplifier", "worst")[0], *markers("amplifier", "misses"), markers("amplifier", "worst")[1]]),
+     "begins inside"),
+    ("\n".join([*markers("amplifier", "worst"), *markers("amplifier", "plots")]), "no generated section"),
+])
+def test_bad_markers_fail(text, message):
+    with pytest.raises(CrossingsError, match=message):
+        document.fill(text, "amplifier", {"worst": ["new", ""]})
+
+
+def test_committed_document_holds_every_amplifier_marker():
+    text = (root / "doc" / "crossings.rst").read_text()
+    generated = {section: ["x", ""] for section in document.SECTIONS}
+    document.fill(text, "amplifier", generated)
+
+
+# the run
+
+def git(folder, *arguments):
+    subprocess.run(["git", *arguments], cwd=folder, check=True, capture_output=True)
+
+
+def test_run_refuses_a_tree_with_uncommitted_paths(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "a.txt").write_text("a\n")
+    git(tmp_path, "add", "a.txt")
+    git(tmp_path, "-c", "user.name=test", "-c", "user.email=test@example.invalid", "commit", "-q", "-m", "a")
+    assert len(command.clean_commit(tmp_path)) >= 7
+    (tmp_path / "a.txt").write_text("b\n")
+    with pytest.raises(CrossingsError, match="1 uncommitted paths"):
+        command.clean_commit(tmp_path)
+    git(tmp_path, "checkout", "-q", "a.txt")
+    (tmp_path / "b.txt").write_text("b\n")
+    with pytest.raises(CrossingsError, match="uncommitted paths"):
+        command.clean_commit(tmp_path)
+
+
+def test_write_without_stored_values_exits_non_zero(tmp_path):
+    write_block(tmp_path, block_table)
+    assert command.main(["write", "block"], root=tmp_path) != 0
+    assert command.main(["write", "none"], root=tmp_path) != 0
+
+
+# the scaled wiring
 
 def test_scaling_keeps_devices_and_ties():
     source = (cases / "extracted.spice").read_text()
-    scaled = crossings.scale_netlist(source, 0.5, 2.0, "extracted.spice").splitlines()
+    scaled = wiring.scale_netlist(source, 0.5, 2.0, "extracted.spice").splitlines()
     lines = source.splitlines()
     assert scaled[4] == "Rw1 in__label2xn4 in__label2xt0 8705.35"
     assert scaled[6] == "Cw1 vss out__label3xn0 3.82562e-15"
     assert [scaled[index] for index in (0, 1, 2, 7, 8)] == [lines[index] for index in (0, 1, 2, 7, 8)]
-    assert crossings.wiring("\n".join(scaled)) != crossings.wiring(source)
+    assert wiring.wiring("\n".join(scaled)) != wiring.wiring(source)
     renumbered = source.replace("out__label3xn0", "out__label3xn7")
-    assert crossings.wiring(renumbered) == crossings.wiring(source)
+    assert wiring.wiring(renumbered) == wiring.wiring(source)
 
 
 def test_garbled_value_fails():
     text = (cases / "extracted_garbled.spice").read_text()
     with pytest.raises(CrossingsError, match="line 5: value '17410.7.3' is not a number"):
-        crossings.scale_netlist(text, 0.5, 2.0, "extracted_garbled.spice")
+        wiring.scale_netlist(text, 0.5, 2.0, "extracted_garbled.spice")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -277,13 +481,13 @@ def test_garbled_value_fails():
 def test_missing_or_garbled_line_fails(old, new, message):
     text = (cases / "extracted.spice").read_text()
     with pytest.raises(CrossingsError, match=message):
-        crossings.scale_netlist(text.replace(old, new), 0.5, 2.0, "extracted.spice")
+        wiring.scale_netlist(text.replace(old, new), 0.5, 2.0, "extracted.spice")
 
 
 def test_netlist_without_wire_resistance_fails():
     text = "\n".join(line for line in (cases / "extracted.spice").read_text().splitlines() if not line.startswith("Rw"))
     with pytest.raises(CrossingsError, match="0 wire resistors"):
-        crossings.scale_netlist(text, 0.5, 2.0, "extracted.spice")
+        wiring.scale_netlist(text, 0.5, 2.0, "extracted.spice")
 
 
 def reorder(source, target):
@@ -301,19 +505,25 @@ def test_factors_take_the_extreme_layer_in_either_order(tmp_path, layers):
     folder = kit / "sky130A" / "libs.tech" / "openlane"
     reorder(folder, tmp_path / "sky130A" / "libs.tech" / "openlane")
     for base in (kit, tmp_path):
-        ratios = crossings.read_ratios(base, layers)
+        ratios = wiring.read_ratios(base, layers)
         assert ratios["li1"] == pytest.approx((0.75, 1.25, 0.9, 1.05))
         assert ratios["met1"] == pytest.approx((0.8, 1.3, 0.95, 1.1))
-        assert crossings.factors(ratios, "low") == pytest.approx((0.75, 0.9))
-        assert crossings.factors(ratios, "high") == pytest.approx((1.3, 1.1))
+        assert wiring.factors(ratios, "low") == pytest.approx((0.75, 0.9))
+        assert wiring.factors(ratios, "high") == pytest.approx((1.3, 1.1))
+
+
+def test_ratios_round_trip():
+    ratios = wiring.parse_ratios(ratios_text, "test")
+    assert wiring.format_ratios(ratios) == ratios_text
+    assert wiring.parse_ratios(wiring.format_ratios({}), "test") == {}
 
 
 def test_missing_rules_fail(tmp_path, monkeypatch):
     with pytest.raises(CrossingsError, match="rules.openrcx.sky130A.nom.spef_extractor: no such file"):
-        crossings.read_ratios(tmp_path, ("li1",))
+        wiring.read_ratios(tmp_path, ("li1",))
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(CrossingsError, match="PDK_ROOT is not set"):
-        crossings.read_ratios()
+        wiring.read_ratios()
 
 
 def test_rules_without_one_ratio_a_layer_fail(tmp_path):
@@ -324,4 +534,4 @@ def test_rules_without_one_ratio_a_layer_fail(tmp_path):
     low = folder / "rules.openrcx.sky130A.min.spef_extractor"
     low.write_text(low.read_text().replace("2.04 0 4.5e-05", "2.04 0 4e-05"))
     with pytest.raises(CrossingsError, match="capacitance of metal 1 ranges from 0.8 to 0.9"):
-        crossings.read_ratios(tmp_path, ("li1", "met1"))
+        wiring.read_ratios(tmp_path, ("li1", "met1"))

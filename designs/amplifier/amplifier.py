@@ -11,7 +11,11 @@ from truma.views import spice
 name = "truma_amplifier"
 # h, g5, g7 and the cascode gates are ports so that the benches can probe the output branch
 ports = ("vdd", "vss", "iref", "vcm", "pd", "in", "out", "h", "g5", "g7", "pcascode", "ncascode")
-# the landed mirrors of the first sizing had no cascodes, and the sizing still runs them as attempts
+directions = {
+    "vdd": "supply", "vss": "supply", "iref": "input", "vcm": "input", "pd": "input", "in": "input", "out": "output",
+    "h": "probe", "g5": "probe", "g7": "probe", "pcascode": "probe", "ncascode": "probe",
+}
+# the sizing still runs the uncascoded mirrors of its first design as attempts
 plain_ports = ports[:10]
 sizes_path = Path(__file__).with_name("sizes.toml")
 

@@ -102,7 +102,7 @@ def main(folder):
     for view in ("gds", "lef"):
         (folder / view).mkdir(parents=True, exist_ok=True)
     gds.write(layout, folder / "gds" / f"{layout.name}.gds")
-    lef.write(layout, folder / "lef" / f"{layout.name}.lef")
+    lef.write(layout, folder / "lef" / f"{layout.name}.lef", amplifier.directions)
 
 
 if __name__ == "__main__":

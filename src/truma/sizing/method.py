@@ -19,8 +19,8 @@ widest_finger = 5.0
 bias_length = 1.0
 # a shorter header leaks tens of nA at ff and 85 C in power-down
 header_length = 0.5
-# extraction of the first layout added 68 to 77 Ohm to the whole input and took 18 % of the bandwidth (signoff sim of
-# 8f8143f against its schematic), so the switch leaves 12.5 % of the row and the row's 100 MHz plus 18 % to it
+# extraction of the first layout added 68 to 77 Ohm to the whole input and took 18 % of the bandwidth against its
+# schematic, so the switch leaves 12.5 % of the row and the row's 100 MHz plus 18 % to it
 whole_input_limit = 875.0
 switch_bandwidth = 125e6
 switch_lengths = (0.35, 0.5)

@@ -17,7 +17,7 @@ The machine must provide Python 3.11 with `venv`, and these tools on the path: n
 
 ## Sign-off
 
-`signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which holds every row, cell and fault not built or not met yet. No release is cut while that list holds a row. The locked specification, corners and primitive grid in `signoff/*.limits.toml` are copies of the lock and are never edited.
+`signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. Every configuration that simulates sets `options = "klu"` under `[spice]`, because the default solver of ngspice takes minutes over the wire resistors of an extracted block. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which holds every row, cell and fault not built or not met yet. No release is cut while that list holds a row. The locked specification, corners and primitive grid in `signoff/*.limits.toml` are copies of the lock and are never edited.
 
 ## Primitives
 
@@ -46,7 +46,7 @@ The layer map, the rule values and the device table are in `src/truma/tech/sky13
 |---|---|
 | SPICE | `build/spice/CELL.spice`, one kit device a finger by full name, with the finger's `w`, `l`, `nf=1`, and `as`, `ad`, `ps` and `pd` from the drawn diffusion shared evenly among the device's fingers |
 | GDS | `build/gds/CELL.gds` |
-| LEF | `build/lef/CELL.lef`, CLASS BLOCK, one PIN per port on its metal, OBS over li1 and the remaining metal |
+| LEF | `build/lef/CELL.lef`, CLASS BLOCK, one PIN per port on its metal, OBS over li1 and the remaining metal. `vdd` is USE POWER and `vss` USE GROUND, both INOUT, and every other pin USE SIGNAL, INOUT in a primitive and with the direction of the block's pin table in a block (a probe pin is OUTPUT) |
 
 `python -m truma.build [CELL ...]` builds some or all of the 145 grid cells and the 30 regression cells. The regression cells (`regression()` in `src/truma/grid.py`) are drawn off the grid: lengths that are odd multiples of 5 nm, one finger at the least length, other output finger widths, three to five device letters in several rows, isolated wells, two dummies an end, and rings of other sizes, widths and nets. `signoff/primitives.toml` lists them as `[[cell]]` entries, so they are judged with the grid.
 
@@ -85,7 +85,7 @@ The layout stacks the groups' primitives, each in its own guard ring, right-alig
 
 The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes `thd` and `t_settle` from the waveforms the decks write. Every bench drives `vcm` and the return of RL from `.param vcm_level=0.9`, which a row's `at` or `signoff sim --at vcm_level=0.95` overrides. `signoff run signoff/amplifier.toml` judges every row on the netlist that Magic extracts with wire resistance and capacitance, at the three corners. `make removal` (outside CI) prints `idd_pd` at ff_hot with each power-down switch removed in turn and with `in` left open.
 
-`make crossings` (outside CI) runs the `ac`, `supply` and `offset` benches with `signoff sim` on the extracted netlist at the three corners and at the crossings that the specification allows, each at 1.71, 1.8 and 1.89 V and with `vcm_level` at 0.85, 0.9 and 0.95 V, and writes `doc/crossings.rst` with the worst value of every row and the case that made it. Its configurations are `designs/amplifier/crossings*.toml`.
+`make crossings BLOCK=amplifier` (outside CI) runs the `ac`, `supply`, `offset` and `startup` benches with `signoff sim` on the extracted netlist at the three corners and at the crossings that the specification allows, each at 1.71, 1.8 and 1.89 V and with `vcm_level` at 0.85, 0.9 and 0.95 V, and writes the amplifier's tables in `doc/crossings.rst`: the worst value of every row and the case that made it. It runs only on a committed tree, and the tables name the commit. The cases come from the table `designs/amplifier/crossings.toml`; the study itself is `truma.crossings`, so another block adds a table and no code.
 
 | Case | Process | Temperature (C) | Wiring |
 |---|---|---|---|
