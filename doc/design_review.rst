@@ -7,6 +7,8 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
 
 Rows R12 to R19 come from a third round, after the amplifier was signed off. Runs of the extracted block at the crossings, its output current at every corner and a reading of the open-item list gave R12 to R15. Readers who had no part in the plan then worked the interfaces between the amplifier, the comparator and the receiver by hand, found that the budget of R15 did not close, and added R16 to R19. Again no limit was changed. Rows R12, R14, R16, R17, R18 and R19 are met, and R13 and R15 wait for the comparator and the receiver bench.
 
+Rows R20, R21 and R23 come from a fourth round, in which the signed-off amplifier was run at limits that no row judged yet. The locked rows ``startup_low_supply`` and ``bandwidth_low_supply`` came of R20 and R21, which stay open until the amplifier is resized; R23 is met. The other findings of that round belong to the resizing, the comparator and the receiver and are not in this table yet. The sign-off figures in the last column are those of the KLU sign-off run of 2026-12-25 on the sizes and layout of commit ``5dc0973``, unless a row names another run.
+
 Rows C2, C3 and R11 are open, and each is carried into the part that will bring it and listed in ``signoff/pending``. Rows C1 and R10 are met on the amplifier, on its schematic and after extraction. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI. The amplifier exists with its schematic, layout and benches, and is judged after extraction; the comparator and the receiver bench are not built yet.
 
 .. list-table::
@@ -22,12 +24,12 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - With ``pd`` high at any corner, G3 was pulled to ``vdd`` while the n-well of M4 sits on Y at 0.9 V, which forward-biases the p+ drain of M4 by 0.9 V. The current flows from ``vdd`` into ``vcm`` and exceeds the specification's 100 nA by orders of magnitude, and the schematic hides it while the kit defaults ``ad`` and ``pd`` to zero.
      - high
      - G1 and G3 are parked at Y by ``nfet_01v8_lvt`` switches, and every gate is parked at the source and body potential of its device (the architecture, Power-down and start-up). The SPICE view writes ``as``, ``ad``, ``ps`` and ``pd`` from the drawn diffusion.
-     - The SPICE view writes the four diffusion parameters now, and ``tests/test_views.py::test_diffusion_parasitics_match_hand_calculation`` compares them with a hand calculation for ``unit_nfet_01v8_lvt_nf3``. G1 and G3 are parked at Y by ``park1`` and ``park3`` in ``designs/amplifier/amplifier.py``, and ``spec:supply_pd`` of ``signoff run signoff/amplifier.toml`` meets the row at the three corners after extraction (at most 45.6 nA, at ff_hot).
+     - The SPICE view writes the four diffusion parameters now, and ``tests/test_views.py::test_diffusion_parasitics_match_hand_calculation`` compares them with a hand calculation for ``unit_nfet_01v8_lvt_nf3``. G1 and G3 are parked at Y by ``park1`` and ``park3`` in ``designs/amplifier/amplifier.py``, and ``spec:supply_pd`` of ``signoff run signoff/amplifier.toml`` meets the row at the three corners after extraction (at most 46.1 nA, at ff_hot).
    * - R2
      - With ``pd`` high at ff and 85 C, G5 was pulled to ``vdd``, and M5 conducts backwards at zero VGS into the header output H while M6 leaks from H into ``out``. The path carries 0.1 to 4 uA depending on the length of M5 and M6, which fails the power-down row and leaves the fault ``pd_switch_removed`` unable to turn a passing row into a failing one.
      - high
      - G5 is parked at H by a transmission gate, and the wells of M5 and M6 stay on ``vdd``, which leaves the header as the one path from ``vdd``. A schematic run with this arrangement drew 33 nA at ff and 85 C, and 700 nA with the header shorted.
-     - The header and the transmission gate on G5 are in the description, and ``spec:supply_pd`` holds at ``ff_hot`` after extraction (45.6 nA). The fault ``pd_switch_removed`` moves M5, M6 and the gate off H onto ``vdd``, and ``spec:supply_pd`` catches it with 3553 nA at ``ff_hot``.
+     - The header and the transmission gate on G5 are in the description, and ``spec:supply_pd`` holds at ``ff_hot`` after extraction (46.1 nA). The fault ``pd_switch_removed`` moves M5, M6 and the gate off H onto ``vdd``, and ``spec:supply_pd`` catches it with 533.8 nA at ``ff_hot``.
    * - R3
      - In every mirror cell the diode input settles near its VGS (0.35 to 0.6 V at 10 uA per unit) while the output is held at 0.9 V. Channel-length modulation then gives a ratio error of 2 to 10 % against the specification's 1 %.
      - high
@@ -67,7 +69,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - With ``pd`` high, ``vcm`` at 0.9 V and the envelope detector off at 0 V, M1 conducts with 0.9 V of VGS and a p-well to source junction forward-biased by 0.9 V, because nothing isolates X while G1 and the p-well sit on Y. The ``vcm`` source then supplies far more than the specification's 100 nA, and the deep n-well on ``vdd`` collects as a parasitic NPN. With ``in`` at 0.9 V instead, M3 (48/0.5 LVT) leaks up to 0.7 uA at ff through the G7 switch (the architecture, Technology). The ``supply`` bench as first planned set no condition on ``in`` and passed with the pin open.
      - high
      - An ``nfet_01v8_lvt`` input switch joins ``in`` to X and is off in power-down (see R10), and an ``nfet_01v8`` clamp parks X at Y (the architecture, Power-down and start-up). ``idd_pd`` counts the current of the ``in`` pin together with the ``vdd`` and ``vcm`` currents, and the ``supply`` bench prints and judges it with ``in`` held by a source at 0, 0.9 and 1.8 V. The description of ``supply_pd`` states these conditions, and its limit of 100 nA is unchanged.
-     - The input switch, the X clamp and the ``supply`` bench exist, and ``spec:supply_pd`` meets the row with ``in`` at 0, 0.9 and 1.8 V at every corner. With X parked at Y, M3 still leaked about 0.6 uA from X into G7 at ff and 85 C (652 nA of ``idd_pd`` without the foot switch), so a foot switch (``foot``, ``nfet_01v8_lvt``, off in power-down) opens the drain of M3. After extraction ``spec:supply_pd`` gives at most 45.6 nA.
+     - The input switch, the X clamp and the ``supply`` bench exist, and ``spec:supply_pd`` meets the row with ``in`` at 0, 0.9 and 1.8 V at every corner. With X parked at Y, M3 still leaked about 0.6 uA from X into G7 at ff and 85 C (652 nA of ``idd_pd`` without the foot switch), so a foot switch (``foot``, ``nfet_01v8_lvt``, off in power-down) opens the drain of M3. After extraction ``spec:supply_pd`` gives at most 46.1 nA.
    * - C2
      - A current of +20 uA into ``in`` raises X, which turns M1 down and M3 up, and ``out`` then sinks 20 uA from its load. The comparator as first planned mirrored its threshold through an NMOS sink at ``in`` and woke on current into the pin, so the joined blocks never wake. Each block passed its own rows, because no bench fixed the sign of the output current or joined the two blocks.
      - high
@@ -82,7 +84,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - The first answer to C1 was a transmission gate of ``nfet_01v8`` and ``pfet_01v8``. With X at 0.9 V both devices are near threshold at ss and -40 C. In the second round the gate gave 678, 2100 and 332 Ohm per 10 um at tt, ss and ff (L = 0.15 um), with the PMOS adding almost nothing, and at the crossings 6.6 kOhm with ``vcm`` at 0.95 V and 15.5 kOhm at a 1.71 V supply. Against the 444 Ohm that the core's 556 Ohm at ss leaves within the 1 kOhm row, the input resistance reached 1.9 to 3.8 kOhm at the crossings. A PMOS as wide as the NMOS leaks 40 nA per 10 um at ff and 85 C with ``in`` at 1.8 V, about 190 nA in all, which fails ``spec:supply_pd``. The plan's reason for avoiding LVT devices held only for the LVT PMOS.
      - high
      - The input switch is one ``nfet_01v8_lvt`` pass device with its body on ``vss``, sized with the core (the architecture, Power-down and start-up, and Sizing). At L = 0.5 um the second round gave 724 Ohm, 1.45 kOhm and 2.9 kOhm per 10 um in the three cases where the gate was weakest, and the device leaks about 0.3 nA per 10 um when off at ff and 85 C. A trial on the unsized schematic with a 66 um switch gave 700, 672 and 732 Ohm at tt, ss and ff and 896 Ohm at ss, -40 C and 1.71 V, but 1182 Ohm with ``vcm`` also at 0.95 V, where the core alone gave 802 Ohm. The core's target input resistance must therefore leave room for the switch at the low supply. Shorter switches are worse there (5.7 kOhm per 10 um at L = 0.15 um), because the LVT threshold rises at short L.
-     - ``make sizing`` keeps the core at a target of 600 Ohm and picks the switch that holds the whole input at 875 Ohm at every corner and low-supply case, now with ``vcm`` at 0.95 V as well (see R14): 120 um at l = 0.35 um (the Amplifier sizing document, Input switch). After extraction ``spec:input_resistance`` gives 665 to 717 Ohm, ``spec:input_resistance_low_supply`` 778 to 931 Ohm and ``spec:supply_pd`` at most 45.6 nA. The crossings are listed in the Amplifier at its crossings document.
+     - ``make sizing`` keeps the core at a target of 600 Ohm and picks the switch that holds the whole input at 875 Ohm at every corner and low-supply case, now with ``vcm`` at 0.95 V as well (see R14): 120 um at l = 0.35 um (the Amplifier sizing document, Input switch). After extraction ``spec:input_resistance`` gives 677 to 726 Ohm, ``spec:input_resistance_low_supply`` 788 to 950 Ohm and ``spec:supply_pd`` at most 46.1 nA. The crossings are listed in the Blocks at their crossings document, Amplifier.
    * - R11
      - The receiver bench as first planned shared one 10 uA ``iref`` source between M12 and the comparator's reference diode. Sized alike, each takes about 5 uA, so the amplifier's branches run at about 30 uA and the blanking and hysteresis currents halve. In power-down the amplifier's ``iref`` shunt also grounds the comparator's reference. The joined run would then judge a bias at which neither block is signed off.
      - low
@@ -103,7 +105,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - An input resistance of 1182 Ohm at ss, -40 C, 1.71 V and 0.95 V on ``vcm`` (R10) dropped out of the open-item list, and the extracted block gave 1161 Ohm there and 1108 Ohm at ss and 85 C while no row judged the case.
      - high
      - The case is the locked row ``input_resistance_low_supply``. The benches take ``vcm`` from ``vcm_level`` (see R18), and the sizing's switch step evaluates the whole input at 1.71 V with 0.95 V on ``vcm`` at tt, ss and ff at -40 and 85 C. It now chooses a 120 um switch at l = 0.35 um in place of 60 um at l = 0.5 um (853 Ohm on the schematic at ss_cold, the Amplifier sizing document, Input switch and Results).
-     - ``spec:input_resistance_low_supply`` of ``signoff run signoff/amplifier.toml`` meets the row after extraction with 788 to 950 Ohm, the worst at ss_cold. ``make crossings`` gives at most 981 Ohm at 1.71 V with 0.95 V on ``vcm``, at ss and -40 C with the wire resistance scaled to the kit's maximum (the Amplifier at its crossings document).
+     - ``spec:input_resistance_low_supply`` of ``signoff run signoff/amplifier.toml`` meets the row after extraction with 788 to 950 Ohm, the worst at ss_cold. ``make crossings BLOCK=amplifier`` on commit ``5dc0973`` gives at most 980.61 Ohm at 1.71 V with 0.95 V on ``vcm``, at ss and -40 C with the wire resistance scaled to the kit's maximum (the Blocks at their crossings document, Amplifier).
    * - R15
      - With every block row at its limit the receiver's threshold can lie anywhere from 5.05 to 16.0 uA. At ff and 85 C a gain of 1.04, a trip of 9.96 uA and 2.5 uA of output current in the adverse sense give (9.96 - 2.5)/1.04 = 7.17 uA, below the 7.5 uA of ``wake_threshold``.
      - high
@@ -118,7 +120,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - Doubling the length of M5 and M6 gave +2.8 and -3.5 uA at the corners with 81 to 98 MHz. The drift falls to about 0.4 of itself for each doubling, so 2.5 uA needs about 2.6 times the first length, where the G5 pole alone takes the bandwidth to about 65 MHz. A larger branch current scales the drift with it and takes the supply at ff to about 256 uA, and narrower mirrors raise VSG5 about 40 mV into M1's margin at ss and -40 C.
      - medium
      - Longer mirrors are dropped as a remedy, and the cascode of R16 is the chosen design. The doubled length, the doubled length on half the fingers and the trim by finger count are run by ``make sizing`` and recorded with the cascoded mirrors in the Amplifier sizing document, Output current.
-     - ``spec:bandwidth`` (102.8 to 122.8 MHz) and ``spec:offset_corners`` together, both met after extraction.
+     - ``spec:bandwidth`` (102.5 to 122.5 MHz) and ``spec:offset_corners`` together, both met after extraction.
    * - R18
      - ``input_resistance_low_supply`` sets ``vcm_level``, but an ``ac`` deck that gives ``vcm`` a fixed 0.9 V source never reads it. The row then runs at 1.71 V with 0.9 V on ``vcm`` (896 Ohm on the schematic against 1182 Ohm at 0.95 V), and the miss becomes a silent pass.
      - medium
@@ -129,6 +131,21 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - low
      - Each drain current is judged at the band that the gate band implies for it at tt, 0.02 times its own gm/ID at tt over the largest gm/ID, and the two times must agree within 10 %.
      - ``tests/test_startup_comparison.py`` runs the no-input transient of the ``startup`` bench once on the schematic at tt. The gate band is 0.942 mV (gm/ID of 21.24 /V), which stands for 1.40 % of the current of M6 and 1.68 % of M8, and the gate time, which now also holds the cascode gates within 17.7 mV, is 229.7 ns against 233.7 ns for the drain currents.
+   * - R20
+     - The ``startup`` bench at ss, -40 C and 1.71 V gave 518 ns with ``vcm`` at 0.85 V and 594 ns at 0.95 V, both in the run that steps -20 uA on at the release, while the three locked corners at 1.8 V give at most 472 ns and the crossings did not run the bench.
+     - high
+     - The locked row ``startup_low_supply`` (at most 500 ns at 1.71 V with ``vcm`` at 0.85 and 0.95 V), the ``startup`` bench in the crossings, and a sizing aim of 375 ns at ss and -40 C.
+     - Open. ``spec:startup_low_supply`` of the KLU sign-off run of 2026-12-25 gives 594.0 ns at ss_cold with 0.95 V on ``vcm`` and 518.0 ns with 0.85 V, and ``make crossings BLOCK=amplifier`` on commit ``5dc0973`` misses the start-up at 9 of 81 cases, all at ss, -40 C and 1.71 V, at most 594.3 ns (the Blocks at their crossings document, Amplifier). Listed in ``signoff/pending`` as ``amplifier:spec:startup_low_supply`` until the amplifier is resized.
+   * - R21
+     - The crossings gave 99.8 MHz at ff, 85 C, 1.71 V and 0.85 V on ``vcm``, and 95.8 MHz at ss, 85 C, 1.71 V and 0.95 V, while the locked corners keep 102.7 MHz.
+     - high
+     - The locked row ``bandwidth_low_supply`` (at least 100 MHz at 1.71 V with ``vcm`` at 0.85 and 0.95 V), and a sizing aim of 110 MHz at the three corners after extraction.
+     - Open. ``spec:bandwidth_low_supply`` of the KLU sign-off run of 2026-12-25 gives 99.55 MHz at ff_hot with 0.85 V on ``vcm``, and ``make crossings BLOCK=amplifier`` on commit ``5dc0973`` misses the bandwidth at 12 of 81 cases, least 95.44 MHz at ss_hot with 1.71 V and 0.95 V. Listed in ``signoff/pending`` as ``amplifier:spec:bandwidth_low_supply`` until the amplifier is resized.
+   * - R23
+     - The extracted amplifier holds about 23,000 wire resistors (23,135 in the sign-off's extraction), and its 3 us start-up transient took about 148 s with ngspice's default solver, so the receiver's transients would not fit in CI.
+     - high
+     - Every configuration that simulates sets ``options = "klu"`` under ``[spice]``: ``signoff/amplifier.toml``, ``signoff/primitives.toml`` and the configurations that ``make crossings`` writes.
+     - The ``startup`` deck of the sign-off at ss_cold, its three 3 us transients run alone on one core outside ``signoff``, took 436 s with the default solver and 67 s with KLU, and both gave ``t_settle`` of 379.499, 412.452 and 474.126 ns. The amplifier's sign-off of the same design spent 2010 s on its rows on three cores with the default solver and 726 s on two cores with KLU; every figure agreed within 0.16 % but ``idd_pd`` at ss_cold with ``in`` at 0 V, a current of about 0.1 nA (0.111 against 0.091 nA). On one extracted netlist the two solvers give the same ``f3db`` to six digits; the 0.16 % comes from two extractions of the same layout.
 
 Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 0d685b7 took 19 minutes 42 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier with its rows at the low and high supply. The amplifier's own sign-off spent 892 s on its benches after extraction and 44 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 
