@@ -4,7 +4,7 @@ VENV := .venv
 RUN := PYTHONPATH=src $(VENV)/bin/python
 RINGS ?= build/gds/*.gds
 
-.PHONY: all cells check test rings trim sizing removal crossings signoff clean
+.PHONY: all cells check test rings trim sizing reference removal crossings signoff clean
 
 all: cells
 
@@ -41,6 +41,11 @@ trim: $(VENV)/installed
 # the amplifier's sizing; writes designs/amplifier/sizes.toml, doc/sizing.rst and its plot
 sizing: $(VENV)/installed
 	$(RUN) -m truma.sizing
+
+# outside CI, on a committed tree: the binding rows at the three corners with iref at 8 to 12 uA, on the extracted
+# netlist; writes the range into doc/sizing.rst
+reference: cells
+	$(RUN) -m truma.sizing.reference --jobs $(CROSSINGS_JOBS)
 
 # outside CI: idd_pd at ff_hot with each power-down switch removed in turn, and with in left open
 removal: $(VENV)/installed

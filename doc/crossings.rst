@@ -434,6 +434,14 @@ Misses
 
 .. generated amplifier misses end
 
+Output while it starts with 5 uA held on ``in``
+-----------------------------------------------
+
+The fourth run of the ``startup`` bench holds 5 uA into ``in`` from a PMOS mirror of the bench, which stops at ``vdd`` while the input switch is open in power-down, through the power-down and the release. ``peak_5u`` is the greatest current into ``out`` after the release (uA), and ``t_quiet`` the last time after the release at which that current exceeds 9 uA (ns, 0 when it never does). Neither is a row of the specification; the comparator's blanking is sized from them.
+
+.. generated amplifier reported begin
+.. generated amplifier reported end
+
 Rows not run at the crossings
 -----------------------------
 

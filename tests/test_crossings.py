@@ -153,9 +153,9 @@ def spread(row, case):
 
 def test_round_trip_and_sections(tmp_path):
     values = study.read_values(values_csv(tmp_path / "values.csv", spread), rows, amplifier)
-    table = study.figure_table(values, rows, amplifier)
+    table = study.figure_table(values, rows, amplifier) | reported(amplifier)
     corners = stored_corners()
-    figures = list(dict.fromkeys(row.figure for row in rows))
+    figures = list(dict.fromkeys(row.figure for row in rows)) + list(amplifier.report)
     stored.write_csv(tmp_path / "amplifier.csv", amplifier, meta, corners, figures, table)
     read = stored.read_csv(tmp_path / "amplifier.csv", amplifier)
     assert read == (meta, corners, table)
@@ -170,10 +170,60 @@ def test_round_trip_and_sections(tmp_path):
     assert "The low wiring is R times 0.75, set by li1, and C times 0.9, set by li1." in text
     assert "The high wiring is R times 1.3, set by met1, and C times 1.1, set by met1." in text
     assert "``ss_cold`` with its own R and C" in text
+    assert "The greatest: ``peak_5u`` 19.5 at ss_cold vdd=1.71 vcm_level=0.95; ``t_quiet`` 290 at ss_cold vdd=1.71 vcm_level=0.95." in text
     # stored factors that the stored ratios do not give
     corners[-1] = dataclasses.replace(corners[-1], wire_r=1.25)
     with pytest.raises(CrossingsError, match="not the high factors"):
         document.sections(amplifier, meta, corners, rows, table)
+
+
+def reported(found):
+    """peak_5u printed once a case, largest at ss_cold 1.71 V 0.95 V, and t_quiet zero but there."""
+    table = {}
+    for case in found.cases():
+        loud = case.words() == "ss_cold vdd=1.71 vcm_level=0.95"
+        table[("startup.peak_5u", case)] = [19.5 if loud else 6.0 + 0.01 * found.names.index(case.corner)]
+        table[("startup.t_quiet", case)] = [290.0 if loud else 0.0]
+    return table
+
+
+def case_logs(out, found, text, skip=None):
+    for case in found.cases():
+        folder = out / "spec" / "startup" / study.run_folder(case)
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("* ngspice\n")
+        if case != skip:
+            (folder / "post.log").write_text(text)
+
+
+def test_reported_figures_read_from_each_case_folder(tmp_path):
+    case_logs(tmp_path, amplifier, "t_settle = 300\npeak_5u = 7.5\nt_quiet = 0\n")
+    table = study.read_reported(tmp_path, amplifier, amplifier.names)
+    assert len(table) == 2 * 81
+    assert table[("startup.peak_5u", typical)] == [7.5] and table[("startup.t_quiet", typical)] == [0.0]
+    assert (tmp_path / "spec" / "startup" / "tt_vcm_level_0.9_vdd_1.8").is_dir()
+
+
+@pytest.mark.parametrize("text, skip, message", [
+    ("t_settle = 300\npeak_5u = 7.5\n", None, "no t_quiet printed"),
+    ("peak_5u = 7.5x\nt_quiet = 0\n", None, "not a number"),
+    ("peak_5u = 7.5\nt_quiet = 0\n", "hot", "no peak_5u printed"),
+])
+def test_reported_figures_missing_or_garbled_fail(tmp_path, text, skip, message):
+    case_logs(tmp_path, amplifier, text, skip=hot if skip else None)
+    with pytest.raises(CrossingsError, match=message):
+        study.read_reported(tmp_path, amplifier, amplifier.names)
+
+
+def test_reported_figures_without_a_folder_fail(tmp_path):
+    with pytest.raises(CrossingsError, match="no such file"):
+        study.read_reported(tmp_path, amplifier, ["tt"])
+
+
+def test_reported_figure_of_a_bench_not_run_fails(tmp_path):
+    write_block(tmp_path, block_table.replace('benches = ["ac"]', 'benches = ["ac"]\nreport = ["startup.peak_5u"]'))
+    with pytest.raises(CrossingsError, match="no bench that runs prints"):
+        study.read_study(tmp_path, "block")
 
 
 def test_missing_values_fail(tmp_path):
@@ -274,6 +324,7 @@ def test_corners_with_equal_figures_are_named_once():
 def test_scaled_wiring_that_changes_no_figure_fails(tmp_path):
     values = study.read_values(values_csv(tmp_path / "values.csv", nominal), rows, amplifier)
     table = study.figure_table(values, rows, amplifier)
+    table |= {key: [6.0] for key in reported(amplifier)}
     with pytest.raises(CrossingsError, match="reached no simulation"):
         document.sections(amplifier, meta, stored_corners(), rows, table)
 

@@ -320,27 +320,108 @@ def test_run_must_reach_3_us(tmp_path, start, end, problem):
         startup_settle(tmp_path)
 
 
+def hold_file(folder, times, iout, iin=None):
+    return write(folder / "startup_hold.txt", ("time", "iout", "iin"), times, iout, iin or [5e-6] * len(times))
+
+
+def bump(times, base, peak, start, end):
+    """The output at base with a flat pulse to peak from start to end after the release."""
+    return [peak if release + start <= time <= release + end else base for time in times]
+
+
 def settle_files(folder):
     times = steps()
     startup_file(folder, times, rc(times, 0.4, 0.7, 50e-9), [0.6] * len(times))
     current_file(folder / "startup_up.txt", times, rc(times, 0.0, 20e-6, 60e-9))
     current_file(folder / "startup_down.txt", times, rc(times, 40e-6, 20e-6, 70e-9))
+    hold_file(folder, times, bump(times, 5e-6, 18.5e-6, 80e-9, 189e-9), [4.9e-6] * len(times))
     return sizes_file(folder)
+
+
+def printed(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        key, value = line.split(" = ")
+        values.setdefault(key, []).append(float(value))
+    return values
 
 
 def test_settle_command_line(tmp_path):
     sizes = settle_files(tmp_path)
     result = run("settle", "--sizes", str(sizes), folder=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout, "t_settle") == [pytest.approx(50 * math.log(0.3 / band), rel=0.01),
-                                                  pytest.approx(60 * math.log(50), rel=0.01),
-                                                  pytest.approx(70 * math.log(50), rel=0.01)]
+    values = printed(result.stdout)
+    assert list(values) == ["t_settle", "peak_5u", "t_quiet", "iin_5u"]
+    assert values["t_settle"] == [pytest.approx(50 * math.log(0.3 / band), rel=0.01),
+                                  pytest.approx(60 * math.log(50), rel=0.01),
+                                  pytest.approx(70 * math.log(50), rel=0.01)]
+    assert values["peak_5u"] == [pytest.approx(18.5)]
+    assert values["t_quiet"] == [pytest.approx(189.0)]
+    assert values["iin_5u"] == [pytest.approx(4.9)]
 
 
-def test_settle_prints_nothing_when_the_last_file_is_missing(tmp_path):
+@pytest.mark.parametrize("name", ["startup_down.txt", "startup_hold.txt"])
+def test_settle_prints_nothing_when_a_file_is_missing(tmp_path, name):
     sizes = settle_files(tmp_path)
-    (tmp_path / "startup_down.txt").unlink()
+    (tmp_path / name).unlink()
     result = run("settle", "--folder", str(tmp_path), "--sizes", str(sizes))
     assert result.returncode == 1
     assert result.stdout == ""
-    assert result.stderr == f"measure: {tmp_path / 'startup_down.txt'}: no such file\n"
+    assert result.stderr == f"measure: {tmp_path / name}: no such file\n"
+
+
+# hold
+
+@pytest.mark.parametrize("level, quiet", [(9.001e-6, 1.9e-6), (9e-6, 0.0), (8.99e-6, 0.0)],
+                         ids=["just over", "at the level", "under"])
+def test_hold_counts_only_currents_over_the_level(tmp_path, level, quiet):
+    times = steps()
+    hold_file(tmp_path, times, bump(times, 5e-6, level, 1.9e-6, 1.9e-6))
+    peak, found, _ = measure.hold(tmp_path)
+    assert peak == pytest.approx(level)
+    assert found == pytest.approx(quiet, abs=1e-15)
+
+
+@pytest.mark.parametrize("first, second", [(18e-6, 12e-6), (12e-6, 18e-6)])
+def test_hold_takes_the_greater_peak_and_the_later_time(tmp_path, first, second):
+    times = steps()
+    iout = [max(a, b) for a, b in zip(bump(times, 5e-6, first, 50e-9, 100e-9), bump(times, 5e-6, second, 400e-9, 500e-9))]
+    hold_file(tmp_path, times, iout)
+    peak, quiet, _ = measure.hold(tmp_path)
+    assert peak == pytest.approx(18e-6)
+    assert quiet == pytest.approx(500e-9)
+
+
+def test_hold_ignores_samples_before_the_release(tmp_path):
+    times = steps()
+    iout = [30e-6 if time < release else 5e-6 for time in times]
+    hold_file(tmp_path, times, iout)
+    peak, quiet, _ = measure.hold(tmp_path)
+    assert (peak, quiet) == (pytest.approx(5e-6), 0.0)
+
+
+def test_hold_negative_output_is_quiet(tmp_path):
+    times = steps()
+    hold_file(tmp_path, times, bump(times, 5e-6, -40e-6, 50e-9, 300e-9))
+    peak, quiet, _ = measure.hold(tmp_path)
+    assert (peak, quiet) == (pytest.approx(5e-6), 0.0)
+
+
+def test_hold_missing_column_fails(tmp_path):
+    times = steps()
+    write(tmp_path / "startup_hold.txt", ("time", "iout"), times, [5e-6] * len(times))
+    with pytest.raises(measure.MeasureError, match="no column iin"):
+        measure.hold(tmp_path)
+
+
+def test_hold_garbled_value_fails(tmp_path):
+    (tmp_path / "startup_hold.txt").write_text("time iout iin\n0 5e-6 5e-6\n1e-9 5e-6x 5e-6\n")
+    with pytest.raises(measure.MeasureError, match="iout = '5e-6x' is not a number"):
+        measure.hold(tmp_path)
+
+
+def test_hold_short_run_fails(tmp_path):
+    times = steps(2.5e-6)
+    hold_file(tmp_path, times, [5e-6] * len(times))
+    with pytest.raises(measure.MeasureError, match="before 3 us"):
+        measure.hold(tmp_path)

@@ -385,3 +385,86 @@ def test_trim_score_weighs_gain_and_current_by_their_tolerances_in_both_orders(o
     rows = [{"gain_100k": 1.002, "iout": 0.0}, {"gain_100k": 1.0, "iout": 0.1e-6}][::order]
     assert [method.trim_score(row) for row in rows] == pytest.approx([2.0, 1.0][::order])
     assert min(rows, key=method.trim_score)["iout"] == 0.1e-6
+
+
+# bandwidth and start-up
+
+def starts(settle=300e-9, first=None):
+    found = {case.name: {"settle": settle, "peak": 8e-6, "quiet": 0.0} for case in method.startup_cases}
+    if first is not None:
+        found[method.startup_cases[0].name]["settle"] = first
+    return found
+
+
+@pytest.mark.parametrize("change, startup, passes, held", [
+    ({"bandwidth": method.speed_bandwidth}, method.speed_startup, True, True),
+    ({"bandwidth": method.speed_bandwidth - 1e3}, method.speed_startup, False, True),
+    ({"bandwidth": method.speed_bandwidth}, method.speed_startup + 1e-12, False, True),
+    ({"bandwidth": method.speed_bandwidth, "supply": method.speed_supply}, method.speed_startup, True, True),
+    ({"bandwidth": method.speed_bandwidth, "supply": method.speed_supply + 1e-7}, method.speed_startup, False, False),
+    ({"bandwidth": method.speed_bandwidth, "margin": choices.least_margin - 1e-4}, method.speed_startup, False, False),
+    ({"bandwidth": method.speed_bandwidth, "branch": choices.least_margin - 1e-4}, method.speed_startup, False, False),
+    ({"bandwidth": method.speed_bandwidth, "currents": "edge"}, method.speed_startup, True, True),
+    ({"bandwidth": method.speed_bandwidth, "currents": "past"}, method.speed_startup, False, False),
+])
+def test_speed_attempt_at_and_just_past_each_limit(change, startup, passes, held):
+    if "currents" in change:
+        names = [case.name for case in method.current_cases]
+        level = method.speed_current + (1e-9 if change["currents"] == "past" else 0.0)
+        change = change | {"currents": {name: (-level if name == names[-1] else 0.1e-6) for name in names}}
+    verdict = method.speed_verdict(judged_case(**change), starts(first=startup))
+    assert (verdict["passes"], verdict["held_all"]) == (passes, held)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_speed_verdict_takes_the_least_corner_bandwidth_in_both_orders(order):
+    judged = judged_case(bandwidth=150e6)
+    corners = [corner.name for corner in method.corners][::order]
+    judged["bandwidth"][corners[0]] = 139e6
+    judged["bandwidth"][corners[1]] = 137e6
+    assert method.speed_verdict(judged, starts())["least_bandwidth"] == 137e6
+
+
+def test_speed_verdict_judges_the_start_up_at_ss_cold_alone():
+    found = starts(settle=900e-9, first=300e-9)
+    verdict = method.speed_verdict(judged_case(bandwidth=150e6), found)
+    assert verdict["settle"] == 300e-9 and verdict["passes"]
+
+
+def test_speed_attempts_build_on_each_other():
+    sizes = {"m7_m8": {"w": 4.79, "l": 1.0, "fingers": 1, "output_w": 4.855, "ratio": [19, 21]},
+             "m6_cascode": {"w": 5.0, "l": 0.75, "fingers": 1, "units": {"replica": 1, "cascode": 21}},
+             "m8_cascode": {"w": 5.0, "l": 0.5, "fingers": 1, "units": {"replica": 1, "cascode": 21}},
+             "taps": {"m5": 3, "m7": 1}}
+    attempts = method.speed_attempts(sizes)
+    labels = [label for label, _ in attempts]
+    assert len(labels) == 6 and labels[0] == "as trimmed"
+    last = attempts[-1][1]
+    assert last["m7_m8"] == {"w": 2.395, "l": 0.5, "fingers": 1, "output_w": 2.43, "ratio": [19, 21]}
+    assert last["taps"] == {"m5": 6, "m7": 2} and last["m6_cascode"]["units"] == {"replica": 2, "cascode": 21}
+    assert last["m8_cascode"]["units"] == {"replica": 2, "cascode": 21}
+    assert last["m6_cascode"]["l"] == 0.5 and last["bypass"] == {"fingers": 3}
+    assert attempts[2][1]["m6_cascode"]["l"] == 0.5 and "bypass" not in attempts[2][1]
+    assert attempts[3][1]["bypass"] == {"fingers": 4} and attempts[4][1]["taps"] == {"m5": 3, "m7": 1}
+    assert sizes["taps"]["m7"] == 1 and "bypass" not in sizes
+    # a mirror and a cascode already short take no step of their own
+    short = method.speed_attempts(last)
+    assert len(short) == 4
+
+
+def test_startup_deck_takes_the_case_and_refuses_a_deck_without_its_default(tmp_path):
+    corner = Corner("ss_cold_1v71_0v95", "ss", -40, vdd=1.71, vcm=0.95)
+    deck = root / "designs" / "amplifier" / "benches" / "startup.sp"
+    run = bench.startup_run("startup", "* netlist\n", corner, deck)
+    lines = run.deck.splitlines()
+    assert ".param vcm_level=0.95" in lines and ".param vdd=1.71" in lines and ".temp -40" in lines
+    assert ".param vcm_level=0.9" not in lines
+    broken = tmp_path / "startup.sp"
+    broken.write_text(deck.read_text().replace(".param vcm_level=0.9\n", ""))
+    with pytest.raises(SizingError, match="no line"):
+        bench.startup_run("startup", "* netlist\n", corner, broken)
+
+
+def test_measure_module_of_a_missing_script_fails(tmp_path):
+    with pytest.raises(SizingError, match="no such file"):
+        bench.measure_module(tmp_path / "measure.py")

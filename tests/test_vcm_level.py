@@ -12,13 +12,17 @@ root = Path(__file__).resolve().parents[1]
 benches = sorted((root / "designs" / "amplifier" / "benches").glob("*.sp"))
 
 
-def sources(deck):
-    """Voltage sources by their positive node, with the value field."""
+def sources(deck, kind="V"):
+    """Sources of one kind by the node they drive (the positive node of a voltage source, the one a current
+    source feeds from ground), with the value field."""
     found = {}
     for line in deck.splitlines():
         fields = line.split()
-        if len(fields) >= 4 and fields[0][0] in "Vv" and fields[2] == "0":
-            found[fields[1]] = " ".join(fields[3:])
+        if len(fields) >= 4 and fields[0][0] in (kind, kind.lower()):
+            if kind == "V" and fields[2] == "0":
+                found[fields[1]] = " ".join(fields[3:])
+            elif kind == "I" and fields[1] == "0":
+                found[fields[2]] = " ".join(fields[3:])
     return found
 
 
@@ -30,6 +34,13 @@ def test_every_vcm_source_and_load_rail_follow_the_parameter(deck):
     assert re.search(r"^\.param vcm_level=0\.9$", text, re.MULTILINE), f"{deck.name} has no vcm_level default of 0.9 V"
     assert driven["vcm"] == "{vcm_level}"
     assert driven["rail"] == "{vcm_level}"
+
+
+@pytest.mark.parametrize("deck", benches, ids=lambda path: path.stem)
+def test_every_reference_source_follows_its_parameter(deck):
+    text = deck.read_text()
+    assert re.search(r"^\.param iref_level=10u$", text, re.MULTILINE), f"{deck.name} has no iref_level default of 10 uA"
+    assert sources(text, "I").get("iref") == "{iref_level}"
 
 
 def test_signoff_deck_drives_vcm_and_the_load_at_the_row_level(tmp_path):

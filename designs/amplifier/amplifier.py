@@ -18,6 +18,7 @@ directions = {
 # the sizing still runs the uncascoded mirrors of its first design as attempts
 plain_ports = ports[:10]
 sizes_path = Path(__file__).with_name("sizes.toml")
+benches = Path(__file__).with_name("benches")
 
 # M1 is four units of M2 and M3 four of M4, so the bias branch carries a quarter of the input branch
 input_pattern = ("DBBABBD",)
@@ -89,9 +90,16 @@ def groups(sizes):
               {"d": "h", "g": "pd", "s": "vdd", "b": "vdd"},
               {"MH": "M1"}),
     ] + (cascode_groups(sizes) if cascoded(sizes) else []) + [
-        Group(name, UnitTransistor(device, w=w, l=l, fingers=fingers), nets | {"b": "vdd" if device.startswith("p") else "vss"},
-              {paper: "M1"})
+        Group(name, UnitTransistor(device, w=w, l=l, fingers=bypass_fingers(sizes, name, fingers)),
+              nets | {"b": "vdd" if device.startswith("p") else "vss"}, {paper: "M1"})
         for name, paper, device, w, l, fingers, nets in parking if cascoded(sizes) or name not in cascode_parking]
+
+
+def bypass_fingers(sizes, name, fingers):
+    """The sizing sets the fingers of the cascode-gate capacitors, which trade bandwidth against start-up."""
+    if name in ("bypass_p", "bypass_n") and "bypass" in sizes:
+        return sizes["bypass"]["fingers"]
+    return fingers
 
 
 def cascode_groups(sizes):
@@ -139,8 +147,8 @@ parking = (
     ("shunt", "MR", "nfet_01v8", 1.0, 0.15, 1, {"d": "iref", "g": "pd", "s": "vss"}),
     ("pullup", "MRP", "pfet_01v8", 1.0, 0.15, 1, {"d": "pbias", "g": "enable", "s": "vdd"}),
     # the cascode gates held to the supplies at high frequency, where the replicas alone let them follow G5 and G7
-    # through their own 1/gm; on the sizes of the count trim the schematic gave 127 MHz at ff_hot without them and
-    # 132 MHz with 1 pF on each gate. More would slow the start-up, where only the M7 tap pulls the PMOS gate down
+    # through their own 1/gm. More would slow the start-up, where only the M7 tap pulls the PMOS gate down; the
+    # sizing sets their fingers ([bypass] of the sizes), six where it sets none
     ("bypass_p", "MCP", "pfet_01v8", 5.0, 4.0, 6, {"d": "vdd", "g": "pcascode", "s": "vdd"}),
     ("bypass_n", "MCN", "nfet_01v8", 5.0, 4.0, 6, {"d": "vss", "g": "ncascode", "s": "vss"}),
     # start-up: while M10 carries nothing pbias sits high and feeds iref; at the operating point pbias lies

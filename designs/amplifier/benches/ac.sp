@@ -1,9 +1,10 @@
 ac bench of truma_amplifier: current gain, input and output resistance, bandwidth
 .param vcm_level=0.9
+.param iref_level=10u
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm_level}
-Iref 0 iref 10u
+Iref 0 iref {iref_level}
 Cref iref 0 1p
 Vpd pd 0 0
 Iin 0 in dc 0 ac 1

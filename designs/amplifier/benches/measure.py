@@ -18,6 +18,8 @@ NEGLIGIBLE = 1e-9
 RELEASE = 100e-9
 STARTUP_END = 3e-6
 BAND = 0.02
+# the comparator's trip is 10 uA, and the blanking must outlast the time the output spends near it
+QUIET = 9e-6
 TIME_TOLERANCE = 1e-12
 
 number_pattern = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -185,6 +187,18 @@ def settle(folder, sizes):
             current_settle(folder / "startup_down.txt")]
 
 
+def hold(folder):
+    """Peak output current after the release and the last time after it at which the output exceeds QUIET, with a
+    small current held on the input through power-down; also the held current at the end."""
+    path = Path(folder) / "startup_hold.txt"
+    columns = read_table(path, ("time", "iout", "iin"))
+    require_span(path, columns["time"], RELEASE, STARTUP_END)
+    after = [(time, value) for time, value in zip(columns["time"], columns["iout"]) if time >= RELEASE]
+    peak = max(value for _, value in after)
+    loud = [time for time, value in after if value > QUIET]
+    return peak, (loud[-1] - RELEASE if loud else 0.0), columns["iin"][-1]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.py", description="figures of the amplifier's bench runs")
     parser.add_argument("command", choices=("thd", "settle"))
@@ -202,6 +216,8 @@ def main(argv=None):
             lines = [f"thd = {thd(folder):.6g}"]
         else:
             lines = [f"t_settle = {time * 1e9:.6g}" for time in settle(folder, args.sizes)]
+            peak, quiet, held = hold(folder)
+            lines += [f"peak_5u = {peak * 1e6:.6g}", f"t_quiet = {quiet * 1e9:.6g}", f"iin_5u = {held * 1e6:.6g}"]
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

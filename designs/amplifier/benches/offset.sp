@@ -1,9 +1,10 @@
 offset bench of truma_amplifier: output current into RL with no input
 .param vcm_level=0.9
+.param iref_level=10u
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm_level}
-Iref 0 iref 10u
+Iref 0 iref {iref_level}
 Cref iref 0 1p
 Vpd pd 0 0
 Iin 0 in 0

@@ -1,10 +1,12 @@
-startup bench of truma_amplifier: release of pd at 100 ns, with no input and with 20 uA stepped on either way
+startup bench of truma_amplifier: release of pd at 100 ns, with no input, with 20 uA stepped on either way, and with 5 uA held on
 .param vcm_level=0.9
+.param iref_level=10u
 .param istep=0
+.param ihold=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm_level}
-Iref 0 iref 10u
+Iref 0 iref {iref_level}
 Cref iref 0 1p
 Vpd pd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 Iin 0 in pwl(0 0 100n 0 101n {istep})
@@ -12,6 +14,11 @@ Vsense load out 0
 RL load rail 1k
 Vrail rail 0 {vcm_level}
 Xdut vdd vss iref vcm pd in out h g5 g7 pcascode ncascode truma_amplifier
+* a PMOS mirror holds ihold into in through power-down and stops at vdd, as a detector does with the switch open
+Iset hold 0 {ihold}
+Xhold_diode hold hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2
+Xhold_out held hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2
+Vheld held in 0
 .control
 set num_threads=1
 set wr_singlescale
@@ -32,5 +39,12 @@ reset
 tran 2n 3u 0 2n
 let iout = i(vsense)
 wrdata startup_down.txt iout
+alterparam istep=0
+alterparam ihold=5u
+reset
+tran 2n 3u 0 2n
+let iout = i(vsense)
+let iin = i(vheld)
+wrdata startup_hold.txt iout iin
 .endc
 .end

@@ -1,9 +1,10 @@
 supply bench of truma_amplifier: vdd, vcm and in currents, powered up and down
 .param vcm_level=0.9
+.param iref_level=10u
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm_level}
-Iref 0 iref 10u
+Iref 0 iref {iref_level}
 Cref iref 0 1p
 .param down=0 held=0 hold=1e12
 Vpd pd 0 {down * vdd}

@@ -1,9 +1,10 @@
 thd bench of truma_amplifier: 10 kHz, 20 uA peak into in, output current into RL
 .param vcm_level=0.9
+.param iref_level=10u
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm_level}
-Iref 0 iref 10u
+Iref 0 iref {iref_level}
 Cref iref 0 1p
 Vpd pd 0 0
 Iin 0 in sin(0 20u 10k)

@@ -10,7 +10,8 @@ from pathlib import Path
 from truma.crossings.document import fill, sections
 from truma.crossings.stored import read_csv, write_csv
 from truma.crossings.study import (CrossingsError, figure_table, judged_rows, merge, nominal_supply, read_rows,
-                                   read_study, read_text, read_values)
+                                   read_reported, read_study, read_text, read_values)
+from truma.crossings.tree import clean_commit
 from truma.crossings.wiring import factors, format_ratios, read_ratios, scale_netlist, wiring
 
 DOCUMENT = Path("doc/crossings.rst")
@@ -23,25 +24,6 @@ def stored_path(block):
 
 def out_folder(block):
     return Path("build/crossings") / block
-
-
-def git(root, *arguments):
-    try:
-        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CrossingsError("git: not found") from None
-    if result.returncode:
-        raise CrossingsError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-    return result.stdout
-
-
-def clean_commit(root):
-    """The commit of a clean working tree; the figures must name what made them."""
-    changed = sorted(line[3:] for line in git(root, "status", "--porcelain").splitlines() if line.strip())
-    if changed:
-        raise CrossingsError(f"the working tree has {len(changed)} uncommitted paths ({', '.join(changed[:5])}"
-                             f"{', ...' if len(changed) > 5 else ''}); commit them first")
-    return git(root, "rev-parse", "--short", "HEAD").strip()
 
 
 def corner_table(corner, supply):
@@ -156,7 +138,9 @@ def run(root, block, jobs):
 
     values = merge(read_values(root / out / "spec" / "values.csv", rows, study) for out in outs)
     table = figure_table(values, rows, study)
-    figures = list(dict.fromkeys(row.figure for row in rows))
+    for out, names in zip(outs, [plain] + [[name] for name in study.scaled]):
+        table |= read_reported(root / out, study, names)
+    figures = list(dict.fromkeys(row.figure for row in rows)) + list(study.report)
     # the document is written from the stored values, read back before either file is replaced
     stored = root / folder / f"{block}.csv"
     write_csv(stored, study, meta, corners, figures, table)

@@ -4,7 +4,7 @@ from truma.crossings.study import CrossingsError, judge, judged, judged_rows, no
 from truma.crossings.wiring import RATIO_SPREAD, factors, parse_ratios
 
 MARKER = re.compile(r"^\.\. generated (\S+) (\S+) (begin|end)$")
-SECTIONS = ("run", "cases", "wiring", "worst", "scaled", "misses", "omitted")
+SECTIONS = ("run", "cases", "wiring", "worst", "scaled", "misses", "omitted", "reported")
 
 
 def list_table(header, body):
@@ -142,6 +142,26 @@ def misses_section(results, study):
                                for case in sorted(by_case, key=lambda case: case.rank)])
 
 
+def reported_section(table, study):
+    """The reported figures at every case, each the greatest that the case printed."""
+    names = [figure.split(".", 1)[1] for figure in study.report]
+    body, greatest = [], {}
+    for case in study.cases():
+        cells = []
+        for figure in study.report:
+            found = table.get((figure, case))
+            if not found:
+                raise CrossingsError(f"no value of {figure} at {case.words()}")
+            value = max(found)
+            if figure not in greatest or value > greatest[figure][0]:
+                greatest[figure] = (value, case)
+            cells.append(number(value))
+        body.append([case.words(), *cells])
+    lines = ["The greatest: " + "; ".join(f"``{name}`` {number(greatest[figure][0])} at {greatest[figure][1].words()}"
+                                          for name, figure in zip(names, study.report)) + ".", ""]
+    return lines + list_table(["Case", *(f"``{name}``" for name in names)], body)
+
+
 def sections(study, meta, corners, rows, table):
     """The generated part of each section of the block's crossings, {section: lines}."""
     if [corner.name for corner in corners] != list(study.names):
@@ -155,7 +175,8 @@ def sections(study, meta, corners, rows, table):
                for row in rows if not judged(row, study)]
     return {"run": run_section(meta), "cases": cases_section(corners, study), "wiring": wiring_section(meta, corners),
             "worst": worst_section(results, table, study), "scaled": scaled_section(corners, results, table, study),
-            "misses": misses_section(results, study), "omitted": (omitted or ["Every row is run."]) + [""]}
+            "misses": misses_section(results, study), "omitted": (omitted or ["Every row is run."]) + [""]} \
+        | ({"reported": reported_section(table, study)} if study.report else {})
 
 
 def fill(text, block, generated):

@@ -1,6 +1,7 @@
 import csv
 import io
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,7 +11,7 @@ from truma.tech import sky130 as tech
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 RC_MODELS = ("nominal", "low", "high")
 VIEWS = ("layout", "schematic")
-TABLE_KEYS = {"configuration", "cells", "view", "benches", "omitted", "sweep", "crossing", "routing"}
+TABLE_KEYS = {"configuration", "cells", "view", "benches", "omitted", "sweep", "crossing", "routing", "report"}
 CROSSING_KEYS = {"name", "process", "temp", "rc", "wiring"}
 
 
@@ -109,6 +110,8 @@ class Study:
     locked: tuple
     scaled: tuple
     routing: tuple = tech.routing
+    # figures that no row judges, given at every case
+    report: tuple = ()
 
     @property
     def names(self):
@@ -253,6 +256,12 @@ def read_study(root, block):
         if len(set(values)) != len(values):
             raise CrossingsError(f"{path}: sweep {name} names one value twice")
         sweep.append((name, tuple(float(value) for value in values)))
+    report = data.get("report", [])
+    if report:
+        report = _strings(report, f"{path}: report")
+        unknown = [figure for figure in report if "." not in figure or figure.split(".", 1)[0] not in benches]
+        if unknown:
+            raise CrossingsError(f"{path}: report names {', '.join(unknown)}, which no bench that runs prints")
     routing = data.get("routing", list(tech.routing))
     if not isinstance(routing, list) or not routing or any(layer not in tech.rcx_metals for layer in routing):
         raise CrossingsError(f"{path}: routing {routing!r} is not a list of metal layers")
@@ -287,7 +296,8 @@ def read_study(root, block):
         raise CrossingsError(f"{path}: corner {', '.join(doubled)} is defined twice")
     return Study(block=block, configuration=Path(configuration), cells=cells, view=view, benches=benches,
                  omitted=tuple(omitted.items()), sweep=tuple(sweep), corners=tuple(locked + crossings),
-                 locked=tuple(corner.name for corner in locked), scaled=tuple(scaled), routing=tuple(routing))
+                 locked=tuple(corner.name for corner in locked), scaled=tuple(scaled), routing=tuple(routing),
+                 report=tuple(report))
 
 
 def _rc(entry, where):
@@ -425,6 +435,36 @@ def figure_table(values, rows, study):
                 raise CrossingsError(f"rows on {row.figure} differ at {case.words()}: {known} and {found}")
     if missing:
         raise CrossingsError(f"no value for {len(missing)} row cases: " + "; ".join(missing))
+    return table
+
+
+def run_folder(case):
+    """The folder of a case below a bench's folder, as signoff sim names it."""
+    return case.corner + "".join(f"_{name}_{value:g}" for name, value in sorted(case.settings))
+
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def read_reported(out, study, corners):
+    """{(figure, case): [values]} of the reported figures, from each case's run and post logs under out."""
+    table = {}
+    for figure in study.report:
+        bench, name = figure.split(".", 1)
+        for case in study.cases(corners):
+            folder = Path(out) / "spec" / bench / run_folder(case)
+            values = []
+            for log in ("run.log", "post.log"):
+                path = folder / log
+                if log == "post.log" and not path.exists():
+                    continue
+                for line in read_text(path).splitlines():
+                    match = FIGURE_LINE.match(line.strip())
+                    if match and match[1] == name:
+                        values.append(parse_number(match[2], f"{path}"))
+            if not values:
+                raise CrossingsError(f"{folder}: no {name} printed")
+            table[(figure, case)] = values
     return table
 
 

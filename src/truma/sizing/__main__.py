@@ -3,7 +3,9 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from truma.sizing import method, ngspice, report
+import hashlib
+
+from truma.sizing import method, ngspice, reference, report
 
 
 def load_design(path):
@@ -29,8 +31,11 @@ def main(argv=None):
     except ngspice.SizingError as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
-    args.sizes.write_text(report.sizes_toml(sizes))
-    args.doc.write_text(report.document(design, sizes, flow.record, len(ngspice.made)))
+    text = report.sizes_toml(sizes)
+    earlier = args.doc.read_text() if args.doc.exists() else None
+    kept = reference.carried(earlier, hashlib.sha256(text.encode()).hexdigest()[:12])
+    args.sizes.write_text(text)
+    args.doc.write_text(report.document(design, sizes, flow.record, len(ngspice.made), kept))
     args.doc.with_name("sizing_curves.svg").write_text(report.curves_svg(
         {device: curve for device, curve in zip(("nfet_01v8_lvt", "pfet_01v8_lvt"), flow.record.curves.values())}))
     print(f"sized in {len(ngspice.made)} ngspice runs; wrote {args.sizes} and {args.doc}")

@@ -1,3 +1,5 @@
+import importlib.util
+
 from truma.sizing.ngspice import Run, SizingError, figures, lib_line
 
 quantities_summed = ("id", "gm", "gmbs", "gds")
@@ -136,3 +138,24 @@ def terminal_run(name, netlist, probes, corner, source, analysis, output, scale=
     lines += [f"let {vector} = {path}" for vector, path in vectors.items()]
     lines += [f"wrdata {output} {scale} {' '.join(vectors)}".replace("  ", " "), ".endc", ".end"]
     return Run(name, "\n".join(lines) + "\n", {"amplifier.spice": netlist}), list(vectors)
+
+
+def startup_run(name, netlist, corner, deck_path):
+    """The startup bench deck as the sign-off runs it, on the schematic: models, temperature, vdd and vcm_level."""
+    deck = deck_path.read_text().splitlines()
+    default = ".param vcm_level=0.9"
+    if default not in deck:
+        raise SizingError(f"{deck_path}: no line {default!r}")
+    body = [f".param vcm_level={corner.vcm:g}" if line == default else line for line in deck[1:]]
+    lines = [deck[0], lib_line(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ".include amplifier.spice"]
+    return Run(name, "\n".join(lines + body) + "\n", {"amplifier.spice": netlist})
+
+
+def measure_module(path):
+    """The benches' own measurement script, loaded as a module."""
+    if not path.is_file():
+        raise SizingError(f"{path}: no such file")
+    spec = importlib.util.spec_from_file_location("measure", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

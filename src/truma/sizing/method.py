@@ -61,6 +61,25 @@ least_drain = 0.2
 # devices of the output branch, held to their margins at the crossings as well as at the corners
 output_branch = ("M5", "M6", "M7", "M8", "M6C", "M8C", "M6R", "M8R", "MT5", "MT7")
 
+# the aims after extraction, 110 MHz at the three corners and 375 ns of start-up at ss and -40 C, which leaves room
+# for the 1.26 times longer start-up at 1.71 V. Extraction's share is that of the KLU sign-off of the cascoded sizes
+# (2026-12-25): 102.5 MHz against 129.1 MHz on the schematic at ff_hot, and 472 ns against 430 ns at ss_cold
+extraction_bandwidth = 102.5 / 129.1
+extraction_startup = 472.0 / 430.0
+speed_bandwidth = 110e6 / extraction_bandwidth
+speed_startup = 375e-9 / extraction_startup
+# the supply row's 250 uA less 1 %, on trimmed sizes; extraction took the supply at ff_hot from 229 to 227 uA in the
+# KLU sign-off of the cascoded sizes
+speed_supply = 247.5e-6
+# the output current rows' 2.5 uA less 1 uA for extraction, which moved it by 0.7 uA at ff_hot with 1.89 V and 0.85 V
+# in the sign-off of an earlier attempt
+speed_current = 1.5e-6
+startup_cases = (Corner("ss_cold", "ss", -40), Corner("ss_cold_1v71_0v95", "ss", -40, vdd=1.71, vcm=0.95),
+                 Corner("ss_cold_1v71_0v85", "ss", -40, vdd=1.71, vcm=0.85))
+shortest_mirror = 0.5
+bypass_steps = (4, 3)
+default_bypass = 6
+
 
 @dataclass
 class Record:
@@ -483,6 +502,105 @@ class Sizing:
         best = min(rows, key=lambda row: (row["score"], row["counts"]))
         return self.trim(copy.deepcopy(best["sizes"]), prefix="count_")
 
+    # bandwidth and start-up
+
+    def startups(self, label, candidates):
+        """The startup bench on each candidate at the start-up cases: the settling of the two current steps, and the
+        peak and quiet time with 5 uA held on the input, as {(index, case): figures}."""
+        measure = bench.measure_module(self.design.benches / "measure.py")
+        runs, keys = [], []
+        for index, sizes in enumerate(candidates):
+            netlist = self.design.netlist(sizes)
+            for corner in startup_cases:
+                runs.append(bench.startup_run(f"{label}{index:02d}_startup_{corner.name}", netlist, corner,
+                                              self.design.benches / "startup.sp"))
+                keys.append((index, corner.name))
+
+        def parse(run, folder, text):
+            try:
+                up = measure.current_settle(folder / "startup_up.txt")
+                down = measure.current_settle(folder / "startup_down.txt")
+                peak, quiet, held = measure.hold(folder)
+            except measure.MeasureError as error:
+                raise SizingError(f"{run.name}: {error}") from None
+            return {"settle": max(up, down), "up": up, "down": down, "peak": peak, "quiet": quiet, "held": held,
+                    "run": run.name}
+
+        return dict(zip(keys, run_all(runs, self.work, parse)))
+
+    def speed(self, sizes):
+        """The attempts on bandwidth and start-up, each on the one before and trimmed again, until one meets both aims
+        with the margins and the supply; with none, the last whose margins and supply hold."""
+        attempts = speed_attempts(sizes)
+        trimmed = [self.trim(trial, prefix=f"speed{index:02d}_") for index, (_, trial) in enumerate(attempts)]
+        started = self.startups("speed", trimmed)
+        rows = []
+        for index, ((label, _), trial) in enumerate(zip(attempts, trimmed)):
+            judged = self.judge(f"speed{index:02d}", trial)
+            starts = {corner.name: started[(index, corner.name)] for corner in startup_cases}
+            rows.append({"label": label, "sizes": trial, "startup": starts} | judged | speed_verdict(judged, starts))
+        self.record.tables["speed"] = rows
+        passing = [row for row in rows if row["passes"]]
+        held = [row for row in rows if row["held_all"]]
+        if not held:
+            raise SizingError(f"none of the {len(rows)} attempts on bandwidth and start-up keeps the margins and the supply")
+        chosen = passing[0] if passing else held[-1]
+        self.record.tables["speed_kept"] = chosen
+        return copy.deepcopy(chosen["sizes"])
+
+
+def speed_attempts(sizes):
+    """Each a change on the one before: the NMOS mirror and the PMOS cascode shortened, fewer fingers on the
+    cascode-gate capacitors, then the taps doubled, which costs supply."""
+    attempts = [("as trimmed", copy.deepcopy(sizes))]
+
+    def step(label, change):
+        trial = copy.deepcopy(attempts[-1][1])
+        change(trial)
+        attempts.append((label, trial))
+
+    def shorten(trial):
+        mirror = trial["m7_m8"]
+        factor = shortest_mirror / mirror["l"]
+        mirror.update({"l": shortest_mirror, "w": choices.snap(mirror["w"] * factor),
+                       "output_w": choices.snap(mirror["output_w"] * factor)})
+
+    # both taps at once: each adds its current to the diode node of the other mirror, and only equal additions
+    # leave the output current where the trim put it (doubling the M7 tap alone drifted it by 1.5 uA)
+    def taps(trial):
+        for tap, cascode in (("m7", "m6_cascode"), ("m5", "m8_cascode")):
+            trial["taps"][tap] *= 2
+            trial[cascode]["units"]["replica"] *= 2
+
+    def cascode(trial):
+        trial["m6_cascode"]["l"] = shortest_mirror
+
+    if sizes["m7_m8"]["l"] > shortest_mirror:
+        step(f"M7, M8 at l = {shortest_mirror:g} um at their W/L", shorten)
+    if sizes["m6_cascode"]["l"] > shortest_mirror:
+        step(f"M6C at l = {shortest_mirror:g} um", cascode)
+    for count in bypass_steps:
+        step(f"MCP and MCN of {count} fingers", lambda trial, count=count: trial.update(bypass={"fingers": count}))
+    step("two times both taps and both replicas", taps)
+    return attempts
+
+
+def speed_verdict(judged, starts):
+    """Margins, supply and output current, then the two aims, of one attempt."""
+    corner_names = [corner.name for corner in corners]
+    held = min(min(margin.values()) for name, margin in judged["margins"].items() if name in corner_names)
+    branch = min(min(margin[device] for device in output_branch) for margin in judged["margins"].values())
+    supply = max(abs(judged["figures"][name]["idd"]) + abs(judged["figures"][name]["icm"]) for name in corner_names)
+    bandwidth = min(judged["bandwidth"][name] for name in corner_names)
+    startup = starts[startup_cases[0].name]["settle"]
+    current = max(abs(value) for value in judged["iout"].values())
+    held_all = (held >= choices.least_margin and branch >= choices.least_margin and supply <= speed_supply
+                and current <= speed_current)
+    return {"held": held, "branch": branch, "supply": supply, "least_bandwidth": bandwidth, "settle": startup,
+            "current": current, "held_all": held_all,
+            "passes": held_all and bandwidth >= speed_bandwidth and startup <= speed_startup}
+
+
 def trim_score(figures):
     """Distance from a gain of 1 and no output current, each in units of its tolerance."""
     return abs(figures["gain_100k"] - trim_target_gain) / 0.001 + abs(figures["iout"]) / 0.1e-6
@@ -584,6 +702,7 @@ class Flow(Sizing):
         sizes = self.cascodes(sizes)
         sizes = self.trim(sizes)
         sizes = self.counts(sizes)
+        sizes = self.speed(sizes)
         self.characterise(sizes)
         final = self.record.tables["final"]
         largest = max(final[corner.name][0][device]["gm"] / abs(final[corner.name][0][device]["id"])
@@ -639,7 +758,10 @@ def cascode_band(final):
 
 # input counts tried about the width ratio's estimate, which falls short because a denser input needs more VSG
 count_steps = (0, 12)
-final_cases = corners + (low_supply,) + low_supply_crossings + high_supply_crossings
+# the low supply with vcm at its foot, where the margins and branch currents are reported beside those at its top
+low_supply_foot = tuple(Corner(f"{corner.name}_1v71_0v85", corner.process, corner.temp, vdd=1.71, vcm=0.85)
+                        for corner in corners)
+final_cases = corners + (low_supply,) + low_supply_crossings + high_supply_crossings + low_supply_foot
 # remedies tried on the uncascoded mirrors: a label, the change to M5 and M6, and the mirror whose width zeroes the
 # output current at tt
 attempt_variants = (

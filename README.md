@@ -77,13 +77,13 @@ In power-down the header cuts H from `vdd`, transmission gates tie G5 and `pcasc
 |---|---|
 | `ac` | `gain_100k`, the real part of the current into `out` over the current into `in`; `rin_1meg`; `f3db` (MHz); `rout` (kOhm) |
 | `supply` | `idd_on` (uA) and `idd_pd` (nA) with `in` held at 0, 0.9 and 1.8 V, each the sum of the `vdd`, `vcm` and `in` currents, which are printed apart |
-| `startup` | `t_settle` (ns) three times: VSG6 and VGS8 within 0.02/(gm/ID) and both cascode gates within the sizing's `cascode_band` with no input, and the output current within 2 % with +20 and -20 uA stepped on at the release |
+| `startup` | `t_settle` (ns) three times: VSG6 and VGS8 within 0.02/(gm/ID) and both cascode gates within the sizing's `cascode_band` with no input, and the output current within 2 % with +20 and -20 uA stepped on at the release; then, with 5 uA held into `in` through power-down from a bench PMOS mirror that stops at `vdd`, `peak_5u` (uA), the greatest output current after the release, `t_quiet` (ns), the last time after the release with more than 9 uA into `out` (0 when never), and `iin_5u` (uA), the held current at the end |
 | `thd` | `thd` (%) at 10 kHz and 20 uA peak, over five periods after one |
 | `offset` | `iout` (uA) with no input |
 
 The layout stacks the groups' primitives, each in its own guard ring, right-aligned on a routing channel: the output branch at the top, then the upper bias and M1 and M2 in their isolated well, the input switch and the X clamp, M3 and M4 with the foot switch, the lower mirror, and the reference and power-down logic at the bottom. Every pin of a primitive runs in met2 to a met3 trunk of its net in the channel, and each port's trunk rises to a labelled met3 pin at the top edge. The supplies are routed as the other nets are, in met3 trunks to the rings and rails of each primitive.
 
-The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes `thd` and `t_settle` from the waveforms the decks write. Every bench drives `vcm` and the return of RL from `.param vcm_level=0.9`, which a row's `at` or `signoff sim --at vcm_level=0.95` overrides. `signoff run signoff/amplifier.toml` judges every row on the netlist that Magic extracts with wire resistance and capacitance, at the three corners. `make removal` (outside CI) prints `idd_pd` at ff_hot with each power-down switch removed in turn and with `in` left open.
+The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes `thd` and `t_settle` from the waveforms the decks write. Every bench drives `vcm` and the return of RL from `.param vcm_level=0.9`, which a row's `at` or `signoff sim --at vcm_level=0.95` overrides, and `iref` from `.param iref_level=10u`. `make reference` (outside CI, on a committed tree) runs the binding rows at the three corners with `iref` from 8 to 12 uA and writes the range over which they hold into the sizing document. `signoff run signoff/amplifier.toml` judges every row on the netlist that Magic extracts with wire resistance and capacitance, at the three corners. `make removal` (outside CI) prints `idd_pd` at ff_hot with each power-down switch removed in turn and with `in` left open.
 
 `make crossings BLOCK=amplifier` (outside CI) runs the `ac`, `supply`, `offset` and `startup` benches with `signoff sim` on the extracted netlist at the three corners and at the crossings that the specification allows, each at 1.71, 1.8 and 1.89 V and with `vcm_level` at 0.85, 0.9 and 0.95 V, and writes the amplifier's tables in `doc/crossings.rst`: the worst value of every row and the case that made it. It runs only on a committed tree, and the tables name the commit. The cases come from the table `designs/amplifier/crossings.toml`; the study itself is `truma.crossings`, so another block adds a table and no code.
 
@@ -110,6 +110,7 @@ A corner's `res` and `cap` select only the kit's resistor and capacitor models, 
 | output current | `attempts` | the uncascoded mirrors as sized, at l = 1 um, at l = 1 um on half the fingers, and with M6 trimmed by finger count, each zeroed at tt and run at the corners and at 1.71 V with 0.95 V and 1.89 V with 0.85 V on `vcm` |
 | cascodes | `cascodes` | cascode lengths, replica fingers and taps for 50 mV of margin, 0.2 V on M5 to M8, 125 MHz and 230 uA at the corners; of those, the ones within 3.5 uS of output conductance, then within 1 uA of drift, and of them the one with the most bandwidth |
 | 6 | `trim`, `counts` | M6 and M8 output finger widths for a gain of 1.00 and no output current at tt; the ratios then turned into counts of input fingers at the unit width, and the widths trimmed again |
+| speed | `speed` | attempts, each on the one before and trimmed again: M7 and M8 at l = 0.5 um, M6C at l = 0.5 um, MCP and MCN of 4 and of 3 fingers, then both taps and both replicas doubled; the first that gives 138.5 MHz at the corners and 342 ns of start-up at ss_cold on the schematic (110 MHz and 375 ns after extraction) with the margins, 247.5 uA of supply and 1.5 uA of output current is kept |
 
 Every ngspice run has one thread and a folder of its own under `build/sizing`, and runs go side by side, one process each. A missing, empty or garbled output stops the sizing with the name of the run.
 
