@@ -407,6 +407,15 @@ def test_hold_negative_output_is_quiet(tmp_path):
     assert (peak, quiet) == (pytest.approx(5e-6), 0.0)
 
 
+def test_hold_takes_the_mean_held_current_of_the_last_span(tmp_path):
+    times = steps()
+    iin = [4.3e-6 if index % 2 else 5.6e-6 for index in range(len(times))]
+    iin = [0.0 if time < measure.STARTUP_END - measure.HELD_SPAN else value for time, value in zip(times, iin)]
+    hold_file(tmp_path, times, [5e-6] * len(times), iin)
+    _, _, held = measure.hold(tmp_path)
+    assert held == pytest.approx(4.95e-6, rel=0.01)
+
+
 def test_hold_missing_column_fails(tmp_path):
     times = steps()
     write(tmp_path / "startup_hold.txt", ("time", "iout"), times, [5e-6] * len(times))

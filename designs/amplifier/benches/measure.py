@@ -20,6 +20,9 @@ STARTUP_END = 3e-6
 BAND = 0.02
 # the comparator's trip is 10 uA, and the blanking must outlast the time the output spends near it
 QUIET = 9e-6
+# the held current alternates from one step to the next at the end (trapezoidal ringing through Vheld), so it is the
+# mean of this last span
+HELD_SPAN = 200e-9
 TIME_TOLERANCE = 1e-12
 
 number_pattern = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -189,14 +192,15 @@ def settle(folder, sizes):
 
 def hold(folder):
     """Peak output current after the release and the last time after it at which the output exceeds QUIET, with a
-    small current held on the input through power-down; also the held current at the end."""
+    small current held on the input through power-down; also the mean held current over the last HELD_SPAN."""
     path = Path(folder) / "startup_hold.txt"
     columns = read_table(path, ("time", "iout", "iin"))
     require_span(path, columns["time"], RELEASE, STARTUP_END)
     after = [(time, value) for time, value in zip(columns["time"], columns["iout"]) if time >= RELEASE]
     peak = max(value for _, value in after)
     loud = [time for time, value in after if value > QUIET]
-    return peak, (loud[-1] - RELEASE if loud else 0.0), columns["iin"][-1]
+    last = [value for time, value in zip(columns["time"], columns["iin"]) if time >= STARTUP_END - HELD_SPAN]
+    return peak, (loud[-1] - RELEASE if loud else 0.0), sum(last) / len(last)
 
 
 def main(argv=None):
