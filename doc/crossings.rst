@@ -28,17 +28,17 @@ Run
 
 .. generated amplifier run begin
 
-- Commit ``5dc0973``, run on a clean working tree.
-- Date: 2026-12-25 23:19 UTC.
-- Time: 39.8 min for every run of ``signoff sim`` and ``signoff extract``.
+- Commit ``caf130c``, run on a clean working tree.
+- Date: 2026-12-26 02:36 UTC.
+- Time: 27.5 min for every run of ``signoff sim`` and ``signoff extract``.
 - Commands, in the order run, with the scaled netlists written after the extraction:
 
-  - ``signoff sim build/crossings/amplifier/crossings.toml ac supply offset startup -j 3 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/amplifier/corners``
-  - ``signoff extract signoff/amplifier.toml truma_amplifier -j 3 --to build/crossings/amplifier/wiring --out build/crossings/amplifier/wiring/extract_truma_amplifier``
-  - ``signoff sim build/crossings/amplifier/scaled_ss_cold_high_rc.toml ac supply offset startup -j 3 --samples 0 --corner ss_cold_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/amplifier/ss_cold_high_rc``
-  - ``signoff sim build/crossings/amplifier/scaled_ff_hot_low_rc.toml ac supply offset startup -j 3 --samples 0 --corner ff_hot_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/amplifier/ff_hot_low_rc``
-  - ``signoff sim build/crossings/amplifier/scaled_ss_cold_low_rc.toml ac supply offset startup -j 3 --samples 0 --corner ss_cold_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/amplifier/ss_cold_low_rc``
-  - ``signoff sim build/crossings/amplifier/scaled_ff_hot_high_rc.toml ac supply offset startup -j 3 --samples 0 --corner ff_hot_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/amplifier/ff_hot_high_rc``
+  - ``signoff sim build/crossings/amplifier/crossings.toml ac supply offset startup -j 5 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/amplifier/corners``
+  - ``signoff extract signoff/amplifier.toml truma_amplifier -j 5 --to build/crossings/amplifier/wiring --out build/crossings/amplifier/wiring/extract_truma_amplifier``
+  - ``signoff sim build/crossings/amplifier/scaled_ss_cold_high_rc.toml ac supply offset startup -j 5 --samples 0 --corner ss_cold_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/amplifier/ss_cold_high_rc``
+  - ``signoff sim build/crossings/amplifier/scaled_ff_hot_low_rc.toml ac supply offset startup -j 5 --samples 0 --corner ff_hot_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/amplifier/ff_hot_low_rc``
+  - ``signoff sim build/crossings/amplifier/scaled_ss_cold_low_rc.toml ac supply offset startup -j 5 --samples 0 --corner ss_cold_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/amplifier/ss_cold_low_rc``
+  - ``signoff sim build/crossings/amplifier/scaled_ff_hot_high_rc.toml ac supply offset startup -j 5 --samples 0 --corner ff_hot_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/amplifier/ff_hot_high_rc``
 
 .. generated amplifier run end
 
@@ -178,93 +178,93 @@ Worst case of every row
      - ``ac.gain_100k``
      - every crossing
      - at least 0.9, at most 1.1 A/A
-     - 0.95147 A/A
+     - 0.95337 A/A
      - ff_hot_high_rc vdd=1.71 vcm_level=0.95
      - met
    * - ``input_resistance``
      - ``ac.rin_1meg``
      - every crossing
      - at most 1000 Ohm
-     - 980.61 Ohm
+     - 991.49 Ohm
      - ss_cold_high_rc vdd=1.71 vcm_level=0.95
      - met
    * - ``bandwidth``
      - ``ac.f3db``
      - every crossing
      - at least 100 MHz
-     - 95.438 MHz
-     - ss_hot vdd=1.71 vcm_level=0.95
-     - missed at 12 of 81
+     - 100.34 MHz
+     - ff_hot_high_rc vdd=1.71 vcm_level=0.85
+     - met
    * - ``supply_on``
      - ``supply.idd_on``
      - every crossing
      - at most 250 uA
-     - 233.81 uA
+     - 231.34 uA
      - ff_hot_low_rc vdd=1.89 vcm_level=0.95
      - met
    * - ``supply_pd``
      - ``supply.idd_pd``
      - every crossing
      - at most 100 nA
-     - 53.235 nA
+     - 52.97 nA
      - ff_hot_high_rc vdd=1.89 vcm_level=0.95
      - met
    * - ``startup``
      - ``startup.t_settle``
      - every crossing
      - at most 500 ns
-     - 594.29 ns
-     - ss_cold_high_rc vdd=1.71 vcm_level=0.95
-     - missed at 9 of 81
+     - 432.57 ns
+     - ss_cold_low_rc vdd=1.71 vcm_level=0.95
+     - met
    * - ``output_resistance``
      - ``ac.rout``
      - every crossing
      - at least 50 kOhm
-     - 171.78 kOhm
+     - 185.1 kOhm
      - ss_cold_high_rc vdd=1.71 vcm_level=0.95
      - met (stretch)
    * - ``input_resistance_low_supply``
      - ``ac.rin_1meg``
      - vdd 1.71, vcm_level 0.95
      - at most 1000 Ohm
-     - 980.61 Ohm
+     - 991.49 Ohm
      - ss_cold_high_rc vdd=1.71 vcm_level=0.95
      - met
    * - ``offset_corners``
      - ``offset.iout``
      - every crossing
      - at least -2.5, at most 2.5 uA
-     - -1.3345 uA
+     - -1.5284 uA
      - ff_hot_high_rc vdd=1.89 vcm_level=0.85
      - met
    * - ``offset_low_supply``
      - ``offset.iout``
      - vdd 1.71, vcm_level 0.95
      - at least -2.5, at most 2.5 uA
-     - -0.88365 uA
-     - ff_hot_high_rc vdd=1.71 vcm_level=0.95
+     - 1.0217 uA
+     - ss_cold_low_rc vdd=1.71 vcm_level=0.95
      - met
    * - ``offset_high_supply``
      - ``offset.iout``
      - vdd 1.89, vcm_level 0.85
      - at least -2.5, at most 2.5 uA
-     - -1.3345 uA
+     - -1.5284 uA
      - ff_hot_high_rc vdd=1.89 vcm_level=0.85
      - met
    * - ``bandwidth_low_supply``
      - ``ac.f3db``
      - vdd 1.71, vcm_level 0.85 or 0.95
      - at least 100 MHz
-     - 95.438 MHz
-     - ss_hot vdd=1.71 vcm_level=0.95
-     - missed at 7 of 18
+     - 100.34 MHz
+     - ff_hot_high_rc vdd=1.71 vcm_level=0.85
+     - met
    * - ``startup_low_supply``
      - ``startup.t_settle``
      - vdd 1.71, vcm_level 0.85 or 0.95
      - at most 500 ns
-     - 594.29 ns
-     - ss_cold_high_rc vdd=1.71 vcm_level=0.95
-     - missed at 6 of 18
+     - 432.57 ns
+     - ss_cold_low_rc vdd=1.71 vcm_level=0.95
+     - met
 
 .. generated amplifier worst end
 
@@ -286,96 +286,96 @@ Each value is the row's worst over the cases of one corner that lie within the r
      - ``ff_hot_low_rc``
      - ``ff_hot_high_rc``
    * - ``gain``
-     - 1.0069 A/A
-     - 1.0047 A/A
-     - 1.0088 A/A
-     - 0.95363 A/A
-     - 0.95547 A/A
-     - 0.95147 A/A
+     - 1.0023 A/A
+     - 0.99582 A/A
+     - 1.0049 A/A
+     - 0.95644 A/A
+     - 0.95907 A/A
+     - 0.95337 A/A
    * - ``input_resistance``
-     - 950.22 Ohm
-     - 980.61 Ohm
-     - 924.46 Ohm
-     - 787.8 Ohm
-     - 766.6 Ohm
-     - 812.56 Ohm
+     - 961.21 Ohm
+     - 991.49 Ohm
+     - 935.56 Ohm
+     - 794.55 Ohm
+     - 773.26 Ohm
+     - 819.42 Ohm
    * - ``bandwidth``
-     - 101.33 MHz
-     - 98.891 MHz
-     - 103.38 MHz
-     - 99.372 MHz
-     - 101.72 MHz
-     - 96.547 MHz
+     - 118.68 MHz
+     - 116.1 MHz
+     - 122.37 MHz
+     - 103.28 MHz
+     - 107.15 MHz
+     - 100.34 MHz
    * - ``supply_on``
-     - 184.88 uA
-     - 184.32 uA
-     - 185.36 uA
-     - 233.42 uA
-     - 233.81 uA
-     - 232.99 uA
+     - 181.6 uA
+     - 180.93 uA
+     - 182.19 uA
+     - 230.78 uA
+     - 231.34 uA
+     - 230.13 uA
    * - ``supply_pd``
-     - 0.16007 nA
-     - 0.16027 nA
-     - 0.16029 nA
-     - 53.223 nA
-     - 53.213 nA
-     - 53.235 nA
+     - 0.1608 nA
+     - 0.16058 nA
+     - 0.1606 nA
+     - 52.958 nA
+     - 52.948 nA
+     - 52.97 nA
    * - ``startup``
-     - 594.02 ns
-     - 594.29 ns
-     - 592.48 ns
-     - 228.33 ns
-     - 228.13 ns
-     - 224.72 ns
+     - 430.87 ns
+     - 428.93 ns
+     - 432.57 ns
+     - 192.16 ns
+     - 192 ns
+     - 190.37 ns
    * - ``output_resistance``
-     - 178.23 kOhm
-     - 171.78 kOhm
-     - 184.04 kOhm
-     - 349.08 kOhm
-     - 349.62 kOhm
-     - 348.13 kOhm
+     - 188.98 kOhm
+     - 185.1 kOhm
+     - 192.38 kOhm
+     - 236.14 kOhm
+     - 235.25 kOhm
+     - 237.08 kOhm
    * - ``input_resistance_low_supply``
-     - 950.22 Ohm
-     - 980.61 Ohm
-     - 924.46 Ohm
-     - 787.8 Ohm
-     - 766.6 Ohm
-     - 812.56 Ohm
+     - 961.21 Ohm
+     - 991.49 Ohm
+     - 935.56 Ohm
+     - 794.55 Ohm
+     - 773.26 Ohm
+     - 819.42 Ohm
    * - ``offset_corners``
-     - 0.46322 uA
-     - 0.41879 uA
-     - 0.50378 uA
-     - -1.1547 uA
-     - -0.99595 uA
-     - -1.3345 uA
+     - 1.0187 uA
+     - 1.0156 uA
+     - 1.0217 uA
+     - -1.513 uA
+     - -1.4991 uA
+     - -1.5284 uA
    * - ``offset_low_supply``
-     - 0.46322 uA
-     - 0.41879 uA
-     - 0.50378 uA
-     - -0.70873 uA
-     - -0.55381 uA
-     - -0.88365 uA
+     - 1.0187 uA
+     - 1.0156 uA
+     - 1.0217 uA
+     - -0.79202 uA
+     - -0.76623 uA
+     - -0.82082 uA
    * - ``offset_high_supply``
-     - -0.10908 uA
-     - -0.19754 uA
-     - -0.031096 uA
-     - -1.1547 uA
-     - -0.99595 uA
-     - -1.3345 uA
+     - 0.53057 uA
+     - 0.52977 uA
+     - 0.53163 uA
+     - -1.513 uA
+     - -1.4991 uA
+     - -1.5284 uA
    * - ``bandwidth_low_supply``
-     - 101.33 MHz
-     - 98.891 MHz
-     - 103.38 MHz
-     - 99.372 MHz
-     - 101.72 MHz
-     - 96.547 MHz
+     - 118.68 MHz
+     - 116.1 MHz
+     - 122.37 MHz
+     - 103.28 MHz
+     - 107.15 MHz
+     - 100.34 MHz
    * - ``startup_low_supply``
-     - 594.02 ns
-     - 594.29 ns
-     - 592.48 ns
-     - 228.33 ns
-     - 228.13 ns
-     - 224.72 ns
+     - 430.87 ns
+     - 428.93 ns
+     - 432.57 ns
+     - 192.16 ns
+     - 192 ns
+     - 190.37 ns
 
 .. generated amplifier scaled end
 
@@ -384,53 +384,7 @@ Misses
 
 .. generated amplifier misses begin
 
-20 of 81 cases miss at least one row, 20 of them a row that is not a stretch row. Each value is the row's worst at that case.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Rows missed
-   * - ss_cold vdd=1.71 vcm_level=0.85
-     - ``startup`` 518.02 ns, ``startup_low_supply`` 518.02 ns
-   * - ss_cold vdd=1.71 vcm_level=0.9
-     - ``startup`` 536.01 ns
-   * - ss_cold vdd=1.71 vcm_level=0.95
-     - ``startup`` 594.02 ns, ``startup_low_supply`` 594.02 ns
-   * - ff_hot vdd=1.71 vcm_level=0.85
-     - ``bandwidth`` 99.372 MHz, ``bandwidth_low_supply`` 99.372 MHz
-   * - ff_hot vdd=1.71 vcm_level=0.95
-     - ``bandwidth`` 99.935 MHz, ``bandwidth_low_supply`` 99.935 MHz
-   * - ss_hot vdd=1.71 vcm_level=0.85
-     - ``bandwidth`` 99.861 MHz, ``bandwidth_low_supply`` 99.861 MHz
-   * - ss_hot vdd=1.71 vcm_level=0.9
-     - ``bandwidth`` 99.138 MHz
-   * - ss_hot vdd=1.71 vcm_level=0.95
-     - ``bandwidth`` 95.438 MHz, ``bandwidth_low_supply`` 95.438 MHz
-   * - ss_cold_high_rc vdd=1.71 vcm_level=0.85
-     - ``startup`` 516.33 ns, ``startup_low_supply`` 516.33 ns
-   * - ss_cold_high_rc vdd=1.71 vcm_level=0.9
-     - ``startup`` 534.3 ns
-   * - ss_cold_high_rc vdd=1.71 vcm_level=0.95
-     - ``bandwidth`` 98.891 MHz, ``startup`` 594.29 ns, ``bandwidth_low_supply`` 98.891 MHz, ``startup_low_supply`` 594.29 ns
-   * - ss_cold_low_rc vdd=1.71 vcm_level=0.85
-     - ``startup`` 520.48 ns, ``startup_low_supply`` 520.48 ns
-   * - ss_cold_low_rc vdd=1.71 vcm_level=0.9
-     - ``startup`` 536.47 ns
-   * - ss_cold_low_rc vdd=1.71 vcm_level=0.95
-     - ``startup`` 592.48 ns, ``startup_low_supply`` 592.48 ns
-   * - ff_hot_high_rc vdd=1.71 vcm_level=0.85
-     - ``bandwidth`` 96.547 MHz, ``bandwidth_low_supply`` 96.547 MHz
-   * - ff_hot_high_rc vdd=1.71 vcm_level=0.9
-     - ``bandwidth`` 97.547 MHz
-   * - ff_hot_high_rc vdd=1.71 vcm_level=0.95
-     - ``bandwidth`` 97.17 MHz, ``bandwidth_low_supply`` 97.17 MHz
-   * - ff_hot_high_rc vdd=1.8 vcm_level=0.85
-     - ``bandwidth`` 98.026 MHz
-   * - ff_hot_high_rc vdd=1.8 vcm_level=0.9
-     - ``bandwidth`` 99.36 MHz
-   * - ff_hot_high_rc vdd=1.89 vcm_level=0.85
-     - ``bandwidth`` 99.234 MHz
+No case misses a row.
 
 .. generated amplifier misses end
 
@@ -440,6 +394,259 @@ Output while it starts with 5 uA held on ``in``
 The fourth run of the ``startup`` bench holds 5 uA into ``in`` from a PMOS mirror of the bench, which stops at ``vdd`` while the input switch is open in power-down, through the power-down and the release. ``peak_5u`` is the greatest current into ``out`` after the release (uA), and ``t_quiet`` the last time after the release at which that current exceeds 9 uA (ns, 0 when it never does). Neither is a row of the specification; the comparator's blanking is sized from them.
 
 .. generated amplifier reported begin
+
+The greatest: ``peak_5u`` 11.151 at ss_cold_high_rc vdd=1.89 vcm_level=0.95; ``t_quiet`` 199.42 at ss_cold_high_rc vdd=1.71 vcm_level=0.9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ``peak_5u``
+     - ``t_quiet``
+   * - tt vdd=1.71 vcm_level=0.85
+     - 4.8345
+     - 0
+   * - tt vdd=1.71 vcm_level=0.9
+     - 4.9819
+     - 0
+   * - tt vdd=1.71 vcm_level=0.95
+     - 5.1431
+     - 0
+   * - tt vdd=1.8 vcm_level=0.85
+     - 4.7644
+     - 0
+   * - tt vdd=1.8 vcm_level=0.9
+     - 4.8984
+     - 0
+   * - tt vdd=1.8 vcm_level=0.95
+     - 5.0431
+     - 0
+   * - tt vdd=1.89 vcm_level=0.85
+     - 4.7305
+     - 0
+   * - tt vdd=1.89 vcm_level=0.9
+     - 4.8556
+     - 0
+   * - tt vdd=1.89 vcm_level=0.95
+     - 4.9898
+     - 0
+   * - ss_cold vdd=1.71 vcm_level=0.85
+     - 9.5585
+     - 197.34
+   * - ss_cold vdd=1.71 vcm_level=0.9
+     - 9.5522
+     - 199.32
+   * - ss_cold vdd=1.71 vcm_level=0.95
+     - 8.8582
+     - 0
+   * - ss_cold vdd=1.8 vcm_level=0.85
+     - 9.9053
+     - 186.13
+   * - ss_cold vdd=1.8 vcm_level=0.9
+     - 10.408
+     - 188.11
+   * - ss_cold vdd=1.8 vcm_level=0.95
+     - 10.605
+     - 190.1
+   * - ss_cold vdd=1.89 vcm_level=0.85
+     - 9.9604
+     - 173.94
+   * - ss_cold vdd=1.89 vcm_level=0.9
+     - 10.577
+     - 175.91
+   * - ss_cold vdd=1.89 vcm_level=0.95
+     - 11.063
+     - 178
+   * - ff_hot vdd=1.71 vcm_level=0.85
+     - 3.5889
+     - 0
+   * - ff_hot vdd=1.71 vcm_level=0.9
+     - 3.7703
+     - 0
+   * - ff_hot vdd=1.71 vcm_level=0.95
+     - 3.9746
+     - 0
+   * - ff_hot vdd=1.8 vcm_level=0.85
+     - 3.4596
+     - 0
+   * - ff_hot vdd=1.8 vcm_level=0.9
+     - 3.6055
+     - 0
+   * - ff_hot vdd=1.8 vcm_level=0.95
+     - 3.7775
+     - 0
+   * - ff_hot vdd=1.89 vcm_level=0.85
+     - 3.507
+     - 0
+   * - ff_hot vdd=1.89 vcm_level=0.9
+     - 3.5664
+     - 0
+   * - ff_hot vdd=1.89 vcm_level=0.95
+     - 3.6417
+     - 0
+   * - ss_hot vdd=1.71 vcm_level=0.85
+     - 4.6169
+     - 0
+   * - ss_hot vdd=1.71 vcm_level=0.9
+     - 4.7579
+     - 0
+   * - ss_hot vdd=1.71 vcm_level=0.95
+     - 4.9113
+     - 0
+   * - ss_hot vdd=1.8 vcm_level=0.85
+     - 4.5515
+     - 0
+   * - ss_hot vdd=1.8 vcm_level=0.9
+     - 4.6698
+     - 0
+   * - ss_hot vdd=1.8 vcm_level=0.95
+     - 4.8034
+     - 0
+   * - ss_hot vdd=1.89 vcm_level=0.85
+     - 4.502
+     - 0
+   * - ss_hot vdd=1.89 vcm_level=0.9
+     - 4.6108
+     - 0
+   * - ss_hot vdd=1.89 vcm_level=0.95
+     - 4.7291
+     - 0
+   * - ff_cold vdd=1.71 vcm_level=0.85
+     - 5.0578
+     - 0
+   * - ff_cold vdd=1.71 vcm_level=0.9
+     - 5.2209
+     - 0
+   * - ff_cold vdd=1.71 vcm_level=0.95
+     - 5.3945
+     - 0
+   * - ff_cold vdd=1.8 vcm_level=0.85
+     - 4.992
+     - 0
+   * - ff_cold vdd=1.8 vcm_level=0.9
+     - 5.1452
+     - 0
+   * - ff_cold vdd=1.8 vcm_level=0.95
+     - 5.3049
+     - 0
+   * - ff_cold vdd=1.89 vcm_level=0.85
+     - 4.9562
+     - 0
+   * - ff_cold vdd=1.89 vcm_level=0.9
+     - 5.098
+     - 0
+   * - ff_cold vdd=1.89 vcm_level=0.95
+     - 5.2484
+     - 0
+   * - ss_cold_high_rc vdd=1.71 vcm_level=0.85
+     - 9.6309
+     - 197.53
+   * - ss_cold_high_rc vdd=1.71 vcm_level=0.9
+     - 9.609
+     - 199.42
+   * - ss_cold_high_rc vdd=1.71 vcm_level=0.95
+     - 8.8682
+     - 0
+   * - ss_cold_high_rc vdd=1.8 vcm_level=0.85
+     - 10.04
+     - 186.33
+   * - ss_cold_high_rc vdd=1.8 vcm_level=0.9
+     - 10.514
+     - 188.32
+   * - ss_cold_high_rc vdd=1.8 vcm_level=0.95
+     - 10.701
+     - 190.31
+   * - ss_cold_high_rc vdd=1.89 vcm_level=0.85
+     - 10.036
+     - 173.73
+   * - ss_cold_high_rc vdd=1.89 vcm_level=0.9
+     - 10.681
+     - 175.48
+   * - ss_cold_high_rc vdd=1.89 vcm_level=0.95
+     - 11.151
+     - 177.61
+   * - ff_hot_low_rc vdd=1.71 vcm_level=0.85
+     - 3.6241
+     - 0
+   * - ff_hot_low_rc vdd=1.71 vcm_level=0.9
+     - 3.8062
+     - 0
+   * - ff_hot_low_rc vdd=1.71 vcm_level=0.95
+     - 4.01
+     - 0
+   * - ff_hot_low_rc vdd=1.8 vcm_level=0.85
+     - 3.4898
+     - 0
+   * - ff_hot_low_rc vdd=1.8 vcm_level=0.9
+     - 3.6479
+     - 0
+   * - ff_hot_low_rc vdd=1.8 vcm_level=0.95
+     - 3.8179
+     - 0
+   * - ff_hot_low_rc vdd=1.89 vcm_level=0.85
+     - 3.4393
+     - 0
+   * - ff_hot_low_rc vdd=1.89 vcm_level=0.9
+     - 3.5004
+     - 0
+   * - ff_hot_low_rc vdd=1.89 vcm_level=0.95
+     - 3.6524
+     - 0
+   * - ss_cold_low_rc vdd=1.71 vcm_level=0.85
+     - 9.4936
+     - 197.29
+   * - ss_cold_low_rc vdd=1.71 vcm_level=0.9
+     - 9.4812
+     - 199.28
+   * - ss_cold_low_rc vdd=1.71 vcm_level=0.95
+     - 8.8323
+     - 0
+   * - ss_cold_low_rc vdd=1.8 vcm_level=0.85
+     - 9.7896
+     - 186
+   * - ss_cold_low_rc vdd=1.8 vcm_level=0.9
+     - 10.32
+     - 187.97
+   * - ss_cold_low_rc vdd=1.8 vcm_level=0.95
+     - 10.526
+     - 189.95
+   * - ss_cold_low_rc vdd=1.89 vcm_level=0.85
+     - 9.8963
+     - 173.27
+   * - ss_cold_low_rc vdd=1.89 vcm_level=0.9
+     - 10.523
+     - 175.23
+   * - ss_cold_low_rc vdd=1.89 vcm_level=0.95
+     - 10.969
+     - 177.19
+   * - ff_hot_high_rc vdd=1.71 vcm_level=0.85
+     - 3.5513
+     - 0
+   * - ff_hot_high_rc vdd=1.71 vcm_level=0.9
+     - 3.7303
+     - 0
+   * - ff_hot_high_rc vdd=1.71 vcm_level=0.95
+     - 3.9348
+     - 0
+   * - ff_hot_high_rc vdd=1.8 vcm_level=0.85
+     - 3.5419
+     - 0
+   * - ff_hot_high_rc vdd=1.8 vcm_level=0.9
+     - 3.6251
+     - 0
+   * - ff_hot_high_rc vdd=1.8 vcm_level=0.95
+     - 3.7387
+     - 0
+   * - ff_hot_high_rc vdd=1.89 vcm_level=0.85
+     - 3.5972
+     - 0
+   * - ff_hot_high_rc vdd=1.89 vcm_level=0.9
+     - 3.6545
+     - 0
+   * - ff_hot_high_rc vdd=1.89 vcm_level=0.95
+     - 3.7272
+     - 0
+
 .. generated amplifier reported end
 
 Rows not run at the crossings

@@ -7,7 +7,7 @@ Every finding R1 to R9 led to a change of the plan, and no limit of the specific
 
 Rows R12 to R19 come from a third round, after the amplifier was signed off. Runs of the extracted block at the crossings, its output current at every corner and a reading of the open-item list gave R12 to R15. Readers who had no part in the plan then worked the interfaces between the amplifier, the comparator and the receiver by hand, found that the budget of R15 did not close, and added R16 to R19. Again no limit was changed. Rows R12, R14, R16, R17, R18 and R19 are met, and R13 and R15 wait for the comparator and the receiver bench.
 
-Rows R20, R21 and R23 come from a fourth round, in which the signed-off amplifier was run at limits that no row judged yet. The locked rows ``startup_low_supply`` and ``bandwidth_low_supply`` came of R20 and R21, which stay open until the amplifier is resized; R23 is met. The other findings of that round belong to the resizing, the comparator and the receiver and are not in this table yet. The sign-off figures in the last column are those of the KLU sign-off run of 2026-12-25 on the sizes and layout of commit ``5dc0973``, unless a row names another run.
+Rows R20 to R30 come from a fourth round, in which the signed-off amplifier was run at limits that no row judged yet, and the interfaces and budgets of the changed plan were then worked by hand. The locked rows ``startup_low_supply`` and ``bandwidth_low_supply`` came of R20 and R21, and the amplifier was resized for them. R20, R21, R23, R24, R26, R27 and R28 are met on the amplifier; R22, R25, R29 and R30 wait for the comparator and the receiver bench. The sign-off figures of R20 to R30 are those of the KLU sign-off run of 2026-12-26 on the sizes and layout of commit ``caf130c``, and the crossings those of ``make crossings BLOCK=amplifier`` on that commit, unless a row names another run.
 
 Rows C2, C3 and R11 are open, and each is carried into the part that will bring it and listed in ``signoff/pending``. Rows C1 and R10 are met on the amplifier, on its schematic and after extraction. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI. The amplifier exists with its schematic, layout and benches, and is judged after extraction; the comparator and the receiver bench are not built yet.
 
@@ -134,18 +134,58 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
    * - R20
      - The ``startup`` bench at ss, -40 C and 1.71 V gave 518 ns with ``vcm`` at 0.85 V and 594 ns at 0.95 V, both in the run that steps -20 uA on at the release, while the three locked corners at 1.8 V give at most 472 ns and the crossings did not run the bench.
      - high
-     - The locked row ``startup_low_supply`` (at most 500 ns at 1.71 V with ``vcm`` at 0.85 and 0.95 V), the ``startup`` bench in the crossings, and a sizing aim of 375 ns at ss and -40 C.
-     - Open. ``spec:startup_low_supply`` of the KLU sign-off run of 2026-12-25 gives 594.0 ns at ss_cold with 0.95 V on ``vcm`` and 518.0 ns with 0.85 V, and ``make crossings BLOCK=amplifier`` on commit ``5dc0973`` misses the start-up at 9 of 81 cases, all at ss, -40 C and 1.71 V, at most 594.3 ns (the Blocks at their crossings document, Amplifier). Listed in ``signoff/pending`` as ``amplifier:spec:startup_low_supply`` until the amplifier is resized.
+     - The locked row ``startup_low_supply`` (at most 500 ns at 1.71 V with ``vcm`` at 0.85 and 0.95 V), the ``startup`` bench in the crossings, and a sizing aim of 375 ns at ss and -40 C. ``make sizing`` shortens M7, M8 and M6C to l = 0.5 um and gives MCP and MCN 4 fingers (the Amplifier sizing document, Bandwidth and start-up).
+     - Met. ``spec:startup`` gives at most 341.84 ns, at ss_cold, and ``spec:startup_low_supply`` 430.87 ns at ss_cold with 0.95 V on ``vcm`` and 384.94 ns with 0.85 V. The crossings meet both rows at all 81 cases, at most 432.57 ns at ss_cold with low wiring R, 1.71 V and 0.95 V (the Blocks at their crossings document, Amplifier).
    * - R21
      - The crossings gave 99.8 MHz at ff, 85 C, 1.71 V and 0.85 V on ``vcm``, and 95.8 MHz at ss, 85 C, 1.71 V and 0.95 V, while the locked corners keep 102.7 MHz.
      - high
-     - The locked row ``bandwidth_low_supply`` (at least 100 MHz at 1.71 V with ``vcm`` at 0.85 and 0.95 V), and a sizing aim of 110 MHz at the three corners after extraction.
-     - Open. ``spec:bandwidth_low_supply`` of the KLU sign-off run of 2026-12-25 gives 99.55 MHz at ff_hot with 0.85 V on ``vcm``, and ``make crossings BLOCK=amplifier`` on commit ``5dc0973`` misses the bandwidth at 12 of 81 cases, least 95.44 MHz at ss_hot with 1.71 V and 0.95 V. Listed in ``signoff/pending`` as ``amplifier:spec:bandwidth_low_supply`` until the amplifier is resized.
+     - The locked row ``bandwidth_low_supply`` (at least 100 MHz at 1.71 V with ``vcm`` at 0.85 and 0.95 V), and a sizing aim of 110 MHz at the three corners after extraction, taken as 138.5 MHz on the schematic.
+     - Met, with the aim missed. ``spec:bandwidth`` gives at least 107.72 MHz, at ff_hot, and ``spec:bandwidth_low_supply`` 104.15 MHz at ff_hot with 0.85 V on ``vcm``. The crossings meet both rows at all 81 cases, least 100.34 MHz at ff_hot with high wiring R, 1.71 V and 0.85 V. Extraction took 24 % of the kept attempt's 141.74 MHz at ff_hot on the schematic (run ``speed03_ff_hot``), against the 20.6 % that set the aim, so 110 MHz is not reached. Of that loss about 10 % is wire resistance: the sign-off's ``ac`` deck at ff_hot, run again with every wire resistor of the extracted netlist times 0.01, gave 118.66 MHz, and with only those of H 112.98 MHz, of ``vdd`` 110.20, of X 109.72 and of ``vss`` 109.67 MHz. H reaches the sources of M5 and M6 along a 0.32 um met1 rail 130 um long.
+   * - R22
+     - With +5 uA held into ``in`` from the release, the extracted block at ss, -40 C, 1.71 V and 0.85 V on ``vcm`` gave 18.5 uA into ``out``, above 10 uA from 180 to 289 ns after the release, and on the schematic at ss, -40 C and 1.8 V the peak was 29.6 uA with no input. A +5 uA input that must not wake would wake the receiver at every release.
+     - high
+     - The ``startup`` bench prints ``peak_5u`` and ``t_quiet``; the comparator's blanking lasts at least 650 ns and 1.3 times ``t_quiet`` at every corner and crossing and at most 2 us; the locked receiver row ``false_wake_small_input`` counts wakes with +5 uA held on while ``pd`` cycles.
+     - Open: the comparator and the receiver bench are not built (``comparator:*`` and ``receiver:*`` in ``signoff/pending``). The resized amplifier gives ``peak_5u`` 10.41 uA and ``t_quiet`` 188.1 ns at ss_cold in the sign-off, under 5.2 uA and 0 ns at tt and ff_hot, and in the crossings at most 11.15 uA (ss_cold with high wiring R, 1.89 V, 0.95 V) and at most 199.42 ns (ss_cold with high wiring R, 1.71 V, 0.9 V), so the output still passes 10 uA at ss and -40 C and 650 ns governs the blanking.
    * - R23
      - The extracted amplifier holds about 23,000 wire resistors (23,135 in the sign-off's extraction), and its 3 us start-up transient took about 148 s with ngspice's default solver, so the receiver's transients would not fit in CI.
      - high
      - Every configuration that simulates sets ``options = "klu"`` under ``[spice]``: ``signoff/amplifier.toml``, ``signoff/primitives.toml`` and the configurations that ``make crossings`` writes.
      - The ``startup`` deck of the sign-off at ss_cold, its three 3 us transients run alone on one core outside ``signoff``, took 436 s with the default solver and 67 s with KLU, and both gave ``t_settle`` of 379.499, 412.452 and 474.126 ns. The amplifier's sign-off of the same design spent 2010 s on its rows on three cores with the default solver and 726 s on two cores with KLU; every figure agreed within 0.16 % but ``idd_pd`` at ss_cold with ``in`` at 0 V, a current of about 0.1 nA (0.111 against 0.091 nA). On one extracted netlist the two solvers give the same ``f3db`` to six digits; the 0.16 % comes from two extractions of the same layout.
+   * - R24
+     - With ``iref`` at 8 uA the bandwidth was 92.1 MHz at ff and 85 C and 92.8 MHz at ss, -40 C, 1.71 V and 0.95 V, and ``input_resistance_low_supply`` 1023 Ohm. With 12 uA ``supply_on`` was 267 uA at ff and 85 C.
+     - medium
+     - None as a row, since the specification fixes ``iref`` at 10 uA. Every bench takes ``iref`` from ``.param iref_level=10u``, and ``make reference`` runs the binding rows of the ``ac``, ``supply``, ``offset`` and ``startup`` benches with 8 to 12 uA at the three corners, each row at its own supply and ``vcm``.
+     - ``make reference`` on commit ``caf130c`` (the Amplifier sizing document, Reference current): every binding row holds from 10 to 11 uA. At 9 uA ``bandwidth_low_supply`` falls to 99.558 MHz at ff_hot with 1.71 V and 0.85 V; at 8 uA ``bandwidth`` gives 97.53 MHz at ff_hot and ``input_resistance_low_supply`` 1034.8 Ohm at ss_cold; at 12 uA ``supply_on`` gives 263.31 uA at ff_hot. The range is not in a datasheet yet, which is not built (``truma:view:datasheet``).
+   * - R25
+     - H, G5 and ``pcascode`` float as one node in power-down and sat at 0.77 V after a cycle against 1.74 V in operation. A release after 2 us of power-down gave a spike of -97 uA at ss and -40 C and -243 uA at ff and 85 C for about 2 ns, and entering power-down +17 to +40 uA for about 5 ns.
+     - low
+     - None in the amplifier: the spikes run into the comparator's input while ``wake`` is held low by ``pd`` and by the blanking.
+     - Open: ``spec:false_wake`` and ``spec:false_wake_small_input`` of the receiver, which is not built (``receiver:*``).
+   * - R26
+     - With ``pd`` high nothing holds ``in``, about 0.1 pF, and an ideal 5 uA source held on through power-down charges it past 1.8 V in about 35 ns and on toward the junction breakdown of the models; each release would then dump 0.3 to 1.1 pC into X.
+     - high
+     - The fourth ``startup`` run feeds ``in`` from a bench PMOS mirror (two ``pfet_01v8`` of w = 2 um, l = 2 um) that stops at ``vdd``, held through power-down and the release; the receiver bench will do the same.
+     - Met on the amplifier's bench: the fourth run of ``designs/amplifier/benches/startup.sp`` prints ``iin_5u``, the held current as its mean over the last 200 ns, 4.960 to 4.973 uA at the nine cases of the sign-off. ``tests/test_hold_comparison.py`` reads ``t_quiet`` of one waveform (8 uA held, ss_cold, 1.71 V, 0.85 V, schematic) with ``measure.py`` and with ngspice's ``meas``: 175.0 ns against 176.4 ns, within the 2 ns step. The receiver bench is not built.
+   * - R27
+     - The current of MT7, which alone pulls ``pcascode`` down by about 1.45 V on release, is 3.09 uA at ss, -40 C and 1.8 V and 2.39 uA at 1.71 V with 0.95 V on ``vcm``, and the start-up went from 472 to 594 ns; an aim of 400 ns at the corners gives about 503 ns at the row's case.
+     - high
+     - An aim of 375 ns at ss and -40 C after extraction, 342 ns on the schematic, reached by fewer fingers on MCP and MCN rather than by a release pull-down.
+     - Met. The kept attempt gives 311 ns at ss_cold on the schematic (run ``speed03_startup_ss_cold``); after extraction ``spec:startup`` gives 341.84 ns and ``spec:startup_low_supply`` 430.87 ns, 1.26 times as long.
+   * - R28
+     - At 1.71 V with 0.95 V on ``vcm``, VSD9 and VGS2 share 0.76 V; M9 keeps -47 mV at ss and 85 C, and no width of M9 gives it 50 mV.
+     - medium
+     - The 50 mV rule holds at the three corners. At 1.71 V the sizing report gives the margins and branch currents with 0.85 and 0.95 V on ``vcm``, and the locked rows at 1.71 V judge the case.
+     - Met. The sizing's margins hold 50 mV at the three corners (least 64 mV, the Amplifier sizing document, Results). At 1.71 V the report gives M9 at -43 mV at ss_cold with 0.95 V (run ``final_ss_cold_1v71_0v95``), -28 mV at tt and -7 mV at ff_hot, M1 at 13 mV at ss_cold with 0.95 V and M11 at 45 mV at ss_cold with 0.85 V; every other device keeps 50 mV. The four rows at 1.71 V are met after extraction: ``input_resistance_low_supply`` 961.21 Ohm, ``offset_low_supply`` 1.02 uA, ``bandwidth_low_supply`` 104.15 MHz and ``startup_low_supply`` 430.87 ns, so ``truma:miss:core_margin_low_supply`` is dropped.
+   * - R29
+     - The receiver's runs add up to about 71 us of transient a corner, about 10 minutes a corner at the KLU rate of 8.7 s a simulated us on the extracted amplifier, beside about 12 minutes of amplifier rows.
+     - medium
+     - ``signoff/receiver.toml`` extracts wire capacitance only, the receiver's runs are split into several benches, and one corner is timed before the split is fixed.
+     - Open: the receiver is not built (``receiver:*``). The amplifier's own rows, with the start-up at 1.71 V, took 221 s of ``spec`` on six jobs in the sign-off.
+   * - R30
+     - A blanking of 1.5 us meets a ceiling of 2 us, yet ``wake_high`` and ``wake_low`` step their input on 0.5 us inside it.
+     - low
+     - The blanking ends by 0.9 us at the three corners and by 2 us at the crossings, and ``wake_high`` runs to at least 2.2 us after the release.
+     - Open: the comparator is not built (``comparator:*``).
 
 Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 0d685b7 took 19 minutes 42 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier with its rows at the low and high supply. The amplifier's own sign-off spent 892 s on its benches after extraction and 44 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 
