@@ -69,7 +69,7 @@ A cell name follows from every field that differs from its default. A mirror wit
 | `h`, `g5`, `g7` | probe | the header output and the gates of the output mirrors, for the `startup` bench |
 | `pcascode`, `ncascode` | probe | the gates of the output cascodes, for the `startup` bench |
 
-The output mirrors carry a cascode on M6 and on M8. Each cascode gate is set by a replica diode of the cascode that stands on the diode node of its mirror (G5 or G7), so M6 runs at the drain voltage of M5 and M8 at that of M7 at every corner, supply and `vcm`. Taps of M7 and M5 feed the two replicas, and a MOS capacitor of about 1 pF holds each cascode gate at high frequency. A user leaves the probe pins open.
+The output mirrors carry a cascode on M6 and on M8. Each cascode gate is set by a replica diode of the cascode that stands on the diode node of its mirror (G5 or G7), so M6 runs at the drain voltage of M5 and M8 at that of M7 at every corner, supply and `vcm`. Taps of M7 and M5 feed the two replicas, and a MOS capacitor holds each cascode gate at high frequency (MCP and MCN, four fingers of 20 um2, about 0.7 pF, a number that the sizing sets). A user leaves the probe pins open.
 
 In power-down the header cuts H from `vdd`, transmission gates tie G5 and `pcascode` to H, and switches tie G7, `ncascode` and the reference gate to `vss`, G1, G3 and X to `vcm`, and the PMOS reference gate to `vdd`. The input switch opens, so `in` may sit anywhere from 0 to 1.8 V, and a foot switch opens the drain of M3, which would otherwise leak from X into G7 at ff and 85 C. While `pd` is low, the start-up injector feeds `iref` from `vdd` as long as the PMOS reference gate lies above `iref`, which it does only before M10 conducts.
 
@@ -95,6 +95,28 @@ The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes
 | `ss_cold_low_rc`, `ff_hot_high_rc` | ss, ff | -40, 85 | R and C against the process |
 
 A corner's `res` and `cap` select only the kit's resistor and capacitor models, and the extracted wire R and C are the same at every corner. The last four cases therefore run on copies of Magic's extraction whose wire resistors are scaled by the kit's OpenRCX min or max sheet resistance over nom (li1 sets both factors, 0.72 and 1.33). The kit's rules give one capacitance at min, nom and max, so the wire capacitance stays as extracted.
+
+### Symbol
+
+`designs/amplifier/xschem/truma_amplifier.sym` places the amplifier in an xschem schematic: supplies top and bottom, inputs left, `out` right and the probe pins in a group below it. Its netlist line is `x1 vdd vss iref vcm pd in out h g5 g7 pcascode ncascode truma_amplifier`, the port order of the SPICE view. To place it, add the folder to the library path in your `xschemrc`, insert the symbol, and include the netlist in a code block:
+
+```
+append XSCHEM_LIBRARY_PATH :/path/to/truma/designs/amplifier/xschem
+```
+
+```
+.include /path/to/truma/build/spice/truma_amplifier.spice
+```
+
+`designs/amplifier/xschem/tb_ac.sch` is the `ac` bench drawn in xschem from its own sources, meter and resistor, with the kit's corner block at tt and the `ac` deck's control block. It includes the netlist from `build/spice`, so run `make` first, then netlist and run it:
+
+```
+cd designs/amplifier/xschem
+xschem -n -s -q -x -r --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc -o /tmp/tb --netlist_filename tb_ac.spice tb_ac.sch
+cd /tmp/tb && ngspice -b tb_ac.spice
+```
+
+`designs/amplifier/xschem/views.py` types out the symbol and the testbench from the description's ports and the `ac` deck; change it, not its output. `tests/test_xschem.py` netlists the testbench with xschem and holds its gain, input resistance and bandwidth at tt within 1 % of the `ac` bench's on the same schematic netlist.
 
 ## Amplifier sizing
 
