@@ -4,7 +4,7 @@ VENV := .venv
 RUN := PYTHONPATH=src $(VENV)/bin/python
 RINGS ?= build/gds/*.gds
 
-.PHONY: all cells check test rings trim sizing reference removal crossings signoff clean
+.PHONY: all cells check test rings trim sizing reference removal crossings signoff datasheet clean
 
 all: cells
 
@@ -60,6 +60,12 @@ crossings: cells
 
 signoff: cells
 	signoff run signoff/primitives.toml
+
+# after signoff run signoff/amplifier.toml on a committed design: doc/datasheet.rst and its plots from that run, with
+# the output bench, which no row reads, run here for its plot
+datasheet: cells
+	signoff sim signoff/amplifier.toml output --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet
+	$(RUN) -m truma.datasheet
 
 check: cells
 	signoff lock

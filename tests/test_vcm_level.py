@@ -33,7 +33,9 @@ def test_every_vcm_source_and_load_rail_follow_the_parameter(deck):
     assert "vcm" in driven, f"{deck.name} drives no vcm"
     assert re.search(r"^\.param vcm_level=0\.9$", text, re.MULTILINE), f"{deck.name} has no vcm_level default of 0.9 V"
     assert driven["vcm"] == "{vcm_level}"
-    assert driven["rail"] == "{vcm_level}"
+    # the output bench holds out itself where the others return RL to a rail
+    held = "rail" if "rail" in driven else "out"
+    assert driven.get(held) == "{vcm_level}", f"{deck.name} holds neither a rail nor out at vcm_level"
 
 
 @pytest.mark.parametrize("deck", benches, ids=lambda path: path.stem)

@@ -15,6 +15,14 @@ directions = {
     "vdd": "supply", "vss": "supply", "iref": "input", "vcm": "input", "pd": "input", "in": "input", "out": "output",
     "h": "probe", "g5": "probe", "g7": "probe", "pcascode": "probe", "ncascode": "probe",
 }
+functions = {
+    "vdd": "1.8 V supply", "vss": "ground and substrate", "iref": "reference current, 10 uA into the pin",
+    "vcm": "0.9 V reference for Y, carries only the bias mismatch current", "pd": "power-down, active high",
+    "in": "signal current into the pin, through the input switch to X", "out": "signal current into the pin",
+    "h": "header output; left open", "g5": "gate of the PMOS output mirror; left open",
+    "g7": "gate of the NMOS output mirror; left open", "pcascode": "gate of the PMOS output cascode; left open",
+    "ncascode": "gate of the NMOS output cascode; left open",
+}
 # the sizing still runs the uncascoded mirrors of its first design as attempts
 plain_ports = ports[:10]
 sizes_path = Path(__file__).with_name("sizes.toml")

@@ -15,6 +15,8 @@ Vrail rail 0 {vcm_level}
 Xdut vdd vss iref vcm pd in out h g5 g7 pcascode ncascode truma_amplifier
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 ac dec 40 1k 10G
 let gain_real = real(i(vsense))
 let gain_size = mag(i(vsense))
@@ -28,6 +30,7 @@ let f3db = f3db_hz / 1e6
 echo "gain_100k = $&gain_100k"
 echo "rin_1meg = $&rin_1meg"
 echo "f3db = $&f3db"
+wrdata ac_response.txt gain_size input_size
 
 * output resistance: 1 V at the sense source, no input; the loop holds RL and the output in series
 alter @iin[acmag] = 0

@@ -382,19 +382,24 @@ def judged_rows(rows, study):
 
 # the values that signoff sim writes
 
-def read_values(path, rows, study):
-    """The values of the judged rows, {row name: {case: [values in the order printed]}}."""
-    text = read_text(path)
-    records = list(csv.reader(io.StringIO(text)))
+def value_records(path):
+    """The lines of signoff's values.csv as (where, row, key, value, unit, netlist), the header and the field
+    count checked."""
+    records = list(csv.reader(io.StringIO(read_text(path))))
     if not records or records[0] != VALUES_HEADER:
         raise CrossingsError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
-    by_name = {row.name: row for row in rows}
-    values = {row.name: {} for row in rows}
     for number, record in enumerate(records[1:], start=2):
         where = f"{path}: line {number}"
         if len(record) != len(VALUES_HEADER):
             raise CrossingsError(f"{where}: {len(record)} fields, not {len(VALUES_HEADER)}")
-        name, key, value, unit, netlist = record
+        yield (where, *record)
+
+
+def read_values(path, rows, study):
+    """The values of the judged rows, {row name: {case: [values in the order printed]}}."""
+    by_name = {row.name: row for row in rows}
+    values = {row.name: {} for row in rows}
+    for where, name, key, value, unit, netlist in value_records(path):
         if name not in by_name:
             raise CrossingsError(f"{where}: row {name!r} is not judged at the crossings")
         row = by_name[name]

@@ -1,13 +1,12 @@
 import argparse
-import csv
 import hashlib
-import io
 import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from truma.crossings.study import CrossingsError, parse_number, read_rows, read_text
+from truma.crossings.study import VALUES_HEADER as HEADER
+from truma.crossings.study import CrossingsError, parse_number, read_rows, read_text, value_records
 from truma.crossings.tree import clean_commit
 
 CONFIGURATION = Path("signoff/amplifier.toml")
@@ -21,7 +20,6 @@ LEVELS = (8e-6, 9e-6, 10e-6, 11e-6, 12e-6)
 NOMINAL = 10e-6
 BEGIN = ".. generated reference begin"
 END = ".. generated reference end"
-HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
 def digest(path):
@@ -56,17 +54,10 @@ def parse_where(text, where):
 
 def read_values(path, rows):
     """{level: {row: [(where, value)]}} of the judged rows; every row needs a value at every level and corner."""
-    records = list(csv.reader(io.StringIO(read_text(path))))
-    if not records or records[0] != HEADER:
-        raise CrossingsError(f"{path}: the header is not {','.join(HEADER)}")
     by_name = {row.name: row for row in rows}
     found = {level: {row.name: [] for row in rows} for level in LEVELS}
     seen = set()
-    for number, record in enumerate(records[1:], start=2):
-        where = f"{path}: line {number}"
-        if len(record) != len(HEADER):
-            raise CrossingsError(f"{where}: {len(record)} fields, not {len(HEADER)}")
-        name, key, value, unit, netlist = record
+    for where, name, key, value, unit, netlist in value_records(path):
         if name not in by_name:
             continue
         if unit != by_name[name].unit or netlist != "layout":

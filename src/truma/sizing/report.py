@@ -1,5 +1,6 @@
 import math
 
+from truma.plot import nice
 from truma.sizing import bench, choices, method
 
 REFERENCE_BEGIN = ".. generated reference begin"
@@ -60,14 +61,6 @@ def curves_svg(curves):
             parts.append(f'<text x="{left + 6:.1f}" y="{top + 30 + 14 * row}" fill="{colours[device]}">{device}</text>')
     parts.append("</svg>")
     return "\n".join(parts) + "\n"
-
-
-def nice(value):
-    """The next of 1, 2 and 5 times a power of ten at or above value."""
-    if value <= 0:
-        raise ValueError(f"no scale for {value!r}")
-    power = 10 ** math.floor(math.log10(value))
-    return next(step * power for step in (1, 2, 5, 10) if step * power >= value * (1 - 1e-12))
 
 
 def eq6(devices, gain, resistance):
