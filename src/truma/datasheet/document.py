@@ -36,7 +36,10 @@ def judged(rows, values, table, corners):
                 spread = (bounds[0], (bounds[0] + bounds[-1]) / 2, bounds[-1])
             else:
                 spread = over_samples(row, items)
-            result.append((row, None, spread, status))
+            places = sorted({case.corner for case, _ in items})
+            if len(places) != 1:
+                raise DatasheetError(f"row {row.name}: samples at {', '.join(places)}, not at one corner")
+            result.append((row, None, (places[0], spread), status))
         else:
             result.append((row, per_corner(row, items, corners), None, status))
     return result
@@ -55,10 +58,10 @@ def tables(judged_rows, corners, stretch):
         lines += list_table(["Row", "Conditions", "Limit"] + corners + ["Status"], body)
     if sample_rows:
         body = []
-        for row, _, spread, status in sample_rows:
-            body.append([f"``{row.name}``: {row.about}", f"{row.limit_words()} {row.unit}"]
+        for row, _, (corner, spread), status in sample_rows:
+            body.append([f"``{row.name}``: {row.about}", f"{row.samples} samples at {corner}", f"{row.limit_words()} {row.unit}"]
                         + [cell(value) for value in spread] + [status])
-        lines += list_table(["Row", "Limit", "Least", "Mean", "Greatest", "Status"], body)
+        lines += list_table(["Row", "Conditions", "Limit", "Least", "Mean", "Greatest", "Status"], body)
     return lines
 
 

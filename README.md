@@ -56,7 +56,7 @@ A cell name follows from every field that differs from its default. A mirror wit
 
 ## Amplifier
 
-`truma_amplifier` is the class-AB current amplifier of the reference paper with power-down and start-up. `make` writes its schematic netlist, `build/spice/truma_amplifier.spice`, from the description, and `designs/amplifier/layout.py` draws its GDS and LEF (`build/gds`, `build/lef`) from the same description. The LEF is also committed as `lef/truma_amplifier.lef`, which `signoff` holds equal to the build.
+`truma_amplifier` is the class-AB current amplifier of the reference paper with power-down and start-up. Its datasheet is [doc/datasheet.rst](doc/datasheet.rst). `make` writes its schematic netlist, `build/spice/truma_amplifier.spice`, from the description, and `designs/amplifier/layout.py` draws its GDS and LEF (`build/gds`, `build/lef`) from the same description. The LEF is also committed as `lef/truma_amplifier.lef`, which `signoff` holds equal to the build.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -75,11 +75,12 @@ In power-down the header cuts H from `vdd`, transmission gates tie G5 and `pcasc
 
 | Bench | Figures |
 |---|---|
-| `ac` | `gain_100k`, the real part of the current into `out` over the current into `in`; `rin_1meg`; `f3db` (MHz); `rout` (kOhm) |
+| `ac` | `gain_100k`, the real part of the current into `out` over the current into `in`; `rin_1meg`; `f3db` (MHz); `rout` (kOhm); the gain and input impedance against frequency are written for the datasheet |
 | `supply` | `idd_on` (uA) and `idd_pd` (nA) with `in` held at 0, 0.9 and 1.8 V, each the sum of the `vdd`, `vcm` and `in` currents, which are printed apart |
 | `startup` | `t_settle` (ns) three times: VSG6 and VGS8 within 0.02/(gm/ID) and both cascode gates within the sizing's `cascode_band` with no input, and the output current within 2 % with +20 and -20 uA stepped on at the release; then, with 5 uA held into `in` through power-down from a bench PMOS mirror that stops at `vdd`, `peak_5u` (uA), the greatest output current after the release, `t_quiet` (ns), the last time after the release with more than 9 uA into `out` (0 when never), and `iin_5u` (uA), the held current, a mean over the last 200 ns |
 | `thd` | `thd` (%) at 10 kHz and 20 uA peak, over five periods after one |
 | `offset` | `iout` (uA) with no input |
+| `output` | `iout_idle` and `iout_20u` (uA), the current into `out` held at `vcm_level` with no input and with 20 uA into `in`, and sweeps of `out` from 0 to 1.8 V for the datasheet; no row reads it |
 
 The layout stacks the groups' primitives, each in its own guard ring, right-aligned on a routing channel: the output branch at the top, then the upper bias and M1 and M2 in their isolated well, the input switch and the X clamp, M3 and M4 with the foot switch, the lower mirror, and the reference and power-down logic at the bottom. Every pin of a primitive runs in met2 to a met3 trunk of its net in the channel, and each port's trunk rises to a labelled met3 pin at the top edge. The supplies are routed as the other nets are, in met3 trunks to the rings and rails of each primitive.
 
@@ -95,6 +96,15 @@ The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes
 | `ss_cold_low_rc`, `ff_hot_high_rc` | ss, ff | -40, 85 | R and C against the process |
 
 A corner's `res` and `cap` select only the kit's resistor and capacitor models, and the extracted wire R and C are the same at every corner. The last four cases therefore run on copies of Magic's extraction whose wire resistors are scaled by the kit's OpenRCX min or max sheet resistance over nom (li1 sets both factors, 0.72 and 1.33). The kit's rules give one capacitance at min, nom and max, so the wire capacitance stays as extracted.
+
+### Datasheet
+
+`make datasheet` writes `doc/datasheet.rst` and its plots in `doc/datasheet/` from the last `signoff run signoff/amplifier.toml`: `spec/values.csv`, `spec/table.md` and `report.json` under `build/signoff/amplifier`. It runs the `output` bench itself (`signoff sim`, the three corners), since no row reads that bench and `signoff run` leaves it out. It refuses a run whose hashed inputs differ from the files of the tree and design sources with uncommitted changes, and it names the last commit that changed them. Run it after a sign-off of a committed design:
+
+```
+signoff run signoff/amplifier.toml
+make datasheet
+```
 
 ### Symbol
 
