@@ -174,7 +174,7 @@ def plot_run(tmp_path):
     for corner in corners:
         write_columns(spec / "ac" / corner / "ac_response.txt", ("frequency", "gain_size", "input_size"),
                       [(1e3, 1.0, 600), (1e8, 0.7, 900)])
-        write_columns(spec / "startup" / corner / "startup_up.txt", ("time", "iout"), [(0, 0), (3e-6, 20e-6)])
+        write_columns(spec / "startup" / corner / "startup_up.txt", ("time", "iout"), [(0, 0), (5e-7, 10e-6), (3e-6, 20e-6)])
         for name in ("idle", "20u"):
             write_columns(spec / "output" / corner / f"output_{name}.txt", ("v-sweep", "iout"), [(0, -5e-6), (1.8, 1e-6)])
     return tmp_path
@@ -243,3 +243,17 @@ def test_output_bench_against_the_offset_and_ac_benches_at_tt():
     voltage, current = sheet.read_columns(spec / "output" / "tt" / "output_idle.txt", ("v-sweep", "iout"))
     index = min(range(len(voltage)), key=lambda number: abs(voltage[number] - 0.9))
     assert voltage[index] == pytest.approx(0.9) and current[index] * 1e6 == pytest.approx(printed["iout_idle"], abs=1e-3)
+
+
+def test_values_beyond_the_span_are_drawn_at_its_edge():
+    svg = plot.chart([{"title": "t", "x_label": "x", "series": [("a", [0, 1, 2, 3], [-500, 5, 10, 500])],
+                       "x_span": (0.5, 3), "y_span": (0, 20)}], width=200, height=100)
+    points = svg.split('points="')[1].split('"')[0].split()
+    assert len(points) == 3
+    # y = 500 lies at the top edge, 22 px from the top
+    assert points[-1].endswith(",22.0")
+
+
+def test_span_without_points_fails():
+    with pytest.raises(ValueError, match="fewer than two"):
+        plot.chart([{"title": "t", "x_label": "x", "series": [("a", [0, 1], [0, 1])], "x_span": (5, 6)}])

@@ -15,6 +15,13 @@ DESCRIPTION = (
     "laid out whole from the TRUMA primitives.")
 
 
+# plot windows: the settling after the release at 100 ns, and the flat part of the output characteristic; the
+# release spike (to -259 uA for about 2 ns at ff_hot) and the currents near the rails are drawn at the axis' edge
+STARTUP_TIME = (0.0, 1000.0)
+STARTUP_CURRENT = (-80.0, 40.0)
+OUTPUT_CURRENT = (-40.0, 60.0)
+
+
 def cell(value):
     return "" if value is None else significant(value)
 
@@ -102,10 +109,12 @@ def document(root, design, configuration, run, commit, date):
     lines += ["Plots", "-----", "",
               "Gain and input impedance against frequency at the three corners (the ``ac`` bench):", "",
               ".. image:: datasheet/ac.svg", "",
-              "The output current after the release with +20 uA stepped on at the release, at the three corners (the "
-              "``startup`` bench):", "", ".. image:: datasheet/startup.svg", "",
+              "The output current after the release at 100 ns with +20 uA stepped on at the release, at the three "
+              f"corners (the ``startup`` bench), over the first {STARTUP_TIME[1]:g} ns; currents beyond "
+              f"{STARTUP_CURRENT[0]:g} and {STARTUP_CURRENT[1]:g} uA are drawn at the edge:", "", ".. image:: datasheet/startup.svg", "",
               "The current into ``out`` against the voltage held on it, with no input and with 20 uA into ``in``, at "
-              "the three corners (the ``output`` bench, which no row reads):", "", ".. image:: datasheet/output.svg", ""]
+              "the three corners (the ``output`` bench, which no row reads); currents beyond "
+              f"{OUTPUT_CURRENT[0]:g} and {OUTPUT_CURRENT[1]:g} uA are drawn at the edge:", "", ".. image:: datasheet/output.svg", ""]
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
@@ -129,9 +138,10 @@ def plots(run, corners, output_run=None):
         "ac.svg": plot.chart([{"title": "gain (A/A)", "x_label": "frequency (Hz)", "series": gain, "log_x": True},
                               {"title": "input impedance (Ohm)", "x_label": "frequency (Hz)", "series": impedance,
                                "log_x": True}]),
-        "startup.svg": plot.chart([{"title": "current into out (uA)", "x_label": "time (ns)", "series": startup}]),
+        "startup.svg": plot.chart([{"title": "current into out (uA)", "x_label": "time (ns)", "series": startup,
+                                    "x_span": STARTUP_TIME, "y_span": STARTUP_CURRENT}]),
         "output.svg": plot.chart([{"title": "current into out (uA)", "x_label": "voltage on out (V)",
-                                   "series": output}]),
+                                   "series": output, "y_span": OUTPUT_CURRENT, "legend": "left"}]),
     }
 
 
