@@ -4,7 +4,7 @@ VENV := .venv
 RUN := PYTHONPATH=src $(VENV)/bin/python
 RINGS ?= build/gds/*.gds
 
-.PHONY: all cells check test rings trim sizing reference removal crossings signoff datasheet clean
+.PHONY: all cells check test rings trim sizing reference removal crossings signoff datasheet model model_parameters model_speed clean
 
 all: cells
 
@@ -62,17 +62,32 @@ signoff: cells
 	signoff run signoff/primitives.toml
 
 # after signoff run signoff/amplifier.toml on a committed design: doc/datasheet.rst and its plots from that run, with
-# the output bench, which no row reads, run here for its plot
-datasheet: cells
+# the output bench, which no row reads, run here for its plot, and the model's tracking
+datasheet: cells model
 	signoff sim signoff/amplifier.toml output --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet
 	$(RUN) -m truma.datasheet
 
+# the behavioural model: compiled by openvaf into build/model, run on the amplifier's benches at the three corners,
+# and held to the last sign-off's figures
+model: $(VENV)/installed
+	$(RUN) designs/amplifier/model/track.py
+
+# after signoff run signoff/amplifier.toml on a committed design: the model's parameters at each corner from that run
+model_parameters: $(VENV)/installed
+	$(RUN) designs/amplifier/model/parameters.py
+
+# on a committed design: the speed bench's 100 us transient at tt timed on the extracted netlist and on the model,
+# written into designs/amplifier/model/speed.csv for the datasheet
+model_speed: cells
+	$(RUN) designs/amplifier/model/track.py speed
+
+# the tests come after the sign-offs, because the model's tracking test reads the amplifier's sign-off
 check: cells
 	signoff lock
-	$(RUN) -m pytest -q tests
 	$(MAKE) --no-print-directory rings
 	signoff run signoff/primitives.toml
 	signoff run signoff/amplifier.toml
+	$(RUN) -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

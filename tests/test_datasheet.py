@@ -257,3 +257,37 @@ def test_values_beyond_the_span_are_drawn_at_its_edge():
 def test_span_without_points_fails():
     with pytest.raises(ValueError, match="fewer than two"):
         plot.chart([{"title": "t", "x_label": "x", "series": [("a", [0, 1], [0, 1])], "x_span": (5, 6)}])
+
+
+def model_files(tmp_path, tracking=None, speed=None):
+    tracking_path = tmp_path / "tracking.csv"
+    speed_path = tmp_path / "speed.csv"
+    tracking_path.write_text(tracking if tracking is not None else
+                             "row,corner,model,transistor,met\nbandwidth,tt,121.6,121.7,yes\nstartup,ss_cold,300,341,no\n")
+    speed_path.write_text(speed if speed is not None else
+                          "# generated\nview,seconds,peak_ua\ntransistor,8.7,19.5\nmodel,0.18,19.6\n")
+    return tracking_path, speed_path
+
+
+def test_model_section_names_the_misses_and_the_speed(tmp_path):
+    text = "\n".join(sheet_document.model_section(*model_files(tmp_path)))
+    assert "1 of 2 figures are within their tolerance; missed: startup at ss_cold." in text
+    assert "took 8.7 s on the extracted netlist and 0.18 s on the model, 48 times faster" in text
+
+
+@pytest.mark.parametrize("tracking, speed, problem", [
+    ("row,corner,model\nbandwidth,tt,1\n", None, "header"),
+    (None, "view,seconds,peak_ua\ntransistor,8.7,19.5\n", "one run of each view"),
+    (None, "view,seconds,peak_ua\ntransistor,8.7x,19.5\nmodel,0.18,19.6\n", "not a number"),
+    ("row,corner,model,transistor,met\n", None, "no records"),
+])
+def test_garbled_model_files_fail(tmp_path, tracking, speed, problem):
+    with pytest.raises(sheet.DatasheetError, match=problem):
+        sheet_document.model_section(*model_files(tmp_path, tracking, speed))
+
+
+def test_missing_tracking_fails(tmp_path):
+    tracking_path, speed_path = model_files(tmp_path)
+    tracking_path.unlink()
+    with pytest.raises(sheet.DatasheetError, match="no such file"):
+        sheet_document.model_section(tracking_path, speed_path)

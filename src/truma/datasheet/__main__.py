@@ -24,13 +24,16 @@ def main(arguments=None, root=None):
     parser.add_argument("--run", type=Path, default=Path("build/signoff/amplifier"))
     parser.add_argument("--output-run", type=Path, default=Path("build/datasheet"),
                         help="the signoff sim run of the output bench")
+    parser.add_argument("--model-run", type=Path, default=Path("build/model/run"), help="make model's run")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.rst"))
     options = parser.parse_args(arguments)
     try:
         design = load_design(root / options.design)
         commit, date = design_commit(root)
         check_inputs(root, read_report(root / options.run / "report.json"))
-        text = document(root, design, options.configuration, root / options.run, commit, date)
+        model = (root / options.design).parent / "model"
+        text = document(root, design, options.configuration, root / options.run, commit, date,
+                        root / options.model_run / "tracking.csv", model / "speed.csv")
         figures = plots(root / options.run, corner_names(root, options.configuration), root / options.output_run)
         symbol = (root / options.design).parent / "xschem" / f"{design.name}.sym"
         figures["symbol.svg"] = symbol_svg(symbol.read_text())

@@ -1,8 +1,11 @@
+import csv
+import io
 import re
 from pathlib import Path
 
 from truma import plot
 from truma.crossings.document import list_table
+from truma.crossings.study import CrossingsError, parse_number, read_text
 from truma.datasheet.sheet import (DatasheetError, conditions, corner_names, over_samples, per_corner, read_columns,
                                    read_report, read_table, read_values, rows_of, significant, worst)
 
@@ -72,6 +75,55 @@ def tables(judged_rows, corners, stretch):
     return lines
 
 
+def read_csv(path, header):
+    """The records of a small CSV file after its comment lines, with its header checked."""
+    try:
+        text = read_text(path)
+    except CrossingsError as error:
+        raise DatasheetError(str(error)) from None
+    records = list(csv.reader(io.StringIO("".join(line + "\n" for line in text.splitlines() if not line.startswith("#")))))
+    if not records or records[0] != header:
+        raise DatasheetError(f"{path}: the header is not {','.join(header)}")
+    if len(records) < 2 or any(len(record) != len(header) for record in records[1:]):
+        raise DatasheetError(f"{path}: no records, or a record of the wrong length")
+    return records[1:]
+
+
+def model_section(tracking_path, speed_path):
+    """The behavioural model: its files, its tracking of the sign-off and its speed."""
+    tracking = read_csv(tracking_path, ["row", "corner", "model", "transistor", "met"])
+    speed = {view: (seconds, peak) for view, seconds, peak in read_csv(speed_path, ["view", "seconds", "peak_ua"])}
+    if set(speed) != {"transistor", "model"}:
+        raise DatasheetError(f"{speed_path}: not one run of each view")
+    try:
+        for _, _, *numbers in tracking:
+            for number in numbers[:2]:
+                parse_number(number, str(tracking_path))
+        transistor, model = (parse_number(speed[view][0], str(speed_path)) for view in ("transistor", "model"))
+    except CrossingsError as error:
+        raise DatasheetError(str(error)) from None
+    missed = [f"{row} at {corner}" for row, corner, _, _, met in tracking if met != "yes"]
+    lines = ["Behavioural model", "-----------------", "",
+             "``designs/amplifier/model/truma_amplifier.va``, compiled by OpenVAF (``make model`` writes "
+             "``build/model/truma_amplifier.osdi``), with the parameters of each corner in "
+             "``designs/amplifier/model/truma_amplifier.spice``, a subcircuit ``truma_amplifier`` with the cell's "
+             "ports whose corner is chosen by ``.param model_corner`` (0 tt, 1 ss_cold, 2 ff_hot). Load it with "
+             "``pre_osdi`` in ngspice, or the ``[spice] osdi`` entry of ``signoff/model.toml``. It gives the input "
+             "resistance, the gain with two equal poles, the output resistance and quiescent current, the supply "
+             "currents, the start-up time after ``pd`` falls and the input switch; it holds for ``out`` near ``vcm`` "
+             "and does not give the output current near the rails.", "",
+             "Its figures on the amplifier's benches against the sign-off's (``make model``), each held within 5 % "
+             "(1 uA for the output current):", ""]
+    lines += list_table(["Row", "Corner", "Model", "Transistor", "Within"],
+                        [[f"``{row}``", corner, significant(float(model_value)), significant(float(reference)), met]
+                         for row, corner, model_value, reference, met in tracking])
+    lines += [f"{len(tracking) - len(missed)} of {len(tracking)} figures are within their tolerance"
+              + (f"; missed: {', '.join(missed)}." if missed else "."), "",
+              f"The ``speed`` bench, 100 us of transient at tt, took {transistor:g} s on the extracted netlist and "
+              f"{model:g} s on the model, {transistor / model:.0f} times faster (``designs/amplifier/model/speed.csv``).", ""]
+    return lines
+
+
 def lef_size(path):
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(path).read_text(), re.MULTILINE)
     if not match:
@@ -79,7 +131,7 @@ def lef_size(path):
     return match.group(1), match.group(2)
 
 
-def document(root, design, configuration, run, commit, date):
+def document(root, design, configuration, run, commit, date, tracking=None, speed=None):
     root, run = Path(root), Path(run)
     corners = corner_names(root, configuration)
     rows = rows_of(root, configuration)
@@ -106,6 +158,8 @@ def document(root, design, configuration, run, commit, date):
     lines += ["Stretch rows", "------------", ""] + tables(entries, corners, stretch=True)
     lines += ["Area", "----", "",
               f"{report['figures'][area_key]:.0f} um2 as signoff measures it; the cell is {width} um by {height} um.", ""]
+    if tracking is not None:
+        lines += model_section(tracking, speed)
     lines += ["Plots", "-----", "",
               "Gain and input impedance against frequency at the three corners (the ``ac`` bench):", "",
               ".. image:: datasheet/ac.svg", "",

@@ -7,9 +7,10 @@ from pathlib import Path
 from truma.crossings.study import CrossingsError, parse_number, read_rows, read_tables, read_text, value_records
 from truma.crossings.tree import git
 
-# the design's sources: the named commit is the last that changed one of them
-SOURCES = ("designs/amplifier", "src/truma", "signoff/amplifier.toml", "signoff/amplifier.limits.toml", "tests/faults",
-           "lef")
+# the design's sources: the named commit is the last that changed one of them; the behavioural model is made from
+# the sign-off and is not one of them
+SOURCES = ("designs/amplifier", ":(exclude)designs/amplifier/model", "src/truma", "signoff/amplifier.toml",
+           "signoff/amplifier.limits.toml", "tests/faults", "lef")
 
 
 class DatasheetError(Exception):

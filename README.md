@@ -9,7 +9,7 @@ Two commands do all set-up on a fresh machine, from the root of a clone that sit
 | Command | What it does |
 |---|---|
 | `make` | makes the virtual environment `.venv` and builds every layout, netlist and LEF from source into `build/gds`, `build/spice` and `build/lef` |
-| `make check` | runs `signoff lock`, the tests, the guard-ring check on every built cell, `signoff run signoff/primitives.toml` and `signoff run signoff/amplifier.toml`, and prints `signoff/pending` |
+| `make check` | runs `signoff lock`, the guard-ring check on every built cell, `signoff run signoff/primitives.toml`, `signoff run signoff/amplifier.toml` and then the tests, since the model's tracking test reads that sign-off, and prints `signoff/pending` |
 
 `.ci/run` installs what is missing and calls `make check`.
 
