@@ -15,7 +15,7 @@ Xdut vdd vss iref vcm pd in out h g5 g7 pcascode ncascode truma_amplifier
 .control
 set num_threads=1
 tran 200n 100u 0 200n
-meas tran peak max i(vsense) from=50u to=100u
+meas tran peak max i(vsense) from=0 to=100u
 let peak_ua = peak * 1e6
 echo "peak_ua = $&peak_ua"
 .endc
