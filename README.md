@@ -80,6 +80,7 @@ In power-down the header cuts H from `vdd`, transmission gates tie G5 and `pcasc
 | `startup` | `t_settle` (ns) three times: VSG6 and VGS8 within 0.02/(gm/ID) and both cascode gates within the sizing's `cascode_band` with no input, and the output current within 2 % with +20 and -20 uA stepped on at the release; then, with 5 uA held into `in` through power-down from a bench PMOS mirror that stops at `vdd`, `peak_5u` (uA), the greatest output current after the release, `t_quiet` (ns), the last time after the release with more than 9 uA into `out` (0 when never), and `iin_5u` (uA), the held current, a mean over the last 200 ns |
 | `thd` | `thd` (%) at 10 kHz and 20 uA peak, over five periods after one |
 | `offset` | `iout` (uA) with no input |
+| `speed` | `peak_ua`, over 100 us of transient with 10 kHz and 20 uA peak into `in`, for timing the model against the extracted netlist; no row reads it |
 | `output` | `iout_idle` and `iout_20u` (uA), the current into `out` held at `vcm_level` with no input and with 20 uA into `in`, and sweeps of `out` from 0 to 1.8 V for the datasheet; no row reads it |
 
 The layout stacks the groups' primitives, each in its own guard ring, right-aligned on a routing channel: the output branch at the top, then the upper bias and M1 and M2 in their isolated well, the input switch and the X clamp, M3 and M4 with the foot switch, the lower mirror, and the reference and power-down logic at the bottom. Every pin of a primitive runs in met2 to a met3 trunk of its net in the channel, and each port's trunk rises to a labelled met3 pin at the top edge. The supplies are routed as the other nets are, in met3 trunks to the rings and rails of each primitive.
@@ -105,6 +106,18 @@ A corner's `res` and `cap` select only the kit's resistor and capacitor models, 
 signoff run signoff/amplifier.toml
 make datasheet
 ```
+
+### Behavioural model
+
+`designs/amplifier/model/truma_amplifier.va` is a Verilog-A model of the amplifier for long system runs: input resistance, the gain with two equal poles that give the bandwidth, output resistance and quiescent output current, the supply currents on and in power-down, the start-up time after `pd` falls, and the input switch, which leaves `in` open in power-down. It holds for `out` near `vcm`. Its parameters for each corner lie in `designs/amplifier/model/truma_amplifier.spice`, a subcircuit with the cell's ports that `designs/amplifier/model/parameters.py` writes from the last sign-off; `.param model_corner` picks the corner (0 tt, 1 ss_cold, 2 ff_hot).
+
+| Command | What it does |
+|---|---|
+| `make model` | compiles the model with `openvaf` into `build/model/truma_amplifier.osdi`, runs the `ac`, `supply`, `startup` and `offset` benches on it with `signoff sim signoff/model.toml`, and holds gain, input resistance, bandwidth, supply currents and start-up within 5 % and the output current within 1 uA of the last amplifier sign-off at the three corners |
+| `make model_parameters` | after `signoff run signoff/amplifier.toml` on a committed design: the model's parameters from that run |
+| `make model_speed` | on a committed design: the `speed` bench, 100 us of transient at tt, timed on the extracted netlist and on the model, into `designs/amplifier/model/speed.csv` |
+
+In ngspice, load the compiled model with `pre_osdi build/model/truma_amplifier.osdi` in the control block, set `.param model_corner=0` and include `designs/amplifier/model/truma_amplifier.spice` in place of the transistor netlist. `tests/test_model.py` compiles it, runs `make model`'s benches and holds them to the sign-off that `make check` has just run.
 
 ### Symbol
 
