@@ -143,3 +143,22 @@ def test_gain_stands_before_the_output_resistance(tmp_path):
     # the gain row of the fixture at tt is 0.9898 into 1 kOhm with 333.4 kOhm of output resistance
     assert values["gain"][0] == pytest.approx(0.989799 * (1 + 1e3 / 333433), rel=1e-5)
     assert values["startup"][1] == pytest.approx(341.838e-9 * parameters.STARTUP_SHARE, rel=1e-5)
+
+
+@pytest.mark.parametrize("garble", ["missing", "rin={model_corner == 0 ? 7x12 : 700}"])
+def test_missing_or_garbled_parameter_file_fails(garble):
+    # a copy of the model's configuration under build/, whose paths signoff reads from the project's root
+    work = Path("build/model_test")
+    (root / work).mkdir(parents=True, exist_ok=True)
+    configuration = (root / track.CONFIGURATION).read_text().replace(
+        'schematic = "designs/amplifier/model/{cell}.spice"', f'schematic = "{work}/{{cell}}.spice"')
+    (root / work / "model.toml").write_text(configuration)
+    wrapper = root / work / "truma_amplifier.spice"
+    wrapper.unlink(missing_ok=True)
+    if garble != "missing":
+        lines = [f"+ {garble}" if line.startswith("+ rin=") else line
+                 for line in (folder / "truma_amplifier.spice").read_text().splitlines()]
+        wrapper.write_text("\n".join(lines) + "\n")
+    track.compile_model()
+    with pytest.raises(track.ModelError, match="signoff sim of the model failed"):
+        track.run_model(["tt"], work / "model.toml", work / "run")

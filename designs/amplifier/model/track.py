@@ -46,9 +46,9 @@ def compile_model(out=root / OSDI, source=SOURCE):
     return out
 
 
-def run_model(corners):
-    command = ["signoff", "sim", str(CONFIGURATION), *BENCHES, "--schematic", "--samples", "0",
-               "--corner", ",".join(corners), "--out", str(RUN)]
+def run_model(corners, configuration=CONFIGURATION, out=RUN):
+    command = ["signoff", "sim", str(configuration), *BENCHES, "--schematic", "--samples", "0",
+               "--corner", ",".join(corners), "--out", str(out)]
     try:
         result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     except FileNotFoundError:
