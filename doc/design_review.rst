@@ -155,7 +155,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - With ``iref`` at 8 uA the bandwidth was 92.1 MHz at ff and 85 C and 92.8 MHz at ss, -40 C, 1.71 V and 0.95 V, and ``input_resistance_low_supply`` 1023 Ohm. With 12 uA ``supply_on`` was 267 uA at ff and 85 C.
      - medium
      - None as a row, since the specification fixes ``iref`` at 10 uA. Every bench takes ``iref`` from ``.param iref_level=10u``, and ``make reference`` runs the binding rows of the ``ac``, ``supply``, ``offset`` and ``startup`` benches with 8 to 12 uA at the three corners, each row at its own supply and ``vcm``.
-     - ``make reference`` on commit ``caf130c`` (the Amplifier sizing document, Reference current): every binding row holds from 10 to 11 uA. At 9 uA ``bandwidth_low_supply`` falls to 99.558 MHz at ff_hot with 1.71 V and 0.85 V; at 8 uA ``bandwidth`` gives 97.53 MHz at ff_hot and ``input_resistance_low_supply`` 1034.8 Ohm at ss_cold; at 12 uA ``supply_on`` gives 263.31 uA at ff_hot. The range is not in a datasheet yet, which is not built (``truma:view:datasheet``).
+     - ``make reference`` on commit ``caf130c`` (the Amplifier sizing document, Reference current): every binding row holds from 10 to 11 uA. At 9 uA ``bandwidth_low_supply`` falls to 99.558 MHz at ff_hot with 1.71 V and 0.85 V; at 8 uA ``bandwidth`` gives 97.53 MHz at ff_hot and ``input_resistance_low_supply`` 1034.8 Ohm at ss_cold; at 12 uA ``supply_on`` gives 263.31 uA at ff_hot. The datasheet of ``truma_amplifier`` quotes the range and its table (Reference current).
    * - R25
      - H, G5 and ``pcascode`` float as one node in power-down and sat at 0.77 V after a cycle against 1.74 V in operation. A release after 2 us of power-down gave a spike of -97 uA at ss and -40 C and -243 uA at ff and 85 C for about 2 ns, and entering power-down +17 to +40 uA for about 5 ns.
      - low

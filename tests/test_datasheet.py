@@ -291,3 +291,26 @@ def test_missing_tracking_fails(tmp_path):
     tracking_path.unlink()
     with pytest.raises(sheet.DatasheetError, match="no such file"):
         sheet_document.model_section(tracking_path, speed_path)
+
+
+def sizing_file(tmp_path, block):
+    path = tmp_path / "sizing.rst"
+    path.write_text("Amplifier sizing\n\n.. generated reference begin\n\n" + block + "\n.. generated reference end\n")
+    return path
+
+
+def test_reference_range_from_the_sizing_document():
+    text = "\n".join(sheet_document.reference_section(root / "doc" / "sizing.rst"))
+    assert "Every binding row holds from" in text and "list-table" in text
+
+
+def test_reference_not_run_is_said(tmp_path):
+    text = "\n".join(sheet_document.reference_section(sizing_file(tmp_path, "Not run on these sizes yet.\n")))
+    assert "not measured on these sizes" in text
+
+
+def test_reference_without_markers_fails(tmp_path):
+    path = tmp_path / "sizing.rst"
+    path.write_text("Amplifier sizing\n")
+    with pytest.raises(sheet.DatasheetError, match="reference block"):
+        sheet_document.reference_section(path)

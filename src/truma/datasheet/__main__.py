@@ -33,7 +33,7 @@ def main(arguments=None, root=None):
         check_inputs(root, read_report(root / options.run / "report.json"))
         model = (root / options.design).parent / "model"
         text = document(root, design, options.configuration, root / options.run, commit, date,
-                        root / options.model_run / "tracking.csv", model / "speed.csv")
+                        root / options.model_run / "tracking.csv", model / "speed.csv", root / "doc" / "sizing.rst")
         figures = plots(root / options.run, corner_names(root, options.configuration), root / options.output_run)
         symbol = (root / options.design).parent / "xschem" / f"{design.name}.sym"
         figures["symbol.svg"] = symbol_svg(symbol.read_text())

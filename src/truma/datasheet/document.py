@@ -124,6 +124,33 @@ def model_section(tracking_path, speed_path):
     return lines
 
 
+REFERENCE_BEGIN = ".. generated reference begin"
+REFERENCE_END = ".. generated reference end"
+
+
+def reference_section(sizing_path):
+    """The range of iref over which the binding rows hold, from the reference block of the sizing document."""
+    try:
+        text = read_text(sizing_path)
+    except CrossingsError as error:
+        raise DatasheetError(str(error)) from None
+    if text.count(REFERENCE_BEGIN) != 1 or text.count(REFERENCE_END) != 1:
+        raise DatasheetError(f"{sizing_path}: no single reference block")
+    block = text.split(REFERENCE_BEGIN, 1)[1].split(REFERENCE_END, 1)[0].strip("\n").splitlines()
+    lines = ["Reference current", "-----------------", ""]
+    held = [line for line in block if line.startswith("Every binding row holds from ")
+            or line.startswith("A row is missed at 10 uA itself")]
+    run = [line for line in block if line.startswith("``make reference`` ran ")]
+    if not held or not run:
+        return lines + ["The range of ``iref`` over which the rows hold is not measured on these sizes; "
+                        "``make reference`` gives it (the Amplifier sizing document, Reference current).", ""]
+    commit = run[0].split("on commit ``", 1)[1].split("``", 1)[0] if "on commit ``" in run[0] else "?"
+    table = [line for line in block if line.startswith((".. list-table::", "   "))]
+    return lines + [f"The specification fixes ``iref`` at 10 uA. ``make reference`` on commit ``{commit}`` ran the binding "
+                    "rows of the ``ac``, ``supply``, ``offset`` and ``startup`` benches with 8 to 12 uA (the Amplifier "
+                    f"sizing document, Reference current). {held[0]}", ""] + table + [""]
+
+
 def lef_size(path):
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(path).read_text(), re.MULTILINE)
     if not match:
@@ -131,7 +158,7 @@ def lef_size(path):
     return match.group(1), match.group(2)
 
 
-def document(root, design, configuration, run, commit, date, tracking=None, speed=None):
+def document(root, design, configuration, run, commit, date, tracking=None, speed=None, sizing=None):
     root, run = Path(root), Path(run)
     corners = corner_names(root, configuration)
     rows = rows_of(root, configuration)
@@ -158,6 +185,8 @@ def document(root, design, configuration, run, commit, date, tracking=None, spee
     lines += ["Stretch rows", "------------", ""] + tables(entries, corners, stretch=True)
     lines += ["Area", "----", "",
               f"{report['figures'][area_key]:.0f} um2 as signoff measures it; the cell is {width} um by {height} um.", ""]
+    if sizing is not None:
+        lines += reference_section(sizing)
     if tracking is not None:
         lines += model_section(tracking, speed)
     lines += ["Plots", "-----", "",
