@@ -301,7 +301,9 @@ def sizing_file(tmp_path, block):
 
 def test_reference_range_from_the_sizing_document():
     text = "\n".join(sheet_document.reference_section(root / "doc" / "sizing.rst"))
-    assert "Every binding row holds from" in text and "list-table" in text
+    assert "Every binding row holds from" in text
+    # the table keeps the blank line that a list-table needs before its rows
+    assert ".. list-table::\n   :header-rows: 1\n\n   * - iref (uA)" in text
 
 
 def test_reference_not_run_is_said(tmp_path):

@@ -145,7 +145,14 @@ def reference_section(sizing_path):
         return lines + ["The range of ``iref`` over which the rows hold is not measured on these sizes; "
                         "``make reference`` gives it (the Amplifier sizing document, Reference current).", ""]
     commit = run[0].split("on commit ``", 1)[1].split("``", 1)[0] if "on commit ``" in run[0] else "?"
-    table = [line for line in block if line.startswith((".. list-table::", "   "))]
+    table = []
+    if ".. list-table::" in block:
+        for line in block[block.index(".. list-table::"):]:
+            if line and not line.startswith((".. list-table::", "   ")):
+                break
+            table.append(line)
+    while table and not table[-1]:
+        table.pop()
     return lines + [f"The specification fixes ``iref`` at 10 uA. ``make reference`` on commit ``{commit}`` ran the binding "
                     "rows of the ``ac``, ``supply``, ``offset`` and ``startup`` benches with 8 to 12 uA (the Amplifier "
                     f"sizing document, Reference current). {held[0]}", ""] + table + [""]
