@@ -316,3 +316,9 @@ def test_reference_without_markers_fails(tmp_path):
     path.write_text("Amplifier sizing\n")
     with pytest.raises(sheet.DatasheetError, match="reference block"):
         sheet_document.reference_section(path)
+
+
+def test_reference_run_without_a_commit_fails(tmp_path):
+    block = "``make reference`` ran the benches.\n\nEvery binding row holds from 10 to 11 uA at the three corners.\n"
+    with pytest.raises(sheet.DatasheetError, match="names no commit"):
+        sheet_document.reference_section(sizing_file(tmp_path, block))

@@ -6,6 +6,8 @@ from truma.datasheet.sheet import (DatasheetError, check_inputs, corner_names, d
 
 here = Path(__file__).resolve().parent
 root = here.parents[2]
+sys.path.insert(0, str(here.parent))
+import amplifier  # noqa: E402
 CONFIGURATION = Path("signoff/amplifier.toml")
 RUN = Path("build/signoff/amplifier")
 # each parameter of the model, the row that gives it at each corner, and the factor from the row's unit
@@ -24,7 +26,7 @@ parameters = (
 STARTUP_SHARE = 0.99
 # RL of every bench (Ohm)
 LOAD = 1e3
-PORTS = "vdd vss iref vcm pd in out h g5 g7 pcascode ncascode"
+PORTS = " ".join(amplifier.ports)
 
 
 def corner_values(run=RUN):

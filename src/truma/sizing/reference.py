@@ -130,14 +130,19 @@ def fill(text, lines):
     return head + BEGIN + "\n\n" + "\n".join(lines) + "\n" + END + tail
 
 
+def inner_lines(text):
+    """The lines between the reference markers of a document, or None without one pair of them."""
+    if text is None or text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        return None
+    return text.split(BEGIN, 1)[1].split(END, 1)[0].strip("\n").splitlines()
+
+
 def carried(text, sizes_digest):
     """The reference lines of an earlier document if they were made on these sizes, else None."""
-    if text is None or text.count(BEGIN) != 1 or text.count(END) != 1:
+    inner = inner_lines(text)
+    if inner is None or not any(f"with sizes ``{sizes_digest}``" in line for line in inner):
         return None
-    inner = text.split(BEGIN, 1)[1].split(END, 1)[0]
-    if f"with sizes ``{sizes_digest}``" not in inner:
-        return None
-    return inner.strip("\n").splitlines() + [""]
+    return inner + [""]
 
 
 def run(root, jobs):
