@@ -8,7 +8,8 @@ here = Path(__file__).resolve().parent
 root = here.parents[2]
 sys.path.insert(0, str(here))
 import parameters  # noqa: E402
-from truma.crossings.study import CrossingsError, parse_number, read_text  # noqa: E402
+from truma.crossings import study  # noqa: E402
+from truma.crossings.study import CrossingsError  # noqa: E402
 from truma.datasheet.sheet import DatasheetError, corner_names, per_corner, read_values, rows_of  # noqa: E402
 
 SOURCE = here / "truma_amplifier.va"
@@ -60,17 +61,9 @@ def run_model(corners, configuration=CONFIGURATION, out=RUN):
 def printed(path, name):
     """The values that a log prints as `name = number`; none is an error."""
     try:
-        text = read_text(path)
+        values = study.printed(path, name)
     except CrossingsError as error:
         raise ModelError(str(error)) from None
-    values = []
-    for line in text.splitlines():
-        key, equals, value = line.partition(" = ")
-        if equals and key.strip() == name:
-            try:
-                values.append(parse_number(value.strip(), f"{path}: {name}"))
-            except CrossingsError as error:
-                raise ModelError(str(error)) from None
     if not values:
         raise ModelError(f"{path}: no {name}")
     return values

@@ -451,6 +451,16 @@ def run_folder(case):
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
+def printed(path, name):
+    """The values that a bench's log prints as `name = number`, in order; a missing log is an error."""
+    values = []
+    for line in read_text(path).splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match[1] == name:
+            values.append(parse_number(match[2], f"{path}"))
+    return values
+
+
 def read_reported(out, study, corners):
     """{(figure, case): [values]} of the reported figures, from each case's run and post logs under out."""
     table = {}
@@ -463,10 +473,7 @@ def read_reported(out, study, corners):
                 path = folder / log
                 if log == "post.log" and not path.exists():
                     continue
-                for line in read_text(path).splitlines():
-                    match = FIGURE_LINE.match(line.strip())
-                    if match and match[1] == name:
-                        values.append(parse_number(match[2], f"{path}"))
+                values += printed(path, name)
             if not values:
                 raise CrossingsError(f"{folder}: no {name} printed")
             table[(figure, case)] = values
