@@ -4,7 +4,7 @@ VENV := .venv
 RUN := PYTHONPATH=src $(VENV)/bin/python
 RINGS ?= build/gds/*.gds
 
-.PHONY: all cells check test rings trim sizing reference removal crossings signoff datasheet model model_parameters model_speed clean
+.PHONY: all cells comparator check test rings trim sizing reference removal load characterise crossings signoff datasheet model model_parameters model_speed clean
 
 all: cells
 
@@ -17,6 +17,10 @@ cells: $(VENV)/installed
 	$(RUN) -m truma.build --out build
 	$(RUN) designs/amplifier/amplifier.py build/spice/truma_amplifier.spice
 	$(RUN) designs/amplifier/layout.py build
+	$(MAKE) --no-print-directory comparator
+
+comparator: $(VENV)/installed
+	$(RUN) designs/comparator/comparator.py build/spice/truma_comparator.spice
 
 test: $(VENV)/installed
 	$(RUN) -m pytest -q tests
@@ -50,6 +54,15 @@ reference: cells
 # outside CI: idd_pd at ff_hot with each power-down switch removed in turn, and with in left open
 removal: $(VENV)/installed
 	$(RUN) designs/amplifier/benches/removal.py build/removal
+
+# outside CI: the extracted amplifier's output R and C at the corners, for the comparator's benches and load.csv
+load: cells
+	$(RUN) designs/comparator/load.py
+
+# outside CI, on a committed tree: the comparator's operating points, loops, blanking and supply at the corners,
+# written into doc/comparator.rst
+characterise: comparator
+	$(RUN) designs/comparator/characterise.py --jobs $(CROSSINGS_JOBS)
 
 # outside CI: a block's benches with signoff sim at the corners and crossings of designs/BLOCK/crossings.toml,
 # on a committed tree; writes doc/crossings/BLOCK.csv and the block's tables in doc/crossings.rst
@@ -87,6 +100,7 @@ check: cells
 	$(MAKE) --no-print-directory rings
 	signoff run signoff/primitives.toml
 	signoff run signoff/amplifier.toml
+	signoff run signoff/comparator.toml
 	$(RUN) -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -1,12 +1,12 @@
 import sys
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
+from truma import block
+from truma.block import Group
 from truma.primitives.array import UnitArray
 from truma.primitives.mirror import Mirror
-from truma.primitives.unit import UnitTransistor, well_ports
-from truma.views import spice
+from truma.primitives.unit import UnitTransistor
 
 name = "truma_amplifier"
 # h, g5, g7 and the cascode gates are ports so that the benches can probe the output branch
@@ -30,15 +30,6 @@ benches = Path(__file__).with_name("benches")
 
 # M1 is four units of M2 and M3 four of M4, so the bias branch carries a quarter of the input branch
 input_pattern = ("DBBABBD",)
-
-
-@dataclass(frozen=True)
-class Group:
-    name: str
-    primitive: object
-    nets: dict
-    # paper device name to the primitive's device name
-    devices: dict
 
 
 def bias_pattern(units):
@@ -177,42 +168,12 @@ def load(path=sizes_path):
 
 def probes(sizes):
     """Each paper device with the ngspice paths of its fingers' kit models, below the amplifier instance."""
-    found = {}
-    for group in groups(sizes):
-        devices = {device.name: device for device in group.primitive.devices()}
-        for paper, local in group.devices.items():
-            device = devices[local]
-            model = "m" + device.model.lower()
-            found[paper] = [f"x{group.name}.x{local.lower()}_{finger}.{model}" for finger in range(1, device.fingers + 1)]
-    return found
+    return block.probes(groups(sizes))
 
 
 def netlist(sizes, source="designs/amplifier/amplifier.py"):
-    """The primitives' own subcircuits, each once, then truma_amplifier built of one instance a group."""
-    parts = [f"* {name}: written by {source} from its sizes; change the description, not this file"]
-    seen = set()
-    lines = [f".subckt {name} {' '.join(ports if cascoded(sizes) else plain_ports)}"]
-    for group in groups(sizes):
-        primitive = group.primitive
-        layout_ports = primitive_ports(primitive)
-        cell = primitive.name
-        if cell not in seen:
-            seen.add(cell)
-            parts.append(spice.text(cell, layout_ports, primitive.devices()))
-        missing = [port for port in layout_ports if port not in group.nets]
-        if missing:
-            raise ValueError(f"group {group.name}: ports {', '.join(missing)} have no net")
-        lines.append(f"X{group.name} {' '.join(group.nets[port] for port in layout_ports)} {cell}")
-    lines.append(f".ends {name}")
-    return "\n".join(parts + lines) + "\n"
-
-
-def primitive_ports(primitive):
-    if isinstance(primitive, UnitArray):
-        return primitive.ports
-    if isinstance(primitive, Mirror):
-        return ("in", "out", "s") + well_ports(primitive.unit.well)
-    return ("d", "g", "s") + well_ports(primitive.well)
+    note = f"written by {source} from its sizes; change the description, not this file"
+    return block.netlist(name, ports if cascoded(sizes) else plain_ports, groups(sizes), note)
 
 
 if __name__ == "__main__":

@@ -114,10 +114,11 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def run_all(runs, work, parse):
-    """Runs decks side by side, one ngspice process each, and returns parse(run, folder, log) in order."""
+def run_all(runs, work, parse, jobs=None):
+    """Runs decks side by side, one ngspice process each and at most jobs at once, and returns
+    parse(run, folder, log) in order."""
     def one(run):
         folder, text = execute(run, work)
         return parse(run, folder, text)
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
+    with ThreadPoolExecutor(max_workers=min(workers(), jobs or workers())) as pool:
         return list(pool.map(one, runs))
