@@ -133,32 +133,1624 @@ Sizes
 The generated list below gives every device as the description builds it. W is the total width over the fingers.
 
 .. generated comparator sizes begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Group
+     - Model
+     - W (um)
+     - L (um)
+     - Fingers
+   * - MN1
+     - threshold_n
+     - nfet_01v8
+     - 8
+     - 8
+     - 4
+   * - MN2
+     - threshold_n
+     - nfet_01v8
+     - 8
+     - 8
+     - 4
+   * - MP1
+     - threshold_p
+     - pfet_01v8_lvt
+     - 16
+     - 8
+     - 4
+   * - MP2
+     - threshold_p
+     - pfet_01v8_lvt
+     - 16
+     - 8
+     - 4
+   * - MR
+     - bias
+     - nfet_01v8
+     - 10
+     - 8
+     - 10
+   * - MB1
+     - bias
+     - nfet_01v8
+     - 12
+     - 8
+     - 12
+   * - MB2
+     - bias
+     - nfet_01v8
+     - 12
+     - 8
+     - 12
+   * - MT
+     - bias
+     - nfet_01v8
+     - 2
+     - 8
+     - 2
+   * - MTD
+     - bias
+     - nfet_01v8
+     - 2
+     - 8
+     - 2
+   * - MTF
+     - bias
+     - nfet_01v8
+     - 6
+     - 8
+     - 6
+   * - MS
+     - switch
+     - nfet_01v8_lvt
+     - 5
+     - 0.35
+     - 1
+   * - MCG
+     - common_gate
+     - nfet_01v8_lvt
+     - 32
+     - 0.5
+     - 4
+   * - MA1
+     - pair
+     - nfet_01v8_lvt
+     - 16
+     - 4
+     - 4
+   * - MA2
+     - pair
+     - nfet_01v8_lvt
+     - 16
+     - 4
+     - 4
+   * - MA1C
+     - pair_cascode
+     - nfet_01v8_lvt
+     - 16
+     - 1
+     - 4
+   * - MA2C
+     - pair_cascode
+     - nfet_01v8_lvt
+     - 16
+     - 1
+     - 4
+   * - ML1
+     - load
+     - pfet_01v8_lvt
+     - 6
+     - 2
+     - 2
+   * - ML2
+     - load
+     - pfet_01v8_lvt
+     - 6
+     - 2
+     - 2
+   * - MC
+     - compensation
+     - nfet_01v8
+     - 20
+     - 4
+     - 4
+   * - MD1
+     - sense
+     - pfet_01v8
+     - 18
+     - 2
+     - 4
+   * - MD2
+     - sense
+     - pfet_01v8
+     - 18
+     - 2
+     - 4
+   * - MFO
+     - follower
+     - nfet_01v8
+     - 6
+     - 1
+     - 1
+   * - MCD
+     - sense_compensation
+     - nfet_01v8
+     - 25
+     - 4
+     - 5
+   * - ME1
+     - detector
+     - nfet_01v8_lvt
+     - 8
+     - 1
+     - 4
+   * - ME2
+     - detector
+     - nfet_01v8_lvt
+     - 8
+     - 1
+     - 4
+   * - MF1
+     - detector_load
+     - pfet_01v8_lvt
+     - 2
+     - 1
+     - 2
+   * - MF2
+     - detector_load
+     - pfet_01v8_lvt
+     - 2
+     - 1
+     - 2
+   * - MI1P
+     - decide_p
+     - pfet_01v8_lvt
+     - 1
+     - 0.5
+     - 1
+   * - MI1N
+     - decide_n
+     - nfet_01v8
+     - 2
+     - 8
+     - 2
+   * - MI2N
+     - buffer_n
+     - nfet_01v8
+     - 0.5
+     - 0.15
+     - 1
+   * - MI2P
+     - buffer_p
+     - pfet_01v8
+     - 1
+     - 0.5
+     - 1
+   * - MW1N
+     - wake_n
+     - nfet_01v8
+     - 1
+     - 0.15
+     - 1
+   * - MW2N
+     - wake_blank_n
+     - nfet_01v8
+     - 1
+     - 0.15
+     - 1
+   * - MW1P
+     - wake_p
+     - pfet_01v8
+     - 1
+     - 0.5
+     - 1
+   * - MW2P
+     - wake_blank_p
+     - pfet_01v8
+     - 1
+     - 0.5
+     - 1
+   * - MH1
+     - hysteresis_source
+     - pfet_01v8_lvt
+     - 1.6
+     - 8
+     - 1
+   * - MH2
+     - hysteresis_switch
+     - pfet_01v8
+     - 1
+     - 0.5
+     - 1
+   * - MK1
+     - blanking_source
+     - nfet_01v8
+     - 1
+     - 8
+     - 1
+   * - MK2
+     - blanking_reset
+     - pfet_01v8
+     - 1
+     - 0.15
+     - 1
+   * - MK3
+     - blanking_capacitor
+     - nfet_01v8
+     - 17.6
+     - 4
+     - 4
+   * - MK4N
+     - ramp_n
+     - nfet_01v8
+     - 0.42
+     - 1
+     - 1
+   * - MK4P
+     - ramp_p
+     - pfet_01v8
+     - 0.42
+     - 1
+     - 1
+   * - MK5N
+     - blank_n
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+   * - MK5P
+     - blank_p
+     - pfet_01v8
+     - 1
+     - 0.5
+     - 1
+   * - MHL
+     - header
+     - pfet_01v8
+     - 1
+     - 0.5
+     - 1
+   * - MPI
+     - inverter_p
+     - pfet_01v8
+     - 1
+     - 0.5
+     - 1
+   * - MNI
+     - inverter_n
+     - nfet_01v8
+     - 0.5
+     - 0.15
+     - 1
+   * - MSR
+     - shunt_reference
+     - nfet_01v8
+     - 1
+     - 0.15
+     - 1
+   * - MST
+     - shunt_threshold
+     - nfet_01v8
+     - 1
+     - 0.15
+     - 1
+   * - MX
+     - clamp
+     - nfet_01v8
+     - 1
+     - 0.15
+     - 1
+   * - MPG
+     - park_gate
+     - nfet_01v8
+     - 1
+     - 0.15
+     - 1
+   * - MPT
+     - park_threshold
+     - pfet_01v8
+     - 1
+     - 0.15
+     - 1
+   * - MPS
+     - park_sense
+     - pfet_01v8
+     - 1
+     - 0.15
+     - 1
+   * - MPM
+     - park_mirror
+     - pfet_01v8
+     - 1
+     - 0.15
+     - 1
+   * - MPD
+     - park_decision
+     - pfet_01v8
+     - 1
+     - 0.15
+     - 1
+   * - MPO
+     - park_stage
+     - pfet_01v8
+     - 1
+     - 0.15
+     - 1
+   * - MPE
+     - park_detector
+     - pfet_01v8
+     - 1
+     - 0.15
+     - 1
+
 .. generated comparator sizes end
 
 Operating points
 ----------------
 
 .. generated comparator run begin
+
+Made by ``make characterise`` on commit ``a24ddea`` (2026-12-26 06:24 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --schematic --samples 0 -j 3 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
+
 .. generated comparator run end
 
 Each device's drain current (summed over its fingers) and its drain-source voltage less its saturation voltage (first finger) at the three corners, with 0, 20 and 40 uA drawn out of ``in``. Switches, capacitors, the logic and the devices that swing to a rail on either side of the trip (MB2, MD2, the detector) are marked *switch* and are not held to a margin. Every other device must keep 50 mV.
 
 .. generated comparator margins begin
+
+Every device that must saturate keeps at least 50 mV at 9 operating points.
+
 .. generated comparator margins end
 
 Nothing drawn:
 
 .. generated comparator idle begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ID tt (uA)
+     - ID ss_cold (uA)
+     - ID ff_hot (uA)
+     - VDS - VDSAT tt (mV)
+     - VDS - VDSAT ss_cold (mV)
+     - VDS - VDSAT ff_hot (mV)
+   * - MN1
+     - 10
+     - 10
+     - 10
+     - 575
+     - 652
+     - 508
+   * - MN2
+     - 10
+     - 9.98
+     - 10
+     - 615
+     - 538
+     - 695
+   * - MP1
+     - 10
+     - 9.98
+     - 10
+     - 559
+     - 764
+     - 368
+   * - MP2
+     - 10
+     - 9.96
+     - 10
+     - 532
+     - 612
+     - 461
+   * - MR
+     - 10
+     - 10
+     - 10
+     - 574
+     - 651
+     - 507
+   * - MB1
+     - 12
+     - 12
+     - 12
+     - 656
+     - 695
+     - 626
+   * - MB2
+     - 2.09
+     - 2.12
+     - 2.12
+     - switch
+     - switch
+     - switch
+   * - MT
+     - 1.98
+     - 1.96
+     - 1.98
+     - 147
+     - 127
+     - 166
+   * - MTD
+     - 2
+     - 2
+     - 2.01
+     - 669
+     - 568
+     - 764
+   * - MTF
+     - 5.99
+     - 5.96
+     - 6.01
+     - 493
+     - 412
+     - 568
+   * - MS
+     - 9.05e-07
+     - 8.98e-07
+     - 3.14e-06
+     - switch
+     - switch
+     - switch
+   * - MCG
+     - 2.02
+     - 2.05
+     - 1.99
+     - 589
+     - 512
+     - 659
+   * - MA1
+     - 0.991
+     - 1
+     - 0.978
+     - 263
+     - 95
+     - 419
+   * - MA2
+     - 0.984
+     - 0.962
+     - 1
+     - 264
+     - 101
+     - 416
+   * - MA1C
+     - 0.991
+     - 1
+     - 0.978
+     - 474
+     - 531
+     - 425
+   * - MA2C
+     - 0.984
+     - 0.962
+     - 1
+     - 543
+     - 878
+     - 241
+   * - ML1
+     - 0.991
+     - 1
+     - 0.978
+     - 415
+     - 639
+     - 212
+   * - ML2
+     - 0.984
+     - 0.962
+     - 1
+     - 345
+     - 287
+     - 398
+   * - MC
+     - 0
+     - 0
+     - 0
+     - switch
+     - switch
+     - switch
+   * - MD1
+     - 2.02
+     - 2.05
+     - 1.99
+     - 178
+     - 278
+     - 87
+   * - MD2
+     - 2.09
+     - 2.12
+     - 2.08
+     - switch
+     - switch
+     - switch
+   * - MFO
+     - 5.99
+     - 5.96
+     - 6
+     - 966
+     - 1108
+     - 841
+   * - MCD
+     - 0
+     - 0
+     - 0
+     - switch
+     - switch
+     - switch
+   * - ME1
+     - 2
+     - 2
+     - 2.01
+     - switch
+     - switch
+     - switch
+   * - ME2
+     - 6.71e-21
+     - 5.85e-25
+     - 1.3e-18
+     - switch
+     - switch
+     - switch
+   * - MF1
+     - 2
+     - 2
+     - 2.01
+     - switch
+     - switch
+     - switch
+   * - MF2
+     - 7.21e-06
+     - 7.2e-06
+     - 9.73e-06
+     - switch
+     - switch
+     - switch
+   * - MI1P
+     - 0.000357
+     - 1.74e-08
+     - 0.062
+     - switch
+     - switch
+     - switch
+   * - MI1N
+     - 0.000679
+     - 4.53e-06
+     - 0.0985
+     - switch
+     - switch
+     - switch
+   * - MI2N
+     - 6.81e-08
+     - 6.83e-12
+     - 9.8e-06
+     - switch
+     - switch
+     - switch
+   * - MI2P
+     - 1.87e-06
+     - 1.8e-06
+     - 1.19e-05
+     - switch
+     - switch
+     - switch
+   * - MW1N
+     - 4.13e-06
+     - 3.81e-06
+     - 5.68e-06
+     - switch
+     - switch
+     - switch
+   * - MW2N
+     - 2.05e-15
+     - 1.81e-19
+     - 4.56e-13
+     - switch
+     - switch
+     - switch
+   * - MW1P
+     - 2.73e-11
+     - 4.67e-16
+     - 1.58e-08
+     - switch
+     - switch
+     - switch
+   * - MW2P
+     - 2.33e-06
+     - 2.01e-06
+     - 3.5e-06
+     - switch
+     - switch
+     - switch
+   * - MH1
+     - 3.12e-11
+     - 1.09e-12
+     - 1.68e-08
+     - switch
+     - switch
+     - switch
+   * - MH2
+     - 2.95e-11
+     - 5.12e-16
+     - 1.68e-08
+     - switch
+     - switch
+     - switch
+   * - MK1
+     - 0.00032
+     - 2.71e-06
+     - 0.0366
+     - switch
+     - switch
+     - switch
+   * - MK2
+     - 0.000317
+     - 2.41e-08
+     - 0.0366
+     - switch
+     - switch
+     - switch
+   * - MK3
+     - 0
+     - 0
+     - 0
+     - switch
+     - switch
+     - switch
+   * - MK4N
+     - 9.89e-08
+     - 2.17e-10
+     - 4.04e-06
+     - switch
+     - switch
+     - switch
+   * - MK4P
+     - 1.9e-06
+     - 1.8e-06
+     - 6.12e-06
+     - switch
+     - switch
+     - switch
+   * - MK5N
+     - 2.35e-06
+     - 2.36e-06
+     - 2.8e-06
+     - switch
+     - switch
+     - switch
+   * - MK5P
+     - 2.95e-11
+     - 5.14e-16
+     - 1.69e-08
+     - switch
+     - switch
+     - switch
+   * - MHL
+     - 1.98
+     - 1.96
+     - 1.98
+     - switch
+     - switch
+     - switch
+   * - MPI
+     - 1.87e-06
+     - 1.8e-06
+     - 1.05e-05
+     - switch
+     - switch
+     - switch
+   * - MNI
+     - 6.8e-08
+     - 6.83e-12
+     - 8.36e-06
+     - switch
+     - switch
+     - switch
+   * - MSR
+     - 8.38e-08
+     - 8.88e-12
+     - 1.39e-05
+     - switch
+     - switch
+     - switch
+   * - MST
+     - 8.56e-08
+     - 8.96e-12
+     - 1.44e-05
+     - switch
+     - switch
+     - switch
+   * - MX
+     - 2.83e-24
+     - 5.58e-31
+     - 1.65e-18
+     - switch
+     - switch
+     - switch
+   * - MPG
+     - 1.49e-07
+     - 1.76e-11
+     - 2.32e-05
+     - switch
+     - switch
+     - switch
+   * - MPT
+     - 3.55e-05
+     - 2.2e-09
+     - 0.0051
+     - switch
+     - switch
+     - switch
+   * - MPS
+     - 4.76e-06
+     - 2.18e-10
+     - 0.00111
+     - switch
+     - switch
+     - switch
+   * - MPM
+     - 5.21e-05
+     - 3.37e-09
+     - 0.00704
+     - switch
+     - switch
+     - switch
+   * - MPD
+     - 0.000301
+     - 2.26e-08
+     - 0.0351
+     - switch
+     - switch
+     - switch
+   * - MPO
+     - 0.000317
+     - 2.41e-08
+     - 0.0365
+     - switch
+     - switch
+     - switch
+   * - MPE
+     - 3.4e-11
+     - 1.21e-15
+     - 1.41e-08
+     - switch
+     - switch
+     - switch
+
 .. generated comparator idle end
 
 20 uA drawn:
 
 .. generated comparator drawn begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ID tt (uA)
+     - ID ss_cold (uA)
+     - ID ff_hot (uA)
+     - VDS - VDSAT tt (mV)
+     - VDS - VDSAT ss_cold (mV)
+     - VDS - VDSAT ff_hot (mV)
+   * - MN1
+     - 10
+     - 10
+     - 10
+     - 575
+     - 652
+     - 508
+   * - MN2
+     - 10
+     - 9.98
+     - 10
+     - 615
+     - 538
+     - 695
+   * - MP1
+     - 10
+     - 9.98
+     - 10
+     - 559
+     - 764
+     - 368
+   * - MP2
+     - 10
+     - 9.96
+     - 10
+     - 509
+     - 587
+     - 438
+   * - MR
+     - 10
+     - 10
+     - 10
+     - 574
+     - 651
+     - 507
+   * - MB1
+     - 12
+     - 12
+     - 12
+     - 680
+     - 720
+     - 649
+   * - MB2
+     - 12.2
+     - 12.3
+     - 12.2
+     - switch
+     - switch
+     - switch
+   * - MT
+     - 1.98
+     - 1.96
+     - 1.98
+     - 147
+     - 127
+     - 165
+   * - MTD
+     - 2
+     - 1.99
+     - 2
+     - 474
+     - 402
+     - 546
+   * - MTF
+     - 5.96
+     - 5.93
+     - 5.98
+     - 275
+     - 227
+     - 325
+   * - MS
+     - 20
+     - 20
+     - 20
+     - switch
+     - switch
+     - switch
+   * - MCG
+     - 22
+     - 22.1
+     - 22
+     - 287
+     - 250
+     - 325
+   * - MA1
+     - 1
+     - 1.02
+     - 0.987
+     - 262
+     - 94
+     - 419
+   * - MA2
+     - 0.973
+     - 0.948
+     - 0.994
+     - 266
+     - 103
+     - 418
+   * - MA1C
+     - 1
+     - 1.02
+     - 0.987
+     - 475
+     - 531
+     - 425
+   * - MA2C
+     - 0.973
+     - 0.948
+     - 0.994
+     - 673
+     - 993
+     - 388
+   * - ML1
+     - 1
+     - 1.02
+     - 0.987
+     - 415
+     - 639
+     - 212
+   * - ML2
+     - 0.973
+     - 0.948
+     - 0.994
+     - 214
+     - 171
+     - 250
+   * - MC
+     - 0
+     - 0
+     - 0
+     - switch
+     - switch
+     - switch
+   * - MD1
+     - 22
+     - 22.1
+     - 22
+     - 284
+     - 365
+     - 211
+   * - MD2
+     - 11.8
+     - 11.9
+     - 11.8
+     - switch
+     - switch
+     - switch
+   * - MFO
+     - 5.96
+     - 5.93
+     - 5.96
+     - 1186
+     - 1295
+     - 1087
+   * - MCD
+     - 0
+     - 0
+     - 0
+     - switch
+     - switch
+     - switch
+   * - ME1
+     - 0.949
+     - 0.947
+     - 0.936
+     - switch
+     - switch
+     - switch
+   * - ME2
+     - 1.05
+     - 1.04
+     - 1.07
+     - switch
+     - switch
+     - switch
+   * - MF1
+     - 0.949
+     - 0.947
+     - 0.936
+     - switch
+     - switch
+     - switch
+   * - MF2
+     - 1.05
+     - 1.04
+     - 1.06
+     - switch
+     - switch
+     - switch
+   * - MI1P
+     - 2.04
+     - 2.04
+     - 2.03
+     - switch
+     - switch
+     - switch
+   * - MI1N
+     - 2.04
+     - 2.04
+     - 2.04
+     - switch
+     - switch
+     - switch
+   * - MI2N
+     - 2.28e-06
+     - 2.29e-06
+     - 2.74e-06
+     - switch
+     - switch
+     - switch
+   * - MI2P
+     - 6.92e-11
+     - 1.36e-15
+     - 3.68e-08
+     - switch
+     - switch
+     - switch
+   * - MW1N
+     - 2.36e-07
+     - 2.7e-11
+     - 3.83e-05
+     - switch
+     - switch
+     - switch
+   * - MW2N
+     - 2.36e-07
+     - 2.7e-11
+     - 3.83e-05
+     - switch
+     - switch
+     - switch
+   * - MW1P
+     - 4.07e-06
+     - 3.6e-06
+     - 8.14e-05
+     - switch
+     - switch
+     - switch
+   * - MW2P
+     - 4.07e-06
+     - 3.6e-06
+     - 8.14e-05
+     - switch
+     - switch
+     - switch
+   * - MH1
+     - 0.368
+     - 0.383
+     - 0.355
+     - switch
+     - switch
+     - switch
+   * - MH2
+     - 0.368
+     - 0.383
+     - 0.355
+     - switch
+     - switch
+     - switch
+   * - MK1
+     - 0.00032
+     - 2.71e-06
+     - 0.0366
+     - switch
+     - switch
+     - switch
+   * - MK2
+     - 0.000317
+     - 2.41e-08
+     - 0.0366
+     - switch
+     - switch
+     - switch
+   * - MK3
+     - 0
+     - 0
+     - 0
+     - switch
+     - switch
+     - switch
+   * - MK4N
+     - 9.89e-08
+     - 2.17e-10
+     - 4.04e-06
+     - switch
+     - switch
+     - switch
+   * - MK4P
+     - 1.9e-06
+     - 1.8e-06
+     - 6.12e-06
+     - switch
+     - switch
+     - switch
+   * - MK5N
+     - 2.35e-06
+     - 2.36e-06
+     - 2.8e-06
+     - switch
+     - switch
+     - switch
+   * - MK5P
+     - 2.95e-11
+     - 5.14e-16
+     - 1.69e-08
+     - switch
+     - switch
+     - switch
+   * - MHL
+     - 1.98
+     - 1.96
+     - 1.98
+     - switch
+     - switch
+     - switch
+   * - MPI
+     - 1.87e-06
+     - 1.8e-06
+     - 1.05e-05
+     - switch
+     - switch
+     - switch
+   * - MNI
+     - 6.8e-08
+     - 6.83e-12
+     - 8.36e-06
+     - switch
+     - switch
+     - switch
+   * - MSR
+     - 8.38e-08
+     - 8.88e-12
+     - 1.39e-05
+     - switch
+     - switch
+     - switch
+   * - MST
+     - 8.56e-08
+     - 8.96e-12
+     - 1.44e-05
+     - switch
+     - switch
+     - switch
+   * - MX
+     - 1.47e-22
+     - 5.35e-30
+     - 2.65e-17
+     - switch
+     - switch
+     - switch
+   * - MPG
+     - 1.7e-07
+     - 2e-11
+     - 2.68e-05
+     - switch
+     - switch
+     - switch
+   * - MPT
+     - 3.55e-05
+     - 2.2e-09
+     - 0.0051
+     - switch
+     - switch
+     - switch
+   * - MPS
+     - 1.08e-05
+     - 4.57e-10
+     - 0.00236
+     - switch
+     - switch
+     - switch
+   * - MPM
+     - 9.27e-05
+     - 6.13e-09
+     - 0.0116
+     - switch
+     - switch
+     - switch
+   * - MPD
+     - 2.5e-06
+     - 7.97e-11
+     - 0.000815
+     - switch
+     - switch
+     - switch
+   * - MPO
+     - 1.51e-06
+     - 5.07e-11
+     - 0.000483
+     - switch
+     - switch
+     - switch
+   * - MPE
+     - 5.46e-05
+     - 3.48e-09
+     - 0.00734
+     - switch
+     - switch
+     - switch
+
 .. generated comparator drawn end
 
 40 uA drawn:
 
 .. generated comparator full begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ID tt (uA)
+     - ID ss_cold (uA)
+     - ID ff_hot (uA)
+     - VDS - VDSAT tt (mV)
+     - VDS - VDSAT ss_cold (mV)
+     - VDS - VDSAT ff_hot (mV)
+   * - MN1
+     - 10
+     - 10
+     - 10
+     - 575
+     - 652
+     - 508
+   * - MN2
+     - 10
+     - 9.98
+     - 10
+     - 615
+     - 538
+     - 695
+   * - MP1
+     - 10
+     - 9.98
+     - 10
+     - 559
+     - 764
+     - 368
+   * - MP2
+     - 10
+     - 9.95
+     - 10
+     - 482
+     - 557
+     - 412
+   * - MR
+     - 10
+     - 10
+     - 10
+     - 574
+     - 651
+     - 507
+   * - MB1
+     - 12
+     - 12
+     - 12
+     - 706
+     - 750
+     - 675
+   * - MB2
+     - 12.2
+     - 12.3
+     - 12.2
+     - switch
+     - switch
+     - switch
+   * - MT
+     - 1.98
+     - 1.96
+     - 1.98
+     - 146
+     - 126
+     - 165
+   * - MTD
+     - 1.99
+     - 1.98
+     - 2
+     - 364
+     - 305
+     - 427
+   * - MTF
+     - 5.93
+     - 5.9
+     - 5.96
+     - 168
+     - 133
+     - 209
+   * - MS
+     - 40
+     - 40
+     - 40
+     - switch
+     - switch
+     - switch
+   * - MCG
+     - 42
+     - 42.1
+     - 42
+     - 117
+     - 95
+     - 143
+   * - MA1
+     - 1.01
+     - 1.03
+     - 0.994
+     - 261
+     - 93
+     - 418
+   * - MA2
+     - 0.964
+     - 0.934
+     - 0.988
+     - 267
+     - 104
+     - 419
+   * - MA1C
+     - 1.01
+     - 1.03
+     - 0.994
+     - 475
+     - 532
+     - 425
+   * - MA2C
+     - 0.964
+     - 0.934
+     - 0.988
+     - 735
+     - 1054
+     - 453
+   * - ML1
+     - 1.01
+     - 1.03
+     - 0.994
+     - 416
+     - 640
+     - 213
+   * - ML2
+     - 0.964
+     - 0.934
+     - 0.988
+     - 151
+     - 109
+     - 184
+   * - MC
+     - 0
+     - 0
+     - 0
+     - switch
+     - switch
+     - switch
+   * - MD1
+     - 42
+     - 42.1
+     - 42
+     - 326
+     - 402
+     - 257
+   * - MD2
+     - 12
+     - 12
+     - 12
+     - switch
+     - switch
+     - switch
+   * - MFO
+     - 5.93
+     - 5.9
+     - 5.94
+     - 1294
+     - 1390
+     - 1205
+   * - MCD
+     - 0
+     - 0
+     - 0
+     - switch
+     - switch
+     - switch
+   * - ME1
+     - 0.938
+     - 0.936
+     - 0.924
+     - switch
+     - switch
+     - switch
+   * - ME2
+     - 1.05
+     - 1.05
+     - 1.07
+     - switch
+     - switch
+     - switch
+   * - MF1
+     - 0.938
+     - 0.936
+     - 0.924
+     - switch
+     - switch
+     - switch
+   * - MF2
+     - 1.05
+     - 1.05
+     - 1.06
+     - switch
+     - switch
+     - switch
+   * - MI1P
+     - 2.04
+     - 2.04
+     - 2.04
+     - switch
+     - switch
+     - switch
+   * - MI1N
+     - 2.04
+     - 2.04
+     - 2.04
+     - switch
+     - switch
+     - switch
+   * - MI2N
+     - 2.29e-06
+     - 2.3e-06
+     - 2.75e-06
+     - switch
+     - switch
+     - switch
+   * - MI2P
+     - 5.93e-11
+     - 1.15e-15
+     - 3.19e-08
+     - switch
+     - switch
+     - switch
+   * - MW1N
+     - 2.36e-07
+     - 2.7e-11
+     - 3.83e-05
+     - switch
+     - switch
+     - switch
+   * - MW2N
+     - 2.36e-07
+     - 2.7e-11
+     - 3.83e-05
+     - switch
+     - switch
+     - switch
+   * - MW1P
+     - 4.07e-06
+     - 3.6e-06
+     - 8.14e-05
+     - switch
+     - switch
+     - switch
+   * - MW2P
+     - 4.07e-06
+     - 3.6e-06
+     - 5.21e-05
+     - switch
+     - switch
+     - switch
+   * - MH1
+     - 0.245
+     - 0.256
+     - 0.236
+     - switch
+     - switch
+     - switch
+   * - MH2
+     - 0.245
+     - 0.256
+     - 0.236
+     - switch
+     - switch
+     - switch
+   * - MK1
+     - 0.00032
+     - 2.71e-06
+     - 0.0366
+     - switch
+     - switch
+     - switch
+   * - MK2
+     - 0.000317
+     - 2.41e-08
+     - 0.0366
+     - switch
+     - switch
+     - switch
+   * - MK3
+     - 0
+     - 0
+     - 0
+     - switch
+     - switch
+     - switch
+   * - MK4N
+     - 9.89e-08
+     - 2.17e-10
+     - 4.04e-06
+     - switch
+     - switch
+     - switch
+   * - MK4P
+     - 1.9e-06
+     - 1.8e-06
+     - 6.12e-06
+     - switch
+     - switch
+     - switch
+   * - MK5N
+     - 2.35e-06
+     - 2.36e-06
+     - 2.8e-06
+     - switch
+     - switch
+     - switch
+   * - MK5P
+     - 2.95e-11
+     - 5.14e-16
+     - 1.69e-08
+     - switch
+     - switch
+     - switch
+   * - MHL
+     - 1.98
+     - 1.96
+     - 1.98
+     - switch
+     - switch
+     - switch
+   * - MPI
+     - 1.87e-06
+     - 1.8e-06
+     - 1.05e-05
+     - switch
+     - switch
+     - switch
+   * - MNI
+     - 6.8e-08
+     - 6.83e-12
+     - 8.36e-06
+     - switch
+     - switch
+     - switch
+   * - MSR
+     - 8.38e-08
+     - 8.88e-12
+     - 1.39e-05
+     - switch
+     - switch
+     - switch
+   * - MST
+     - 8.56e-08
+     - 8.96e-12
+     - 1.44e-05
+     - switch
+     - switch
+     - switch
+   * - MX
+     - 2.46e-22
+     - 8.44e-30
+     - 4.4e-17
+     - switch
+     - switch
+     - switch
+   * - MPG
+     - 1.8e-07
+     - 2.14e-11
+     - 2.84e-05
+     - switch
+     - switch
+     - switch
+   * - MPT
+     - 3.55e-05
+     - 2.2e-09
+     - 0.0051
+     - switch
+     - switch
+     - switch
+   * - MPS
+     - 1.59e-05
+     - 6.63e-10
+     - 0.00329
+     - switch
+     - switch
+     - switch
+   * - MPM
+     - 0.000121
+     - 8.28e-09
+     - 0.0145
+     - switch
+     - switch
+     - switch
+   * - MPD
+     - 2.11e-06
+     - 6.81e-11
+     - 0.000685
+     - switch
+     - switch
+     - switch
+   * - MPO
+     - 1.32e-06
+     - 4.5e-11
+     - 0.000417
+     - switch
+     - switch
+     - switch
+   * - MPE
+     - 7.34e-05
+     - 4.76e-09
+     - 0.0094
+     - switch
+     - switch
+     - switch
+
 .. generated comparator full end
 
 Loops
@@ -167,11 +1759,54 @@ Loops
 Each loop is opened at one gate, the input loop at MA2 and the sense loop at MFO, with the DC path closed through a 1 GH inductor and the AC signal driven through a 1 F capacitor. ``in`` carries the amplifier's output resistance to ``vcm`` and its output capacitance, both from the extracted amplifier at the same corner (``designs/comparator/load.csv``, written by ``make load``). The table gives the unity-gain frequency and the phase margin of the return ratio.
 
 .. generated comparator loops begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Drawn from in
+     - tt
+     - ss_cold
+     - ff_hot
+   * - input
+     - 0 uA
+     - 4.5 MHz, 58 deg
+     - 5.07 MHz, 56 deg
+     - 3.98 MHz, 58 deg
+   * - input
+     - 20 uA
+     - 4.34 MHz, 69 deg
+     - 4.53 MHz, 69 deg
+     - 4.07 MHz, 68 deg
+   * - input
+     - 40 uA
+     - 3.66 MHz, 74 deg
+     - 3.37 MHz, 77 deg
+     - 3.6 MHz, 72 deg
+   * - sense
+     - 0 uA
+     - 4.65 MHz, 81 deg
+     - 5.71 MHz, 81 deg
+     - 3.99 MHz, 82 deg
+   * - sense
+     - 20 uA
+     - 21.4 MHz, 60 deg
+     - 24.1 MHz, 59 deg
+     - 19.6 MHz, 60 deg
+   * - sense
+     - 40 uA
+     - 27.5 MHz, 54 deg
+     - 30.8 MHz, 53 deg
+     - 25.3 MHz, 54 deg
+
 .. generated comparator loops end
 
 The unity-gain frequency of the input loop is compared at one point with a hand estimate:
 
 .. generated comparator check begin
+
+At tt with nothing drawn, gm of MA2 (22 uS) over the capacitance on cg (569 fF, the gate of MC and the gate-source capacitance of MCG) gives 6.17 MHz, against 4.5 MHz from the loop run (-27 %).
+
 .. generated comparator check end
 
 Blanking
@@ -180,6 +1815,37 @@ Blanking
 The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time until ``wake`` passes 0.9 V. The blanking must exceed 650 ns (1.3 times the amplifier's start-up limit) and 1.3 times the amplifier's longest quiet time, and end by 900 ns at the three corners. The last column sets it against the amplifier's longest start-up after extraction, over the crossings of *Blocks at their crossings*.
 
 .. generated comparator blanking begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Blanking (ns)
+     - Least (ns)
+     - Most (ns)
+     - Over the longest start-up
+     - Verdict
+   * - tt
+     - 811.3
+     - 650.0
+     - 900
+     - 1.88
+     - met
+   * - ss_cold
+     - 828.3
+     - 650.0
+     - 900
+     - 1.91
+     - met
+   * - ff_hot
+     - 802.8
+     - 650.0
+     - 900
+     - 1.86
+     - met
+
+The amplifier's longest start-up over its crossings is 432.6 ns and its longest quiet time 199.4 ns, so the blanking must exceed 650 ns.
+
 .. generated comparator blanking end
 
 Supply
@@ -188,4 +1854,49 @@ Supply
 The branches from ``vdd`` with nothing drawn, after the blanking.
 
 .. generated comparator supply begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch (uA)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - threshold mirror (MP1, MP2)
+     - 20.01
+     - 19.94
+     - 20.06
+   * - common gate (MD1)
+     - 2.02
+     - 2.05
+     - 1.99
+   * - sensed copy (MD2)
+     - 2.09
+     - 2.12
+     - 2.08
+   * - loop amplifier (ML1, ML2)
+     - 1.98
+     - 1.96
+     - 1.98
+   * - detector (MF1, MF2)
+     - 2.00
+     - 2.00
+     - 2.01
+   * - follower (MFO)
+     - 5.99
+     - 5.96
+     - 6.00
+   * - output stage (MI1P)
+     - 0.00
+     - 0.00
+     - 0.06
+   * - sum of the branches
+     - 34.09
+     - 34.03
+     - 34.19
+   * - vdd current
+     - 34.09
+     - 34.03
+     - 34.31
+
 .. generated comparator supply end
