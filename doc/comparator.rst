@@ -103,17 +103,17 @@ Sizes
      - ``nfet_01v8`` units of 1/8 um, 1 uA each, two rows in common centroid
      - MR is 10 units, MB1 and MB2 12 each, the loop amplifier's and the detector's tails 2 each, the follower 6; MB1 and MB2 set the trip, so they are interleaved and long
    * - MS
-     - ``nfet_01v8_lvt``, 5/0.35 um
-     - as the amplifier's input switch; its drop does not enter the loop, which senses ``in``
+     - ``nfet_01v8_lvt``, 8 fingers of 5/0.35 um
+     - with its source near ``vcm`` and its body on ``vss``, its threshold nearly equals its gate drive at ss, -40 C and 1.71 V; a single finger there held ``in`` 21 mV below ``vcm`` at the trip and 90 mV below with 40 uA drawn. Its drop does not enter the loop, which senses ``in``
    * - MCG
      - ``nfet_01v8_lvt``, 4 fingers of 8/0.5 um, isolated p-well
      - W/L of 64 keeps its gate-source voltage, and with it ``cg``, low up to 40 uA; the body on ``x`` removes the body effect
    * - MA1, MA2 and cascodes
-     - ``nfet_01v8_lvt``, 4 fingers of 4/4 um; cascodes 4 fingers of 4/1 um
-     - weak inversion for gain; long channels for a low systematic offset
+     - ``nfet_01v8_lvt``, 4 fingers of 2/4 um a side; cascodes 4 fingers of 8/0.5 um a side
+     - weak inversion for gain and long channels for a low systematic offset; the narrow pair sets its tail low and the wide cascodes take little gate-source voltage, so the pair keeps its drain-source voltage at 1.71 V with 0.95 V on ``vcm``
    * - ML1, ML2
-     - ``pfet_01v8_lvt``, 2 fingers of 3/2 um
-     - small gates keep the mirror's pole well above the loop's crossover; L of 2 um for its output resistance
+     - ``pfet_01v8_lvt``, 4 fingers of 5/2 um a side
+     - W/L of 10 keeps the diode node ``a``, on which the cascodes stand, high at ss and -40 C; L of 2 um for the output resistance
    * - MC
      - ``nfet_01v8``, 4 fingers of 5/4 um
      - about 0.7 pF on ``cg``, which sets the input loop's crossover near 5 MHz

@@ -659,3 +659,296 @@ Rows not run at the crossings
 - ``offset`` (``offset.iout``): it needs 40 mismatch samples a case, and the crossings run no mismatch samples; the sign-off judges it at the typical corner.
 
 .. generated amplifier omitted end
+
+Comparator
+==========
+
+The ``trip``, ``delay``, ``supply`` and ``blanking`` benches of ``truma_comparator`` on its schematic netlist, as the comparator has no layout yet. The schematic holds no resistor or capacitor of the kit and no wiring, so the crossings of resistance and capacitance against the process are left to the extracted netlist. ``vcm_level`` drives ``vcm``. ``in`` carries the amplifier's output capacitance in ``trip`` and ``delay``.
+
+Run
+---
+
+.. generated comparator run begin
+
+- Commit ``9611716``, run on a clean working tree.
+- Date: 2026-12-26 06:25 UTC.
+- Time: 3.9 min for every run of ``signoff sim`` and ``signoff extract``.
+- Commands, in the order run, with the scaled netlists written after the extraction:
+
+  - ``signoff sim build/crossings/comparator/crossings.toml trip delay supply blanking -j 4 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --schematic --out build/crossings/comparator/corners``
+
+.. generated comparator run end
+
+Cases
+-----
+
+.. generated comparator cases begin
+
+5 process, temperature and RC corners, each at every combination of 1.71, 1.8, 1.89 on ``vdd`` and 0.85, 0.9, 0.95 on ``vcm_level``: 45 cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature (C)
+     - Resistor and capacitor models
+     - Wiring
+     - Kind
+   * - ``tt``
+     - tt
+     - 27
+     - nominal
+     - as extracted
+     - locked corner
+   * - ``ss_cold``
+     - ss
+     - -40
+     - high
+     - as extracted
+     - locked corner
+   * - ``ff_hot``
+     - ff
+     - 85
+     - low
+     - as extracted
+     - locked corner
+   * - ``ss_hot``
+     - ss
+     - 85
+     - high
+     - as extracted
+     - crossing
+   * - ``ff_cold``
+     - ff
+     - -40
+     - low
+     - as extracted
+     - crossing
+
+.. generated comparator cases end
+
+Wiring factors
+--------------
+
+.. generated comparator wiring begin
+
+No case was run on scaled wiring.
+
+.. generated comparator wiring end
+
+Worst case of every row
+-----------------------
+
+.. generated comparator worst begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Judged at
+     - Limit
+     - Worst
+     - Worst case
+     - At every crossing
+   * - ``trip_rise``
+     - ``trip.rise``
+     - every crossing
+     - at least 9, at most 11 uA
+     - 10.259 uA
+     - ff_cold vdd=1.89 vcm_level=0.85
+     - met
+   * - ``hysteresis``
+     - ``trip.hysteresis``
+     - every crossing
+     - at least 0.5, at most 3 uA
+     - 1.0145 uA
+     - ss_hot vdd=1.89 vcm_level=0.85
+     - met
+   * - ``input_low``
+     - ``trip.vin_min``
+     - every crossing
+     - at least 0.5 V
+     - 0.84255 V
+     - ss_cold vdd=1.71 vcm_level=0.85
+     - met
+   * - ``input_high``
+     - ``trip.vin_max``
+     - every crossing
+     - at most 1.3 V
+     - 0.95183 V
+     - ff_hot vdd=1.89 vcm_level=0.95
+     - met
+   * - ``delay``
+     - ``delay.t_delay``
+     - every crossing
+     - at most 100 ns
+     - 36.823 ns
+     - ss_hot vdd=1.71 vcm_level=0.95
+     - met
+   * - ``supply_on``
+     - ``supply.idd_on``
+     - every crossing
+     - at most 50 uA
+     - 34.376 uA
+     - ff_hot vdd=1.89 vcm_level=0.95
+     - met
+   * - ``supply_pd``
+     - ``supply.idd_pd``
+     - every crossing
+     - at most 100 nA
+     - 2.5798 nA
+     - ff_hot vdd=1.89 vcm_level=0.85
+     - met
+   * - ``input_at_trip``
+     - ``trip.vin_trip``
+     - every crossing
+     - at least -15, at most 15 mV
+     - -21.162 mV
+     - ss_cold vdd=1.71 vcm_level=0.95
+     - missed at 1 of 45
+
+.. generated comparator worst end
+
+Scaled wiring against the corners
+---------------------------------
+
+.. generated comparator scaled begin
+
+No case was run on scaled wiring.
+
+.. generated comparator scaled end
+
+Misses
+------
+
+.. generated comparator misses begin
+
+1 of 45 cases miss at least one row, 1 of them a row that is not a stretch row. Each value is the row's worst at that case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Rows missed
+   * - ss_cold vdd=1.71 vcm_level=0.95
+     - ``input_at_trip`` -21.162 mV
+
+.. generated comparator misses end
+
+Blanking
+--------
+
+The ``blanking`` bench releases ``pd`` with 20 uA drawn and prints the time until ``wake`` passes 0.9 V (ns). It must exceed 650 ns and 1.3 times the amplifier's quiet time (199.42 ns at most over the amplifier's crossings above, so 259 ns) and end by 2 us at the crossings.
+
+.. generated comparator reported begin
+
+The greatest: ``blanking`` 854.14 at ss_cold vdd=1.89 vcm_level=0.85.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ``blanking``
+   * - tt vdd=1.71 vcm_level=0.85
+     - 781.79
+   * - tt vdd=1.71 vcm_level=0.9
+     - 781.82
+   * - tt vdd=1.71 vcm_level=0.95
+     - 781.72
+   * - tt vdd=1.8 vcm_level=0.85
+     - 811.31
+   * - tt vdd=1.8 vcm_level=0.9
+     - 811.31
+   * - tt vdd=1.8 vcm_level=0.95
+     - 811.29
+   * - tt vdd=1.89 vcm_level=0.85
+     - 842.14
+   * - tt vdd=1.89 vcm_level=0.9
+     - 842.12
+   * - tt vdd=1.89 vcm_level=0.95
+     - 842.28
+   * - ss_cold vdd=1.71 vcm_level=0.85
+     - 806.83
+   * - ss_cold vdd=1.71 vcm_level=0.9
+     - 806.86
+   * - ss_cold vdd=1.71 vcm_level=0.95
+     - 806.82
+   * - ss_cold vdd=1.8 vcm_level=0.85
+     - 828.37
+   * - ss_cold vdd=1.8 vcm_level=0.9
+     - 828.32
+   * - ss_cold vdd=1.8 vcm_level=0.95
+     - 828.3
+   * - ss_cold vdd=1.89 vcm_level=0.85
+     - 854.14
+   * - ss_cold vdd=1.89 vcm_level=0.9
+     - 854.01
+   * - ss_cold vdd=1.89 vcm_level=0.95
+     - 854.07
+   * - ff_hot vdd=1.71 vcm_level=0.85
+     - 770.8
+   * - ff_hot vdd=1.71 vcm_level=0.9
+     - 770.67
+   * - ff_hot vdd=1.71 vcm_level=0.95
+     - 770.85
+   * - ff_hot vdd=1.8 vcm_level=0.85
+     - 802.78
+   * - ff_hot vdd=1.8 vcm_level=0.9
+     - 802.79
+   * - ff_hot vdd=1.8 vcm_level=0.95
+     - 802.62
+   * - ff_hot vdd=1.89 vcm_level=0.85
+     - 835.16
+   * - ff_hot vdd=1.89 vcm_level=0.9
+     - 835.26
+   * - ff_hot vdd=1.89 vcm_level=0.95
+     - 835.12
+   * - ss_hot vdd=1.71 vcm_level=0.85
+     - 776.27
+   * - ss_hot vdd=1.71 vcm_level=0.9
+     - 776.21
+   * - ss_hot vdd=1.71 vcm_level=0.95
+     - 776.14
+   * - ss_hot vdd=1.8 vcm_level=0.85
+     - 807.3
+   * - ss_hot vdd=1.8 vcm_level=0.9
+     - 807.31
+   * - ss_hot vdd=1.8 vcm_level=0.95
+     - 807.25
+   * - ss_hot vdd=1.89 vcm_level=0.85
+     - 839.26
+   * - ss_hot vdd=1.89 vcm_level=0.9
+     - 839.36
+   * - ss_hot vdd=1.89 vcm_level=0.95
+     - 839.32
+   * - ff_cold vdd=1.71 vcm_level=0.85
+     - 795.29
+   * - ff_cold vdd=1.71 vcm_level=0.9
+     - 795.25
+   * - ff_cold vdd=1.71 vcm_level=0.95
+     - 795.22
+   * - ff_cold vdd=1.8 vcm_level=0.85
+     - 821.46
+   * - ff_cold vdd=1.8 vcm_level=0.9
+     - 821.38
+   * - ff_cold vdd=1.8 vcm_level=0.95
+     - 821.38
+   * - ff_cold vdd=1.89 vcm_level=0.85
+     - 850.02
+   * - ff_cold vdd=1.89 vcm_level=0.9
+     - 850
+   * - ff_cold vdd=1.89 vcm_level=0.95
+     - 850.03
+
+.. generated comparator reported end
+
+Rows not run at the crossings
+-----------------------------
+
+.. generated comparator omitted begin
+
+- ``trip_mismatch`` (``trip.rise``): it needs 40 mismatch samples a case, and the crossings run no mismatch samples; the sign-off judges it at the typical corner.
+
+.. generated comparator omitted end

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from truma.crossings.study import CrossingsError
-from truma.sizing.ngspice import Corner
+from truma.sizing.ngspice import Corner, Run, execute, figures, lib_line
 
 root = Path(__file__).resolve().parents[1]
 folder = root / "designs" / "comparator"
@@ -22,6 +22,25 @@ def module(name):
 design = module("comparator")
 characterise = module("characterise")
 corners = [Corner("tt", "tt", 27), Corner("ss_cold", "ss", -40), Corner("ff_hot", "ff", 85)]
+
+
+def bench_run(name, corner):
+    """A bench deck as the sign-off runs it: models, temperature and vdd ahead of the deck's own lines."""
+    deck = (folder / "benches" / f"{name}.sp").read_text().splitlines()
+    lines = [deck[0], lib_line(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+             ".include comparator.spice"] + deck[1:]
+    return Run(f"{name}_{corner.name}", "\n".join(lines) + "\n", {"comparator.spice": design.netlist()})
+
+
+def test_power_down_current_is_the_sum_of_the_pins_and_wake_is_low(tmp_path):
+    run = bench_run("supply", corners[2])
+    _, text = execute(run, tmp_path)
+    printed = [line for line in text.splitlines() if line.startswith(("vdd_pd", "vcm_pd", "in_pd", "idd_pd", "wake_pd"))]
+    assert len(printed) == 15
+    for start in range(0, 15, 5):
+        values = figures(run.name, "\n".join(printed[start:start + 5]), ["vdd_pd", "vcm_pd", "in_pd", "idd_pd", "wake_pd"])
+        assert values["idd_pd"] == pytest.approx(values["vdd_pd"] + values["vcm_pd"] + values["in_pd"], rel=1e-4)
+        assert values["vcm_pd"] >= 0 and values["in_pd"] >= 0 and abs(values["wake_pd"]) < 0.01
 
 
 def test_subcircuit_has_the_pins_of_the_plan():

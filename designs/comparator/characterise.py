@@ -328,18 +328,24 @@ def blanking_section(corners, blanking, settle, quiet):
                       body)
 
 
-def check_section(operating, loops, corners):
-    """The input loop's unity-gain frequency at tt with nothing drawn against gm of the pair's input side over the
-    capacitance on cg, the hand estimate of a loop whose only slow node is cg."""
+def check_section(operating, loops, corners, load):
+    """The input loop's unity-gain frequency at tt with nothing drawn against a hand estimate: gm of the pair's input
+    side over the capacitance on cg, times the gain of MCG as a follower into the load on in at that frequency."""
     corner = corners[0].name
     devices = operating[(corner, 0.0)][0]
-    capacitance = devices["MC"]["cgg"] + devices["MCG"]["cgs"]
-    estimate = devices["MA2"]["gm"] / (2 * math.pi * capacitance)
+    # ngspice gives cgs as a transcapacitance, negative; MCG's follows cg and counts only by what it fails to follow
+    plain = devices["MA2"]["gm"] / (2 * math.pi * devices["MC"]["cgg"])
+    follower = devices["MCG"]["gm"] / abs(complex(devices["MCG"]["gm"], 2 * math.pi * plain * load[corner][1]))
+    capacitance = devices["MC"]["cgg"] + (1 - follower) * abs(devices["MCG"]["cgs"])
+    estimate = follower * devices["MA2"]["gm"] / (2 * math.pi * capacitance)
     measured = loops[("input", corner, 0.0)][0]
-    return [f"At {corner} with nothing drawn, gm of MA2 ({devices['MA2']['gm'] * 1e6:.3g} uS) over the capacitance on "
-            f"cg ({capacitance * 1e15:.0f} fF, the gate of MC and the gate-source capacitance of MCG) gives "
-            f"{estimate / 1e6:.3g} MHz, against {measured / 1e6:.3g} MHz from the loop run "
-            f"({(measured / estimate - 1) * 100:+.0f} %).", ""]
+    return [f"At {corner} with nothing drawn, gm of MA2 is {devices['MA2']['gm'] * 1e6:.3g} uS and the gate of MC "
+            f"holds {devices['MC']['cgg'] * 1e15:.0f} fF on cg. MCG follows cg into the amplifier's "
+            f"{load[corner][1] * 1e15:.0f} fF on in with a gain of {follower:.2f} (its gm is "
+            f"{devices['MCG']['gm'] * 1e6:.3g} uS), which also leaves {(1 - follower) * abs(devices['MCG']['cgs']) * 1e15:.1f} "
+            f"fF of its gate-source capacitance on cg. The estimate, {estimate / 1e6:.3g} MHz, stands against "
+            f"{measured / 1e6:.3g} MHz from the loop run ({(measured / estimate - 1) * 100:+.0f} %); it leaves out the "
+            f"drains on cg and the pole of the load mirror.", ""]
 
 
 def run(root, jobs):
@@ -389,7 +395,7 @@ def run(root, jobs):
                     + [f"- {device} at {corner}, {level_name(level)} drawn: {margin * 1e3:.0f} mV"
                        for device, corner, level, margin in misses]) + [""],
         "loops": loops_section(corners, loops),
-        "check": check_section(operating, loops, corners),
+        "check": check_section(operating, loops, corners, load),
         "blanking": blanking_section(corners, blanking, settle, quiet)
         + [f"The amplifier's longest start-up over its crossings is {settle:.1f} ns and its longest quiet time "
            f"{quiet:.1f} ns, so the blanking must exceed {blanking_least(quiet):.0f} ns.", ""],

@@ -47,19 +47,23 @@ def groups():
                "df": "detector_tail", "gf": "iref", "sf": "vss", "dg": "gd", "gg": "iref", "sg": "vss", "b": "vss"},
               {"MR": "MA", "MB1": "MB", "MB2": "MC", "MT": "ME", "MTD": "MF", "MTF": "MG"}),
         # input loop: the common gate holds x, and through the switch in, at vcm
-        Group("switch", unit("nfet_01v8_lvt", 5.0, 0.35),
+        Group("switch", unit("nfet_01v8_lvt", 5.0, 0.35, 8),
+
               {"d": "in", "g": "enable", "s": "x", "b": "vss"}, {"MS": "M1"}),
         Group("common_gate", unit("nfet_01v8_lvt", 8.0, 0.5, 4, "isolated"),
               {"d": "dn", "g": "cg", "s": "x", "b": "x", "nwell": "vdd"}, {"MCG": "M1"}),
-        Group("pair", UnitArray(unit("nfet_01v8_lvt", 4.0, 4.0), pair_pattern),
+        Group("pair", UnitArray(unit("nfet_01v8_lvt", 2.0, 4.0), pair_pattern),
+
               {"da": "pa", "ga": "vcm", "sa": "tail", "db": "pb", "gb": "in", "sb": "tail", "b": "vss"},
               {"MA1": "MA", "MA2": "MB"}),
         # both cascodes take their gate from the diode side, so that the pair's drains sit at one voltage, where
         # the drain of the output side would otherwise follow cg and shift the pair's threshold
-        Group("pair_cascode", UnitArray(unit("nfet_01v8_lvt", 4.0, 1.0), pair_pattern),
+        Group("pair_cascode", UnitArray(unit("nfet_01v8_lvt", 8.0, 0.5), pair_pattern),
+
               {"da": "a", "ga": "a", "sa": "pa", "db": "cg", "gb": "a", "sb": "pb", "b": "vss"},
               {"MA1C": "MA", "MA2C": "MB"}),
-        Group("load", Mirror(unit("pfet_01v8_lvt", 3.0, 2.0, 2)),
+        Group("load", Mirror(unit("pfet_01v8_lvt", 5.0, 2.0, 4)),
+
               {"in": "a", "out": "cg", "s": "hl", "b": "vdd"}, {"ML1": "MIN", "ML2": "MOUT"}),
         Group("compensation", unit("nfet_01v8", 5.0, 4.0, 4),
               {"d": "vss", "g": "cg", "s": "vss", "b": "vss"}, {"MC": "M1"}),

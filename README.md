@@ -9,7 +9,7 @@ Two commands do all set-up on a fresh machine, from the root of a clone that sit
 | Command | What it does |
 |---|---|
 | `make` | makes the virtual environment `.venv` and builds every layout, netlist and LEF from source into `build/gds`, `build/spice` and `build/lef` |
-| `make check` | runs `signoff lock`, the guard-ring check on every built cell, `signoff run signoff/primitives.toml`, `signoff run signoff/amplifier.toml` and then the tests, since the model's tracking test reads that sign-off, and prints `signoff/pending` |
+| `make check` | runs `signoff lock`, the guard-ring check on every built cell, `signoff run signoff/primitives.toml`, `signoff/amplifier.toml` and `signoff/comparator.toml`, and then the tests, since the model's tracking test reads the amplifier's sign-off, and prints `signoff/pending` |
 
 `.ci/run` installs what is missing and calls `make check`.
 
@@ -140,6 +140,29 @@ cd /tmp/tb && ngspice -b tb_ac.spice
 ```
 
 `designs/amplifier/xschem/views.py` types out the symbol and the testbench from the description's ports and the `ac` deck; change it, not its output. `tests/test_xschem.py` netlists the testbench with xschem and holds its gain, input resistance and bandwidth at tt within 1 % of the `ac` bench's on the same schematic netlist.
+
+## Comparator
+
+`truma_comparator` makes the receiver's wake decision: it compares the current that the amplifier draws out of `in` with the threshold into `ith`, holds `in` at `vcm` by a local loop, and drives `wake`. Its design, sizes, operating points, loops, blanking and supply are in [doc/comparator.rst](doc/comparator.rst). `make` writes its schematic netlist, `build/spice/truma_comparator.spice`, from `designs/comparator/comparator.py`; `make comparator` writes that alone. It has no layout yet, so `signoff run signoff/comparator.toml` holds every row on the schematic (the `ROW/schematic` items) and lists each row in `signoff/pending` until the extracted netlist exists.
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V and ground |
+| `iref` | input | bias reference, 10 uA into the pin |
+| `vcm` | input | 0.9 V reference for the input node, shared with the amplifier |
+| `ith` | input | threshold current, 10 uA into the pin |
+| `in` | input | signal current, positive out of the pin, from the amplifier's `out` |
+| `pd` | input | power-down, active high; `wake` stays low while it is high and for the blanking time after it falls |
+| `wake` | output | high while the current drawn from `in` exceeds the threshold |
+
+| Bench | Figures |
+|---|---|
+| `trip` | the current drawn out of `in` ramped from 0 to 40 uA and back over 200 us: `rise` and `fall` (uA) where `wake` passes 0.9 V, `hysteresis`, `vin_min` and `vin_max` (V), and `vin_trip`, `in` less `vcm` at the rising trip (mV) |
+| `delay` | 0 to 20 uA and back with 1 ns edges after the blanking: `t_delay` (ns) for both edges |
+| `supply` | `idd_on` (uA) and `idd_pd` (nA) with `in` held at 0, 0.9 and 1.8 V, each the sum of the `vdd`, `vcm` and `in` currents, and `wake_pd` |
+| `blanking` | `blanking` (ns), from the release with 20 uA drawn until `wake` passes 0.9 V; no row reads it |
+
+In `trip` and `delay`, `in` carries `.param load_c`, the largest output capacitance of the extracted amplifier over the three corners. `make load` (outside CI) extracts the amplifier, measures its output resistance and capacitance with an AC run at each corner, checks the capacitance at tt against a step through a resistor, writes `designs/comparator/load.csv` and sets `load_c` in both decks. `make characterise` (outside CI, on a committed tree) runs the operating points at 0, 20 and 40 uA drawn, the return ratios of the input loop and the sense loop with the amplifier's load on `in`, the `blanking` bench and the supply branches at the three corners, and writes their tables into `doc/comparator.rst`. `make crossings BLOCK=comparator` runs the `trip`, `delay`, `supply` and `blanking` benches on the schematic at the crossings of `designs/comparator/crossings.toml`.
 
 ## Amplifier sizing
 
