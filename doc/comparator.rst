@@ -206,9 +206,9 @@ The generated list below gives every device as the description builds it. W is t
    * - MS
      - switch
      - nfet_01v8_lvt
-     - 5
+     - 40
      - 0.35
-     - 1
+     - 8
    * - MCG
      - common_gate
      - nfet_01v8_lvt
@@ -218,39 +218,39 @@ The generated list below gives every device as the description builds it. W is t
    * - MA1
      - pair
      - nfet_01v8_lvt
-     - 16
+     - 8
      - 4
      - 4
    * - MA2
      - pair
      - nfet_01v8_lvt
-     - 16
+     - 8
      - 4
      - 4
    * - MA1C
      - pair_cascode
      - nfet_01v8_lvt
-     - 16
-     - 1
+     - 32
+     - 0.5
      - 4
    * - MA2C
      - pair_cascode
      - nfet_01v8_lvt
-     - 16
-     - 1
+     - 32
+     - 0.5
      - 4
    * - ML1
      - load
      - pfet_01v8_lvt
-     - 6
+     - 20
      - 2
-     - 2
+     - 4
    * - ML2
      - load
      - pfet_01v8_lvt
-     - 6
+     - 20
      - 2
-     - 2
+     - 4
    * - MC
      - compensation
      - nfet_01v8
@@ -493,7 +493,7 @@ Operating points
 
 .. generated comparator run begin
 
-Made by ``make characterise`` on commit ``a24ddea`` (2026-12-26 06:24 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --schematic --samples 0 -j 3 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
+Made by ``make characterise`` on commit ``80e5f05`` (2026-12-26 06:36 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --schematic --samples 0 -j 3 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
 
 .. generated comparator run end
 
@@ -546,7 +546,7 @@ Nothing drawn:
      - 10
      - 532
      - 612
-     - 461
+     - 460
    * - MR
      - 10
      - 10
@@ -558,9 +558,9 @@ Nothing drawn:
      - 12
      - 12
      - 12
-     - 656
+     - 657
      - 695
-     - 626
+     - 627
    * - MB2
      - 2.09
      - 2.12
@@ -569,12 +569,12 @@ Nothing drawn:
      - switch
      - switch
    * - MT
-     - 1.98
+     - 1.97
      - 1.96
      - 1.98
-     - 147
-     - 127
-     - 166
+     - 113
+     - 97
+     - 129
    * - MTD
      - 2
      - 2
@@ -590,9 +590,9 @@ Nothing drawn:
      - 412
      - 568
    * - MS
-     - 9.05e-07
-     - 8.98e-07
-     - 3.14e-06
+     - 7.21e-06
+     - 7.18e-06
+     - 1.26e-05
      - switch
      - switch
      - switch
@@ -600,51 +600,51 @@ Nothing drawn:
      - 2.02
      - 2.05
      - 1.99
-     - 589
-     - 512
-     - 659
+     - 588
+     - 513
+     - 658
    * - MA1
-     - 0.991
+     - 0.985
      - 1
-     - 0.978
-     - 263
-     - 95
-     - 419
+     - 0.969
+     - 372
+     - 182
+     - 548
    * - MA2
-     - 0.984
-     - 0.962
-     - 1
-     - 264
-     - 101
-     - 416
+     - 0.985
+     - 0.956
+     - 1.01
+     - 372
+     - 187
+     - 541
    * - MA1C
-     - 0.991
+     - 0.985
      - 1
-     - 0.978
-     - 474
-     - 531
-     - 425
+     - 0.969
+     - 462
+     - 525
+     - 406
    * - MA2C
-     - 0.984
-     - 0.962
-     - 1
-     - 543
-     - 878
-     - 241
+     - 0.985
+     - 0.956
+     - 1.01
+     - 462
+     - 813
+     - 147
    * - ML1
-     - 0.991
+     - 0.985
      - 1
-     - 0.978
-     - 415
-     - 639
-     - 212
+     - 0.969
+     - 393
+     - 620
+     - 190
    * - ML2
-     - 0.984
-     - 0.962
-     - 1
-     - 345
-     - 287
-     - 398
+     - 0.985
+     - 0.956
+     - 1.01
+     - 393
+     - 327
+     - 453
    * - MC
      - 0
      - 0
@@ -658,7 +658,7 @@ Nothing drawn:
      - 1.99
      - 178
      - 278
-     - 87
+     - 88
    * - MD2
      - 2.09
      - 2.12
@@ -688,7 +688,7 @@ Nothing drawn:
      - switch
      - switch
    * - ME2
-     - 6.71e-21
+     - 6.72e-21
      - 5.85e-25
      - 1.3e-18
      - switch
@@ -758,15 +758,15 @@ Nothing drawn:
      - switch
      - switch
    * - MW2P
-     - 2.33e-06
-     - 2.01e-06
+     - 2.35e-06
+     - 2.07e-06
      - 3.5e-06
      - switch
      - switch
      - switch
    * - MH1
-     - 3.12e-11
-     - 1.09e-12
+     - 3.13e-11
+     - 8.75e-13
      - 1.68e-08
      - switch
      - switch
@@ -828,7 +828,7 @@ Nothing drawn:
      - switch
      - switch
    * - MHL
-     - 1.98
+     - 1.97
      - 1.96
      - 1.98
      - switch
@@ -863,16 +863,16 @@ Nothing drawn:
      - switch
      - switch
    * - MX
-     - 2.83e-24
-     - 5.58e-31
-     - 1.65e-18
+     - 2.13e-26
+     - 6.98e-31
+     - 2.9e-18
      - switch
      - switch
      - switch
    * - MPG
      - 1.49e-07
      - 1.76e-11
-     - 2.32e-05
+     - 2.33e-05
      - switch
      - switch
      - switch
@@ -960,9 +960,9 @@ Nothing drawn:
      - 10
      - 9.96
      - 10
-     - 509
-     - 587
-     - 438
+     - 530
+     - 610
+     - 458
    * - MR
      - 10
      - 10
@@ -974,9 +974,9 @@ Nothing drawn:
      - 12
      - 12
      - 12
-     - 680
-     - 720
-     - 649
+     - 659
+     - 697
+     - 629
    * - MB2
      - 12.2
      - 12.3
@@ -985,19 +985,19 @@ Nothing drawn:
      - switch
      - switch
    * - MT
-     - 1.98
+     - 1.97
      - 1.96
      - 1.98
-     - 147
-     - 127
-     - 165
+     - 112
+     - 96
+     - 129
    * - MTD
      - 2
      - 1.99
      - 2
      - 474
      - 402
-     - 546
+     - 547
    * - MTF
      - 5.96
      - 5.93
@@ -1016,51 +1016,51 @@ Nothing drawn:
      - 22
      - 22.1
      - 22
-     - 287
-     - 250
-     - 325
+     - 308
+     - 273
+     - 345
    * - MA1
-     - 1
-     - 1.02
-     - 0.987
-     - 262
-     - 94
-     - 419
+     - 0.993
+     - 1.01
+     - 0.977
+     - 372
+     - 181
+     - 548
    * - MA2
-     - 0.973
-     - 0.948
-     - 0.994
-     - 266
-     - 103
-     - 418
+     - 0.977
+     - 0.946
+     - 1
+     - 374
+     - 189
+     - 544
    * - MA1C
-     - 1
-     - 1.02
-     - 0.987
-     - 475
-     - 531
-     - 425
+     - 0.993
+     - 1.01
+     - 0.977
+     - 462
+     - 525
+     - 406
    * - MA2C
-     - 0.973
-     - 0.948
-     - 0.994
-     - 673
-     - 993
-     - 388
-   * - ML1
+     - 0.977
+     - 0.946
      - 1
-     - 1.02
-     - 0.987
-     - 415
-     - 639
-     - 212
+     - 570
+     - 905
+     - 272
+   * - ML1
+     - 0.993
+     - 1.01
+     - 0.977
+     - 393
+     - 620
+     - 190
    * - ML2
-     - 0.973
-     - 0.948
-     - 0.994
-     - 214
-     - 171
-     - 250
+     - 0.977
+     - 0.946
+     - 1
+     - 284
+     - 234
+     - 327
    * - MC
      - 0
      - 0
@@ -1181,14 +1181,14 @@ Nothing drawn:
      - switch
      - switch
    * - MH1
-     - 0.368
+     - 0.369
      - 0.383
      - 0.355
      - switch
      - switch
      - switch
    * - MH2
-     - 0.368
+     - 0.369
      - 0.383
      - 0.355
      - switch
@@ -1244,7 +1244,7 @@ Nothing drawn:
      - switch
      - switch
    * - MHL
-     - 1.98
+     - 1.97
      - 1.96
      - 1.98
      - switch
@@ -1279,16 +1279,16 @@ Nothing drawn:
      - switch
      - switch
    * - MX
-     - 1.47e-22
-     - 5.35e-30
-     - 2.65e-17
+     - 1.59e-23
+     - 9.63e-33
+     - 5.4e-18
      - switch
      - switch
      - switch
    * - MPG
-     - 1.7e-07
-     - 2e-11
-     - 2.68e-05
+     - 1.66e-07
+     - 1.95e-11
+     - 2.63e-05
      - switch
      - switch
      - switch
@@ -1374,11 +1374,11 @@ Nothing drawn:
      - 368
    * - MP2
      - 10
-     - 9.95
+     - 9.96
      - 10
-     - 482
-     - 557
-     - 412
+     - 527
+     - 607
+     - 455
    * - MR
      - 10
      - 10
@@ -1390,9 +1390,9 @@ Nothing drawn:
      - 12
      - 12
      - 12
-     - 706
-     - 750
-     - 675
+     - 661
+     - 700
+     - 632
    * - MB2
      - 12.2
      - 12.3
@@ -1401,12 +1401,12 @@ Nothing drawn:
      - switch
      - switch
    * - MT
-     - 1.98
+     - 1.97
      - 1.96
      - 1.98
-     - 146
-     - 126
-     - 165
+     - 112
+     - 96
+     - 129
    * - MTD
      - 1.99
      - 1.98
@@ -1418,7 +1418,7 @@ Nothing drawn:
      - 5.93
      - 5.9
      - 5.96
-     - 168
+     - 169
      - 133
      - 209
    * - MS
@@ -1432,51 +1432,51 @@ Nothing drawn:
      - 42
      - 42.1
      - 42
-     - 117
-     - 95
-     - 143
+     - 163
+     - 146
+     - 187
    * - MA1
-     - 1.01
-     - 1.03
-     - 0.994
-     - 261
-     - 93
-     - 418
+     - 0.997
+     - 1.02
+     - 0.98
+     - 372
+     - 181
+     - 547
    * - MA2
-     - 0.964
-     - 0.934
-     - 0.988
-     - 267
-     - 104
-     - 419
+     - 0.973
+     - 0.942
+     - 0.997
+     - 375
+     - 189
+     - 545
    * - MA1C
-     - 1.01
-     - 1.03
-     - 0.994
-     - 475
-     - 532
-     - 425
+     - 0.997
+     - 1.02
+     - 0.98
+     - 462
+     - 525
+     - 406
    * - MA2C
-     - 0.964
-     - 0.934
-     - 0.988
-     - 735
-     - 1054
-     - 453
+     - 0.973
+     - 0.942
+     - 0.997
+     - 607
+     - 938
+     - 313
    * - ML1
-     - 1.01
-     - 1.03
-     - 0.994
-     - 416
-     - 640
-     - 213
+     - 0.997
+     - 1.02
+     - 0.98
+     - 393
+     - 621
+     - 190
    * - ML2
-     - 0.964
-     - 0.934
-     - 0.988
-     - 151
-     - 109
-     - 184
+     - 0.973
+     - 0.942
+     - 0.998
+     - 246
+     - 201
+     - 285
    * - MC
      - 0
      - 0
@@ -1503,7 +1503,7 @@ Nothing drawn:
      - 5.9
      - 5.94
      - 1294
-     - 1390
+     - 1389
      - 1205
    * - MCD
      - 0
@@ -1592,20 +1592,20 @@ Nothing drawn:
    * - MW2P
      - 4.07e-06
      - 3.6e-06
-     - 5.21e-05
+     - 8.14e-05
      - switch
      - switch
      - switch
    * - MH1
-     - 0.245
-     - 0.256
+     - 0.246
+     - 0.257
      - 0.236
      - switch
      - switch
      - switch
    * - MH2
-     - 0.245
-     - 0.256
+     - 0.246
+     - 0.257
      - 0.236
      - switch
      - switch
@@ -1660,7 +1660,7 @@ Nothing drawn:
      - switch
      - switch
    * - MHL
-     - 1.98
+     - 1.97
      - 1.96
      - 1.98
      - switch
@@ -1695,16 +1695,16 @@ Nothing drawn:
      - switch
      - switch
    * - MX
-     - 2.46e-22
-     - 8.44e-30
-     - 4.4e-17
+     - 3.52e-23
+     - 8.04e-31
+     - 8.52e-18
      - switch
      - switch
      - switch
    * - MPG
-     - 1.8e-07
-     - 2.14e-11
-     - 2.84e-05
+     - 1.72e-07
+     - 2.02e-11
+     - 2.73e-05
      - switch
      - switch
      - switch
@@ -1724,7 +1724,7 @@ Nothing drawn:
      - switch
    * - MPM
      - 0.000121
-     - 8.28e-09
+     - 8.27e-09
      - 0.0145
      - switch
      - switch
@@ -1745,7 +1745,7 @@ Nothing drawn:
      - switch
    * - MPE
      - 7.34e-05
-     - 4.76e-09
+     - 4.75e-09
      - 0.0094
      - switch
      - switch
@@ -1770,24 +1770,24 @@ Each loop is opened at one gate, the input loop at MA2 and the sense loop at MFO
      - ff_hot
    * - input
      - 0 uA
-     - 4.5 MHz, 58 deg
-     - 5.07 MHz, 56 deg
-     - 3.98 MHz, 58 deg
+     - 3.75 MHz, 58 deg
+     - 4.26 MHz, 59 deg
+     - 3.34 MHz, 58 deg
    * - input
      - 20 uA
-     - 4.34 MHz, 69 deg
-     - 4.53 MHz, 69 deg
-     - 4.07 MHz, 68 deg
+     - 4.03 MHz, 68 deg
+     - 4.52 MHz, 69 deg
+     - 3.7 MHz, 68 deg
    * - input
      - 40 uA
-     - 3.66 MHz, 74 deg
-     - 3.37 MHz, 77 deg
-     - 3.6 MHz, 72 deg
+     - 3.95 MHz, 70 deg
+     - 4.39 MHz, 71 deg
+     - 3.64 MHz, 69 deg
    * - sense
      - 0 uA
-     - 4.65 MHz, 81 deg
-     - 5.71 MHz, 81 deg
-     - 3.99 MHz, 82 deg
+     - 4.64 MHz, 82 deg
+     - 5.73 MHz, 82 deg
+     - 3.98 MHz, 83 deg
    * - sense
      - 20 uA
      - 21.4 MHz, 60 deg
@@ -1805,7 +1805,7 @@ The unity-gain frequency of the input loop is compared at one point with a hand 
 
 .. generated comparator check begin
 
-At tt with nothing drawn, gm of MA2 (22 uS) over the capacitance on cg (569 fF, the gate of MC and the gate-source capacitance of MCG) gives 6.17 MHz, against 4.5 MHz from the loop run (-27 %).
+At tt with nothing drawn, gm of MA2 is 19.7 uS and the gate of MC holds 614 fF on cg. MCG follows cg into the amplifier's 293 fF on in with a gain of 0.98 (its gm is 50.1 uS), which also leaves 0.8 fF of its gate-source capacitance on cg. The estimate, 5.02 MHz, stands against 3.75 MHz from the loop run (-25 %); it leaves out the drains on cg and the pole of the load mirror.
 
 .. generated comparator check end
 
@@ -1832,13 +1832,13 @@ The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time 
      - 1.88
      - met
    * - ss_cold
-     - 828.3
+     - 828.2
      - 650.0
      - 900
      - 1.91
      - met
    * - ff_hot
-     - 802.8
+     - 802.6
      - 650.0
      - 900
      - 1.86
@@ -1875,7 +1875,7 @@ The branches from ``vdd`` with nothing drawn, after the blanking.
      - 2.12
      - 2.08
    * - loop amplifier (ML1, ML2)
-     - 1.98
+     - 1.97
      - 1.96
      - 1.98
    * - detector (MF1, MF2)
@@ -1891,12 +1891,12 @@ The branches from ``vdd`` with nothing drawn, after the blanking.
      - 0.00
      - 0.06
    * - sum of the branches
-     - 34.09
+     - 34.08
      - 34.03
-     - 34.19
+     - 34.18
    * - vdd current
-     - 34.09
+     - 34.08
      - 34.03
-     - 34.31
+     - 34.30
 
 .. generated comparator supply end

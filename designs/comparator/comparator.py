@@ -91,7 +91,7 @@ def groups():
 # group, device name, kind, w and l in um, fingers, nets
 singles = (
     # dd falls as the current passes the threshold, but only to the detector's tail, which sits high at ff and
-    # 85 C; a PMOS stage against about 1 uA turns that into a full swing
+    # 85 C; a PMOS stage against 2 uA turns that into a full swing
     ("decide_p", "MI1P", "pfet_01v8_lvt", 1.0, 0.5, 1, {"d": "d0", "g": "dd", "s": "vdd"}),
     ("decide_n", "MI1N", "nfet_01v8", 1.0, 8.0, 2, {"d": "d0", "g": "iref", "s": "vss"}),
     ("buffer_n", "MI2N", "nfet_01v8", 0.5, 0.15, 1, {"d": "d1", "g": "d0", "s": "vss"}),
