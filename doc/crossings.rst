@@ -670,12 +670,12 @@ Run
 
 .. generated comparator run begin
 
-- Commit ``9611716``, run on a clean working tree.
-- Date: 2026-12-26 06:25 UTC.
-- Time: 3.9 min for every run of ``signoff sim`` and ``signoff extract``.
+- Commit ``be3482e``, run on a clean working tree.
+- Date: 2026-12-26 06:36 UTC.
+- Time: 3.2 min for every run of ``signoff sim`` and ``signoff extract``.
 - Commands, in the order run, with the scaled netlists written after the extraction:
 
-  - ``signoff sim build/crossings/comparator/crossings.toml trip delay supply blanking -j 4 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --schematic --out build/crossings/comparator/corners``
+  - ``signoff sim build/crossings/comparator/crossings.toml trip delay supply blanking -j 5 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --schematic --out build/crossings/comparator/corners``
 
 .. generated comparator run end
 
@@ -756,7 +756,7 @@ Worst case of every row
      - ``trip.rise``
      - every crossing
      - at least 9, at most 11 uA
-     - 10.259 uA
+     - 10.262 uA
      - ff_cold vdd=1.89 vcm_level=0.85
      - met
    * - ``hysteresis``
@@ -764,50 +764,50 @@ Worst case of every row
      - every crossing
      - at least 0.5, at most 3 uA
      - 1.0145 uA
-     - ss_hot vdd=1.89 vcm_level=0.85
+     - ss_hot vdd=1.89 vcm_level=0.95
      - met
    * - ``input_low``
      - ``trip.vin_min``
      - every crossing
      - at least 0.5 V
-     - 0.84255 V
+     - 0.84593 V
      - ss_cold vdd=1.71 vcm_level=0.85
      - met
    * - ``input_high``
      - ``trip.vin_max``
      - every crossing
      - at most 1.3 V
-     - 0.95183 V
+     - 0.95291 V
      - ff_hot vdd=1.89 vcm_level=0.95
      - met
    * - ``delay``
      - ``delay.t_delay``
      - every crossing
      - at most 100 ns
-     - 36.823 ns
-     - ss_hot vdd=1.71 vcm_level=0.95
+     - 36.321 ns
+     - ss_hot vdd=1.71 vcm_level=0.85
      - met
    * - ``supply_on``
      - ``supply.idd_on``
      - every crossing
      - at most 50 uA
-     - 34.376 uA
+     - 34.373 uA
      - ff_hot vdd=1.89 vcm_level=0.95
      - met
    * - ``supply_pd``
      - ``supply.idd_pd``
      - every crossing
      - at most 100 nA
-     - 2.5798 nA
-     - ff_hot vdd=1.89 vcm_level=0.85
+     - 2.828 nA
+     - ff_hot vdd=1.89 vcm_level=0.95
      - met
    * - ``input_at_trip``
      - ``trip.vin_trip``
      - every crossing
      - at least -15, at most 15 mV
-     - -21.162 mV
+     - -5.6588 mV
      - ss_cold vdd=1.71 vcm_level=0.95
-     - missed at 1 of 45
+     - met
 
 .. generated comparator worst end
 
@@ -825,15 +825,7 @@ Misses
 
 .. generated comparator misses begin
 
-1 of 45 cases miss at least one row, 1 of them a row that is not a stretch row. Each value is the row's worst at that case.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Rows missed
-   * - ss_cold vdd=1.71 vcm_level=0.95
-     - ``input_at_trip`` -21.162 mV
+No case misses a row.
 
 .. generated comparator misses end
 
@@ -844,7 +836,7 @@ The ``blanking`` bench releases ``pd`` with 20 uA drawn and prints the time unti
 
 .. generated comparator reported begin
 
-The greatest: ``blanking`` 854.14 at ss_cold vdd=1.89 vcm_level=0.85.
+The greatest: ``blanking`` 854.14 at ss_cold vdd=1.89 vcm_level=0.9.
 
 .. list-table::
    :header-rows: 1
@@ -852,95 +844,95 @@ The greatest: ``blanking`` 854.14 at ss_cold vdd=1.89 vcm_level=0.85.
    * - Case
      - ``blanking``
    * - tt vdd=1.71 vcm_level=0.85
-     - 781.79
+     - 781.77
    * - tt vdd=1.71 vcm_level=0.9
-     - 781.82
-   * - tt vdd=1.71 vcm_level=0.95
      - 781.72
+   * - tt vdd=1.71 vcm_level=0.95
+     - 781.82
    * - tt vdd=1.8 vcm_level=0.85
-     - 811.31
+     - 811.39
    * - tt vdd=1.8 vcm_level=0.9
-     - 811.31
+     - 811.34
    * - tt vdd=1.8 vcm_level=0.95
-     - 811.29
+     - 811.28
    * - tt vdd=1.89 vcm_level=0.85
-     - 842.14
+     - 842.2
    * - tt vdd=1.89 vcm_level=0.9
-     - 842.12
+     - 842.13
    * - tt vdd=1.89 vcm_level=0.95
-     - 842.28
+     - 842.1
    * - ss_cold vdd=1.71 vcm_level=0.85
-     - 806.83
+     - 806.91
    * - ss_cold vdd=1.71 vcm_level=0.9
      - 806.86
    * - ss_cold vdd=1.71 vcm_level=0.95
-     - 806.82
+     - 806.75
    * - ss_cold vdd=1.8 vcm_level=0.85
-     - 828.37
+     - 828.27
    * - ss_cold vdd=1.8 vcm_level=0.9
-     - 828.32
+     - 828.22
    * - ss_cold vdd=1.8 vcm_level=0.95
-     - 828.3
+     - 828.28
    * - ss_cold vdd=1.89 vcm_level=0.85
-     - 854.14
+     - 853.98
    * - ss_cold vdd=1.89 vcm_level=0.9
-     - 854.01
+     - 854.14
    * - ss_cold vdd=1.89 vcm_level=0.95
-     - 854.07
+     - 853.9
    * - ff_hot vdd=1.71 vcm_level=0.85
-     - 770.8
+     - 770.63
    * - ff_hot vdd=1.71 vcm_level=0.9
-     - 770.67
+     - 770.61
    * - ff_hot vdd=1.71 vcm_level=0.95
-     - 770.85
+     - 770.58
    * - ff_hot vdd=1.8 vcm_level=0.85
-     - 802.78
-   * - ff_hot vdd=1.8 vcm_level=0.9
-     - 802.79
-   * - ff_hot vdd=1.8 vcm_level=0.95
      - 802.62
+   * - ff_hot vdd=1.8 vcm_level=0.9
+     - 802.55
+   * - ff_hot vdd=1.8 vcm_level=0.95
+     - 802.56
    * - ff_hot vdd=1.89 vcm_level=0.85
-     - 835.16
+     - 835.03
    * - ff_hot vdd=1.89 vcm_level=0.9
-     - 835.26
+     - 834.93
    * - ff_hot vdd=1.89 vcm_level=0.95
-     - 835.12
+     - 834.91
    * - ss_hot vdd=1.71 vcm_level=0.85
-     - 776.27
+     - 776.23
    * - ss_hot vdd=1.71 vcm_level=0.9
-     - 776.21
+     - 776.2
    * - ss_hot vdd=1.71 vcm_level=0.95
-     - 776.14
+     - 776.04
    * - ss_hot vdd=1.8 vcm_level=0.85
-     - 807.3
+     - 807.17
    * - ss_hot vdd=1.8 vcm_level=0.9
-     - 807.31
+     - 807.13
    * - ss_hot vdd=1.8 vcm_level=0.95
-     - 807.25
+     - 807.21
    * - ss_hot vdd=1.89 vcm_level=0.85
-     - 839.26
+     - 839.34
    * - ss_hot vdd=1.89 vcm_level=0.9
-     - 839.36
+     - 839.3
    * - ss_hot vdd=1.89 vcm_level=0.95
-     - 839.32
+     - 839.3
    * - ff_cold vdd=1.71 vcm_level=0.85
-     - 795.29
+     - 795.27
    * - ff_cold vdd=1.71 vcm_level=0.9
-     - 795.25
+     - 795.23
    * - ff_cold vdd=1.71 vcm_level=0.95
-     - 795.22
+     - 795.2
    * - ff_cold vdd=1.8 vcm_level=0.85
-     - 821.46
+     - 821.34
    * - ff_cold vdd=1.8 vcm_level=0.9
-     - 821.38
+     - 821.27
    * - ff_cold vdd=1.8 vcm_level=0.95
-     - 821.38
+     - 821.26
    * - ff_cold vdd=1.89 vcm_level=0.85
-     - 850.02
+     - 850.28
    * - ff_cold vdd=1.89 vcm_level=0.9
-     - 850
+     - 850.25
    * - ff_cold vdd=1.89 vcm_level=0.95
-     - 850.03
+     - 849.99
 
 .. generated comparator reported end
 
