@@ -84,6 +84,62 @@ Power-down
 
 Logic transistors whose PMOS is off in power-down have channels of 0.5 um, because at 0.15 um the NOR, the inverters and the header leaked about 190 nA together at ff and 85 C.
 
+Results on the schematic
+------------------------
+
+``signoff run signoff/comparator.toml`` on commit ``efc7f60`` holds every row on the schematic netlist at the three corners (the ``ROW/schematic`` items), since the layout does not exist yet, and lists each row in ``signoff/pending`` until it does. ``delay`` gives the rising edge first and then the falling one. The fault ``hysteresis_removed`` left 0.094 to 0.118 uA of hysteresis and was caught by ``spec:hysteresis/schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``trip_rise``
+     - 9 to 11 uA
+     - 10.171
+     - 10.134
+     - 10.190
+   * - ``hysteresis``
+     - 0.5 to 3 uA
+     - 1.116
+     - 1.102
+     - 1.054
+   * - ``input_low``
+     - at least 0.5 V
+     - 0.8986
+     - 0.8966
+     - 0.9010
+   * - ``input_high``
+     - at most 1.3 V
+     - 0.9003
+     - 0.8981
+     - 0.9026
+   * - ``delay``
+     - at most 100 ns
+     - 32.1 and 24.6
+     - 31.7 and 24.0
+     - 33.5 and 25.5
+   * - ``supply_on``
+     - at most 50 uA
+     - 34.08
+     - 34.03
+     - 34.30
+   * - ``supply_pd``
+     - at most 100 nA
+     - 0.196
+     - 0.151
+     - 2.775
+   * - ``input_at_trip``
+     - -15 to 15 mV
+     - -1.35
+     - -3.22
+     - +1.14
+
+Over the 40 fixed-seed samples at tt the rising trip gave 9.632 and 10.611 uA for the mean minus and plus 3 sigma (the stretch row ``trip_mismatch``, 9 to 11 uA). The sizing aims inside the rows, a rising trip within 10 plus or minus 0.4 uA and ``in`` within 5 mV of ``vcm`` at the trip, hold at the three corners. At the crossings (the Blocks at their crossings document, Comparator) the rising trip lies within 10.06 and 10.26 uA, ``in`` at the trip within 5.7 mV of ``vcm``, the worst at ss, -40 C, 1.71 V and 0.95 V on ``vcm``, and no case misses a row.
+
 Sizes
 -----
 
