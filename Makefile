@@ -21,6 +21,7 @@ cells: $(VENV)/installed
 
 comparator: $(VENV)/installed
 	$(RUN) designs/comparator/comparator.py build/spice/truma_comparator.spice
+	$(RUN) designs/comparator/layout.py build
 
 test: $(VENV)/installed
 	$(RUN) -m pytest -q tests

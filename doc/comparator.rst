@@ -4,7 +4,7 @@
 Current comparator
 ==================
 
-``truma_comparator`` makes the wake decision of the receiver. It compares the current that the amplifier sinks from ``in`` with the threshold current into ``ith``, holds ``in`` at ``vcm`` while it does so, and drives ``wake`` high when the drawn current exceeds the threshold. ``wake`` is held low in power-down and for a blanking time after ``pd`` falls. The block is described in ``designs/comparator/comparator.py``, which builds its subcircuit from the library's primitives (``Mirror``, ``UnitArray`` and ``UnitTransistor``), and it is sized by hand.
+``truma_comparator`` makes the wake decision of the receiver. It compares the current that the amplifier sinks from ``in`` with the threshold current into ``ith``, holds ``in`` at ``vcm`` while it does so, and drives ``wake`` high when the drawn current exceeds the threshold. ``wake`` is held low in power-down and for a blanking time after ``pd`` falls. The block is described in ``designs/comparator/comparator.py``, which builds its subcircuit from the library's primitives (``Mirror``, ``UnitArray`` and ``UnitTransistor``), and it is sized by hand. Its layout is drawn from the same description.
 
 Pins
 ----
@@ -40,7 +40,7 @@ Pins
 Design
 ------
 
-The threshold current is mirrored twice, through an NMOS mirror (MN1, MN2) and a PMOS mirror (MP1, MP2), and sourced into the input node ``x``. A sink MB1 of 12 uA from the bias array also draws from ``x``, and the input switch MS joins ``x`` to ``in``. The common-gate transistor MCG, an LVT NMOS in an isolated p-well with its body on ``x``, supplies the rest. By Kirchhoff's current law its current is 12 uA less the threshold plus the drawn current, so it carries 2 uA with nothing drawn, and exactly the 12 uA of MB1 when the drawn current equals the threshold.
+The threshold current is mirrored twice, through an NMOS mirror (MN1, MN2) and a PMOS mirror (MP1, MP2), and sourced into the input node ``x``. A sink MB1 of 12 uA from the bias array also draws from ``x``, and the input switch MS joins ``x`` to ``in``. The common-gate transistor MCG, an LVT NMOS in an isolated p-well with its body on ``vcm``, which ``x`` follows within a few millivolts, supplies the rest. By Kirchhoff's current law its current is 12 uA less the threshold plus the drawn current, so it carries 2 uA with nothing drawn, and exactly the 12 uA of MB1 when the drawn current equals the threshold.
 
 A loop amplifier holds ``in`` at ``vcm`` by driving the gate ``cg`` of MCG. It is an LVT NMOS pair (MA1 on ``vcm``, MA2 on ``in``) with a PMOS mirror load (ML1, ML2) and a tail of 2 uA. The pair's drains are cascoded by MA1C and MA2C, whose gates both sit on the diode node ``a``, so that both drains stay at one voltage while ``cg`` moves with the current; in a trial without them the drain-induced shift of the pair's threshold left ``in`` 7 mV below ``vcm`` at the trip at ss and -40 C. The pair senses ``in`` rather than ``x``, so the drop across the switch does not move the input. MC, an NMOS capacitor on ``cg``, sets the loop's bandwidth. A header MHL cuts the load in power-down.
 
@@ -84,61 +84,95 @@ Power-down
 
 Logic transistors whose PMOS is off in power-down have channels of 0.5 um, because at 0.15 um the NOR, the inverters and the header leaked about 190 nA together at ff and 85 C.
 
-Results on the schematic
-------------------------
+Layout
+------
 
-``signoff run signoff/comparator.toml`` on commit ``efc7f60`` holds every row on the schematic netlist at the three corners (the ``ROW/schematic`` items), since the layout does not exist yet, and lists each row in ``signoff/pending`` until it does. ``delay`` gives the rising edge first and then the falling one. The fault ``hysteresis_removed`` left 0.094 to 0.118 uA of hysteresis and was caught by ``spec:hysteresis/schematic``.
+``designs/comparator/layout.py`` draws ``truma_comparator`` from the same description, each group's primitive in its own guard ring, stacked from the top down: the input switch and its clamp, the common gate in its isolated well, the threshold mirrors, the loop amplifier, the sense pair with the follower, the reference array, and then the detector, the output stages and the blanking timer, so that the matched groups sit away from the logic that switches. Every pin runs in met2 to a met3 trunk of its net in a channel beside the stack, and each port's trunk rises to a labelled met3 pin at the top edge. The cell is drawn with the channel on the right and turned over, so that the channel lies on the left and ``in`` takes the outermost trunk: with the comparator to the right of the amplifier, ``in`` faces the amplifier's ``out``. The cell is 180.7 by 395.4 um (71,428 um2 in the sign-off). The LEF is committed as ``lef/truma_comparator.lef``.
+
+The reference array has three rows of 17 fingers of 1/8 um. Its dummies' gate straps are metal1 8.55 um wide, which must keep 0.28 um from the ring (m1.3b); the array primitive now grows its ring where such metal comes nearer, and the comparator's array is a regression cell of the primitive grid.
+
+Results
+-------
+
+``signoff run signoff/comparator.toml`` judges every row on the netlist that Magic extracts with wire resistance and capacitance at the three corners, and the table sets those figures beside the same benches on the schematic (``signoff sim --schematic``), both on the design of this document. ``delay`` gives the rising edge first and then the falling one. The ``trip`` bench takes steps of at most 200 ns, 0.08 uA of its ramp, so the trips and the hysteresis move in steps of that size. The fault ``hysteresis_removed`` left 0.20 to 0.28 uA of hysteresis after extraction and was caught by ``spec:hysteresis``.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - tt
-     - ss_cold
-     - ff_hot
+     - tt, schematic
+     - tt, extracted
+     - ss_cold, schematic
+     - ss_cold, extracted
+     - ff_hot, schematic
+     - ff_hot, extracted
    * - ``trip_rise``
      - 9 to 11 uA
-     - 10.171
-     - 10.134
-     - 10.190
+     - 10.122
+     - 10.203
+     - 10.122
+     - 10.123
+     - 10.202
+     - 10.203
    * - ``hysteresis``
      - 0.5 to 3 uA
-     - 1.116
-     - 1.102
-     - 1.054
+     - 1.082
+     - 1.243
+     - 1.082
+     - 1.243
+     - 1.082
+     - 1.163
    * - ``input_low``
      - at least 0.5 V
-     - 0.8986
+     - 0.8988
+     - 0.8976
      - 0.8966
+     - 0.8957
      - 0.9010
+     - 0.8997
    * - ``input_high``
      - at most 1.3 V
      - 0.9003
+     - 0.9010
      - 0.8981
+     - 0.8988
      - 0.9026
+     - 0.9032
    * - ``delay``
      - at most 100 ns
-     - 32.1 and 24.6
-     - 31.7 and 24.0
-     - 33.5 and 25.5
+     - 32.4 and 23.1
+     - 61.6 and 52.6
+     - 33.7 and 23.1
+     - 62.9 and 53.1
+     - 33.6 and 23.1
+     - 61.3 and 52.6
    * - ``supply_on``
      - at most 50 uA
-     - 34.08
-     - 34.03
-     - 34.30
+     - 35.08
+     - 35.21
+     - 35.02
+     - 35.17
+     - 35.31
+     - 35.43
    * - ``supply_pd``
      - at most 100 nA
-     - 0.196
-     - 0.151
-     - 2.775
+     - 0.198
+     - 0.199
+     - 0.153
+     - 0.152
+     - 2.778
+     - 2.803
    * - ``input_at_trip``
      - -15 to 15 mV
-     - -1.35
-     - -3.22
-     - +1.14
+     - -0.73
+     - +0.13
+     - -2.82
+     - -2.02
+     - +1.48
+     - +2.37
 
-Over the 40 fixed-seed samples at tt the rising trip gave 9.632 and 10.611 uA for the mean minus and plus 3 sigma (the stretch row ``trip_mismatch``, 9 to 11 uA). The sizing aims inside the rows, a rising trip within 10 plus or minus 0.4 uA and ``in`` within 5 mV of ``vcm`` at the trip, hold at the three corners. At the crossings (the Blocks at their crossings document, Comparator) the rising trip lies within 10.06 and 10.26 uA, ``in`` at the trip within 5.7 mV of ``vcm``, the worst at ss, -40 C, 1.71 V and 0.95 V on ``vcm``, and no case misses a row.
+Over the 40 fixed-seed samples at tt the rising trip after extraction gave 9.594 and 10.765 uA for the mean minus and plus 3 sigma (the stretch row ``trip_mismatch``, 9 to 11 uA). The sizing aims inside the rows, a rising trip within 10 plus or minus 0.4 uA and ``in`` within 5 mV of ``vcm`` at the trip, hold at the three corners on both netlists. The rising delay doubles after extraction, from the wiring capacitance of the slow nodes of the loops, and stays under 63 ns. The crossings are in the Blocks at their crossings document, Comparator.
 
 Sizes
 -----
@@ -157,13 +191,13 @@ Sizes
      - LVT keeps the diode voltage low enough that MN2 keeps 0.5 V at ss and -40 C
    * - bias array
      - ``nfet_01v8`` units of 1/8 um, 1 uA each, two rows in common centroid
-     - MR is 10 units, MB1 and MB2 12 each, the loop amplifier's and the detector's tails 2 each, the follower 6; MB1 and MB2 set the trip, so they are interleaved and long
+     - MR is 10 units, MB1 and MB2 12 each, the loop amplifier's and the detector's tails 2 each, the follower 7; MB1 and MB2 set the trip, so they are interleaved and long
    * - MS
      - ``nfet_01v8_lvt``, 8 fingers of 5/0.35 um
      - with its source near ``vcm`` and its body on ``vss``, its threshold nearly equals its gate drive at ss, -40 C and 1.71 V; a single finger there held ``in`` 21 mV below ``vcm`` at the trip and 90 mV below with 40 uA drawn. Its drop does not enter the loop, which senses ``in``
    * - MCG
      - ``nfet_01v8_lvt``, 4 fingers of 8/0.5 um, isolated p-well
-     - W/L of 64 keeps its gate-source voltage, and with it ``cg``, low up to 40 uA; the body on ``x`` removes the body effect
+     - W/L of 64 keeps its gate-source voltage, and with it ``cg``, low up to 40 uA; the body on ``vcm`` leaves it almost no body effect and keeps its ring on a labelled net, which the guard-ring check needs
    * - MA1, MA2 and cascodes
      - ``nfet_01v8_lvt``, 4 fingers of 2/4 um a side; cascodes 4 fingers of 8/0.5 um a side
      - weak inversion for gain and long channels for a low systematic offset; the narrow pair sets its tail low and the wide cascodes take little gate-source voltage, so the pair keeps its drain-source voltage at 1.71 V with 0.95 V on ``vcm``
@@ -177,7 +211,7 @@ Sizes
      - ``pfet_01v8``, 4 fingers of 4.5/2 um a side
      - W/L of 9 leaves MCG 50 mV of margin with 40 uA drawn and MD1 50 mV with none
    * - MFO, MCD
-     - ``nfet_01v8`` 6/1 um at 6 uA; 5 fingers of 5/4 um
+     - ``nfet_01v8`` 6/1 um at 7 uA; 5 fingers of 5/4 um
      - the follower's current and the capacitance on ``dn`` set the sense loop's phase margin
    * - detector
      - ``nfet_01v8_lvt`` pair, 4 fingers of 2/1 um a side; ``pfet_01v8_lvt`` load 2 fingers of 1/1 um

@@ -663,7 +663,7 @@ Rows not run at the crossings
 Comparator
 ==========
 
-The ``trip``, ``delay``, ``supply`` and ``blanking`` benches of ``truma_comparator`` on its schematic netlist, as the comparator has no layout yet. The schematic holds no resistor or capacitor of the kit and no wiring, so the crossings of resistance and capacitance against the process are left to the extracted netlist. ``vcm_level`` drives ``vcm``. ``in`` carries the amplifier's output capacitance in ``trip`` and ``delay``.
+The ``trip``, ``delay``, ``supply`` and ``blanking`` benches of ``truma_comparator`` on the netlist that Magic extracts with wire resistance and capacitance, with the same corners and scaled wiring as the amplifier. ``vcm_level`` drives ``vcm``. ``in`` carries the amplifier's output capacitance in ``trip`` and ``delay``.
 
 Run
 ---

@@ -176,3 +176,21 @@ def test_margin_misses_list_the_least_first_in_either_order():
     misses = characterise.margin_misses(corners, operating, {"MC"})
     assert [device for device, *_ in misses] == ["MB", "MB", "MD", "MD"]
     assert misses[0][3] == pytest.approx(0.03) and misses[-1][3] == pytest.approx(0.049)
+
+
+def test_layout_puts_every_port_on_the_top_edge_and_in_outermost_on_the_left():
+    import sys
+    spec = importlib.util.spec_from_file_location("comparator_layout", folder / "layout.py")
+    # the layout imports the description by its module name
+    sys.path.insert(0, str(folder))
+    try:
+        layout_module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(layout_module)
+        cell = layout_module.draw()
+    finally:
+        sys.path.remove(str(folder))
+    top = cell.bbox()[3]
+    assert sorted(pin.net for pin in cell.pins) == sorted(design.ports)
+    assert all(pin.layer == "met3" and pin.rect.top == top for pin in cell.pins)
+    assert min(cell.pins, key=lambda pin: pin.rect.left).net == "in"
+    assert all(value % 5 == 0 for rect in cell.rects for value in rect.box)

@@ -10,7 +10,8 @@ from truma.views import lef
 
 root = Path(__file__).resolve().parents[1]
 # each block: its cell, the README section that holds its pin table, and its description
-blocks = [("truma_amplifier", "Amplifier", root / "designs" / "amplifier" / "amplifier.py")]
+blocks = [("truma_amplifier", "Amplifier", root / "designs" / "amplifier" / "amplifier.py"),
+          ("truma_comparator", "Comparator", root / "designs" / "comparator" / "comparator.py")]
 lef_directions = {"input": "INPUT", "output": "OUTPUT", "probe": "OUTPUT"}
 
 
@@ -83,7 +84,9 @@ def load(path):
 @pytest.mark.parametrize("cell, heading, description", blocks)
 def test_block_lef_pins_match_spice_ports_and_pin_table(cell, heading, description):
     design = load(description)
-    ports = subcircuit_ports(design.netlist(design.load()), cell)
+    # the amplifier's description takes its sizes; the comparator's holds its own
+    text = design.netlist(design.load()) if hasattr(design, "load") else design.netlist()
+    ports = subcircuit_ports(text, cell)
     table = pin_table((root / "README.md").read_text(), heading)
     assert set(table) == set(ports)
     assert design.directions == table

@@ -21,11 +21,12 @@ functions = {
 }
 benches = Path(__file__).with_name("benches")
 
-# one row and its turn: the reference diode (A), the standing sink on x (B), the sink that the sensed current is
-# judged against (C), the tails of the loop amplifier (E) and of the detector (F) and the follower's sink (G), all
-# of one unit
-bias_half = "DBCGABCEBCAGBCAFBCAGBCAD"
-bias_pattern = (bias_half, bias_half[::-1])
+# three rows, the last the first turned round and the middle one symmetric: the reference diode (A),
+# the standing sink on x (B), the sink that the sensed current is judged against (C), the tails of the loop
+# amplifier (E) and of the detector (F) and the follower's sink (G), all of one unit. A fourth row would put the
+# middle ones over 15 um from the ring's taps (LU.2)
+bias_row = "DCBAGCBEGABCFGABD"
+bias_pattern = (bias_row, "DCBACBACGCABCABCD", bias_row[::-1])
 # a pair, one input (A) and the other (B)
 pair_pattern = ("DABBAD", "DBAABD")
 
@@ -50,8 +51,10 @@ def groups():
         Group("switch", unit("nfet_01v8_lvt", 5.0, 0.35, 8),
 
               {"d": "in", "g": "enable", "s": "x", "b": "vss"}, {"MS": "M1"}),
+        # the isolated body sits on vcm, which x follows within millivolts, where x itself, no port, would leave
+        # the ring on a net that no label names
         Group("common_gate", unit("nfet_01v8_lvt", 8.0, 0.5, 4, "isolated"),
-              {"d": "dn", "g": "cg", "s": "x", "b": "x", "nwell": "vdd"}, {"MCG": "M1"}),
+              {"d": "dn", "g": "cg", "s": "x", "b": "vcm", "nwell": "vdd"}, {"MCG": "M1"}),
         Group("pair", UnitArray(unit("nfet_01v8_lvt", 2.0, 4.0), pair_pattern),
 
               {"da": "pa", "ga": "vcm", "sa": "tail", "db": "pb", "gb": "in", "sb": "tail", "b": "vss"},

@@ -33,8 +33,8 @@ def cells():
 
 
 def regression():
-    """Off-grid cells judged with the grid: odd 5 nm lengths, one finger at the least length, other output
-    widths, three or more device letters, isolated wells and rings of other sizes and nets."""
+    """Off-grid cells judged with the grid: odd 5 nm lengths, one finger at the least length, long channels, other
+    output widths, three or more device letters, isolated wells and rings of other sizes and nets."""
     few = ("DABCD", "DCBAD")
     many = ("DABCEFD", "DFECBAD")
     chosen = [
@@ -64,6 +64,9 @@ def regression():
         UnitArray(UnitTransistor("nfet_01v8_lvt", w=1.0, l=0.755, well="isolated"), few),
         UnitArray(UnitTransistor("nfet_01v8_lvt", w=1.0, l=0.15), ("DDABCDD",)),
         UnitArray(UnitTransistor("pfet_01v8_lvt", l=1.005, fingers=2), many),
+        # the dummies' gate straps over 8 um of channel are metal1 wider than 3 um beside the ring; the comparator's
+        # reference array, where they first came 0.275 um from it
+        UnitArray(UnitTransistor("nfet_01v8", w=1.0, l=8.0), ("DBCAGBCEBAGCFBAGD", "DCBACBACGCABCABCD", "DGABFCGABECBGACBD")),
         GuardRing("substrate", 5.0, 3.0, net="vss"),
         GuardRing("nwell", 0.33, 2.0, width=0.5, net="vdd"),
         GuardRing("deep_nwell", 0.43, 4.0, net="pwell", well_net="vdd"),

@@ -17,7 +17,7 @@ Cwake wake 0 20f
 Xdut vdd vss iref vcm ith in pd wake truma_comparator
 .control
 set num_threads=1
-tran 1n 4.5u
+tran 1n 4.5u 0 5n
 meas tran t_down when v(wake)=0.9 fall=1
 meas tran t_up when v(wake)=0.9 rise=1 from=1.5u
 meas tran wake_down max v(wake) from=0.6u to=1.5u

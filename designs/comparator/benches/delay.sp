@@ -19,7 +19,9 @@ Cwake wake 0 20f
 Xdut vdd vss iref vcm ith in pd wake truma_comparator
 .control
 set num_threads=1
-tran 0.5n 5u
+* steps of at most 5 ns: on the extracted netlist at tt both delays moved by 2 ns against 0.5 ns steps, in a tenth
+* of the time
+tran 0.5n 5u 0 5n
 meas tran t_on when v(wake)=0.9 rise=1
 meas tran t_off when v(wake)=0.9 fall=1
 let rising = (t_on - 2.1005u) * 1e9

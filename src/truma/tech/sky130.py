@@ -100,6 +100,9 @@ rules = {
     "ct.2": 190,
     "m1.1": 140,
     "m1.2": 140,
+    # metal1 wider than m1.3b.width keeps m1.3b to other metal1
+    "m1.3b": 280,
+    "m1.3b.width": 3000,
     "m1.4": 30,
     "m1.5": 60,
     # least area of a hole, in nm2

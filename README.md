@@ -48,7 +48,7 @@ The layer map, the rule values and the device table are in `src/truma/tech/sky13
 | GDS | `build/gds/CELL.gds` |
 | LEF | `build/lef/CELL.lef`, CLASS BLOCK, one PIN per port on its metal, OBS over li1 and the remaining metal. `vdd` is USE POWER and `vss` USE GROUND, both INOUT, and every other pin USE SIGNAL, INOUT in a primitive and with the direction of the block's pin table in a block (a probe pin is OUTPUT) |
 
-`python -m truma.build [CELL ...]` builds some or all of the 145 grid cells and the 30 regression cells. The regression cells (`regression()` in `src/truma/grid.py`) are drawn off the grid: lengths that are odd multiples of 5 nm, one finger at the least length, other output finger widths, three to five device letters in several rows, isolated wells, two dummies an end, and rings of other sizes, widths and nets. `signoff/primitives.toml` lists them as `[[cell]]` entries, so they are judged with the grid.
+`python -m truma.build [CELL ...]` builds some or all of the 145 grid cells and the 31 regression cells. The regression cells (`regression()` in `src/truma/grid.py`) are drawn off the grid: lengths that are odd multiples of 5 nm, one finger at the least length, an array of 8 um channels, other output finger widths, three to five device letters in several rows, isolated wells, two dummies an end, and rings of other sizes, widths and nets. `signoff/primitives.toml` lists them as `[[cell]]` entries, so they are judged with the grid.
 
 A cell name follows from every field that differs from its default. A mirror with more than one dummy an end carries `_dummiesN`, and a ring other than the default 2 by 2 um, 0.29 um wide ring on `b` carries `innerWxH`, `widthW`, `netNET` and `wellNET` parts, so a ring's nets must be letters and digits only.
 
@@ -143,7 +143,7 @@ cd /tmp/tb && ngspice -b tb_ac.spice
 
 ## Comparator
 
-`truma_comparator` makes the receiver's wake decision: it compares the current that the amplifier draws out of `in` with the threshold into `ith`, holds `in` at `vcm` by a local loop, and drives `wake`. Its design, sizes, operating points, loops, blanking and supply are in [doc/comparator.rst](doc/comparator.rst). `make` writes its schematic netlist, `build/spice/truma_comparator.spice`, from `designs/comparator/comparator.py`; `make comparator` writes that alone. It has no layout yet, so `signoff run signoff/comparator.toml` holds every row on the schematic (the `ROW/schematic` items) and lists each row in `signoff/pending` until the extracted netlist exists.
+`truma_comparator` makes the receiver's wake decision: it compares the current that the amplifier draws out of `in` with the threshold into `ith`, holds `in` at `vcm` by a local loop, and drives `wake`. Its design, sizes, operating points, loops, blanking and supply are in [doc/comparator.rst](doc/comparator.rst). `make` writes its schematic netlist, `build/spice/truma_comparator.spice`, from `designs/comparator/comparator.py`, and `designs/comparator/layout.py` draws its GDS and LEF from the same description; `make comparator` writes those alone. The layout stacks the groups' primitives as the amplifier's does, with the routing channel turned to the left, so that `in` takes the outermost trunk and faces the amplifier's `out` when the comparator sits to its right. The LEF is committed as `lef/truma_comparator.lef`. `signoff run signoff/comparator.toml` judges every row on the netlist that Magic extracts with wire resistance and capacitance.
 
 | Pin | Direction | Function |
 |---|---|---|
