@@ -290,9 +290,9 @@ The generated list below gives every device as the description builds it. W is t
    * - MTF
      - bias
      - nfet_01v8
-     - 6
+     - 7
      - 8
-     - 6
+     - 7
    * - MS
      - switch
      - nfet_01v8_lvt
@@ -583,7 +583,7 @@ Operating points
 
 .. generated comparator run begin
 
-Made by ``make characterise`` on commit ``80e5f05`` (2026-12-26 06:36 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --schematic --samples 0 -j 3 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
+Made by ``make characterise`` on commit ``c505a05`` (2026-12-26 07:35 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --schematic --samples 0 -j 4 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
 
 .. generated comparator run end
 
@@ -669,13 +669,13 @@ Nothing drawn:
      - 2
      - 2
      - 2.01
-     - 669
-     - 568
-     - 764
+     - 677
+     - 575
+     - 773
    * - MTF
-     - 5.99
-     - 5.96
-     - 6.01
+     - 6.99
+     - 6.96
+     - 7.01
      - 493
      - 412
      - 568
@@ -690,9 +690,9 @@ Nothing drawn:
      - 2.02
      - 2.05
      - 1.99
-     - 588
-     - 513
-     - 658
+     - 597
+     - 521
+     - 667
    * - MA1
      - 0.985
      - 1
@@ -718,9 +718,9 @@ Nothing drawn:
      - 0.985
      - 0.956
      - 1.01
-     - 462
+     - 461
      - 813
-     - 147
+     - 148
    * - ML1
      - 0.985
      - 1
@@ -732,8 +732,8 @@ Nothing drawn:
      - 0.985
      - 0.956
      - 1.01
-     - 393
-     - 327
+     - 394
+     - 328
      - 453
    * - MC
      - 0
@@ -746,23 +746,23 @@ Nothing drawn:
      - 2.02
      - 2.05
      - 1.99
-     - 178
-     - 278
-     - 88
+     - 169
+     - 270
+     - 78
    * - MD2
      - 2.09
      - 2.12
-     - 2.08
+     - 2.09
      - switch
      - switch
      - switch
    * - MFO
-     - 5.99
-     - 5.96
-     - 6
-     - 966
-     - 1108
-     - 841
+     - 6.99
+     - 6.96
+     - 7
+     - 960
+     - 1103
+     - 835
    * - MCD
      - 0
      - 0
@@ -778,9 +778,9 @@ Nothing drawn:
      - switch
      - switch
    * - ME2
-     - 6.72e-21
-     - 5.85e-25
-     - 1.3e-18
+     - 4.96e-21
+     - 4.17e-25
+     - 9.87e-19
      - switch
      - switch
      - switch
@@ -855,8 +855,8 @@ Nothing drawn:
      - switch
      - switch
    * - MH1
-     - 3.13e-11
-     - 8.75e-13
+     - 3.2e-11
+     - 1.4e-12
      - 1.68e-08
      - switch
      - switch
@@ -953,9 +953,9 @@ Nothing drawn:
      - switch
      - switch
    * - MX
-     - 2.13e-26
-     - 6.98e-31
-     - 2.9e-18
+     - 2.88e-26
+     - 6.97e-31
+     - 2.89e-18
      - switch
      - switch
      - switch
@@ -974,9 +974,9 @@ Nothing drawn:
      - switch
      - switch
    * - MPS
-     - 4.76e-06
-     - 2.18e-10
-     - 0.00111
+     - 4.62e-06
+     - 2.12e-10
+     - 0.00108
      - switch
      - switch
      - switch
@@ -1085,13 +1085,13 @@ Nothing drawn:
      - 2
      - 1.99
      - 2
-     - 474
-     - 402
-     - 547
+     - 481
+     - 409
+     - 555
    * - MTF
-     - 5.96
-     - 5.93
-     - 5.98
+     - 6.95
+     - 6.92
+     - 6.97
      - 275
      - 227
      - 325
@@ -1106,9 +1106,9 @@ Nothing drawn:
      - 22
      - 22.1
      - 22
-     - 308
-     - 273
-     - 345
+     - 317
+     - 281
+     - 355
    * - MA1
      - 0.993
      - 1.01
@@ -1148,9 +1148,9 @@ Nothing drawn:
      - 0.977
      - 0.946
      - 1
-     - 284
+     - 283
      - 234
-     - 327
+     - 326
    * - MC
      - 0
      - 0
@@ -1162,9 +1162,9 @@ Nothing drawn:
      - 22
      - 22.1
      - 22
-     - 284
-     - 365
-     - 211
+     - 275
+     - 357
+     - 201
    * - MD2
      - 11.8
      - 11.9
@@ -1173,12 +1173,12 @@ Nothing drawn:
      - switch
      - switch
    * - MFO
-     - 5.96
-     - 5.93
-     - 5.96
-     - 1186
-     - 1295
-     - 1087
+     - 6.95
+     - 6.92
+     - 6.96
+     - 1181
+     - 1290
+     - 1081
    * - MCD
      - 0
      - 0
@@ -1187,23 +1187,23 @@ Nothing drawn:
      - switch
      - switch
    * - ME1
-     - 0.949
-     - 0.947
-     - 0.936
+     - 0.95
+     - 0.948
+     - 0.937
      - switch
      - switch
      - switch
    * - ME2
      - 1.05
      - 1.04
-     - 1.07
+     - 1.06
      - switch
      - switch
      - switch
    * - MF1
-     - 0.949
-     - 0.947
-     - 0.936
+     - 0.95
+     - 0.948
+     - 0.937
      - switch
      - switch
      - switch
@@ -1236,9 +1236,9 @@ Nothing drawn:
      - switch
      - switch
    * - MI2P
-     - 6.92e-11
-     - 1.36e-15
-     - 3.68e-08
+     - 7.02e-11
+     - 1.38e-15
+     - 3.73e-08
      - switch
      - switch
      - switch
@@ -1271,14 +1271,14 @@ Nothing drawn:
      - switch
      - switch
    * - MH1
-     - 0.369
+     - 0.368
      - 0.383
      - 0.355
      - switch
      - switch
      - switch
    * - MH2
-     - 0.369
+     - 0.368
      - 0.383
      - 0.355
      - switch
@@ -1370,7 +1370,7 @@ Nothing drawn:
      - switch
    * - MX
      - 1.59e-23
-     - 9.63e-33
+     - 9.12e-33
      - 5.4e-18
      - switch
      - switch
@@ -1390,9 +1390,9 @@ Nothing drawn:
      - switch
      - switch
    * - MPS
-     - 1.08e-05
-     - 4.57e-10
-     - 0.00236
+     - 1.05e-05
+     - 4.45e-10
+     - 0.0023
      - switch
      - switch
      - switch
@@ -1411,16 +1411,16 @@ Nothing drawn:
      - switch
      - switch
    * - MPO
-     - 1.51e-06
-     - 5.07e-11
-     - 0.000483
+     - 1.53e-06
+     - 5.11e-11
+     - 0.000488
      - switch
      - switch
      - switch
    * - MPE
-     - 5.46e-05
-     - 3.48e-09
-     - 0.00734
+     - 5.35e-05
+     - 3.4e-09
+     - 0.00721
      - switch
      - switch
      - switch
@@ -1501,14 +1501,14 @@ Nothing drawn:
      - 1.99
      - 1.98
      - 2
-     - 364
-     - 305
-     - 427
+     - 372
+     - 312
+     - 435
    * - MTF
-     - 5.93
-     - 5.9
-     - 5.96
-     - 169
+     - 6.92
+     - 6.88
+     - 6.95
+     - 168
      - 133
      - 209
    * - MS
@@ -1522,9 +1522,9 @@ Nothing drawn:
      - 42
      - 42.1
      - 42
-     - 163
-     - 146
-     - 187
+     - 172
+     - 153
+     - 197
    * - MA1
      - 0.997
      - 1.02
@@ -1550,9 +1550,9 @@ Nothing drawn:
      - 0.973
      - 0.942
      - 0.997
-     - 607
+     - 608
      - 938
-     - 313
+     - 314
    * - ML1
      - 0.997
      - 1.02
@@ -1563,10 +1563,10 @@ Nothing drawn:
    * - ML2
      - 0.973
      - 0.942
-     - 0.998
+     - 0.997
      - 246
      - 201
-     - 285
+     - 284
    * - MC
      - 0
      - 0
@@ -1578,9 +1578,9 @@ Nothing drawn:
      - 42
      - 42.1
      - 42
-     - 326
-     - 402
-     - 257
+     - 317
+     - 394
+     - 247
    * - MD2
      - 12
      - 12
@@ -1589,12 +1589,12 @@ Nothing drawn:
      - switch
      - switch
    * - MFO
-     - 5.93
-     - 5.9
-     - 5.94
-     - 1294
-     - 1389
-     - 1205
+     - 6.92
+     - 6.88
+     - 6.93
+     - 1288
+     - 1385
+     - 1199
    * - MCD
      - 0
      - 0
@@ -1603,9 +1603,9 @@ Nothing drawn:
      - switch
      - switch
    * - ME1
-     - 0.938
+     - 0.939
      - 0.936
-     - 0.924
+     - 0.925
      - switch
      - switch
      - switch
@@ -1617,9 +1617,9 @@ Nothing drawn:
      - switch
      - switch
    * - MF1
-     - 0.938
+     - 0.939
      - 0.936
-     - 0.924
+     - 0.925
      - switch
      - switch
      - switch
@@ -1652,9 +1652,9 @@ Nothing drawn:
      - switch
      - switch
    * - MI2P
-     - 5.93e-11
-     - 1.15e-15
-     - 3.19e-08
+     - 5.99e-11
+     - 1.16e-15
+     - 3.22e-08
      - switch
      - switch
      - switch
@@ -1687,15 +1687,15 @@ Nothing drawn:
      - switch
      - switch
    * - MH1
-     - 0.246
-     - 0.257
+     - 0.245
+     - 0.256
      - 0.236
      - switch
      - switch
      - switch
    * - MH2
-     - 0.246
-     - 0.257
+     - 0.245
+     - 0.256
      - 0.236
      - switch
      - switch
@@ -1785,9 +1785,9 @@ Nothing drawn:
      - switch
      - switch
    * - MX
-     - 3.52e-23
-     - 8.04e-31
-     - 8.52e-18
+     - 3.51e-23
+     - 8.03e-31
+     - 8.51e-18
      - switch
      - switch
      - switch
@@ -1806,15 +1806,15 @@ Nothing drawn:
      - switch
      - switch
    * - MPS
-     - 1.59e-05
-     - 6.63e-10
-     - 0.00329
+     - 1.55e-05
+     - 6.46e-10
+     - 0.00321
      - switch
      - switch
      - switch
    * - MPM
      - 0.000121
-     - 8.27e-09
+     - 8.28e-09
      - 0.0145
      - switch
      - switch
@@ -1827,16 +1827,16 @@ Nothing drawn:
      - switch
      - switch
    * - MPO
-     - 1.32e-06
-     - 4.5e-11
-     - 0.000417
+     - 1.33e-06
+     - 4.53e-11
+     - 0.000421
      - switch
      - switch
      - switch
    * - MPE
-     - 7.34e-05
-     - 4.75e-09
-     - 0.0094
+     - 7.19e-05
+     - 4.65e-09
+     - 0.00924
      - switch
      - switch
      - switch
@@ -1860,34 +1860,34 @@ Each loop is opened at one gate, the input loop at MA2 and the sense loop at MFO
      - ff_hot
    * - input
      - 0 uA
-     - 3.75 MHz, 58 deg
-     - 4.26 MHz, 59 deg
-     - 3.34 MHz, 58 deg
+     - 3.24 MHz, 64 deg
+     - 3.67 MHz, 65 deg
+     - 2.89 MHz, 63 deg
    * - input
      - 20 uA
-     - 4.03 MHz, 68 deg
-     - 4.52 MHz, 69 deg
-     - 3.7 MHz, 68 deg
+     - 3.42 MHz, 72 deg
+     - 3.81 MHz, 73 deg
+     - 3.14 MHz, 71 deg
    * - input
      - 40 uA
-     - 3.95 MHz, 70 deg
-     - 4.39 MHz, 71 deg
-     - 3.64 MHz, 69 deg
+     - 3.36 MHz, 73 deg
+     - 3.71 MHz, 74 deg
+     - 3.11 MHz, 72 deg
    * - sense
      - 0 uA
-     - 4.64 MHz, 82 deg
+     - 4.65 MHz, 83 deg
      - 5.73 MHz, 82 deg
-     - 3.98 MHz, 83 deg
+     - 3.98 MHz, 84 deg
    * - sense
      - 20 uA
-     - 21.4 MHz, 60 deg
-     - 24.1 MHz, 59 deg
-     - 19.6 MHz, 60 deg
+     - 21.7 MHz, 62 deg
+     - 24.5 MHz, 61 deg
+     - 19.9 MHz, 62 deg
    * - sense
      - 40 uA
-     - 27.5 MHz, 54 deg
-     - 30.8 MHz, 53 deg
-     - 25.3 MHz, 54 deg
+     - 28.1 MHz, 56 deg
+     - 31.5 MHz, 55 deg
+     - 25.9 MHz, 56 deg
 
 .. generated comparator loops end
 
@@ -1895,7 +1895,7 @@ The unity-gain frequency of the input loop is compared at one point with a hand 
 
 .. generated comparator check begin
 
-At tt with nothing drawn, gm of MA2 is 19.7 uS and the gate of MC holds 614 fF on cg. MCG follows cg into the amplifier's 293 fF on in with a gain of 0.98 (its gm is 50.1 uS), which also leaves 0.8 fF of its gate-source capacitance on cg. The estimate, 5.02 MHz, stands against 3.75 MHz from the loop run (-25 %); it leaves out the drains on cg and the pole of the load mirror.
+At tt with nothing drawn, gm of MA2 is 19.7 uS and the gate of MC holds 614 fF on cg. MCG follows cg into the amplifier's 293 fF on in with a gain of 0.98 (its gm is 50.1 uS), which also leaves 0.8 fF of its gate-source capacitance on cg. The estimate, 5.02 MHz, stands against 3.24 MHz from the loop run (-36 %); it leaves out the drains on cg and the pole of the load mirror.
 
 .. generated comparator check end
 
@@ -1916,22 +1916,22 @@ The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time 
      - Over the longest start-up
      - Verdict
    * - tt
-     - 811.3
+     - 814.4
      - 650.0
      - 900
      - 1.88
      - met
    * - ss_cold
-     - 828.2
+     - 831.4
      - 650.0
      - 900
-     - 1.91
+     - 1.92
      - met
    * - ff_hot
-     - 802.6
+     - 802.2
      - 650.0
      - 900
-     - 1.86
+     - 1.85
      - met
 
 The amplifier's longest start-up over its crossings is 432.6 ns and its longest quiet time 199.4 ns, so the blanking must exceed 650 ns.
@@ -1963,7 +1963,7 @@ The branches from ``vdd`` with nothing drawn, after the blanking.
    * - sensed copy (MD2)
      - 2.09
      - 2.12
-     - 2.08
+     - 2.09
    * - loop amplifier (ML1, ML2)
      - 1.97
      - 1.96
@@ -1973,20 +1973,20 @@ The branches from ``vdd`` with nothing drawn, after the blanking.
      - 2.00
      - 2.01
    * - follower (MFO)
-     - 5.99
-     - 5.96
-     - 6.00
+     - 6.99
+     - 6.96
+     - 7.00
    * - output stage (MI1P)
      - 0.00
      - 0.00
      - 0.06
    * - sum of the branches
-     - 34.08
-     - 34.03
-     - 34.18
+     - 35.08
+     - 35.02
+     - 35.19
    * - vdd current
-     - 34.08
-     - 34.03
-     - 34.30
+     - 35.08
+     - 35.02
+     - 35.31
 
 .. generated comparator supply end
