@@ -4,7 +4,7 @@ VENV := .venv
 RUN := PYTHONPATH=src $(VENV)/bin/python
 RINGS ?= build/gds/*.gds
 
-.PHONY: all cells comparator check test rings trim sizing reference removal load characterise crossings signoff datasheet model model_parameters model_speed clean
+.PHONY: all cells comparator check test rings trim sizing reference removal load characterise crossings signoff datasheet comparator_datasheet model model_parameters model_speed clean
 
 all: cells
 
@@ -80,6 +80,11 @@ signoff: cells
 datasheet: cells model
 	signoff sim signoff/amplifier.toml output --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet
 	$(RUN) -m truma.datasheet
+
+# after signoff run signoff/comparator.toml on a committed design: doc/comparator_datasheet.rst and its plot from
+# that run
+comparator_datasheet: comparator
+	$(RUN) -m truma.datasheet --block comparator
 
 # the behavioural model: compiled by openvaf into build/model, run on the amplifier's benches at the three corners,
 # and held to the last sign-off's figures

@@ -206,7 +206,7 @@ Sizes
      - W/L of 10 keeps the diode node ``a``, on which the cascodes stand, high at ss and -40 C; L of 2 um for the output resistance
    * - MC
      - ``nfet_01v8``, 4 fingers of 5/4 um
-     - about 0.7 pF on ``cg``, which sets the input loop's crossover near 5 MHz
+     - about 0.7 pF on ``cg``, which sets the input loop's crossover near 3 to 4 MHz
    * - MD1, MD2
      - ``pfet_01v8``, 4 fingers of 4.5/2 um a side
      - W/L of 9 leaves MCG 50 mV of margin with 40 uA drawn and MD1 50 mV with none

@@ -21,6 +21,8 @@ set num_threads=1
 * steps of at most 200 ns, 0.08 uA of the ramp: on the extracted netlist at tt the trips moved by 0.02 and 0.03 uA
 * against 20 ns steps, in a seventh of the time
 tran 20n 200u 0 200n
+set wr_singlescale wr_vecnames
+wrdata trip_response.txt v(in) v(wake)
 meas tran t_rise when v(wake)=0.9 rise=1
 meas tran t_fall when v(wake)=0.9 fall=1
 meas tran v_trip find v(in) at=t_rise

@@ -3,12 +3,12 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from truma.datasheet.document import document, plots, symbol_svg
+from truma.datasheet.document import BLOCKS, document, symbol_svg
 from truma.datasheet.sheet import DatasheetError, check_inputs, corner_names, design_commit, read_report
 
 
 def load_design(path):
-    spec = importlib.util.spec_from_file_location("amplifier", path)
+    spec = importlib.util.spec_from_file_location(Path(path).stem, path)
     if spec is None or not Path(path).exists():
         raise DatasheetError(f"cannot read the description {path}")
     module = importlib.util.module_from_spec(spec)
@@ -19,34 +19,43 @@ def load_design(path):
 def main(arguments=None, root=None):
     root = Path.cwd() if root is None else Path(root)
     parser = argparse.ArgumentParser(prog="python -m truma.datasheet")
-    parser.add_argument("--design", type=Path, default=Path("designs/amplifier/amplifier.py"))
-    parser.add_argument("--configuration", type=Path, default=Path("signoff/amplifier.toml"))
-    parser.add_argument("--run", type=Path, default=Path("build/signoff/amplifier"))
+    parser.add_argument("--block", choices=sorted(BLOCKS), default="amplifier")
+    parser.add_argument("--design", type=Path, help="default designs/BLOCK/BLOCK.py")
+    parser.add_argument("--configuration", type=Path, help="default signoff/BLOCK.toml")
+    parser.add_argument("--run", type=Path, help="default build/signoff/BLOCK")
     parser.add_argument("--output-run", type=Path, default=Path("build/datasheet"),
-                        help="the signoff sim run of the output bench")
+                        help="the signoff sim run of the amplifier's output bench")
     parser.add_argument("--model-run", type=Path, default=Path("build/model/run"), help="make model's run")
-    parser.add_argument("--out", type=Path, default=Path("doc/datasheet.rst"))
+    parser.add_argument("--out", type=Path, help="default doc/datasheet.rst, or doc/comparator_datasheet.rst")
     options = parser.parse_args(arguments)
+    block = BLOCKS[options.block]
+    design_path = options.design or Path("designs") / block.name / f"{block.name}.py"
+    configuration = options.configuration or Path("signoff") / f"{block.name}.toml"
+    run = root / (options.run or Path("build/signoff") / block.name)
+    target = options.out or Path("doc") / f"{block.folder}.rst"
     try:
-        design = load_design(root / options.design)
-        commit, date = design_commit(root)
-        check_inputs(root, read_report(root / options.run / "report.json"))
-        model = (root / options.design).parent / "model"
-        text = document(root, design, options.configuration, root / options.run, commit, date,
-                        root / options.model_run / "tracking.csv", model / "speed.csv", root / "doc" / "sizing.rst")
-        figures = plots(root / options.run, corner_names(root, options.configuration), root / options.output_run)
-        symbol = (root / options.design).parent / "xschem" / f"{design.name}.sym"
-        figures["symbol.svg"] = symbol_svg(symbol.read_text())
+        design = load_design(root / design_path)
+        commit, date = design_commit(root, block.name)
+        check_inputs(root, read_report(run / "report.json"))
+        tracking = speed = sizing = None
+        if block.model:
+            tracking = root / options.model_run / "tracking.csv"
+            speed = (root / design_path).parent / "model" / "speed.csv"
+        if block.reference:
+            sizing = root / "doc" / "sizing.rst"
+        text = document(root, block, design, configuration, run, commit, date, tracking, speed, sizing)
+        figures = block.plots(run, corner_names(root, configuration), root / options.output_run)
+        figures["symbol.svg"] = symbol_svg((root / block.symbol).read_text())
     except (DatasheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    out = root / options.out
+    out = root / target
     folder = out.with_suffix("")
     folder.mkdir(parents=True, exist_ok=True)
     for name, svg in figures.items():
         (folder / name).write_text(svg)
     out.write_text(text)
-    print(f"datasheet: wrote {options.out} and {len(figures)} plots in {folder.relative_to(root)}")
+    print(f"datasheet: wrote {target} and {len(figures)} plots in {folder.relative_to(root)}")
     return 0
 
 

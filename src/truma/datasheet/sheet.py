@@ -7,10 +7,14 @@ from pathlib import Path
 from truma.crossings.study import CrossingsError, parse_number, read_rows, read_tables, read_text, value_records
 from truma.crossings.tree import git
 
-# the design's sources: the named commit is the last that changed one of them; the behavioural model is made from
-# the sign-off and is not one of them
-SOURCES = ("designs/amplifier", ":(exclude)designs/amplifier/model", "src/truma", "signoff/amplifier.toml",
-           "signoff/amplifier.limits.toml", "tests/faults", "lef")
+# each block's sources: the named commit is the last that changed one of them; the amplifier's behavioural model
+# is made from the sign-off and is not one of them
+SOURCES = {
+    "amplifier": ("designs/amplifier", ":(exclude)designs/amplifier/model", "src/truma", "signoff/amplifier.toml",
+                  "signoff/amplifier.limits.toml", "tests/faults", "lef"),
+    "comparator": ("designs/comparator", "src/truma", "signoff/comparator.toml", "signoff/comparator.limits.toml",
+                   "tests/faults", "lef"),
+}
 
 
 class DatasheetError(Exception):
@@ -151,16 +155,20 @@ def check_inputs(root, report):
         raise DatasheetError(f"the last signoff run was made on other inputs: {', '.join(changed[:5])}")
 
 
-def design_commit(root):
-    """The last commit that changed the design's sources, which must be clean, and its date."""
+def design_commit(root, block="amplifier"):
+    """The last commit that changed the block's sources, which must be clean, and its date."""
+    if block not in SOURCES:
+        raise DatasheetError(f"no block {block!r}, only {', '.join(SOURCES)}")
     try:
-        dirty = git(root, "status", "--porcelain", "--", *SOURCES).strip()
+        dirty = git(root, "status", "--porcelain", "--", *SOURCES[block]).strip()
         if dirty:
             raise DatasheetError(f"the design's sources have uncommitted changes: {dirty.splitlines()[0]}")
-        commit, date = git(root, "log", "-1", "--format=%h %cs", "--", *SOURCES).split()
+        found = git(root, "log", "-1", "--format=%h %cs", "--", *SOURCES[block]).split()
     except CrossingsError as error:
         raise DatasheetError(str(error)) from None
-    return commit, date
+    if len(found) != 2:
+        raise DatasheetError(f"no commit changed the sources of the {block}")
+    return tuple(found)
 
 
 def read_columns(path, names):

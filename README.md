@@ -162,7 +162,9 @@ cd /tmp/tb && ngspice -b tb_ac.spice
 | `supply` | `idd_on` (uA) and `idd_pd` (nA) with `in` held at 0, 0.9 and 1.8 V, each the sum of the `vdd`, `vcm` and `in` currents, and `wake_pd` |
 | `blanking` | `blanking` (ns), from the release with 20 uA drawn until `wake` passes 0.9 V; no row reads it |
 
-In `trip` and `delay`, `in` carries `.param load_c`, the largest output capacitance of the extracted amplifier over the three corners. `make load` (outside CI) extracts the amplifier, measures its output resistance and capacitance with an AC run at each corner, checks the capacitance at tt against a step through a resistor, writes `designs/comparator/load.csv` and sets `load_c` in both decks. `make characterise` (outside CI, on a committed tree) runs the operating points at 0, 20 and 40 uA drawn, the return ratios of the input loop and the sense loop with the amplifier's load on `in`, the `blanking` bench and the supply branches at the three corners, and writes their tables into `doc/comparator.rst`. `make crossings BLOCK=comparator` runs the `trip`, `delay`, `supply` and `blanking` benches on the schematic at the crossings of `designs/comparator/crossings.toml`.
+In `trip` and `delay`, `in` carries `.param load_c`, the largest output capacitance of the extracted amplifier over the three corners. `make load` (outside CI) extracts the amplifier, measures its output resistance and capacitance with an AC run at each corner, checks the capacitance at tt against a step through a resistor, writes `designs/comparator/load.csv` and sets `load_c` in both decks. `make characterise` (outside CI, on a committed tree) runs the operating points at 0, 20 and 40 uA drawn, the return ratios of the input loop and the sense loop with the amplifier's load on `in`, the `blanking` bench and the supply branches at the three corners, and writes their tables into `doc/comparator.rst`. `make crossings BLOCK=comparator` runs the `trip`, `delay`, `supply` and `blanking` benches on the extracted netlist at the crossings of `designs/comparator/crossings.toml`, scaled wiring among them.
+
+Its datasheet is [doc/comparator_datasheet.rst](doc/comparator_datasheet.rst), which `make comparator_datasheet` writes after `signoff run signoff/comparator.toml` on a committed design, with a plot of `wake` and `in` against the drawn current from the `trip` bench. `designs/comparator/xschem/views.py` writes its xschem symbol, `truma_comparator.sym`, and a testbench of the `supply` bench, `tb_supply.sch`, with the same code as the amplifier's (`src/truma/views/xschem.py`); the symbol is placed as the amplifier's is.
 
 ## Amplifier sizing
 
