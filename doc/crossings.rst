@@ -670,12 +670,17 @@ Run
 
 .. generated comparator run begin
 
-- Commit ``be3482e``, run on a clean working tree.
-- Date: 2026-12-26 06:36 UTC.
-- Time: 3.2 min for every run of ``signoff sim`` and ``signoff extract``.
+- Commit ``00bdab7``, run on a clean working tree.
+- Date: 2026-12-26 07:35 UTC.
+- Time: 18.2 min for every run of ``signoff sim`` and ``signoff extract``.
 - Commands, in the order run, with the scaled netlists written after the extraction:
 
-  - ``signoff sim build/crossings/comparator/crossings.toml trip delay supply blanking -j 5 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --schematic --out build/crossings/comparator/corners``
+  - ``signoff sim build/crossings/comparator/crossings.toml trip delay supply blanking -j 5 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/corners``
+  - ``signoff extract signoff/comparator.toml truma_comparator -j 5 --to build/crossings/comparator/wiring --out build/crossings/comparator/wiring/extract_truma_comparator``
+  - ``signoff sim build/crossings/comparator/scaled_ss_cold_high_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ss_cold_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_high_rc``
+  - ``signoff sim build/crossings/comparator/scaled_ff_hot_low_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ff_hot_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_low_rc``
+  - ``signoff sim build/crossings/comparator/scaled_ss_cold_low_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ss_cold_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_low_rc``
+  - ``signoff sim build/crossings/comparator/scaled_ff_hot_high_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ff_hot_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_high_rc``
 
 .. generated comparator run end
 
@@ -684,7 +689,7 @@ Cases
 
 .. generated comparator cases begin
 
-5 process, temperature and RC corners, each at every combination of 1.71, 1.8, 1.89 on ``vdd`` and 0.85, 0.9, 0.95 on ``vcm_level``: 45 cases.
+9 process, temperature and RC corners, each at every combination of 1.71, 1.8, 1.89 on ``vdd`` and 0.85, 0.9, 0.95 on ``vcm_level``: 81 cases.
 
 .. list-table::
    :header-rows: 1
@@ -725,6 +730,30 @@ Cases
      - low
      - as extracted
      - crossing
+   * - ``ss_cold_high_rc``
+     - ss
+     - -40
+     - high
+     - R times 1.328, C times 1
+     - ``ss_cold`` with its own R and C
+   * - ``ff_hot_low_rc``
+     - ff
+     - 85
+     - low
+     - R times 0.7188, C times 1
+     - ``ff_hot`` with its own R and C
+   * - ``ss_cold_low_rc``
+     - ss
+     - -40
+     - low
+     - R times 0.7188, C times 1
+     - crossing
+   * - ``ff_hot_high_rc``
+     - ff
+     - 85
+     - high
+     - R times 1.328, C times 1
+     - crossing
 
 .. generated comparator cases end
 
@@ -733,7 +762,42 @@ Wiring factors
 
 .. generated comparator wiring begin
 
-No case was run on scaled wiring.
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - R min/nom
+     - R max/nom
+     - C min/nom
+     - C max/nom
+   * - li1
+     - 0.7188
+     - 1.328
+     - 1
+     - 1
+   * - met1
+     - 0.84
+     - 1.16
+     - 1
+     - 1
+   * - met2
+     - 0.84
+     - 1.16
+     - 1
+     - 1
+   * - met3
+     - 0.8085
+     - 1.191
+     - 1
+     - 1
+
+Every value of one layer gives the same ratio to nom, to within 0.01 %.
+
+The low wiring is R times 0.7188, set by li1, and C times 1, set by every layer.
+
+The high wiring is R times 1.328, set by li1, and C times 1, set by every layer.
+
+The rules give the same capacitance at min, nom and max, so both copies keep the wire capacitance that Magic extracts.
 
 .. generated comparator wiring end
 
@@ -756,57 +820,57 @@ Worst case of every row
      - ``trip.rise``
      - every crossing
      - at least 9, at most 11 uA
-     - 10.262 uA
-     - ff_cold vdd=1.89 vcm_level=0.85
+     - 10.283 uA
+     - ff_hot_low_rc vdd=1.8 vcm_level=0.85
      - met
    * - ``hysteresis``
      - ``trip.hysteresis``
      - every crossing
      - at least 0.5, at most 3 uA
-     - 1.0145 uA
-     - ss_hot vdd=1.89 vcm_level=0.95
+     - 1.0827 uA
+     - ss_hot vdd=1.89 vcm_level=0.9
      - met
    * - ``input_low``
      - ``trip.vin_min``
      - every crossing
      - at least 0.5 V
-     - 0.84593 V
-     - ss_cold vdd=1.71 vcm_level=0.85
+     - 0.84182 V
+     - ff_cold vdd=1.71 vcm_level=0.85
      - met
    * - ``input_high``
      - ``trip.vin_max``
      - every crossing
      - at most 1.3 V
-     - 0.95291 V
+     - 0.95389 V
      - ff_hot vdd=1.89 vcm_level=0.95
      - met
    * - ``delay``
      - ``delay.t_delay``
      - every crossing
      - at most 100 ns
-     - 36.321 ns
-     - ss_hot vdd=1.71 vcm_level=0.85
+     - 71.102 ns
+     - ss_hot vdd=1.89 vcm_level=0.85
      - met
    * - ``supply_on``
      - ``supply.idd_on``
      - every crossing
      - at most 50 uA
-     - 34.373 uA
-     - ff_hot vdd=1.89 vcm_level=0.95
+     - 35.542 uA
+     - ff_hot_high_rc vdd=1.89 vcm_level=0.95
      - met
    * - ``supply_pd``
      - ``supply.idd_pd``
      - every crossing
      - at most 100 nA
-     - 2.828 nA
-     - ff_hot vdd=1.89 vcm_level=0.95
+     - 2.8648 nA
+     - ff_hot_high_rc vdd=1.89 vcm_level=0.95
      - met
    * - ``input_at_trip``
      - ``trip.vin_trip``
      - every crossing
      - at least -15, at most 15 mV
-     - -5.6588 mV
-     - ss_cold vdd=1.71 vcm_level=0.95
+     - -4.6312 mV
+     - ss_cold_high_rc vdd=1.71 vcm_level=0.95
      - met
 
 .. generated comparator worst end
@@ -816,7 +880,72 @@ Scaled wiring against the corners
 
 .. generated comparator scaled begin
 
-No case was run on scaled wiring.
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ``ss_cold``
+     - ``ss_cold_high_rc``
+     - ``ss_cold_low_rc``
+     - ``ff_hot``
+     - ``ff_hot_low_rc``
+     - ``ff_hot_high_rc``
+   * - ``trip_rise``
+     - 10.203 uA
+     - 10.201 uA
+     - 10.281 uA
+     - 10.281 uA
+     - 10.283 uA
+     - 10.281 uA
+   * - ``hysteresis``
+     - 1.2426 uA
+     - 1.2426 uA
+     - 1.2426 uA
+     - 1.1626 uA
+     - 1.1626 uA
+     - 1.1626 uA
+   * - ``input_low``
+     - 0.84523 V
+     - 0.84523 V
+     - 0.84488 V
+     - 0.84938 V
+     - 0.84943 V
+     - 0.84938 V
+   * - ``input_high``
+     - 0.94917 V
+     - 0.94979 V
+     - 0.9492 V
+     - 0.95389 V
+     - 0.9536 V
+     - 0.95359 V
+   * - ``delay``
+     - 65.412 ns
+     - 65.533 ns
+     - 65.418 ns
+     - 65.556 ns
+     - 65.55 ns
+     - 65.638 ns
+   * - ``supply_on``
+     - 35.229 uA
+     - 35.278 uA
+     - 35.187 uA
+     - 35.503 uA
+     - 35.469 uA
+     - 35.542 uA
+   * - ``supply_pd``
+     - 0.1616 nA
+     - 0.16139 nA
+     - 0.16142 nA
+     - 2.8565 nA
+     - 2.8493 nA
+     - 2.8648 nA
+   * - ``input_at_trip``
+     - -4.5728 mV
+     - -4.6312 mV
+     - -4.5639 mV
+     - 3.487 mV
+     - 3.3512 mV
+     - 3.3362 mV
 
 .. generated comparator scaled end
 
@@ -836,7 +965,7 @@ The ``blanking`` bench releases ``pd`` with 20 uA drawn and prints the time unti
 
 .. generated comparator reported begin
 
-The greatest: ``blanking`` 854.14 at ss_cold vdd=1.89 vcm_level=0.9.
+The greatest: ``blanking`` 962.59 at ss_cold_low_rc vdd=1.89 vcm_level=0.85.
 
 .. list-table::
    :header-rows: 1
@@ -844,95 +973,167 @@ The greatest: ``blanking`` 854.14 at ss_cold vdd=1.89 vcm_level=0.9.
    * - Case
      - ``blanking``
    * - tt vdd=1.71 vcm_level=0.85
-     - 781.77
+     - 883.48
    * - tt vdd=1.71 vcm_level=0.9
-     - 781.72
+     - 882.95
    * - tt vdd=1.71 vcm_level=0.95
-     - 781.82
+     - 883.04
    * - tt vdd=1.8 vcm_level=0.85
-     - 811.39
+     - 908.57
    * - tt vdd=1.8 vcm_level=0.9
-     - 811.34
+     - 908.39
    * - tt vdd=1.8 vcm_level=0.95
-     - 811.28
+     - 909.64
    * - tt vdd=1.89 vcm_level=0.85
-     - 842.2
+     - 938.08
    * - tt vdd=1.89 vcm_level=0.9
-     - 842.13
+     - 939.01
    * - tt vdd=1.89 vcm_level=0.95
-     - 842.1
+     - 938.41
    * - ss_cold vdd=1.71 vcm_level=0.85
-     - 806.91
+     - 924.12
    * - ss_cold vdd=1.71 vcm_level=0.9
-     - 806.86
+     - 925.23
    * - ss_cold vdd=1.71 vcm_level=0.95
-     - 806.75
+     - 923.87
    * - ss_cold vdd=1.8 vcm_level=0.85
-     - 828.27
+     - 941.73
    * - ss_cold vdd=1.8 vcm_level=0.9
-     - 828.22
+     - 940.88
    * - ss_cold vdd=1.8 vcm_level=0.95
-     - 828.28
+     - 940.21
    * - ss_cold vdd=1.89 vcm_level=0.85
-     - 853.98
+     - 960.44
    * - ss_cold vdd=1.89 vcm_level=0.9
-     - 854.14
+     - 960.25
    * - ss_cold vdd=1.89 vcm_level=0.95
-     - 853.9
+     - 959.62
    * - ff_hot vdd=1.71 vcm_level=0.85
-     - 770.63
+     - 861.8
    * - ff_hot vdd=1.71 vcm_level=0.9
-     - 770.61
+     - 862.78
    * - ff_hot vdd=1.71 vcm_level=0.95
-     - 770.58
+     - 861.11
    * - ff_hot vdd=1.8 vcm_level=0.85
-     - 802.62
+     - 893.33
    * - ff_hot vdd=1.8 vcm_level=0.9
-     - 802.55
+     - 893.51
    * - ff_hot vdd=1.8 vcm_level=0.95
-     - 802.56
+     - 893.02
    * - ff_hot vdd=1.89 vcm_level=0.85
-     - 835.03
+     - 926.76
    * - ff_hot vdd=1.89 vcm_level=0.9
-     - 834.93
+     - 925.3
    * - ff_hot vdd=1.89 vcm_level=0.95
-     - 834.91
+     - 925.95
    * - ss_hot vdd=1.71 vcm_level=0.85
-     - 776.23
+     - 877.2
    * - ss_hot vdd=1.71 vcm_level=0.9
-     - 776.2
+     - 876.31
    * - ss_hot vdd=1.71 vcm_level=0.95
-     - 776.04
+     - 876.96
    * - ss_hot vdd=1.8 vcm_level=0.85
-     - 807.17
+     - 905.99
    * - ss_hot vdd=1.8 vcm_level=0.9
-     - 807.13
+     - 906.57
    * - ss_hot vdd=1.8 vcm_level=0.95
-     - 807.21
+     - 906.27
    * - ss_hot vdd=1.89 vcm_level=0.85
-     - 839.34
+     - 937.87
    * - ss_hot vdd=1.89 vcm_level=0.9
-     - 839.3
+     - 937.44
    * - ss_hot vdd=1.89 vcm_level=0.95
-     - 839.3
+     - 936.62
    * - ff_cold vdd=1.71 vcm_level=0.85
-     - 795.27
+     - 900.75
    * - ff_cold vdd=1.71 vcm_level=0.9
-     - 795.23
+     - 900.82
    * - ff_cold vdd=1.71 vcm_level=0.95
-     - 795.2
+     - 899.39
    * - ff_cold vdd=1.8 vcm_level=0.85
-     - 821.34
+     - 920.54
    * - ff_cold vdd=1.8 vcm_level=0.9
-     - 821.27
+     - 921.36
    * - ff_cold vdd=1.8 vcm_level=0.95
-     - 821.26
+     - 921.33
    * - ff_cold vdd=1.89 vcm_level=0.85
-     - 850.28
+     - 946.15
    * - ff_cold vdd=1.89 vcm_level=0.9
-     - 850.25
+     - 946.05
    * - ff_cold vdd=1.89 vcm_level=0.95
-     - 849.99
+     - 946.34
+   * - ss_cold_high_rc vdd=1.71 vcm_level=0.85
+     - 923.26
+   * - ss_cold_high_rc vdd=1.71 vcm_level=0.9
+     - 924.1
+   * - ss_cold_high_rc vdd=1.71 vcm_level=0.95
+     - 922.73
+   * - ss_cold_high_rc vdd=1.8 vcm_level=0.85
+     - 939.39
+   * - ss_cold_high_rc vdd=1.8 vcm_level=0.9
+     - 940.28
+   * - ss_cold_high_rc vdd=1.8 vcm_level=0.95
+     - 939.84
+   * - ss_cold_high_rc vdd=1.89 vcm_level=0.85
+     - 958.85
+   * - ss_cold_high_rc vdd=1.89 vcm_level=0.9
+     - 958.69
+   * - ss_cold_high_rc vdd=1.89 vcm_level=0.95
+     - 959.05
+   * - ff_hot_low_rc vdd=1.71 vcm_level=0.85
+     - 862.37
+   * - ff_hot_low_rc vdd=1.71 vcm_level=0.9
+     - 863.35
+   * - ff_hot_low_rc vdd=1.71 vcm_level=0.95
+     - 863.07
+   * - ff_hot_low_rc vdd=1.8 vcm_level=0.85
+     - 895.21
+   * - ff_hot_low_rc vdd=1.8 vcm_level=0.9
+     - 895.01
+   * - ff_hot_low_rc vdd=1.8 vcm_level=0.95
+     - 893.85
+   * - ff_hot_low_rc vdd=1.89 vcm_level=0.85
+     - 927.54
+   * - ff_hot_low_rc vdd=1.89 vcm_level=0.9
+     - 926.6
+   * - ff_hot_low_rc vdd=1.89 vcm_level=0.95
+     - 927.28
+   * - ss_cold_low_rc vdd=1.71 vcm_level=0.85
+     - 924.97
+   * - ss_cold_low_rc vdd=1.71 vcm_level=0.9
+     - 925.85
+   * - ss_cold_low_rc vdd=1.71 vcm_level=0.95
+     - 925.35
+   * - ss_cold_low_rc vdd=1.8 vcm_level=0.85
+     - 942.06
+   * - ss_cold_low_rc vdd=1.8 vcm_level=0.9
+     - 941.1
+   * - ss_cold_low_rc vdd=1.8 vcm_level=0.95
+     - 940.77
+   * - ss_cold_low_rc vdd=1.89 vcm_level=0.85
+     - 962.59
+   * - ss_cold_low_rc vdd=1.89 vcm_level=0.9
+     - 960.99
+   * - ss_cold_low_rc vdd=1.89 vcm_level=0.95
+     - 961.88
+   * - ff_hot_high_rc vdd=1.71 vcm_level=0.85
+     - 860.46
+   * - ff_hot_high_rc vdd=1.71 vcm_level=0.9
+     - 861.53
+   * - ff_hot_high_rc vdd=1.71 vcm_level=0.95
+     - 860.17
+   * - ff_hot_high_rc vdd=1.8 vcm_level=0.85
+     - 891.93
+   * - ff_hot_high_rc vdd=1.8 vcm_level=0.9
+     - 892.6
+   * - ff_hot_high_rc vdd=1.8 vcm_level=0.95
+     - 891.63
+   * - ff_hot_high_rc vdd=1.89 vcm_level=0.85
+     - 925
+   * - ff_hot_high_rc vdd=1.89 vcm_level=0.9
+     - 924.24
+   * - ff_hot_high_rc vdd=1.89 vcm_level=0.95
+     - 924.27
 
 .. generated comparator reported end
 
