@@ -217,8 +217,8 @@ Sizes
      - ``nfet_01v8_lvt`` pair, 4 fingers of 2/1 um a side; ``pfet_01v8_lvt`` load 2 fingers of 1/1 um
      - LVT devices keep the pair in saturation at the detector's input level of 1.1 to 1.65 V
    * - MK3
-     - ``nfet_01v8``, 4 fingers of 4.4/4 um
-     - with 1 uA, sets the blanking near 810 ns at the three corners
+     - ``nfet_01v8``, 4 fingers of 3.8/4 um
+     - with 1 uA, sets the blanking near 830 ns at the three corners after extraction
 
 The generated list below gives every device as the description builds it. W is the total width over the fingers.
 
@@ -1902,7 +1902,7 @@ At tt with nothing drawn, gm of MA2 is 19.7 uS and the gate of MC holds 614 fF o
 Blanking
 --------
 
-The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time until ``wake`` passes 0.9 V. The blanking must exceed 650 ns (1.3 times the amplifier's start-up limit) and 1.3 times the amplifier's longest quiet time, and end by 900 ns at the three corners. The last column sets it against the amplifier's longest start-up after extraction, over the crossings of *Blocks at their crossings*.
+The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time until ``wake`` passes 0.9 V; the table gives it on the extracted netlist, where the wiring on ``ramp`` lengthens it by about 13 % over the schematic. The blanking must exceed 650 ns (1.3 times the amplifier's start-up limit) and 1.3 times the amplifier's longest quiet time, and end by 900 ns at the three corners. The last column sets it against the amplifier's longest start-up after extraction, over the crossings of *Blocks at their crossings*.
 
 .. generated comparator blanking begin
 

@@ -227,7 +227,7 @@ def blanking_least(quiet):
 
 def run_blanking(root, corners, jobs):
     out = OUT / "blanking"
-    command = ["signoff", "sim", str(CONFIGURATION), "blanking", "--schematic", "--samples", "0", "-j", str(jobs),
+    command = ["signoff", "sim", str(CONFIGURATION), "blanking", "--samples", "0", "-j", str(jobs),
                "--corner", ",".join(corner.name for corner in corners), "--out", str(out)]
     result = subprocess.run(command, cwd=root)
     if result.returncode not in (0, 1):

@@ -111,7 +111,7 @@ singles = (
     # blanking: the ramp is held at vdd in power-down and discharged by about 1 uA from the release
     ("blanking_source", "MK1", "nfet_01v8", 1.0, 8.0, 1, {"d": "ramp", "g": "iref", "s": "vss"}),
     ("blanking_reset", "MK2", "pfet_01v8", 1.0, 0.15, 1, {"d": "ramp", "g": "enable", "s": "vdd"}),
-    ("blanking_capacitor", "MK3", "nfet_01v8", 4.4, 4.0, 4, {"d": "vss", "g": "ramp", "s": "vss"}),
+    ("blanking_capacitor", "MK3", "nfet_01v8", 3.8, 4.0, 4, {"d": "vss", "g": "ramp", "s": "vss"}),
     ("ramp_n", "MK4N", "nfet_01v8", 0.42, 1.0, 1, {"d": "rb", "g": "ramp", "s": "vss"}),
     ("ramp_p", "MK4P", "pfet_01v8", 0.42, 1.0, 1, {"d": "rb", "g": "ramp", "s": "vdd"}),
     ("blank_n", "MK5N", "nfet_01v8", 0.42, 0.15, 1, {"d": "blank", "g": "rb", "s": "vss"}),
