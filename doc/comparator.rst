@@ -470,7 +470,7 @@ The generated list below gives every device as the description builds it. W is t
    * - MK3
      - blanking_capacitor
      - nfet_01v8
-     - 17.6
+     - 15.2
      - 4
      - 4
    * - MK4N
@@ -583,7 +583,7 @@ Operating points
 
 .. generated comparator run begin
 
-Made by ``make characterise`` on commit ``c505a05`` (2026-12-26 07:35 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --schematic --samples 0 -j 4 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
+Made by ``make characterise`` on commit ``3dcba22`` (2026-12-26 07:56 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --samples 0 -j 3 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
 
 .. generated comparator run end
 
@@ -1916,22 +1916,22 @@ The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time 
      - Over the longest start-up
      - Verdict
    * - tt
-     - 814.4
+     - 825.6
      - 650.0
      - 900
-     - 1.88
+     - 1.91
      - met
    * - ss_cold
-     - 831.4
+     - 855.6
      - 650.0
      - 900
-     - 1.92
+     - 1.98
      - met
    * - ff_hot
-     - 802.2
+     - 810.5
      - 650.0
      - 900
-     - 1.85
+     - 1.87
      - met
 
 The amplifier's longest start-up over its crossings is 432.6 ns and its longest quiet time 199.4 ns, so the blanking must exceed 650 ns.
