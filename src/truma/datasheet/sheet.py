@@ -11,9 +11,9 @@ from truma.crossings.tree import git
 # is made from the sign-off and is not one of them
 SOURCES = {
     "amplifier": ("designs/amplifier", ":(exclude)designs/amplifier/model", "src/truma", "signoff/amplifier.toml",
-                  "signoff/amplifier.limits.toml", "tests/faults", "lef"),
+                  "signoff/amplifier.limits.toml", "tests/faults", "lef/truma_amplifier.lef"),
     "comparator": ("designs/comparator", "src/truma", "signoff/comparator.toml", "signoff/comparator.limits.toml",
-                   "tests/faults", "lef"),
+                   "tests/faults", "lef/truma_comparator.lef"),
 }
 
 
