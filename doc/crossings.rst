@@ -670,17 +670,17 @@ Run
 
 .. generated comparator run begin
 
-- Commit ``00bdab7``, run on a clean working tree.
-- Date: 2026-12-26 07:35 UTC.
-- Time: 18.2 min for every run of ``signoff sim`` and ``signoff extract``.
+- Commit ``053e436``, run on a clean working tree.
+- Date: 2026-12-26 07:57 UTC.
+- Time: 18.6 min for every run of ``signoff sim`` and ``signoff extract``.
 - Commands, in the order run, with the scaled netlists written after the extraction:
 
-  - ``signoff sim build/crossings/comparator/crossings.toml trip delay supply blanking -j 5 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/corners``
-  - ``signoff extract signoff/comparator.toml truma_comparator -j 5 --to build/crossings/comparator/wiring --out build/crossings/comparator/wiring/extract_truma_comparator``
-  - ``signoff sim build/crossings/comparator/scaled_ss_cold_high_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ss_cold_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_high_rc``
-  - ``signoff sim build/crossings/comparator/scaled_ff_hot_low_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ff_hot_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_low_rc``
-  - ``signoff sim build/crossings/comparator/scaled_ss_cold_low_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ss_cold_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_low_rc``
-  - ``signoff sim build/crossings/comparator/scaled_ff_hot_high_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ff_hot_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_high_rc``
+  - ``signoff sim build/crossings/comparator/crossings.toml trip delay supply blanking -j 4 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/corners``
+  - ``signoff extract signoff/comparator.toml truma_comparator -j 4 --to build/crossings/comparator/wiring --out build/crossings/comparator/wiring/extract_truma_comparator``
+  - ``signoff sim build/crossings/comparator/scaled_ss_cold_high_rc.toml trip delay supply blanking -j 4 --samples 0 --corner ss_cold_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_high_rc``
+  - ``signoff sim build/crossings/comparator/scaled_ff_hot_low_rc.toml trip delay supply blanking -j 4 --samples 0 --corner ff_hot_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_low_rc``
+  - ``signoff sim build/crossings/comparator/scaled_ss_cold_low_rc.toml trip delay supply blanking -j 4 --samples 0 --corner ss_cold_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_low_rc``
+  - ``signoff sim build/crossings/comparator/scaled_ff_hot_high_rc.toml trip delay supply blanking -j 4 --samples 0 --corner ff_hot_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_high_rc``
 
 .. generated comparator run end
 
@@ -834,7 +834,7 @@ Worst case of every row
      - ``trip.vin_min``
      - every crossing
      - at least 0.5 V
-     - 0.84182 V
+     - 0.84196 V
      - ff_cold vdd=1.71 vcm_level=0.85
      - met
    * - ``input_high``
@@ -848,7 +848,7 @@ Worst case of every row
      - ``delay.t_delay``
      - every crossing
      - at most 100 ns
-     - 71.102 ns
+     - 71.101 ns
      - ss_hot vdd=1.89 vcm_level=0.85
      - met
    * - ``supply_on``
@@ -862,14 +862,14 @@ Worst case of every row
      - ``supply.idd_pd``
      - every crossing
      - at most 100 nA
-     - 2.8648 nA
+     - 2.8649 nA
      - ff_hot_high_rc vdd=1.89 vcm_level=0.95
      - met
    * - ``input_at_trip``
      - ``trip.vin_trip``
      - every crossing
      - at least -15, at most 15 mV
-     - -4.6312 mV
+     - -4.6311 mV
      - ss_cold_high_rc vdd=1.71 vcm_level=0.95
      - met
 
@@ -907,24 +907,24 @@ Scaled wiring against the corners
    * - ``input_low``
      - 0.84523 V
      - 0.84523 V
-     - 0.84488 V
+     - 0.8448 V
      - 0.84938 V
      - 0.84943 V
      - 0.84938 V
    * - ``input_high``
      - 0.94917 V
-     - 0.94979 V
+     - 0.94975 V
      - 0.9492 V
      - 0.95389 V
      - 0.9536 V
      - 0.95359 V
    * - ``delay``
-     - 65.412 ns
-     - 65.533 ns
+     - 65.474 ns
+     - 65.551 ns
      - 65.418 ns
-     - 65.556 ns
-     - 65.55 ns
-     - 65.638 ns
+     - 65.557 ns
+     - 65.551 ns
+     - 65.56 ns
    * - ``supply_on``
      - 35.229 uA
      - 35.278 uA
@@ -938,14 +938,14 @@ Scaled wiring against the corners
      - 0.16142 nA
      - 2.8565 nA
      - 2.8493 nA
-     - 2.8648 nA
+     - 2.8649 nA
    * - ``input_at_trip``
      - -4.5728 mV
-     - -4.6312 mV
+     - -4.6311 mV
      - -4.5639 mV
-     - 3.487 mV
-     - 3.3512 mV
-     - 3.3362 mV
+     - 3.3313 mV
+     - 3.3513 mV
+     - 3.3361 mV
 
 .. generated comparator scaled end
 
@@ -965,7 +965,7 @@ The ``blanking`` bench releases ``pd`` with 20 uA drawn and prints the time unti
 
 .. generated comparator reported begin
 
-The greatest: ``blanking`` 962.59 at ss_cold_low_rc vdd=1.89 vcm_level=0.85.
+The greatest: ``blanking`` 872.92 at ss_cold_low_rc vdd=1.89 vcm_level=0.95.
 
 .. list-table::
    :header-rows: 1
@@ -973,167 +973,167 @@ The greatest: ``blanking`` 962.59 at ss_cold_low_rc vdd=1.89 vcm_level=0.85.
    * - Case
      - ``blanking``
    * - tt vdd=1.71 vcm_level=0.85
-     - 883.48
+     - 803.98
    * - tt vdd=1.71 vcm_level=0.9
-     - 882.95
+     - 803.66
    * - tt vdd=1.71 vcm_level=0.95
-     - 883.04
+     - 803.63
    * - tt vdd=1.8 vcm_level=0.85
-     - 908.57
+     - 825.88
    * - tt vdd=1.8 vcm_level=0.9
-     - 908.39
+     - 825.62
    * - tt vdd=1.8 vcm_level=0.95
-     - 909.64
+     - 825.37
    * - tt vdd=1.89 vcm_level=0.85
-     - 938.08
+     - 851.59
    * - tt vdd=1.89 vcm_level=0.9
-     - 939.01
+     - 850.2
    * - tt vdd=1.89 vcm_level=0.95
-     - 938.41
+     - 851.45
    * - ss_cold vdd=1.71 vcm_level=0.85
-     - 924.12
+     - 841.05
    * - ss_cold vdd=1.71 vcm_level=0.9
-     - 925.23
+     - 840.82
    * - ss_cold vdd=1.71 vcm_level=0.95
-     - 923.87
+     - 840.7
    * - ss_cold vdd=1.8 vcm_level=0.85
-     - 941.73
+     - 855.38
    * - ss_cold vdd=1.8 vcm_level=0.9
-     - 940.88
+     - 855.62
    * - ss_cold vdd=1.8 vcm_level=0.95
-     - 940.21
+     - 855.07
    * - ss_cold vdd=1.89 vcm_level=0.85
-     - 960.44
+     - 872.38
    * - ss_cold vdd=1.89 vcm_level=0.9
-     - 960.25
+     - 872.2
    * - ss_cold vdd=1.89 vcm_level=0.95
-     - 959.62
+     - 871.32
    * - ff_hot vdd=1.71 vcm_level=0.85
-     - 861.8
+     - 783.23
    * - ff_hot vdd=1.71 vcm_level=0.9
-     - 862.78
+     - 783.31
    * - ff_hot vdd=1.71 vcm_level=0.95
-     - 861.11
+     - 784.28
    * - ff_hot vdd=1.8 vcm_level=0.85
-     - 893.33
+     - 810.89
    * - ff_hot vdd=1.8 vcm_level=0.9
-     - 893.51
+     - 810.5
    * - ff_hot vdd=1.8 vcm_level=0.95
-     - 893.02
+     - 810.86
    * - ff_hot vdd=1.89 vcm_level=0.85
-     - 926.76
+     - 838.32
    * - ff_hot vdd=1.89 vcm_level=0.9
-     - 925.3
+     - 839.05
    * - ff_hot vdd=1.89 vcm_level=0.95
-     - 925.95
+     - 838.18
    * - ss_hot vdd=1.71 vcm_level=0.85
-     - 877.2
+     - 799
    * - ss_hot vdd=1.71 vcm_level=0.9
-     - 876.31
+     - 798.64
    * - ss_hot vdd=1.71 vcm_level=0.95
-     - 876.96
+     - 798.65
    * - ss_hot vdd=1.8 vcm_level=0.85
-     - 905.99
+     - 825.02
    * - ss_hot vdd=1.8 vcm_level=0.9
-     - 906.57
+     - 823.84
    * - ss_hot vdd=1.8 vcm_level=0.95
-     - 906.27
+     - 823.56
    * - ss_hot vdd=1.89 vcm_level=0.85
-     - 937.87
+     - 850.69
    * - ss_hot vdd=1.89 vcm_level=0.9
-     - 937.44
+     - 850.48
    * - ss_hot vdd=1.89 vcm_level=0.95
-     - 936.62
+     - 850.24
    * - ff_cold vdd=1.71 vcm_level=0.85
-     - 900.75
+     - 817.39
    * - ff_cold vdd=1.71 vcm_level=0.9
-     - 900.82
+     - 816.69
    * - ff_cold vdd=1.71 vcm_level=0.95
-     - 899.39
+     - 817.79
    * - ff_cold vdd=1.8 vcm_level=0.85
-     - 920.54
+     - 834.72
    * - ff_cold vdd=1.8 vcm_level=0.9
-     - 921.36
+     - 835.94
    * - ff_cold vdd=1.8 vcm_level=0.95
-     - 921.33
+     - 834.48
    * - ff_cold vdd=1.89 vcm_level=0.85
-     - 946.15
+     - 856.39
    * - ff_cold vdd=1.89 vcm_level=0.9
-     - 946.05
+     - 856.37
    * - ff_cold vdd=1.89 vcm_level=0.95
-     - 946.34
+     - 856.85
    * - ss_cold_high_rc vdd=1.71 vcm_level=0.85
-     - 923.26
+     - 840.45
    * - ss_cold_high_rc vdd=1.71 vcm_level=0.9
-     - 924.1
+     - 839.97
    * - ss_cold_high_rc vdd=1.71 vcm_level=0.95
-     - 922.73
+     - 839.7
    * - ss_cold_high_rc vdd=1.8 vcm_level=0.85
-     - 939.39
+     - 854.59
    * - ss_cold_high_rc vdd=1.8 vcm_level=0.9
-     - 940.28
+     - 854.33
    * - ss_cold_high_rc vdd=1.8 vcm_level=0.95
-     - 939.84
+     - 852.96
    * - ss_cold_high_rc vdd=1.89 vcm_level=0.85
-     - 958.85
+     - 870.55
    * - ss_cold_high_rc vdd=1.89 vcm_level=0.9
-     - 958.69
+     - 870.69
    * - ss_cold_high_rc vdd=1.89 vcm_level=0.95
-     - 959.05
+     - 869.9
    * - ff_hot_low_rc vdd=1.71 vcm_level=0.85
-     - 862.37
+     - 784.42
    * - ff_hot_low_rc vdd=1.71 vcm_level=0.9
-     - 863.35
+     - 783.74
    * - ff_hot_low_rc vdd=1.71 vcm_level=0.95
-     - 863.07
+     - 785.12
    * - ff_hot_low_rc vdd=1.8 vcm_level=0.85
-     - 895.21
+     - 811.25
    * - ff_hot_low_rc vdd=1.8 vcm_level=0.9
-     - 895.01
+     - 810.94
    * - ff_hot_low_rc vdd=1.8 vcm_level=0.95
-     - 893.85
+     - 811.52
    * - ff_hot_low_rc vdd=1.89 vcm_level=0.85
-     - 927.54
+     - 839.23
    * - ff_hot_low_rc vdd=1.89 vcm_level=0.9
-     - 926.6
+     - 839.56
    * - ff_hot_low_rc vdd=1.89 vcm_level=0.95
-     - 927.28
+     - 838.97
    * - ss_cold_low_rc vdd=1.71 vcm_level=0.85
-     - 924.97
+     - 842.54
    * - ss_cold_low_rc vdd=1.71 vcm_level=0.9
-     - 925.85
+     - 841.05
    * - ss_cold_low_rc vdd=1.71 vcm_level=0.95
-     - 925.35
+     - 842.46
    * - ss_cold_low_rc vdd=1.8 vcm_level=0.85
-     - 942.06
+     - 856.73
    * - ss_cold_low_rc vdd=1.8 vcm_level=0.9
-     - 941.1
+     - 855.06
    * - ss_cold_low_rc vdd=1.8 vcm_level=0.95
-     - 940.77
+     - 855.24
    * - ss_cold_low_rc vdd=1.89 vcm_level=0.85
-     - 962.59
+     - 872.87
    * - ss_cold_low_rc vdd=1.89 vcm_level=0.9
-     - 960.99
+     - 872.24
    * - ss_cold_low_rc vdd=1.89 vcm_level=0.95
-     - 961.88
+     - 872.92
    * - ff_hot_high_rc vdd=1.71 vcm_level=0.85
-     - 860.46
+     - 783.07
    * - ff_hot_high_rc vdd=1.71 vcm_level=0.9
-     - 861.53
+     - 783.29
    * - ff_hot_high_rc vdd=1.71 vcm_level=0.95
-     - 860.17
+     - 783
    * - ff_hot_high_rc vdd=1.8 vcm_level=0.85
-     - 891.93
+     - 810.15
    * - ff_hot_high_rc vdd=1.8 vcm_level=0.9
-     - 892.6
+     - 809.25
    * - ff_hot_high_rc vdd=1.8 vcm_level=0.95
-     - 891.63
+     - 809.84
    * - ff_hot_high_rc vdd=1.89 vcm_level=0.85
-     - 925
+     - 837.33
    * - ff_hot_high_rc vdd=1.89 vcm_level=0.9
-     - 924.24
+     - 837.28
    * - ff_hot_high_rc vdd=1.89 vcm_level=0.95
-     - 924.27
+     - 838.49
 
 .. generated comparator reported end
 
