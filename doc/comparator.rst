@@ -46,7 +46,7 @@ A loop amplifier holds ``in`` at ``vcm`` by driving the gate ``cg`` of MCG. It i
 
 The current of MCG is sensed at its drain ``dn`` by the PMOS pair MD1 and MD2 and compared with a second sink MB2 of 12 uA at node ``dc``. A diode at ``dn`` would take a threshold voltage of headroom from MCG, up to 0.8 V for a standard PMOS at ss and -40 C, and at 1.71 V with ``vcm`` at 0.95 V none would be left. Instead the follower MFO places the gate ``gd`` of both sense transistors one NMOS gate-source voltage below ``dn``, so MD1 runs with a drain-source voltage of a few hundred millivolts, and MD1 and MD2 can be long, strongly inverted devices that match well. MCD on ``dn`` compensates this local loop. The detector, an LVT NMOS pair (ME1 on ``dn``, ME2 on ``dc``) with an LVT PMOS mirror load, judges the decision where ``dc`` crosses ``dn``. At that point MD1 and MD2 see the same gate, source and drain voltages, so their currents are equal whatever their region, and the trip is the current at which MCG carries what MB2 sinks. The rising trip is therefore the threshold plus the difference between MB2 and MB1, both units of one array.
 
-The detector's output ``dd`` falls as the drawn current passes the threshold, but only as far as the detector's tail, which sits near 1 V at ff and 85 C. A PMOS stage MI1P against a 2 uA sink MI1N turns this into a full swing at ``d0``, an inverter gives ``d1``, and ``wake`` is the NOR of ``d1`` and the blanking signal.
+The detector's output ``dd`` falls as the drawn current passes the threshold, but only as far as the detector's tail, which sits near 1 V at ff and 85 C. A PMOS stage MI1P against a 2 uA sink MI1N turns this into a full swing at ``d0``, an inverter gives ``d1``, and ``wake`` is the NOR of ``d1``, the blanking signal and ``pd``. ``pd`` is an input of the NOR itself because entering power-down parks ``d0`` high, and so ``d1`` low, within a nanosecond, while ``blank`` rises only once the ramp is recharged. Without it a first run of the receiver's cycles of ``pd`` saw ``wake`` pass 1.6 V for about 3 ns at every entry into power-down, which the comparator's own benches, each starting from a settled power-down, did not see; the ``blanking`` bench now takes ``wake_down`` from the rise of ``pd``.
 
 Once tripped, ``d1`` turns on MH2, which sources a tenth of the threshold (about 1 uA, from MH1 on the gate of the PMOS threshold mirror) into ``dc``. ``dc`` then stays above ``dn`` until the sensed current has fallen by that much below MB2, which gives the hysteresis. Injected at ``x``, the same step would kick the input loop at the trip.
 
@@ -80,7 +80,7 @@ Power-down
      - MPD, MPO, MPE; with ``dc`` at ``vdd`` MD2 has no drain-source voltage to leak across
    * - ``ramp``
      - ``vdd``
-     - MK2, so ``blank`` is high and ``wake`` low
+     - MK2, so ``blank`` is high; ``pd`` itself holds ``wake`` low through the NOR
 
 Logic transistors whose PMOS is off in power-down have channels of 0.5 um, because at 0.15 um the NOR, the inverters and the header leaked about 190 nA together at ff and 85 C.
 
@@ -1902,7 +1902,7 @@ At tt with nothing drawn, gm of MA2 is 19.7 uS and the gate of MC holds 614 fF o
 Blanking
 --------
 
-The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time until ``wake`` passes 0.9 V; the table gives it on the extracted netlist, where the wiring on ``ramp`` lengthens it by about 13 % over the schematic. The blanking must exceed 650 ns (1.3 times the amplifier's start-up limit) and 1.3 times the amplifier's longest quiet time, and end by 900 ns at the three corners. The last column sets it against the amplifier's longest start-up after extraction, over the crossings of *Blocks at their crossings*.
+The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time until ``wake`` passes 0.9 V, which the project's row ``blanking_time`` holds within 650 and 900 ns at the three corners; the table gives it on the extracted netlist, where the wiring on ``ramp`` lengthens it by about 13 % over the schematic. The blanking must exceed 650 ns (1.3 times the amplifier's start-up limit) and 1.3 times the amplifier's longest quiet time, and end by 900 ns at the three corners. The last column sets it against the amplifier's longest start-up after extraction, over the crossings of *Blocks at their crossings*.
 
 .. generated comparator blanking begin
 

@@ -194,3 +194,11 @@ def test_layout_puts_every_port_on_the_top_edge_and_in_outermost_on_the_left():
     assert all(pin.layer == "met3" and pin.rect.top == top for pin in cell.pins)
     assert min(cell.pins, key=lambda pin: pin.rect.left).net == "in"
     assert all(value % 5 == 0 for rect in cell.rects for value in rect.box)
+
+
+def test_wake_stays_low_from_the_rise_of_pd(tmp_path):
+    run = bench_run("blanking", corners[0])
+    _, text = execute(run, tmp_path)
+    values = figures(run.name, text, ["wake_down", "blanking"])
+    assert values["wake_down"] < 0.18
+    assert 650 < values["blanking"] < 900

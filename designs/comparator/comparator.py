@@ -99,11 +99,14 @@ singles = (
     ("decide_n", "MI1N", "nfet_01v8", 1.0, 8.0, 2, {"d": "d0", "g": "iref", "s": "vss"}),
     ("buffer_n", "MI2N", "nfet_01v8", 0.5, 0.15, 1, {"d": "d1", "g": "d0", "s": "vss"}),
     ("buffer_p", "MI2P", "pfet_01v8", 1.0, 0.5, 1, {"d": "d1", "g": "d0", "s": "vdd"}),
-    # wake is the nor of d1 and blank
+    # wake is the nor of d1, blank and pd. pd itself is an input because entering power-down parks d1 low at once
+    # while blank rises only as the ramp is recharged, which left wake high for a few nanoseconds
     ("wake_n", "MW1N", "nfet_01v8", 1.0, 0.15, 1, {"d": "wake", "g": "d1", "s": "vss"}),
     ("wake_blank_n", "MW2N", "nfet_01v8", 1.0, 0.15, 1, {"d": "wake", "g": "blank", "s": "vss"}),
+    ("wake_down_n", "MW3N", "nfet_01v8", 1.0, 0.15, 1, {"d": "wake", "g": "pd", "s": "vss"}),
     ("wake_p", "MW1P", "pfet_01v8", 1.0, 0.5, 1, {"d": "wn", "g": "d1", "s": "vdd"}),
-    ("wake_blank_p", "MW2P", "pfet_01v8", 1.0, 0.5, 1, {"d": "wake", "g": "blank", "s": "wn"}),
+    ("wake_blank_p", "MW2P", "pfet_01v8", 1.0, 0.5, 1, {"d": "wm", "g": "blank", "s": "wn"}),
+    ("wake_down_p", "MW3P", "pfet_01v8", 1.0, 0.5, 1, {"d": "wake", "g": "pd", "s": "wm"}),
     # hysteresis: a tenth of the threshold sourced into dc once tripped, which holds dc up until the sensed current
     # falls that much below the sink; at x the same step would kick the input loop
     ("hysteresis_source", "MH1", "pfet_01v8_lvt", 1.6, 8.0, 1, {"d": "hy", "g": "tp", "s": "vdd"}),

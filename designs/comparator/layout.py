@@ -16,7 +16,7 @@ order = (
     "bias", "shunt_reference",
     "detector", "detector_load", "park_decision", "park_detector", "hysteresis_source", "hysteresis_switch",
     "decide_p", "decide_n", "park_stage", "buffer_p", "buffer_n",
-    "wake_p", "wake_blank_p", "wake_n", "wake_blank_n",
+    "wake_p", "wake_blank_p", "wake_down_p", "wake_n", "wake_blank_n", "wake_down_n",
     "blanking_source", "blanking_reset", "blanking_capacitor", "ramp_p", "ramp_n", "blank_p", "blank_n",
     "inverter_p", "inverter_n",
 )

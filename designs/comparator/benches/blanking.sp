@@ -9,18 +9,18 @@ Iref 0 iref {iref_level}
 Cref iref 0 1p
 Ith 0 ith {ith_level}
 Cth ith 0 1p
-* powered up, down for 1 us and released at 1.5 us, with 20 uA drawn throughout so that wake rises once the
-* blanking ends
+* powered up with nothing drawn, down for 1 us and released at 1.5 us, with 20 uA drawn from the release so
+* that wake rises once the blanking ends
 Vpd pd 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.5u {vdd} 1.501u 0)
-Iin in 0 20u
+Iin in 0 pwl(0 0 1.5u 0 1.501u 20u)
 Cwake wake 0 20f
 Xdut vdd vss iref vcm ith in pd wake truma_comparator
 .control
 set num_threads=1
 tran 1n 4.5u 0 5n
-meas tran t_down when v(wake)=0.9 fall=1
 meas tran t_up when v(wake)=0.9 rise=1 from=1.5u
-meas tran wake_down max v(wake) from=0.6u to=1.5u
+* from the rise of pd: wake must stay low while the power-down parks the nodes of the decision
+meas tran wake_down max v(wake) from=0.5u to=1.5u
 let blanking = (t_up - 1.5005u) * 1e9
 echo "blanking = $&blanking"
 echo "wake_down = $&wake_down"

@@ -160,7 +160,7 @@ cd /tmp/tb && ngspice -b tb_ac.spice
 | `trip` | the current drawn out of `in` ramped from 0 to 40 uA and back over 200 us: `rise` and `fall` (uA) where `wake` passes 0.9 V, `hysteresis`, `vin_min` and `vin_max` (V), and `vin_trip`, `in` less `vcm` at the rising trip (mV) |
 | `delay` | 0 to 20 uA and back with 1 ns edges after the blanking: `t_delay` (ns) for both edges |
 | `supply` | `idd_on` (uA) and `idd_pd` (nA) with `in` held at 0, 0.9 and 1.8 V, each the sum of the `vdd`, `vcm` and `in` currents, and `wake_pd` |
-| `blanking` | `blanking` (ns), from the release with 20 uA drawn until `wake` passes 0.9 V; no row reads it |
+| `blanking` | `blanking` (ns), from the release with 20 uA drawn until `wake` passes 0.9 V, and `wake_down` (V), the highest `wake` from the rise of `pd` to the release with nothing drawn; the project's rows `blanking_time` (650 to 900 ns) and `wake_power_down` (at most 0.18 V) judge them |
 
 In `trip` and `delay`, `in` carries `.param load_c`, the largest output capacitance of the extracted amplifier over the three corners. `make load` (outside CI) extracts the amplifier, measures its output resistance and capacitance with an AC run at each corner, checks the capacitance at tt against a step through a resistor, writes `designs/comparator/load.csv` and sets `load_c` in both decks. `make characterise` (outside CI, on a committed tree) runs the operating points at 0, 20 and 40 uA drawn, the return ratios of the input loop and the sense loop with the amplifier's load on `in`, the `blanking` bench and the supply branches at the three corners, and writes their tables into `doc/comparator.rst`. `make crossings BLOCK=comparator` runs the `trip`, `delay`, `supply` and `blanking` benches on the extracted netlist at the crossings of `designs/comparator/crossings.toml`, scaled wiring among them.
 
