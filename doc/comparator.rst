@@ -431,6 +431,12 @@ The generated list below gives every device as the description builds it. W is t
      - 1
      - 0.15
      - 1
+   * - MW3N
+     - wake_down_n
+     - nfet_01v8
+     - 1
+     - 0.15
+     - 1
    * - MW1P
      - wake_p
      - pfet_01v8
@@ -439,6 +445,12 @@ The generated list below gives every device as the description builds it. W is t
      - 1
    * - MW2P
      - wake_blank_p
+     - pfet_01v8
+     - 1
+     - 0.5
+     - 1
+   * - MW3P
+     - wake_down_p
      - pfet_01v8
      - 1
      - 0.5
@@ -583,7 +595,7 @@ Operating points
 
 .. generated comparator run begin
 
-Made by ``make characterise`` on commit ``3dcba22`` (2026-12-26 07:56 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --samples 0 -j 3 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
+Made by ``make characterise`` on commit ``af861e5`` (2026-12-26 08:33 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --samples 0 -j 4 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
 
 .. generated comparator run end
 
@@ -827,36 +839,50 @@ Nothing drawn:
      - switch
      - switch
    * - MW1N
-     - 4.13e-06
-     - 3.81e-06
-     - 5.68e-06
+     - 6.35e-06
+     - 5.74e-06
+     - 9e-06
      - switch
      - switch
      - switch
    * - MW2N
-     - 2.05e-15
-     - 1.81e-19
-     - 4.56e-13
+     - 3.15e-15
+     - 2.72e-19
+     - 7.22e-13
+     - switch
+     - switch
+     - switch
+   * - MW3N
+     - 3.15e-15
+     - 2.72e-19
+     - 7.22e-13
      - switch
      - switch
      - switch
    * - MW1P
-     - 2.73e-11
-     - 4.67e-16
-     - 1.58e-08
+     - 2.72e-11
+     - 4.66e-16
+     - 1.57e-08
      - switch
      - switch
      - switch
    * - MW2P
-     - 2.35e-06
-     - 2.07e-06
-     - 3.5e-06
+     - 2.27e-06
+     - 2.01e-06
+     - 3.38e-06
+     - switch
+     - switch
+     - switch
+   * - MW3P
+     - 4.56e-06
+     - 3.98e-06
+     - 6.77e-06
      - switch
      - switch
      - switch
    * - MH1
-     - 3.2e-11
-     - 1.4e-12
+     - 3.22e-11
+     - 1.09e-12
      - 1.68e-08
      - switch
      - switch
@@ -1256,17 +1282,31 @@ Nothing drawn:
      - switch
      - switch
      - switch
+   * - MW3N
+     - 2.36e-07
+     - 2.7e-11
+     - 3.83e-05
+     - switch
+     - switch
+     - switch
    * - MW1P
-     - 4.07e-06
-     - 3.6e-06
-     - 8.14e-05
+     - 6.11e-06
+     - 5.4e-06
+     - 0.000122
      - switch
      - switch
      - switch
    * - MW2P
-     - 4.07e-06
-     - 3.6e-06
-     - 8.14e-05
+     - 6.11e-06
+     - 5.4e-06
+     - 0.000122
+     - switch
+     - switch
+     - switch
+   * - MW3P
+     - 6.11e-06
+     - 5.4e-06
+     - 0.000122
      - switch
      - switch
      - switch
@@ -1672,17 +1712,31 @@ Nothing drawn:
      - switch
      - switch
      - switch
+   * - MW3N
+     - 2.36e-07
+     - 2.7e-11
+     - 3.83e-05
+     - switch
+     - switch
+     - switch
    * - MW1P
-     - 4.07e-06
-     - 3.6e-06
-     - 8.14e-05
+     - 6.11e-06
+     - 5.4e-06
+     - 0.000122
      - switch
      - switch
      - switch
    * - MW2P
-     - 4.07e-06
-     - 3.6e-06
-     - 8.14e-05
+     - 6.11e-06
+     - 5.4e-06
+     - 0.000122
+     - switch
+     - switch
+     - switch
+   * - MW3P
+     - 6.11e-06
+     - 5.4e-06
+     - 0.000122
      - switch
      - switch
      - switch
@@ -1916,22 +1970,22 @@ The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time 
      - Over the longest start-up
      - Verdict
    * - tt
-     - 825.6
+     - 827.7
      - 650.0
      - 900
      - 1.91
      - met
    * - ss_cold
-     - 855.6
+     - 858.1
      - 650.0
      - 900
      - 1.98
      - met
    * - ff_hot
-     - 810.5
+     - 812.4
      - 650.0
      - 900
-     - 1.87
+     - 1.88
      - met
 
 The amplifier's longest start-up over its crossings is 432.6 ns and its longest quiet time 199.4 ns, so the blanking must exceed 650 ns.
