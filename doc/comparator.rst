@@ -87,7 +87,7 @@ Logic transistors whose PMOS is off in power-down have channels of 0.5 um, becau
 Layout
 ------
 
-``designs/comparator/layout.py`` draws ``truma_comparator`` from the same description, each group's primitive in its own guard ring, stacked from the top down: the input switch and its clamp, the common gate in its isolated well, the threshold mirrors, the loop amplifier, the sense pair with the follower, the reference array, and then the detector, the output stages and the blanking timer, so that the matched groups sit away from the logic that switches. Every pin runs in met2 to a met3 trunk of its net in a channel beside the stack, and each port's trunk rises to a labelled met3 pin at the top edge. The cell is drawn with the channel on the right and turned over, so that the channel lies on the left and ``in`` takes the outermost trunk: with the comparator to the right of the amplifier, ``in`` faces the amplifier's ``out``. The cell is 180.7 by 394.8 um (71,319 um2 in the sign-off). The LEF is committed as ``lef/truma_comparator.lef``.
+``designs/comparator/layout.py`` draws ``truma_comparator`` from the same description, each group's primitive in its own guard ring, stacked from the top down: the input switch and its clamp, the common gate in its isolated well, the threshold mirrors, the loop amplifier, the sense pair with the follower, the reference array, and then the detector, the output stages and the blanking timer, so that the matched groups sit away from the logic that switches. Every pin runs in met2 to a met3 trunk of its net in a channel beside the stack, and each port's trunk rises to a labelled met3 pin at the top edge. The cell is drawn with the channel on the right and turned over, so that the channel lies on the left and ``in`` takes the outermost trunk: with the comparator to the right of the amplifier, ``in`` faces the amplifier's ``out``. The cell is 181.4 by 407.3 um (73,870 um2 in the sign-off). The LEF is committed as ``lef/truma_comparator.lef``.
 
 The reference array has three rows of 17 fingers of 1/8 um. Its dummies' gate straps are metal1 8.55 um wide, which must keep 0.28 um from the ring (m1.3b); the array primitive now grows its ring where such metal comes nearer, and the comparator's array is a regression cell of the primitive grid.
 
@@ -134,19 +134,19 @@ Results
    * - ``input_high``
      - at most 1.3 V
      - 0.9003
-     - 0.9010
+     - 0.9009
      - 0.8981
      - 0.8987
      - 0.9026
      - 0.9032
    * - ``delay``
      - at most 100 ns
-     - 32.4 and 23.1
-     - 61.6 and 52.6
-     - 33.7 and 23.1
-     - 62.9 and 53.1
      - 33.6 and 23.1
-     - 61.4 and 52.6
+     - 64.2 and 52.7
+     - 34.7 and 23.1
+     - 65.8 and 53.1
+     - 34.1 and 23.5
+     - 63.5 and 52.7
    * - ``supply_on``
      - at most 50 uA
      - 35.08
@@ -168,11 +168,27 @@ Results
      - -0.73
      - +0.13
      - -2.82
-     - -2.02
+     - -2.03
      - +1.48
      - +2.37
+   * - ``blanking_time``
+     - 650 to 900 ns
+     - 732.7
+     - 827.7
+     - 746.3
+     - 858.1
+     - 723.0
+     - 812.4
+   * - ``wake_power_down``
+     - at most 0.18 V
+     - 0.0026
+     - 0.0214
+     - 0.0035
+     - 0.0198
+     - 0.0028
+     - 0.0236
 
-Over the 40 fixed-seed samples at tt the rising trip after extraction gave 9.674 and 10.845 uA for the mean minus and plus 3 sigma (the stretch row ``trip_mismatch``, 9 to 11 uA). The sizing aims inside the rows, a rising trip within 10 plus or minus 0.4 uA and ``in`` within 5 mV of ``vcm`` at the trip, hold at the three corners on both netlists. The rising delay doubles after extraction, from the wiring capacitance of the slow nodes of the loops, and stays under 63 ns. The crossings are in the Blocks at their crossings document, Comparator.
+Over the 40 fixed-seed samples at tt the rising trip after extraction gave 9.651 and 10.833 uA for the mean minus and plus 3 sigma (the stretch row ``trip_mismatch``, 9 to 11 uA). The sizing aims inside the rows, a rising trip within 10 plus or minus 0.4 uA and ``in`` within 5 mV of ``vcm`` at the trip, hold at the three corners on both netlists. The rising delay doubles after extraction, from the wiring capacitance of the slow nodes of the loops, and stays under 66 ns. The crossings are in the Blocks at their crossings document, Comparator.
 
 Sizes
 -----

@@ -79,7 +79,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - The level of ``wake`` is not defined in power-down or during start-up, and a comparator that parks it high meets every row while it wakes the sleeping receiver. On release the two output devices of the amplifier start through different chains and carry about 60 uA each when on, and a transient imbalance above the 10 uA threshold can make the comparator (4 to 14 ns) pulse ``wake`` with no signal. The start-up time of the comparator has no bound, and the ``trip`` and ``delay`` benches only exercise a comparator that is already on.
      - medium
      - ``wake`` is held low while ``pd`` is high and for a blanking time after the release, which a current derived from ``iref`` sets by charging a MOS capacitor. The blanking time must exceed the start-up time of the amplifier at every corner (the architecture, Current comparator). In the second round 1 uA into a 10 by 10 um ``nfet_01v8`` capacitor gave 427, 526 and 382 ns at tt, ss and ff, longest where the amplifier starts slowest.
-     - The comparator holds ``wake`` low in power-down (``wake_pd`` of its ``supply`` bench) and for 811 to 856 ns after the release at the three corners after extraction (``blanking`` bench; the Current comparator document, Blanking), and 783 to 873 ns at its crossings. The rule itself is judged by the ``receiver`` bench as ``spec:false_wake`` and ``spec:wake_low``, which is not built, and the row is listed in ``signoff/pending`` as ``truma:miss:review_wake_power_down``.
+     - The comparator holds ``wake`` low in power-down (``wake_pd`` of its ``supply`` bench) and for 812 to 858 ns after the release at the three corners after extraction, and from the rise of ``pd`` it stays under 24 mV (the project's rows ``blanking_time`` and ``wake_power_down``; the Current comparator document, Blanking), and 783 to 873 ns at its crossings. The rule itself is judged by the ``receiver`` bench as ``spec:false_wake`` and ``spec:wake_low``, which is not built, and the row is listed in ``signoff/pending`` as ``truma:miss:review_wake_power_down``.
    * - R10
      - The first answer to C1 was a transmission gate of ``nfet_01v8`` and ``pfet_01v8``. With X at 0.9 V both devices are near threshold at ss and -40 C. In the second round the gate gave 678, 2100 and 332 Ohm per 10 um at tt, ss and ff (L = 0.15 um), with the PMOS adding almost nothing, and at the crossings 6.6 kOhm with ``vcm`` at 0.95 V and 15.5 kOhm at a 1.71 V supply. Against the 444 Ohm that the core's 556 Ohm at ss leaves within the 1 kOhm row, the input resistance reached 1.9 to 3.8 kOhm at the crossings. A PMOS as wide as the NMOS leaks 40 nA per 10 um at ff and 85 C with ``in`` at 1.8 V, about 190 nA in all, which fails ``spec:supply_pd``. The plan's reason for avoiding LVT devices held only for the LVT PMOS.
      - high
@@ -145,7 +145,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - With +5 uA held into ``in`` from the release, the extracted block at ss, -40 C, 1.71 V and 0.85 V on ``vcm`` gave 18.5 uA into ``out``, above 10 uA from 180 to 289 ns after the release, and on the schematic at ss, -40 C and 1.8 V the peak was 29.6 uA with no input. A +5 uA input that must not wake would wake the receiver at every release.
      - high
      - The ``startup`` bench prints ``peak_5u`` and ``t_quiet``; the comparator's blanking lasts at least 650 ns and 1.3 times ``t_quiet`` at every corner and crossing and at most 2 us; the locked receiver row ``false_wake_small_input`` counts wakes with +5 uA held on while ``pd`` cycles.
-     - Open: the receiver bench is not built (``receiver:*`` in ``signoff/pending``). The comparator blanks for 811 to 856 ns at the three corners after extraction (the Current comparator document, Blanking) and for 783 to 873 ns at its crossings, above 650 ns and 1.3 times the quiet time. The resized amplifier gives ``peak_5u`` 10.41 uA and ``t_quiet`` 188.1 ns at ss_cold in the sign-off, under 5.2 uA and 0 ns at tt and ff_hot, and in the crossings at most 11.15 uA (ss_cold with high wiring R, 1.89 V, 0.95 V) and at most 199.42 ns (ss_cold with high wiring R, 1.71 V, 0.9 V), so the output still passes 10 uA at ss and -40 C and 650 ns governs the blanking.
+     - Open: the receiver bench is not built (``receiver:*`` in ``signoff/pending``). The comparator blanks for 812 to 858 ns at the three corners after extraction (the Current comparator document, Blanking) and for 783 to 873 ns at its crossings, above 650 ns and 1.3 times the quiet time. The resized amplifier gives ``peak_5u`` 10.41 uA and ``t_quiet`` 188.1 ns at ss_cold in the sign-off, under 5.2 uA and 0 ns at tt and ff_hot, and in the crossings at most 11.15 uA (ss_cold with high wiring R, 1.89 V, 0.95 V) and at most 199.42 ns (ss_cold with high wiring R, 1.71 V, 0.9 V), so the output still passes 10 uA at ss and -40 C and 650 ns governs the blanking.
    * - R23
      - The extracted amplifier holds about 23,000 wire resistors (23,135 in the sign-off's extraction), and its 3 us start-up transient took about 148 s with ngspice's default solver, so the receiver's transients would not fit in CI.
      - high
@@ -185,7 +185,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - A blanking of 1.5 us meets a ceiling of 2 us, yet ``wake_high`` and ``wake_low`` step their input on 0.5 us inside it.
      - low
      - The blanking ends by 0.9 us at the three corners and by 2 us at the crossings, and ``wake_high`` runs to at least 2.2 us after the release.
-     - The comparator ends its blanking by 856 ns at the three corners after extraction (the Current comparator document, Blanking) and by 873 ns at its crossings (the Blocks at their crossings document, Comparator). ``wake_high`` waits for the ``receiver`` bench (``receiver:*``).
+     - The comparator ends its blanking by 858 ns at the three corners after extraction (the project's row ``blanking_time``) (the Current comparator document, Blanking) and by 873 ns at its crossings (the Blocks at their crossings document, Comparator). ``wake_high`` waits for the ``receiver`` bench (``receiver:*``).
 
 Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 0d685b7 took 19 minutes 42 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier with its rows at the low and high supply. The amplifier's own sign-off spent 892 s on its benches after extraction and 44 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 
