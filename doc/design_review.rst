@@ -185,7 +185,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - A blanking of 1.5 us meets a ceiling of 2 us, yet ``wake_high`` and ``wake_low`` step their input on 0.5 us inside it.
      - low
      - The blanking ends by 0.9 us at the three corners and by 2 us at the crossings, and ``wake_high`` runs to at least 2.2 us after the release.
-     - The comparator ends its blanking by 858 ns at the three corners after extraction (the project's row ``blanking_time``) (the Current comparator document, Blanking) and by 873 ns at its crossings (the Blocks at their crossings document, Comparator). ``wake_high`` waits for the ``receiver`` bench (``receiver:*``).
+     - The comparator ends its blanking by 858 ns at the three corners after extraction (the project's row ``blanking_time``, and the Current comparator document, Blanking) and by 873 ns at its crossings (the Blocks at their crossings document, Comparator). ``wake_high`` waits for the ``receiver`` bench (``receiver:*``).
 
 Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 0d685b7 took 19 minutes 42 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier with its rows at the low and high supply. The amplifier's own sign-off spent 892 s on its benches after extraction and 44 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 
