@@ -663,7 +663,7 @@ Rows not run at the crossings
 Comparator
 ==========
 
-The ``trip``, ``delay``, ``supply`` and ``blanking`` benches of ``truma_comparator`` on the netlist that Magic extracts with wire resistance and capacitance, with the same corners and scaled wiring as the amplifier. ``vcm_level`` drives ``vcm``. ``in`` carries the amplifier's output capacitance in ``trip`` and ``delay``.
+The ``trip``, ``delay``, ``supply`` and ``blanking`` benches of ``truma_comparator`` on the netlist that Magic extracts with wire resistance and capacitance, with the same corners and scaled wiring as the amplifier. The blanking must also end by 2 us at the crossings and exceed 1.3 times the amplifier's quiet time (199.42 ns at most, so 259 ns); the row ``blanking_time`` holds it to 650 to 900 ns. ``vcm_level`` drives ``vcm``. ``in`` carries the amplifier's output capacitance in ``trip`` and ``delay``.
 
 Run
 ---
@@ -957,185 +957,6 @@ Misses
 No case misses a row.
 
 .. generated comparator misses end
-
-Blanking
---------
-
-The ``blanking`` bench releases ``pd`` with 20 uA drawn and prints the time until ``wake`` passes 0.9 V (ns). It must exceed 650 ns and 1.3 times the amplifier's quiet time (199.42 ns at most over the amplifier's crossings above, so 259 ns) and end by 2 us at the crossings.
-
-.. generated comparator reported begin
-
-The greatest: ``blanking`` 872.92 at ss_cold_low_rc vdd=1.89 vcm_level=0.95.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - ``blanking``
-   * - tt vdd=1.71 vcm_level=0.85
-     - 803.98
-   * - tt vdd=1.71 vcm_level=0.9
-     - 803.66
-   * - tt vdd=1.71 vcm_level=0.95
-     - 803.63
-   * - tt vdd=1.8 vcm_level=0.85
-     - 825.88
-   * - tt vdd=1.8 vcm_level=0.9
-     - 825.62
-   * - tt vdd=1.8 vcm_level=0.95
-     - 825.37
-   * - tt vdd=1.89 vcm_level=0.85
-     - 851.59
-   * - tt vdd=1.89 vcm_level=0.9
-     - 850.2
-   * - tt vdd=1.89 vcm_level=0.95
-     - 851.45
-   * - ss_cold vdd=1.71 vcm_level=0.85
-     - 841.05
-   * - ss_cold vdd=1.71 vcm_level=0.9
-     - 840.82
-   * - ss_cold vdd=1.71 vcm_level=0.95
-     - 840.7
-   * - ss_cold vdd=1.8 vcm_level=0.85
-     - 855.38
-   * - ss_cold vdd=1.8 vcm_level=0.9
-     - 855.62
-   * - ss_cold vdd=1.8 vcm_level=0.95
-     - 855.07
-   * - ss_cold vdd=1.89 vcm_level=0.85
-     - 872.38
-   * - ss_cold vdd=1.89 vcm_level=0.9
-     - 872.2
-   * - ss_cold vdd=1.89 vcm_level=0.95
-     - 871.32
-   * - ff_hot vdd=1.71 vcm_level=0.85
-     - 783.23
-   * - ff_hot vdd=1.71 vcm_level=0.9
-     - 783.31
-   * - ff_hot vdd=1.71 vcm_level=0.95
-     - 784.28
-   * - ff_hot vdd=1.8 vcm_level=0.85
-     - 810.89
-   * - ff_hot vdd=1.8 vcm_level=0.9
-     - 810.5
-   * - ff_hot vdd=1.8 vcm_level=0.95
-     - 810.86
-   * - ff_hot vdd=1.89 vcm_level=0.85
-     - 838.32
-   * - ff_hot vdd=1.89 vcm_level=0.9
-     - 839.05
-   * - ff_hot vdd=1.89 vcm_level=0.95
-     - 838.18
-   * - ss_hot vdd=1.71 vcm_level=0.85
-     - 799
-   * - ss_hot vdd=1.71 vcm_level=0.9
-     - 798.64
-   * - ss_hot vdd=1.71 vcm_level=0.95
-     - 798.65
-   * - ss_hot vdd=1.8 vcm_level=0.85
-     - 825.02
-   * - ss_hot vdd=1.8 vcm_level=0.9
-     - 823.84
-   * - ss_hot vdd=1.8 vcm_level=0.95
-     - 823.56
-   * - ss_hot vdd=1.89 vcm_level=0.85
-     - 850.69
-   * - ss_hot vdd=1.89 vcm_level=0.9
-     - 850.48
-   * - ss_hot vdd=1.89 vcm_level=0.95
-     - 850.24
-   * - ff_cold vdd=1.71 vcm_level=0.85
-     - 817.39
-   * - ff_cold vdd=1.71 vcm_level=0.9
-     - 816.69
-   * - ff_cold vdd=1.71 vcm_level=0.95
-     - 817.79
-   * - ff_cold vdd=1.8 vcm_level=0.85
-     - 834.72
-   * - ff_cold vdd=1.8 vcm_level=0.9
-     - 835.94
-   * - ff_cold vdd=1.8 vcm_level=0.95
-     - 834.48
-   * - ff_cold vdd=1.89 vcm_level=0.85
-     - 856.39
-   * - ff_cold vdd=1.89 vcm_level=0.9
-     - 856.37
-   * - ff_cold vdd=1.89 vcm_level=0.95
-     - 856.85
-   * - ss_cold_high_rc vdd=1.71 vcm_level=0.85
-     - 840.45
-   * - ss_cold_high_rc vdd=1.71 vcm_level=0.9
-     - 839.97
-   * - ss_cold_high_rc vdd=1.71 vcm_level=0.95
-     - 839.7
-   * - ss_cold_high_rc vdd=1.8 vcm_level=0.85
-     - 854.59
-   * - ss_cold_high_rc vdd=1.8 vcm_level=0.9
-     - 854.33
-   * - ss_cold_high_rc vdd=1.8 vcm_level=0.95
-     - 852.96
-   * - ss_cold_high_rc vdd=1.89 vcm_level=0.85
-     - 870.55
-   * - ss_cold_high_rc vdd=1.89 vcm_level=0.9
-     - 870.69
-   * - ss_cold_high_rc vdd=1.89 vcm_level=0.95
-     - 869.9
-   * - ff_hot_low_rc vdd=1.71 vcm_level=0.85
-     - 784.42
-   * - ff_hot_low_rc vdd=1.71 vcm_level=0.9
-     - 783.74
-   * - ff_hot_low_rc vdd=1.71 vcm_level=0.95
-     - 785.12
-   * - ff_hot_low_rc vdd=1.8 vcm_level=0.85
-     - 811.25
-   * - ff_hot_low_rc vdd=1.8 vcm_level=0.9
-     - 810.94
-   * - ff_hot_low_rc vdd=1.8 vcm_level=0.95
-     - 811.52
-   * - ff_hot_low_rc vdd=1.89 vcm_level=0.85
-     - 839.23
-   * - ff_hot_low_rc vdd=1.89 vcm_level=0.9
-     - 839.56
-   * - ff_hot_low_rc vdd=1.89 vcm_level=0.95
-     - 838.97
-   * - ss_cold_low_rc vdd=1.71 vcm_level=0.85
-     - 842.54
-   * - ss_cold_low_rc vdd=1.71 vcm_level=0.9
-     - 841.05
-   * - ss_cold_low_rc vdd=1.71 vcm_level=0.95
-     - 842.46
-   * - ss_cold_low_rc vdd=1.8 vcm_level=0.85
-     - 856.73
-   * - ss_cold_low_rc vdd=1.8 vcm_level=0.9
-     - 855.06
-   * - ss_cold_low_rc vdd=1.8 vcm_level=0.95
-     - 855.24
-   * - ss_cold_low_rc vdd=1.89 vcm_level=0.85
-     - 872.87
-   * - ss_cold_low_rc vdd=1.89 vcm_level=0.9
-     - 872.24
-   * - ss_cold_low_rc vdd=1.89 vcm_level=0.95
-     - 872.92
-   * - ff_hot_high_rc vdd=1.71 vcm_level=0.85
-     - 783.07
-   * - ff_hot_high_rc vdd=1.71 vcm_level=0.9
-     - 783.29
-   * - ff_hot_high_rc vdd=1.71 vcm_level=0.95
-     - 783
-   * - ff_hot_high_rc vdd=1.8 vcm_level=0.85
-     - 810.15
-   * - ff_hot_high_rc vdd=1.8 vcm_level=0.9
-     - 809.25
-   * - ff_hot_high_rc vdd=1.8 vcm_level=0.95
-     - 809.84
-   * - ff_hot_high_rc vdd=1.89 vcm_level=0.85
-     - 837.33
-   * - ff_hot_high_rc vdd=1.89 vcm_level=0.9
-     - 837.28
-   * - ff_hot_high_rc vdd=1.89 vcm_level=0.95
-     - 838.49
-
-.. generated comparator reported end
 
 Rows not run at the crossings
 -----------------------------
