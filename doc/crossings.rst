@@ -670,17 +670,17 @@ Run
 
 .. generated comparator run begin
 
-- Commit ``053e436``, run on a clean working tree.
-- Date: 2026-12-26 07:57 UTC.
-- Time: 18.6 min for every run of ``signoff sim`` and ``signoff extract``.
+- Commit ``040e893``, run on a clean working tree.
+- Date: 2026-12-26 08:51 UTC.
+- Time: 11.6 min for every run of ``signoff sim`` and ``signoff extract``.
 - Commands, in the order run, with the scaled netlists written after the extraction:
 
-  - ``signoff sim build/crossings/comparator/crossings.toml trip delay supply blanking -j 4 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/corners``
-  - ``signoff extract signoff/comparator.toml truma_comparator -j 4 --to build/crossings/comparator/wiring --out build/crossings/comparator/wiring/extract_truma_comparator``
-  - ``signoff sim build/crossings/comparator/scaled_ss_cold_high_rc.toml trip delay supply blanking -j 4 --samples 0 --corner ss_cold_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_high_rc``
-  - ``signoff sim build/crossings/comparator/scaled_ff_hot_low_rc.toml trip delay supply blanking -j 4 --samples 0 --corner ff_hot_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_low_rc``
-  - ``signoff sim build/crossings/comparator/scaled_ss_cold_low_rc.toml trip delay supply blanking -j 4 --samples 0 --corner ss_cold_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_low_rc``
-  - ``signoff sim build/crossings/comparator/scaled_ff_hot_high_rc.toml trip delay supply blanking -j 4 --samples 0 --corner ff_hot_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_high_rc``
+  - ``signoff sim build/crossings/comparator/crossings.toml trip delay supply blanking -j 5 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/corners``
+  - ``signoff extract signoff/comparator.toml truma_comparator -j 5 --to build/crossings/comparator/wiring --out build/crossings/comparator/wiring/extract_truma_comparator``
+  - ``signoff sim build/crossings/comparator/scaled_ss_cold_high_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ss_cold_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_high_rc``
+  - ``signoff sim build/crossings/comparator/scaled_ff_hot_low_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ff_hot_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_low_rc``
+  - ``signoff sim build/crossings/comparator/scaled_ss_cold_low_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ss_cold_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_low_rc``
+  - ``signoff sim build/crossings/comparator/scaled_ff_hot_high_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ff_hot_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_high_rc``
 
 .. generated comparator run end
 
@@ -827,28 +827,28 @@ Worst case of every row
      - ``trip.hysteresis``
      - every crossing
      - at least 0.5, at most 3 uA
-     - 1.0827 uA
+     - 1.0832 uA
      - ss_hot vdd=1.89 vcm_level=0.9
      - met
    * - ``input_low``
      - ``trip.vin_min``
      - every crossing
      - at least 0.5 V
-     - 0.84196 V
+     - 0.84202 V
      - ff_cold vdd=1.71 vcm_level=0.85
      - met
    * - ``input_high``
      - ``trip.vin_max``
      - every crossing
      - at most 1.3 V
-     - 0.95389 V
+     - 0.95405 V
      - ff_hot vdd=1.89 vcm_level=0.95
      - met
    * - ``delay``
      - ``delay.t_delay``
      - every crossing
      - at most 100 ns
-     - 71.101 ns
+     - 73.09 ns
      - ss_hot vdd=1.89 vcm_level=0.85
      - met
    * - ``supply_on``
@@ -862,15 +862,29 @@ Worst case of every row
      - ``supply.idd_pd``
      - every crossing
      - at most 100 nA
-     - 2.8649 nA
+     - 2.8656 nA
      - ff_hot_high_rc vdd=1.89 vcm_level=0.95
      - met
    * - ``input_at_trip``
      - ``trip.vin_trip``
      - every crossing
      - at least -15, at most 15 mV
-     - -4.6311 mV
+     - -4.6333 mV
      - ss_cold_high_rc vdd=1.71 vcm_level=0.95
+     - met
+   * - ``blanking_time``
+     - ``blanking.blanking``
+     - every crossing
+     - at least 650, at most 900 ns
+     - 876.13 ns
+     - ss_cold_low_rc vdd=1.89 vcm_level=0.85
+     - met
+   * - ``wake_power_down``
+     - ``blanking.wake_down``
+     - every crossing
+     - at most 0.18 V
+     - 0.032649 V
+     - ff_hot_high_rc vdd=1.89 vcm_level=0.95
      - met
 
 .. generated comparator worst end
@@ -898,54 +912,68 @@ Scaled wiring against the corners
      - 10.283 uA
      - 10.281 uA
    * - ``hysteresis``
-     - 1.2426 uA
-     - 1.2426 uA
-     - 1.2426 uA
-     - 1.1626 uA
-     - 1.1626 uA
-     - 1.1626 uA
+     - 1.2429 uA
+     - 1.243 uA
+     - 1.243 uA
+     - 1.163 uA
+     - 1.163 uA
+     - 1.163 uA
    * - ``input_low``
      - 0.84523 V
-     - 0.84523 V
-     - 0.8448 V
+     - 0.84524 V
+     - 0.84481 V
      - 0.84938 V
      - 0.84943 V
-     - 0.84938 V
+     - 0.84939 V
    * - ``input_high``
-     - 0.94917 V
-     - 0.94975 V
-     - 0.9492 V
-     - 0.95389 V
-     - 0.9536 V
-     - 0.95359 V
+     - 0.94915 V
+     - 0.94983 V
+     - 0.94918 V
+     - 0.95405 V
+     - 0.95358 V
+     - 0.95357 V
    * - ``delay``
-     - 65.474 ns
-     - 65.551 ns
-     - 65.418 ns
-     - 65.557 ns
-     - 65.551 ns
-     - 65.56 ns
+     - 67.673 ns
+     - 67.781 ns
+     - 67.586 ns
+     - 67.213 ns
+     - 67.197 ns
+     - 67.406 ns
    * - ``supply_on``
      - 35.229 uA
      - 35.278 uA
      - 35.187 uA
-     - 35.503 uA
+     - 35.502 uA
      - 35.469 uA
      - 35.542 uA
    * - ``supply_pd``
-     - 0.1616 nA
-     - 0.16139 nA
-     - 0.16142 nA
-     - 2.8565 nA
-     - 2.8493 nA
-     - 2.8649 nA
+     - 0.16161 nA
+     - 0.16138 nA
+     - 0.1614 nA
+     - 2.8571 nA
+     - 2.8497 nA
+     - 2.8656 nA
    * - ``input_at_trip``
-     - -4.5728 mV
-     - -4.6311 mV
-     - -4.5639 mV
-     - 3.3313 mV
-     - 3.3513 mV
-     - 3.3361 mV
+     - -4.5745 mV
+     - -4.6333 mV
+     - -4.5657 mV
+     - 3.4873 mV
+     - 3.3487 mV
+     - 3.3346 mV
+   * - ``blanking_time``
+     - 874.71 ns
+     - 874.49 ns
+     - 876.13 ns
+     - 840.49 ns
+     - 842.86 ns
+     - 840.99 ns
+   * - ``wake_power_down``
+     - 0.022194 V
+     - 0.027831 V
+     - 0.016984 V
+     - 0.025926 V
+     - 0.019685 V
+     - 0.032649 V
 
 .. generated comparator scaled end
 

@@ -100,7 +100,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - A comparator input held only at an inverter's threshold moves by more than 100 mV over the corners. The amplifier's output current changes by about 60 uA/V with the voltage at ``out``, so the trip moves by about 1 uA for every 16 mV.
      - high
      - The comparator holds its input at ``vcm`` by local feedback and has a ``vcm`` pin, and its ``trip`` bench prints ``vin_trip``, the input minus ``vcm`` at the rising trip.
-     - ``spec:input_at_trip`` of ``signoff run signoff/comparator.toml``, met after extraction with -2.0 to +2.4 mV at the three corners, and within 4.7 mV of ``vcm`` at every crossing (``make crossings BLOCK=comparator`` on commit ``053e436``, the Blocks at their crossings document, Comparator).
+     - ``spec:input_at_trip`` of ``signoff run signoff/comparator.toml``, met after extraction with -2.0 to +2.4 mV at the three corners, and within 4.7 mV of ``vcm`` at every crossing (``make crossings BLOCK=comparator`` on commit ``040e893``, the Blocks at their crossings document, Comparator).
    * - R14
      - An input resistance of 1182 Ohm at ss, -40 C, 1.71 V and 0.95 V on ``vcm`` (R10) dropped out of the open-item list, and the extracted block gave 1161 Ohm there and 1108 Ohm at ss and 85 C while no row judged the case.
      - high
@@ -110,7 +110,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - With every block row at its limit the receiver's threshold can lie anywhere from 5.05 to 16.0 uA. At ff and 85 C a gain of 1.04, a trip of 9.96 uA and 2.5 uA of output current in the adverse sense give (9.96 - 2.5)/1.04 = 7.17 uA, below the 7.5 uA of ``wake_threshold``.
      - high
      - The sizing of both blocks aims inside their rows: output current at most 1.0 uA, trip within 10 plus or minus 0.4 uA, input at the trip within 5 mV of ``vcm`` and gain within 5 %, which add to 2.2 uA. The locked rows are unchanged.
-     - ``spec:wake_threshold`` of the receiver configuration, not built yet and covered by ``receiver:*`` in ``signoff/pending``. The comparator meets its shares after extraction: a rising trip of 10.12 to 10.20 uA and an input within 2.4 mV of ``vcm`` at the trip at the three corners (``signoff run signoff/comparator.toml`` on commit ``053e436``), and 10.04 to 10.28 uA and within 4.7 mV at its crossings.
+     - ``spec:wake_threshold`` of the receiver configuration, not built yet and covered by ``receiver:*`` in ``signoff/pending``. The comparator meets its shares after extraction: a rising trip of 10.12 to 10.20 uA and an input within 2.4 mV of ``vcm`` at the trip at the three corners (``signoff run signoff/comparator.toml`` on commit ``053e436``), and 10.05 to 10.28 uA and within 4.7 mV at its crossings.
    * - R16
      - M6 sees ``vdd`` minus ``vcm`` and M8 sees ``vcm``, so the output current follows the supply and ``vcm`` at about 60 uA/V. With no input the extracted block gave +5.8 uA at tt with 1.71 V and 0.95 V on ``vcm``, -6.1 uA at tt with 1.89 V and 0.85 V, and +9.4 uA at ss and -40 C and -15.7 uA at ff and 85 C at those crossings. At 1.71 V the receiver would trip near 3 uA and wake on the +5 uA case.
      - high
@@ -145,7 +145,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - With +5 uA held into ``in`` from the release, the extracted block at ss, -40 C, 1.71 V and 0.85 V on ``vcm`` gave 18.5 uA into ``out``, above 10 uA from 180 to 289 ns after the release, and on the schematic at ss, -40 C and 1.8 V the peak was 29.6 uA with no input. A +5 uA input that must not wake would wake the receiver at every release.
      - high
      - The ``startup`` bench prints ``peak_5u`` and ``t_quiet``; the comparator's blanking lasts at least 650 ns and 1.3 times ``t_quiet`` at every corner and crossing and at most 2 us; the locked receiver row ``false_wake_small_input`` counts wakes with +5 uA held on while ``pd`` cycles.
-     - Open: the receiver bench is not built (``receiver:*`` in ``signoff/pending``). The comparator blanks for 812 to 858 ns at the three corners after extraction (the Current comparator document, Blanking) and for 783 to 873 ns at its crossings, above 650 ns and 1.3 times the quiet time. The resized amplifier gives ``peak_5u`` 10.41 uA and ``t_quiet`` 188.1 ns at ss_cold in the sign-off, under 5.2 uA and 0 ns at tt and ff_hot, and in the crossings at most 11.15 uA (ss_cold with high wiring R, 1.89 V, 0.95 V) and at most 199.42 ns (ss_cold with high wiring R, 1.71 V, 0.9 V), so the output still passes 10 uA at ss and -40 C and 650 ns governs the blanking.
+     - Open: the receiver bench is not built (``receiver:*`` in ``signoff/pending``). The comparator blanks for 812 to 858 ns at the three corners after extraction (the Current comparator document, Blanking) and for 785 to 876 ns at its crossings (``make crossings BLOCK=comparator`` on commit ``040e893``), above 650 ns and 1.3 times the quiet time. The resized amplifier gives ``peak_5u`` 10.41 uA and ``t_quiet`` 188.1 ns at ss_cold in the sign-off, under 5.2 uA and 0 ns at tt and ff_hot, and in the crossings at most 11.15 uA (ss_cold with high wiring R, 1.89 V, 0.95 V) and at most 199.42 ns (ss_cold with high wiring R, 1.71 V, 0.9 V), so the output still passes 10 uA at ss and -40 C and 650 ns governs the blanking.
    * - R23
      - The extracted amplifier holds about 23,000 wire resistors (23,135 in the sign-off's extraction), and its 3 us start-up transient took about 148 s with ngspice's default solver, so the receiver's transients would not fit in CI.
      - high
@@ -185,7 +185,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - A blanking of 1.5 us meets a ceiling of 2 us, yet ``wake_high`` and ``wake_low`` step their input on 0.5 us inside it.
      - low
      - The blanking ends by 0.9 us at the three corners and by 2 us at the crossings, and ``wake_high`` runs to at least 2.2 us after the release.
-     - The comparator ends its blanking by 858 ns at the three corners after extraction (the project's row ``blanking_time``, and the Current comparator document, Blanking) and by 873 ns at its crossings (the Blocks at their crossings document, Comparator). ``wake_high`` waits for the ``receiver`` bench (``receiver:*``).
+     - The comparator ends its blanking by 858 ns at the three corners after extraction (the project's row ``blanking_time``, and the Current comparator document, Blanking) and by 876 ns at its crossings (the Blocks at their crossings document, Comparator, on commit ``040e893``). ``wake_high`` waits for the ``receiver`` bench (``receiver:*``).
 
 Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 0d685b7 took 19 minutes 42 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier with its rows at the low and high supply. The amplifier's own sign-off spent 892 s on its benches after extraction and 44 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 

@@ -351,10 +351,10 @@ def test_comparator_document_from_a_signoff_run(tmp_path):
     for port in comparator.ports:
         assert f"   * - ``{port}``\n     - {comparator.directions[port]}\n     - {comparator.functions[port]}\n" in text
     assert ".. image:: comparator_datasheet/symbol.svg" in text and ".. image:: comparator_datasheet/trip.svg" in text
-    assert "71428 um2 as signoff measures it" in text
+    assert "73870 um2 as signoff measures it" in text
     assert "Reference current" not in text and "Behavioural model" not in text and "datasheet/ac.svg" not in text
     # the mismatch row's mean plus and minus 3 sigma, as least and greatest
-    assert "40 samples at tt" in text and "     - 9.5936\n" in text and "     - 10.765\n" in text
+    assert "40 samples at tt" in text and "     - 9.6507\n" in text and "     - 10.833\n" in text
 
 
 @pytest.mark.parametrize("order", [1, -1])
