@@ -9,7 +9,7 @@ Rows R12 to R19 come from a third round, after the amplifier was signed off. Run
 
 Rows R20 to R30 come from a fourth round, in which the signed-off amplifier was run at limits that no row judged yet, and the interfaces and budgets of the changed plan were then worked by hand. The locked rows ``startup_low_supply`` and ``bandwidth_low_supply`` came of R20 and R21, and the amplifier was resized for them. R20, R21, R23, R24, R26, R27 and R28 are met on the amplifier; the comparator meets its part of R22 and R30, and R22, R25 and R29 wait for the receiver bench. The sign-off figures of R20 to R30 are those of the KLU sign-off run of 2026-12-26 on the sizes and layout of commit ``caf130c``, and the crossings those of ``make crossings BLOCK=amplifier`` on that commit, unless a row names another run.
 
-Rows C2, C3 and R11 are open, and each is carried into the part that will bring it and listed in ``signoff/pending``. Rows C1 and R10 are met on the amplifier, on its schematic and after extraction. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI. The amplifier exists with its schematic, layout and benches, and is judged after extraction. The comparator exists with its schematic, layout and benches, and is judged after extraction (``signoff run signoff/comparator.toml`` on commit ``053e436``); the receiver bench is not built yet.
+Rows C2, C3 and R11 are open, and each is carried into the part that will bring it and listed in ``signoff/pending``. Rows C1 and R10 are met on the amplifier, on its schematic and after extraction. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI. The amplifier exists with its schematic, layout and benches, and is judged after extraction. The comparator exists with its schematic, layout and benches, and is judged after extraction (``signoff run signoff/comparator.toml`` on commit ``af861e5``); the receiver bench is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ Rows C2, C3 and R11 are open, and each is carried into the part that will bring 
      - With every block row at its limit the receiver's threshold can lie anywhere from 5.05 to 16.0 uA. At ff and 85 C a gain of 1.04, a trip of 9.96 uA and 2.5 uA of output current in the adverse sense give (9.96 - 2.5)/1.04 = 7.17 uA, below the 7.5 uA of ``wake_threshold``.
      - high
      - The sizing of both blocks aims inside their rows: output current at most 1.0 uA, trip within 10 plus or minus 0.4 uA, input at the trip within 5 mV of ``vcm`` and gain within 5 %, which add to 2.2 uA. The locked rows are unchanged.
-     - ``spec:wake_threshold`` of the receiver configuration, not built yet and covered by ``receiver:*`` in ``signoff/pending``. The comparator meets its shares after extraction: a rising trip of 10.12 to 10.20 uA and an input within 2.4 mV of ``vcm`` at the trip at the three corners (``signoff run signoff/comparator.toml`` on commit ``053e436``), and 10.05 to 10.28 uA and within 4.7 mV at its crossings.
+     - ``spec:wake_threshold`` of the receiver configuration, not built yet and covered by ``receiver:*`` in ``signoff/pending``. The comparator meets its shares after extraction: a rising trip of 10.12 to 10.20 uA and an input within 2.4 mV of ``vcm`` at the trip at the three corners (``signoff run signoff/comparator.toml`` on commit ``af861e5``), and 10.05 to 10.28 uA and within 4.7 mV at its crossings.
    * - R16
      - M6 sees ``vdd`` minus ``vcm`` and M8 sees ``vcm``, so the output current follows the supply and ``vcm`` at about 60 uA/V. With no input the extracted block gave +5.8 uA at tt with 1.71 V and 0.95 V on ``vcm``, -6.1 uA at tt with 1.89 V and 0.85 V, and +9.4 uA at ss and -40 C and -15.7 uA at ff and 85 C at those crossings. At 1.71 V the receiver would trip near 3 uA and wake on the +5 uA case.
      - high
