@@ -46,7 +46,7 @@ A loop amplifier holds ``in`` at ``vcm`` by driving the gate ``cg`` of MCG. It i
 
 The current of MCG is sensed at its drain ``dn`` by the PMOS pair MD1 and MD2 and compared with a second sink MB2 of 12 uA at node ``dc``. A diode at ``dn`` would take a threshold voltage of headroom from MCG, up to 0.8 V for a standard PMOS at ss and -40 C, and at 1.71 V with ``vcm`` at 0.95 V none would be left. Instead the follower MFO places the gate ``gd`` of both sense transistors one NMOS gate-source voltage below ``dn``, so MD1 runs with a drain-source voltage of a few hundred millivolts, and MD1 and MD2 can be long, strongly inverted devices that match well. MCD on ``dn`` compensates this local loop. The detector, an LVT NMOS pair (ME1 on ``dn``, ME2 on ``dc``) with an LVT PMOS mirror load, judges the decision where ``dc`` crosses ``dn``. At that point MD1 and MD2 see the same gate, source and drain voltages, so their currents are equal whatever their region, and the trip is the current at which MCG carries what MB2 sinks. The rising trip is therefore the threshold plus the difference between MB2 and MB1, both units of one array.
 
-The detector's output ``dd`` falls as the drawn current passes the threshold, but only as far as the detector's tail, which sits near 1 V at ff and 85 C. A PMOS stage MI1P against a 2 uA sink MI1N turns this into a full swing at ``d0``, an inverter gives ``d1``, and ``wake`` is the NOR of ``d1``, the blanking signal and ``pd``. ``pd`` is an input of the NOR itself because entering power-down parks ``d0`` high, and so ``d1`` low, within a nanosecond, while ``blank`` rises only once the ramp is recharged. Without it a first run of the receiver's cycles of ``pd`` saw ``wake`` pass 1.6 V for about 3 ns at every entry into power-down, which the comparator's own benches, each starting from a settled power-down, did not see; the ``blanking`` bench now takes ``wake_down`` from the rise of ``pd``.
+The detector's output ``dd`` falls as the drawn current passes the threshold, but only as far as the detector's tail, which sits near 1 V at ff and 85 C. A PMOS stage MI1P against a 2 uA sink MI1N turns this into a full swing at ``d0``, an inverter gives ``d1``, and ``wake`` is the NOR of ``d1``, the blanking signal and ``pd``. ``pd`` is an input of the NOR itself because entering power-down parks ``d0`` high, and so ``d1`` low, within a nanosecond, while ``blank`` rises only once the ramp is recharged. Without it a first run of the receiver's cycles of ``pd`` saw ``wake`` pass 1.6 V for about 3 ns at every entry into power-down, which the comparator's own benches did not see, as the ``supply`` bench is an operating point and the ``blanking`` bench entered power-down with ``wake`` already high; the ``blanking`` bench now takes ``wake_down`` from the rise of ``pd``.
 
 Once tripped, ``d1`` turns on MH2, which sources a tenth of the threshold (about 1 uA, from MH1 on the gate of the PMOS threshold mirror) into ``dc``. ``dc`` then stays above ``dn`` until the sensed current has fallen by that much below MB2, which gives the hysteresis. Injected at ``x``, the same step would kick the input loop at the trip.
 
