@@ -92,7 +92,7 @@ def header(title, corner, netlist_name="comparator.spice"):
     ]
 
 
-SUMMED = ("id", "gm", "cgg", "cgs")
+SUMMED = ("id", "gm", "gmbs", "cgg", "cgs")
 FIRST = ("vgs", "vds", "vdsat")
 
 
@@ -335,15 +335,18 @@ def check_section(operating, loops, corners, load):
     devices = operating[(corner, 0.0)][0]
     # ngspice gives cgs as a transcapacitance, negative; MCG's follows cg and counts only by what it fails to follow
     plain = devices["MA2"]["gm"] / (2 * math.pi * devices["MC"]["cgg"])
-    follower = devices["MCG"]["gm"] / abs(complex(devices["MCG"]["gm"], 2 * math.pi * plain * load[corner][1]))
+    # its body sits on vcm, not on x, so gmbs loads the follower as well
+    common_gate = devices["MCG"]
+    follower = common_gate["gm"] / abs(complex(common_gate["gm"] + common_gate["gmbs"],
+                                               2 * math.pi * plain * load[corner][1]))
     capacitance = devices["MC"]["cgg"] + (1 - follower) * abs(devices["MCG"]["cgs"])
     estimate = follower * devices["MA2"]["gm"] / (2 * math.pi * capacitance)
     measured = loops[("input", corner, 0.0)][0]
     return [f"At {corner} with nothing drawn, gm of MA2 is {devices['MA2']['gm'] * 1e6:.3g} uS and the gate of MC "
             f"holds {devices['MC']['cgg'] * 1e15:.0f} fF on cg. MCG follows cg into the amplifier's "
             f"{load[corner][1] * 1e15:.0f} fF on in with a gain of {follower:.2f} (its gm is "
-            f"{devices['MCG']['gm'] * 1e6:.3g} uS), which also leaves {(1 - follower) * abs(devices['MCG']['cgs']) * 1e15:.1f} "
-            f"fF of its gate-source capacitance on cg. The estimate, {estimate / 1e6:.3g} MHz, stands against "
+            f"{devices['MCG']['gm'] * 1e6:.3g} uS and its gmbs {devices['MCG']['gmbs'] * 1e6:.3g} uS), which also "
+            f"leaves {(1 - follower) * abs(devices['MCG']['cgs']) * 1e15:.1f} fF of its gate-source capacitance on cg. The estimate, {estimate / 1e6:.3g} MHz, stands against "
             f"{measured / 1e6:.3g} MHz from the loop run ({(measured / estimate - 1) * 100:+.0f} %); it leaves out the "
             f"drains on cg and the pole of the load mirror.", ""]
 
