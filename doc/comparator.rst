@@ -611,7 +611,7 @@ Operating points
 
 .. generated comparator run begin
 
-Made by ``make characterise`` on commit ``af861e5`` (2026-12-26 08:33 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --samples 0 -j 4 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
+Made by ``make characterise`` on commit ``c1d613d`` (2026-12-26 09:05 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --samples 0 -j 6 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
 
 .. generated comparator run end
 
@@ -1965,7 +1965,7 @@ The unity-gain frequency of the input loop is compared at one point with a hand 
 
 .. generated comparator check begin
 
-At tt with nothing drawn, gm of MA2 is 19.7 uS and the gate of MC holds 614 fF on cg. MCG follows cg into the amplifier's 293 fF on in with a gain of 0.98 (its gm is 50.1 uS), which also leaves 0.8 fF of its gate-source capacitance on cg. The estimate, 5.02 MHz, stands against 3.24 MHz from the loop run (-36 %); it leaves out the drains on cg and the pole of the load mirror.
+At tt with nothing drawn, gm of MA2 is 19.7 uS and the gate of MC holds 614 fF on cg. MCG follows cg into the amplifier's 293 fF on in with a gain of 0.83 (its gm is 50.1 uS and its gmbs 9.33 uS), which also leaves 7.6 fF of its gate-source capacitance on cg. The estimate, 4.21 MHz, stands against 3.24 MHz from the loop run (-23 %); it leaves out the drains on cg and the pole of the load mirror.
 
 .. generated comparator check end
 
@@ -1992,7 +1992,7 @@ The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time 
      - 1.91
      - met
    * - ss_cold
-     - 858.1
+     - 858.2
      - 650.0
      - 900
      - 1.98
