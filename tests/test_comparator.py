@@ -164,8 +164,17 @@ def test_amplifier_times_need_their_columns(tmp_path):
 
 
 def test_blanking_bound_takes_the_quiet_time_just_past_the_start_up_limit():
-    assert characterise.blanking_least(199.4) == 650.0
-    assert characterise.blanking_least(650.0 / 1.3 + 0.1) == pytest.approx(650.13)
+    assert characterise.blanking_least(199.4, 650.0) == 650.0
+    assert characterise.blanking_least(650.0 / 1.3 + 0.1, 650.0) == pytest.approx(650.13)
+
+
+def test_blanking_bounds_come_from_the_row(tmp_path):
+    assert characterise.blanking_bounds(root) == (650.0, 900.0)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "comparator.toml").write_text(
+        '[[spec]]\nname = "blanking_time"\nfigure = "blanking.blanking"\nmin = 650.0\n')
+    with pytest.raises(characterise.CharacteriseError, match="both bounds"):
+        characterise.blanking_bounds(tmp_path)
 
 
 def test_margin_misses_list_the_least_first_in_either_order():

@@ -457,3 +457,12 @@ def test_comparator_sources_decide_its_commit(tmp_path):
     (tmp_path / "designs" / "comparator" / "sizes.toml").write_text("a = 2\n")
     with pytest.raises(sheet.DatasheetError, match="designs/comparator/sizes.toml"):
         sheet.design_commit(tmp_path, "comparator")
+
+
+def test_ramp_is_the_trip_bench_stimulus():
+    line = next(line for line in (root / "designs" / "comparator" / "benches" / "trip.sp").read_text().splitlines()
+                if line.startswith("Iin in 0 pwl("))
+    words = line.split("pwl(", 1)[1].rstrip(")").split()
+    scale = {"u": 1e-6}
+    values = [float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word) for word in words]
+    assert values == pytest.approx([value for point in sheet_document.RAMP for value in point])

@@ -97,21 +97,14 @@ def test_unplaced_port_fails(block, monkeypatch):
         views.testbench()
 
 
-def test_place_without_a_port_fails():
-    places = dict(comparator_views.places, spare=("right", 40))
-    with pytest.raises(ValueError, match="spare"):
-        xschem.symbol("generator", comparator.name, comparator.ports, comparator.directions, places)
-
-
-def test_pin_on_no_side_fails():
-    places = dict(comparator_views.places, wake=("inside", 0))
-    with pytest.raises(ValueError, match="wake"):
-        xschem.symbol("generator", comparator.name, comparator.ports, comparator.directions, places)
-
-
-def test_two_pins_on_one_point_fail():
-    places = dict(comparator_views.places, pd=("left", 60))
-    with pytest.raises(ValueError, match="'in', 'pd'"):
+@pytest.mark.parametrize("change, message", [
+    ({"spare": ("right", 40)}, "spare"),
+    ({"wake": ("inside", 0)}, "wake"),
+    ({"pd": ("left", 60)}, "'in', 'pd'"),
+], ids=["place without a port", "pin on no side", "two pins on one point"])
+def test_bad_places_fail(change, message):
+    places = dict(comparator_views.places, **change)
+    with pytest.raises(ValueError, match=message):
         xschem.symbol("generator", comparator.name, comparator.ports, comparator.directions, places)
 
 

@@ -3,7 +3,6 @@ from pathlib import Path
 
 import amplifier
 from truma import stack
-from truma.views import gds, lef
 
 # top to bottom: the output branch with its cascodes, the upper half with G1, the input node, the lower half with G3,
 # then the reference and the power-down logic, so that X and the input gates stay short and the switches sit apart.
@@ -24,11 +23,7 @@ def draw(sizes):
 
 
 def main(folder):
-    layout = draw(amplifier.load())
-    for view in ("gds", "lef"):
-        (folder / view).mkdir(parents=True, exist_ok=True)
-    gds.write(layout, folder / "gds" / f"{layout.name}.gds")
-    lef.write(layout, folder / "lef" / f"{layout.name}.lef", amplifier.directions)
+    stack.write(draw(amplifier.load()), folder, amplifier.directions)
 
 
 if __name__ == "__main__":

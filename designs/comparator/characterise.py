@@ -11,7 +11,7 @@ from pathlib import Path
 from truma import block
 from truma.block import Group
 from truma.crossings.document import fill, list_table
-from truma.crossings.study import CrossingsError, parse_number, printed, read_text
+from truma.crossings.study import CrossingsError, parse_number, printed, read_rows, read_text
 from truma.crossings.tree import clean_commit
 from truma.sizing.bench import margins
 from truma.sizing.ngspice import Corner, Run, SizingError, figures, lib_line, run_all, table
@@ -28,10 +28,8 @@ LEVELS = (0.0, 20e-6, 40e-6)
 # the two loops, each opened at one gate: group, port of the group, net that the gate is on
 LOOPS = {"input": ("pair", "gb", "in"), "sense": ("follower", "g", "dn")}
 LOOP_LEVELS = (0.0, 20e-6, 40e-6)
-# blanking bounds, ns: 1.3 times the amplifier's start-up limit, and the end that leaves the receiver's 1 us steps
-# their own
-BLANKING_LEAST = 650.0
-BLANKING_MOST = 900.0
+# the row whose bounds the blanking is held to, and the share of the amplifier's quiet time that it must exceed
+BLANKING_ROW = "blanking_time"
 QUIET_FACTOR = 1.3
 
 
@@ -219,10 +217,18 @@ def amplifier_times(path):
     return picked["startup.t_settle"], picked["startup.t_quiet"]
 
 
-def blanking_least(quiet):
-    """The time (ns) that the blanking must exceed: 1.3 times the amplifier's start-up limit, and 1.3 times its
-    longest quiet time."""
-    return max(BLANKING_LEAST, QUIET_FACTOR * quiet)
+def blanking_bounds(root):
+    """The least and most blanking (ns) of the configuration's row."""
+    rows = [row for row in read_rows(root, CONFIGURATION) if row.name == BLANKING_ROW]
+    if len(rows) != 1 or rows[0].min is None or rows[0].max is None:
+        raise CharacteriseError(f"{CONFIGURATION}: no single row {BLANKING_ROW} with both bounds")
+    return rows[0].min, rows[0].max
+
+
+def blanking_least(quiet, least):
+    """The time (ns) that the blanking must exceed: the row's least, and 1.3 times the amplifier's longest quiet
+    time."""
+    return max(least, QUIET_FACTOR * quiet)
 
 
 def run_blanking(root, corners, jobs):
@@ -319,11 +325,11 @@ def supply_section(corners, operating):
     return list_table(["Branch (uA)"] + [corner.name for corner in corners], body)
 
 
-def blanking_section(corners, blanking, settle, quiet):
-    least = blanking_least(quiet)
-    body = [[corner.name, f"{blanking[corner.name]:.1f}", f"{least:.1f}", f"{BLANKING_MOST:g}",
+def blanking_section(corners, blanking, settle, quiet, bounds):
+    least, most = blanking_least(quiet, bounds[0]), bounds[1]
+    body = [[corner.name, f"{blanking[corner.name]:.1f}", f"{least:.1f}", f"{most:g}",
              f"{blanking[corner.name] / settle:.2f}",
-             "met" if least < blanking[corner.name] <= BLANKING_MOST else "missed"] for corner in corners]
+             "met" if least < blanking[corner.name] <= most else "missed"] for corner in corners]
     return list_table(["Corner", "Blanking (ns)", "Least (ns)", "Most (ns)", "Over the longest start-up", "Verdict"],
                       body)
 
@@ -358,6 +364,7 @@ def run(root, jobs):
     corners = read_corners(root)
     load = read_load(root / LOAD, corners)
     settle, quiet = amplifier_times(root / AMPLIFIER_CROSSINGS)
+    bounds = blanking_bounds(root)
     netlist, probes = design.netlist(), design.probes()
 
     keys, runs = [], []
@@ -399,9 +406,9 @@ def run(root, jobs):
                        for device, corner, level, margin in misses]) + [""],
         "loops": loops_section(corners, loops),
         "check": check_section(operating, loops, corners, load),
-        "blanking": blanking_section(corners, blanking, settle, quiet)
+        "blanking": blanking_section(corners, blanking, settle, quiet, bounds)
         + [f"The amplifier's longest start-up over its crossings is {settle:.1f} ns and its longest quiet time "
-           f"{quiet:.1f} ns, so the blanking must exceed {blanking_least(quiet):.0f} ns.", ""],
+           f"{quiet:.1f} ns, so the blanking must exceed {blanking_least(quiet, bounds[0]):.0f} ns.", ""],
         "supply": supply_section(corners, operating),
     }
     document = root / DOCUMENT

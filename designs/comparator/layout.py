@@ -3,7 +3,6 @@ from pathlib import Path
 
 import comparator
 from truma import stack
-from truma.views import gds, lef
 
 # top to bottom: the input node and the loop that holds it, the threshold mirrors, the sense and the reference
 # array, then the detector, the output stages and the blanking timer, so that the matched groups sit away from
@@ -30,11 +29,7 @@ def draw():
 
 
 def main(folder):
-    layout = draw()
-    for view in ("gds", "lef"):
-        (folder / view).mkdir(parents=True, exist_ok=True)
-    gds.write(layout, folder / "gds" / f"{layout.name}.gds")
-    lef.write(layout, folder / "lef" / f"{layout.name}.lef", comparator.directions)
+    stack.write(draw(), folder, comparator.directions)
 
 
 if __name__ == "__main__":

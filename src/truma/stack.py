@@ -1,6 +1,7 @@
 from truma.layout import Layout, Pin, Rect
 from truma.primitives.unit import UnitTransistor
 from truma.tech import sky130 as tech
+from truma.views import gds, lef
 
 rule = tech.rules
 
@@ -92,3 +93,11 @@ def mirrored(cell):
     out.pins = [Pin(pin.net, pin.layer, Rect(pin.rect.layer, -pin.rect.right, pin.rect.bottom, -pin.rect.left,
                                              pin.rect.top, pin.rect.net)) for pin in cell.pins]
     return out
+
+
+def write(layout, folder, directions):
+    """The block's GDS and LEF under folder/gds and folder/lef."""
+    for view in ("gds", "lef"):
+        (folder / view).mkdir(parents=True, exist_ok=True)
+    gds.write(layout, folder / "gds" / f"{layout.name}.gds")
+    lef.write(layout, folder / "lef" / f"{layout.name}.lef", directions)

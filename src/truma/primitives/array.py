@@ -3,7 +3,7 @@ from dataclasses import dataclass, replace
 from truma.layout import Layout
 from truma.primitives import row
 from truma.primitives.ring import default_width
-from truma.primitives.unit import UnitTransistor, nm, ringed, well_ports
+from truma.primitives.unit import UnitTransistor, clear_wide_metal, nm, ringed, well_ports
 from truma.tech import sky130 as tech
 
 rule = tech.rules
@@ -119,6 +119,7 @@ def draw(name, finger_rows, unit, cell_ports):
 
     space = row.island_space
     inner = (left - space if left < core[0] else left, 0, right + space if right > core[2] else right, y)
+    # grown before the body buses, which run out to the ring's sides
     inner = clear_wide_metal(cell, inner)
 
     # body buses run out onto the ring on both sides
@@ -137,21 +138,6 @@ def draw(name, finger_rows, unit, cell_ports):
             cell.pin(net, next(buses[net] for buses in drawn if net in buses))
     ringed(cell, inner, unit.well)
     return cell.at_origin()
-
-
-def clear_wide_metal(cell, inner):
-    """The inner box grown where metal1 wider than 3 um, the strap of a dummy gate over a long channel, lies nearer
-    to the ring's metal1 at its edge than m1.3b allows."""
-    wide = [r for r in cell.rects if r.layer == "met1" and min(r.width, r.height) > rule["m1.3b.width"]]
-    if not wide:
-        return inner
-    least = rule["m1.3b"]
-    left, bottom, right, top = inner
-    left -= max(0, least - (min(r.left for r in wide) - left))
-    bottom -= max(0, least - (min(r.bottom for r in wide) - bottom))
-    right += max(0, least - (right - max(r.right for r in wide)))
-    top += max(0, least - (top - max(r.top for r in wide)))
-    return (left, bottom, right, top)
 
 
 class _Rows:

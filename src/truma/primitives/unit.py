@@ -25,6 +25,7 @@ def on_grid(field_name, value):
 
 def ringed(layout, inner, well, net="b"):
     """Encloses the contents in the guard ring of the well, whose nets become ports."""
+    inner = clear_wide_metal(layout, inner)
     inner = tuple(value - value % tech.grid if index < 2 else value + (-value) % tech.grid
                   for index, value in enumerate(inner))
     left, bottom, right, top = inner
@@ -33,6 +34,21 @@ def ringed(layout, inner, well, net="b"):
     ring.draw(layout, *inner)
     for port in ring.ports:
         layout.pin(port, next(r for r in layout.rects[first:] if r.layer == "met1" and r.net == port))
+
+
+def clear_wide_metal(cell, inner):
+    """The inner box grown where metal1 wider than 3 um, the strap of a dummy gate over a long channel, lies nearer
+    to the ring's metal1 at its edge than m1.3b allows."""
+    wide = [r for r in cell.rects if r.layer == "met1" and min(r.width, r.height) > tech.rules["m1.3b.width"]]
+    if not wide:
+        return inner
+    least = tech.rules["m1.3b"]
+    left, bottom, right, top = inner
+    left -= max(0, least - (min(r.left for r in wide) - left))
+    bottom -= max(0, least - (min(r.bottom for r in wide) - bottom))
+    right += max(0, least - (right - max(r.right for r in wide)))
+    top += max(0, least - (top - max(r.top for r in wide)))
+    return (left, bottom, right, top)
 
 
 def well_ports(well):
