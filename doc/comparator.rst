@@ -611,7 +611,7 @@ Operating points
 
 .. generated comparator run begin
 
-Made by ``make characterise`` on commit ``c1d613d`` (2026-12-26 09:05 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --samples 0 -j 6 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
+Made by ``make characterise`` on commit ``ce46122`` (2026-12-26 09:36 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --samples 0 -j 6 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
 
 .. generated comparator run end
 
@@ -1986,13 +1986,13 @@ The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time 
      - Over the longest start-up
      - Verdict
    * - tt
-     - 827.7
+     - 828.5
      - 650.0
      - 900
-     - 1.91
+     - 1.92
      - met
    * - ss_cold
-     - 858.2
+     - 858.1
      - 650.0
      - 900
      - 1.98
