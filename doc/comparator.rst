@@ -87,14 +87,14 @@ Logic transistors whose PMOS is off in power-down have channels of 0.5 um, becau
 Layout
 ------
 
-``designs/comparator/layout.py`` draws ``truma_comparator`` from the same description, each group's primitive in its own guard ring, stacked from the top down: the input switch and its clamp, the common gate in its isolated well, the threshold mirrors, the loop amplifier, the sense pair with the follower, the reference array, and then the detector, the output stages and the blanking timer, so that the matched groups sit away from the logic that switches. Every pin runs in met2 to a met3 trunk of its net in a channel beside the stack, and each port's trunk rises to a labelled met3 pin at the top edge. The cell is drawn with the channel on the right and turned over, so that the channel lies on the left and ``in`` takes the outermost trunk: with the comparator to the right of the amplifier, ``in`` faces the amplifier's ``out``. The cell is 181.4 by 407.3 um (73,870 um2 in the sign-off). The LEF is committed as ``lef/truma_comparator.lef``.
+``designs/comparator/layout.py`` draws ``truma_comparator`` from the same description, each group's primitive in its own guard ring, stacked from the top down: the input switch and its clamp, the common gate in its isolated well, the threshold mirrors, the loop amplifier, the sense pair with the follower, the reference array, and then the detector, the output stages and the blanking timer, so that the matched groups sit away from the logic that switches. Every pin runs in met2 to a met3 trunk of its net in a channel beside the stack, and each port's trunk rises to a labelled met3 pin at the top edge. The cell is drawn with the channel on the right and turned over, so that the channel lies on the left and ``in`` takes the outermost trunk: with the comparator to the right of the amplifier, ``in`` faces the amplifier's ``out``. The cell is 181.4 by 407.3 um (73,870 um2 in the sign-off on commit ``af861e5``). The LEF is committed as ``lef/truma_comparator.lef``.
 
 The reference array has three rows of 17 fingers of 1/8 um. Its dummies' gate straps are metal1 8.55 um wide, which must keep 0.28 um from the ring (m1.3b); the array primitive now grows its ring where such metal comes nearer, and the comparator's array is a regression cell of the primitive grid.
 
 Results
 -------
 
-``signoff run signoff/comparator.toml`` judges every row on the netlist that Magic extracts with wire resistance and capacitance at the three corners, and the table sets those figures beside the same benches on the schematic (``signoff sim --schematic``), both on the design of this document. ``delay`` gives the rising edge first and then the falling one. The ``trip`` bench takes steps of at most 200 ns, 0.08 uA of its ramp, so the trips and the hysteresis move in steps of that size. The fault ``hysteresis_removed`` left 0.20 to 0.28 uA of hysteresis after extraction and was caught by ``spec:hysteresis``.
+``signoff run signoff/comparator.toml`` on commit ``af861e5`` judges every row on the netlist that Magic extracts with wire resistance and capacitance at the three corners, and the table sets those figures beside the same benches on the schematic (``signoff sim --schematic`` on the same commit); later commits left the design unchanged. ``delay`` gives the rising edge first and then the falling one. The ``trip`` bench takes steps of at most 200 ns, 0.08 uA of its ramp, so the trips and the hysteresis move in steps of that size. The fault ``hysteresis_removed`` left 0.20 to 0.28 uA of hysteresis after extraction and was caught by ``spec:hysteresis``.
 
 .. list-table::
    :header-rows: 1
