@@ -107,6 +107,7 @@ check: cells
 	signoff run signoff/primitives.toml
 	signoff run signoff/amplifier.toml
 	signoff run signoff/comparator.toml
+	signoff run signoff/receiver.toml
 	$(RUN) -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending

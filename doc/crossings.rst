@@ -4,7 +4,7 @@
 Blocks at their crossings
 =========================
 
-The sign-off judges each block at its three locked corners. This study runs a block's benches with ``signoff sim`` at the crossings that the specification allows (*TRUMA architecture*, sections *Verification* and *Margins at the crossings*): every corner at every combination of the swept supply and ``vcm_level``, with no mismatch samples. Each block's cases come from the table ``designs/BLOCK/crossings.toml``: its configuration, cells, benches, sweep and corners. ``make crossings BLOCK=NAME`` runs them on a committed tree and refuses a tree with uncommitted paths.
+The sign-off judges each block at its three locked corners. This study runs a block's benches with ``signoff sim`` at the crossings that the specification allows (*TRUMA architecture*, sections *Verification* and *Margins at the crossings*): every corner at every combination of the swept supply and ``vcm_level``, with no mismatch samples, and for a block whose table asks for it, one figure over mismatch samples at one corner. Each block's cases come from the table ``designs/BLOCK/crossings.toml``: its configuration, cells, benches, sweep and corners. ``make crossings BLOCK=NAME`` runs them on a committed tree and refuses a tree with uncommitted paths.
 
 Judging
 -------
@@ -994,3 +994,56 @@ Rows not run at the crossings
 - ``trip_mismatch`` (``trip.rise``): it needs 40 mismatch samples a case, and the crossings run no mismatch samples; the sign-off judges it at the typical corner.
 
 .. generated comparator omitted end
+
+Receiver
+========
+
+The ``receiver`` bench of ``signoff/receiver.toml``: the amplifier's ``out`` joined to the comparator's ``in``, with ``pd`` and ``vcm`` shared, on the netlists that Magic extracts with wire capacitance alone, as the receiver's sign-off runs them. ``vcm_level`` drives the shared ``vcm``. The extraction holds no wire resistance, so no copy of scaled wiring is run. The receiver's threshold is also drawn over mismatch samples of both blocks at tt, which the sign-off leaves out for time (*TRUMA architecture*, section *Receiver front end*).
+
+Run
+---
+
+.. generated receiver run begin
+.. generated receiver run end
+
+Cases
+-----
+
+.. generated receiver cases begin
+.. generated receiver cases end
+
+Wiring factors
+--------------
+
+.. generated receiver wiring begin
+.. generated receiver wiring end
+
+Worst case of every row
+-----------------------
+
+.. generated receiver worst begin
+.. generated receiver worst end
+
+Scaled wiring against the corners
+---------------------------------
+
+.. generated receiver scaled begin
+.. generated receiver scaled end
+
+Misses
+------
+
+.. generated receiver misses begin
+.. generated receiver misses end
+
+Threshold over mismatch samples
+-------------------------------
+
+.. generated receiver samples begin
+.. generated receiver samples end
+
+Rows not run at the crossings
+-----------------------------
+
+.. generated receiver omitted begin
+.. generated receiver omitted end

@@ -7,6 +7,7 @@ import pytest
 
 from truma.crossings import __main__ as command
 from truma.crossings import document, stored, study, wiring
+from truma.crossings import samples as drawn
 from truma.crossings.study import Case, Corner, CrossingsError, Row
 
 root = Path(__file__).resolve().parents[1]
@@ -586,3 +587,148 @@ def test_rules_without_one_ratio_a_layer_fail(tmp_path):
     low.write_text(low.read_text().replace("2.04 0 4.5e-05", "2.04 0 4e-05"))
     with pytest.raises(CrossingsError, match="capacitance of metal 1 ranges from 0.8 to 0.9"):
         wiring.read_ratios(tmp_path, ("li1", "met1"))
+
+
+# the samples
+
+threshold = Row("wake_threshold", "receiver.threshold", "uA", "threshold", min=7.5, max=12.5)
+drawing = study.Samples("receiver.threshold", 3, "tt")
+samples_table = block_table.replace('benches = ["ac"]', 'benches = ["ac"]\n[samples]\nfigure = "ac.gain_100k"\n'
+                                                         'count = 40\ncorner = "tt"')
+
+
+def test_receiver_table_draws_its_threshold_and_scales_no_wiring():
+    receiver = study.read_study(root, "receiver")
+    assert receiver.samples == study.Samples("receiver.threshold", 40, "tt")
+    assert receiver.scaled == () and receiver.cells == ("truma_amplifier", "truma_comparator")
+    assert len(receiver.cases()) == 45
+    assert drawn.limit_row(study.read_rows(root, receiver.configuration), receiver.samples).name == "wake_threshold"
+
+
+def test_samples_table_reads(tmp_path):
+    found = study.read_study(write_block(tmp_path, samples_table), "block")
+    assert found.samples == study.Samples("ac.gain_100k", 40, "tt")
+    assert found.samples.bench == "ac" and found.samples.row == "gain_100k_samples"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('figure = "ac.gain_100k"', 'figure = "thd.thd"', "bench that runs"),
+    ('figure = "ac.gain_100k"', 'figure = "gain"', "BENCH.NAME"),
+    ("count = 40", "count = 1", "at least 2"),
+    ("count = 40", "count = 40.0", "whole number"),
+    ("count = 40", "count = true", "whole number"),
+    ('corner = "tt"', 'corner = "ss_hot"', "not a corner of the configuration"),
+    ('corner = "tt"', 'corner = "tt"\nseed = 2', "unknown key seed"),
+    ("count = 40\n", "", "no count"),
+])
+def test_bad_samples_table_fails(tmp_path, old, new, message):
+    with pytest.raises(CrossingsError, match=message):
+        study.read_study(write_block(tmp_path, samples_table.replace(old, new)), "block")
+
+
+def test_limit_row_is_the_first_on_the_figure_without_samples():
+    sampled = dataclasses.replace(threshold, name="drawn", samples=40)
+    other = dataclasses.replace(threshold, name="second", max=12.0)
+    assert drawn.limit_row([gain, sampled, threshold, other], drawing) is threshold
+    with pytest.raises(CrossingsError, match="no row"):
+        drawn.limit_row([gain, sampled], drawing)
+
+
+def samples_csv(path, records):
+    path.write_text(header + "".join(f"{name},{key},{value},{unit},layout\n" for name, key, value, unit in records))
+    return path
+
+
+def test_sample_values_come_back_in_sample_order(tmp_path):
+    path = samples_csv(tmp_path / "values.csv", [
+        ("wake_threshold", "tt", "10.5", "uA"), ("threshold_samples", "tt sample 3", "11.0", "uA"),
+        ("threshold_samples", "tt sample 1", "9.0", "uA"), ("threshold_samples", "tt sample 2", "10.0", "uA")])
+    assert drawn.read_values(path, drawing, "uA", "layout") == [9.0, 10.0, 11.0]
+
+
+@pytest.mark.parametrize("records, message", [
+    ([("1", "9.0"), ("2", "10.0")], "for sample 3"),
+    ([("1", "9.0"), ("2", "10.0"), ("2", "10.0"), ("3", "11.0")], "given twice"),
+    ([("1", "9.0"), ("2", "ten"), ("3", "11.0")], "not a number"),
+    ([("1", "9.0"), ("2", "10.0"), ("4", "11.0")], "outside 1 to 3"),
+])
+def test_missing_doubled_or_garbled_samples_fail(tmp_path, records, message):
+    path = samples_csv(tmp_path / "values.csv", [("threshold_samples", f"tt sample {number}", value, "uA")
+                                                  for number, value in records])
+    with pytest.raises(CrossingsError, match=message):
+        drawn.read_values(path, drawing, "uA", "layout")
+
+
+@pytest.mark.parametrize("key, unit, message", [
+    ("ss_cold sample 1", "uA", "no sample at tt"), ("tt", "uA", "no sample at tt"),
+    ("tt sample 1", "nA", "not 'uA'")])
+def test_samples_at_another_corner_or_unit_fail(tmp_path, key, unit, message):
+    path = samples_csv(tmp_path / "values.csv", [("threshold_samples", key, "9.0", unit)])
+    with pytest.raises(CrossingsError, match=message):
+        drawn.read_values(path, drawing, "uA", "layout")
+
+
+def test_samples_need_a_values_file(tmp_path):
+    with pytest.raises(CrossingsError, match="no such file"):
+        drawn.read_values(tmp_path / "values.csv", drawing, "uA", "layout")
+
+
+@pytest.mark.parametrize("values, least, greatest", [([9.0, 11.0, 10.0], (9.0, 1), (11.0, 2)),
+                                                     ([11.0, 9.0, 10.0], (9.0, 2), (11.0, 1)),
+                                                     ([10.0, 9.0, 9.0], (9.0, 2), (10.0, 1))])
+def test_spread_names_the_least_and_greatest_in_either_order(values, least, greatest):
+    found = drawn.spread(values)
+    assert found["least"] == least and found["greatest"] == greatest
+    assert found["mean"] == pytest.approx(sum(values) / 3)
+
+
+def test_spread_of_two_values_by_hand():
+    found = drawn.spread([9.0, 11.0])
+    assert found["sigma"] == pytest.approx(2 ** 0.5)
+    assert (found["low"], found["high"]) == pytest.approx((10 - 3 * 2 ** 0.5, 10 + 3 * 2 ** 0.5))
+
+
+def test_section_counts_samples_just_past_the_limits():
+    lines = "\n".join(drawn.section(drawing, threshold, [7.49, 7.5, 12.51]))
+    assert "2 of 3 samples outside the limits: 1 (7.49 uA), 3 (12.51 uA)" in lines
+    assert "least 7.49 uA (sample 1), greatest 12.51 uA (sample 3)" in lines
+    assert "0 of 3 samples outside" in "\n".join(drawn.section(drawing, threshold, [7.5, 10.0, 12.5]))
+
+
+def test_stored_samples_round_trip_and_garbled_fail(tmp_path):
+    path = tmp_path / "samples.csv"
+    drawn.write_csv(path, drawing, "uA", [9.0, 10.25, 11.0])
+    assert drawn.read_csv(path, drawing) == [9.0, 10.25, 11.0]
+    text = path.read_text()
+    for old, new, message in [("2,10.25", "3,10.25", "not sample 2"), ("2,10.25", "2,x", "not a number"),
+                              ("sample,value", "case,value", "header"), ("3,11.0\n", "", "2 samples, not 3")]:
+        path.write_text(text.replace(old, new))
+        with pytest.raises(CrossingsError, match=message):
+            drawn.read_csv(path, drawing)
+    with pytest.raises(CrossingsError, match="no such file"):
+        drawn.read_csv(tmp_path / "none.csv", drawing)
+
+
+def test_samples_configuration_validates_and_commands_the_draw():
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not installed")
+    receiver = study.read_study(root, "receiver")
+    limit = drawn.limit_row(study.read_rows(root, receiver.configuration), receiver.samples)
+    folder = root / "build" / "crossings" / "test_samples"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "samples.toml").write_text(drawn.configuration(receiver, receiver.samples, limit))
+    result = subprocess.run(["signoff", "validate", str(folder / "samples.toml")], cwd=root, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    text = (folder / "samples.toml").read_text()
+    assert "samples = 40" in text and "min = 7.5" in text and "max = 12.5" in text and "stretch = true" in text
+    assert drawn.command(receiver, receiver.samples, "s.toml", "out", 4) == [
+        "signoff", "sim", "s.toml", "receiver", "-j", "4", "--samples", "40", "--corner", "tt", "--out", "out"]
+    shutil.rmtree(folder)
+
+
+def test_committed_document_holds_every_receiver_marker():
+    text = (root / "doc" / "crossings.rst").read_text()
+    document.fill(text, "receiver", {section: ["x", ""] for section in document.SECTIONS if section != "reported"}
+                  | {"samples": ["x", ""]})

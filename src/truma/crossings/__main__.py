@@ -7,6 +7,7 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
+from truma.crossings import samples as drawn
 from truma.crossings.document import fill, sections
 from truma.crossings.stored import read_csv, write_csv
 from truma.crossings.study import (CrossingsError, figure_table, judged_rows, merge, nominal_supply, read_rows,
@@ -20,6 +21,10 @@ GENERATED = "python -m truma.crossings run BLOCK (make crossings BLOCK=...); doc
 
 def stored_path(block):
     return Path("doc/crossings") / f"{block}.csv"
+
+
+def samples_path(block):
+    return Path("doc/crossings") / f"{block}_samples.csv"
 
 
 def out_folder(block):
@@ -108,9 +113,15 @@ def run(root, block, jobs):
     for name in study.scaled:
         outs.append(folder / name)
         commands.append(sim_command(study, configurations[name], [name], outs[-1], jobs))
+    sampled = None
+    if study.samples:
+        limit = drawn.limit_row(read_rows(root, study.configuration), study.samples)
+        (root / folder / "samples.toml").write_text(drawn.configuration(study, study.samples, limit))
+        sampled = drawn.command(study, study.samples, folder / "samples.toml", folder / "samples", jobs)
     meta = {"generated": GENERATED, "block": block, "commit": commit,
             "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-            "command": " ; ".join(" ".join(command) for command in commands), "wiring": format_ratios(ratios)}
+            "command": " ; ".join(" ".join(command) for command in commands + [sampled] * bool(sampled)),
+            "wiring": format_ratios(ratios)}
     start = time.monotonic()
 
     # signoff sim exits 1 when a row is missed or a run gives no value; the values decide which
@@ -134,6 +145,8 @@ def run(root, block, jobs):
                         f"{corner.wire_c:.6g}\n")
                 (root / scaled_netlist(folder, cell, name)).write_text(note + text)
             call(root, command, allowed=(0, 1))
+    if sampled:
+        call(root, sampled, allowed=(0, 1))
     meta["seconds"] = f"{time.monotonic() - start:.0f}"
 
     values = merge(read_values(root / out / "spec" / "values.csv", rows, study) for out in outs)
@@ -144,21 +157,32 @@ def run(root, block, jobs):
     # the document is written from the stored values, read back before either file is replaced
     stored = root / folder / f"{block}.csv"
     write_csv(stored, study, meta, corners, figures, table)
-    text = document(root, study, stored)
+    stored_samples = root / folder / samples_path(block).name
+    if sampled:
+        values = drawn.read_values(root / folder / "samples" / "spec" / "values.csv", study.samples, limit.unit,
+                                   study.view)
+        drawn.write_csv(stored_samples, study.samples, limit.unit, values)
+    text = document(root, study, stored, stored_samples)
     (root / stored_path(block)).parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(stored, root / stored_path(block))
+    if sampled:
+        shutil.copyfile(stored_samples, root / samples_path(block))
     (root / DOCUMENT).write_text(text)
 
 
-def document(root, study, stored):
+def document(root, study, stored, stored_samples):
     meta, corners, table = read_csv(stored, study)
-    generated = sections(study, meta, corners, read_rows(root, study.configuration), table)
+    rows = read_rows(root, study.configuration)
+    generated = sections(study, meta, corners, rows, table)
+    if study.samples:
+        values = drawn.read_csv(stored_samples, study.samples)
+        generated["samples"] = drawn.section(study.samples, drawn.limit_row(rows, study.samples), values)
     return fill(read_text(root / DOCUMENT), study.block, generated)
 
 
 def write(root, block):
     study = read_study(root, block)
-    (root / DOCUMENT).write_text(document(root, study, root / stored_path(block)))
+    (root / DOCUMENT).write_text(document(root, study, root / stored_path(block), root / samples_path(block)))
 
 
 def main(arguments=None, root=None):

@@ -11,7 +11,8 @@ from truma.tech import sky130 as tech
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 RC_MODELS = ("nominal", "low", "high")
 VIEWS = ("layout", "schematic")
-TABLE_KEYS = {"configuration", "cells", "view", "benches", "omitted", "sweep", "crossing", "routing", "report"}
+TABLE_KEYS = {"configuration", "cells", "view", "benches", "omitted", "sweep", "crossing", "routing", "report",
+              "samples"}
 CROSSING_KEYS = {"name", "process", "temp", "rc", "wiring"}
 
 
@@ -97,6 +98,43 @@ class Row:
         return all(case.value(name) in values for name, values in self.at)
 
 
+SAMPLE_KEYS = {"figure", "count", "corner"}
+
+
+@dataclass(frozen=True)
+class Samples:
+    """One figure drawn over mismatch samples at one corner of the configuration."""
+    figure: str
+    count: int
+    corner: str
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    @property
+    def row(self):
+        return self.figure.split(".", 1)[1] + "_samples"
+
+
+def read_samples(entry, where, benches, corners):
+    if not isinstance(entry, dict):
+        raise CrossingsError(f"{where} is not a table")
+    unknown = sorted(set(entry) - SAMPLE_KEYS)
+    missing = sorted(SAMPLE_KEYS - set(entry))
+    if unknown or missing:
+        raise CrossingsError(f"{where}: " + "; ".join([f"unknown key {', '.join(unknown)}"] * bool(unknown)
+                                                      + [f"no {', '.join(missing)}"] * bool(missing)))
+    figure, count, corner = entry["figure"], entry["count"], entry["corner"]
+    if not isinstance(figure, str) or not re.fullmatch(r"\w+\.\w+", figure) or figure.split(".")[0] not in benches:
+        raise CrossingsError(f"{where}: figure {figure!r} is not BENCH.NAME of a bench that runs")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 2:
+        raise CrossingsError(f"{where}: count {count!r} is not a whole number of at least 2")
+    if corner not in corners:
+        raise CrossingsError(f"{where}: corner {corner!r} is not a corner of the configuration")
+    return Samples(figure, count, corner)
+
+
 @dataclass(frozen=True)
 class Study:
     block: str
@@ -112,6 +150,8 @@ class Study:
     routing: tuple = tech.routing
     # figures that no row judges, given at every case
     report: tuple = ()
+    # one figure drawn over mismatch samples at one corner
+    samples: Samples | None = None
 
     @property
     def names(self):
@@ -290,6 +330,9 @@ def read_study(root, block):
                 raise CrossingsError(f"{where}: scaled wiring needs low or high rc")
             scaled.append(corner.name)
         crossings.append(corner)
+    samples = None
+    if "samples" in data:
+        samples = read_samples(data["samples"], f"{path}: samples", benches, [corner.name for corner in locked])
     names = [corner.name for corner in locked + crossings]
     doubled = sorted({name for name in names if names.count(name) > 1})
     if doubled:
@@ -297,7 +340,7 @@ def read_study(root, block):
     return Study(block=block, configuration=Path(configuration), cells=cells, view=view, benches=benches,
                  omitted=tuple(omitted.items()), sweep=tuple(sweep), corners=tuple(locked + crossings),
                  locked=tuple(corner.name for corner in locked), scaled=tuple(scaled), routing=tuple(routing),
-                 report=tuple(report))
+                 report=tuple(report), samples=samples)
 
 
 def _rc(entry, where):
