@@ -75,14 +75,14 @@ crossings: cells
 signoff: cells
 	signoff run signoff/primitives.toml
 
-# after signoff run signoff/amplifier.toml on a committed design: doc/datasheet.rst and its plots from that run, with
-# the output bench, which no row reads, run here for its plot, and the model's tracking
+# after signoff run signoff/amplifier.toml and signoff/receiver.toml on a committed design: doc/datasheet.rst and its
+# plots from those runs, with the output bench, which no row reads, run here for its plot, and the model's tracking
 datasheet: cells model
 	signoff sim signoff/amplifier.toml output --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet
 	$(RUN) -m truma.datasheet
 
-# after signoff run signoff/comparator.toml on a committed design: doc/comparator_datasheet.rst and its plot from
-# that run
+# after signoff run signoff/comparator.toml and signoff/receiver.toml on a committed design:
+# doc/comparator_datasheet.rst and its plot from those runs
 comparator_datasheet: comparator
 	$(RUN) -m truma.datasheet --block comparator
 

@@ -466,3 +466,71 @@ def test_ramp_is_the_trip_bench_stimulus():
     scale = {"u": 1e-6}
     values = [float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word) for word in words]
     assert values == pytest.approx([value for point in sheet_document.RAMP for value in point])
+
+
+receiver_case = root / "tests" / "cases" / "datasheet_receiver"
+receiver_rows = sheet.rows_of(root, Path("signoff/receiver.toml"))
+
+
+def receiver_copy(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(receiver_case, run)
+    return run
+
+
+def test_receiver_section_from_a_signoff_run(tmp_path):
+    text = "\n".join(sheet_document.receiver_section(root, receiver_copy(tmp_path), "abc1234", "2026-12-26"))
+    assert text.startswith("Receiver front end\n------------------")
+    assert "commit ``abc1234`` (2026-12-26)" in text and "wire capacitance alone" in text
+    assert "   * - ``out``\n     - ``out``\n     - ``in``\n" in text
+    for row in receiver_rows:
+        assert f"``{row.name}``: {row.about}" in text
+    values = {(name, where): value for name, where, value, *_ in
+              (line.split(",") for line in (receiver_case / "spec" / "values.csv").read_text().splitlines()[1:])}
+    # the threshold at each corner, in the order of the corners
+    block = text.split("``wake_threshold``", 1)[1].split("   * - ", 1)[0]
+    assert [line.strip("- ").strip() for line in block.splitlines()[3:6]] == \
+        [sheet.significant(float(values[("wake_threshold", corner)])) for corner in corners]
+
+
+def test_receiver_section_amplifier_and_comparator_documents_take_it(tmp_path):
+    section = sheet_document.receiver_section(root, receiver_copy(tmp_path), "abc1234", "2026-12-26")
+    run = comparator_copy(tmp_path / "comparator")
+    text = sheet_document.document(root, sheet_document.COMPARATOR, comparator, comparator_configuration, run,
+                                   "abc1234", "2026-12-26", receiver=section)
+    assert "\n".join(section) in text and text.index("Receiver front end") > text.index("Area\n----")
+
+
+def test_receiver_row_missing_from_the_values_fails(tmp_path):
+    run = receiver_copy(tmp_path)
+    path = values_path(run)
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("wake_threshold,")))
+    with pytest.raises(sheet.DatasheetError, match="wake_threshold"):
+        sheet_document.receiver_section(root, run, "abc1234", "2026-12-26")
+
+
+def test_receiver_value_disagreeing_with_the_table_fails(tmp_path):
+    run = receiver_copy(tmp_path)
+    path = values_path(run)
+    lines = path.read_text().splitlines(keepends=True)
+    index = next(number for number, line in enumerate(lines) if line.startswith("wake_delay,"))
+    name, where, value, *rest = lines[index].split(",")
+    lines[index] = ",".join([name, where, str(float(value) + 50.0), *rest])
+    path.write_text("".join(lines))
+    with pytest.raises(sheet.DatasheetError, match="wake_delay"):
+        sheet_document.receiver_section(root, run, "abc1234", "2026-12-26")
+
+
+def test_receiver_sources_include_both_blocks(tmp_path):
+    for folder in ("amplifier", "comparator", "receiver"):
+        (tmp_path / "designs" / folder).mkdir(parents=True)
+        (tmp_path / "designs" / folder / "sizes.toml").write_text("a = 1\n")
+    for command in (["init", "-q"], ["add", "."], ["-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "a"]):
+        subprocess.run(["git", *command], cwd=tmp_path, check=True)
+    sheet.design_commit(tmp_path, "receiver")
+    for folder in ("amplifier", "comparator"):
+        (tmp_path / "designs" / folder / "sizes.toml").write_text("a = 2\n")
+        with pytest.raises(sheet.DatasheetError, match=f"designs/{folder}/sizes.toml"):
+            sheet.design_commit(tmp_path, "receiver")
+        (tmp_path / "designs" / folder / "sizes.toml").write_text("a = 1\n")

@@ -3,7 +3,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from truma.datasheet.document import BLOCKS, document, symbol_svg
+from truma.datasheet.document import BLOCKS, document, receiver_section, symbol_svg
 from truma.datasheet.sheet import DatasheetError, check_inputs, corner_names, design_commit, read_report
 
 
@@ -25,6 +25,8 @@ def main(arguments=None, root=None):
     parser.add_argument("--run", type=Path, help="default build/signoff/BLOCK")
     parser.add_argument("--output-run", type=Path, default=Path("build/datasheet"),
                         help="the signoff sim run of the amplifier's output bench")
+    parser.add_argument("--receiver-run", type=Path, default=Path("build/signoff/receiver"),
+                        help="the signoff run of signoff/receiver.toml")
     parser.add_argument("--model-run", type=Path, default=Path("build/model/run"), help="make model's run")
     parser.add_argument("--out", type=Path, help="default doc/datasheet.rst, or doc/comparator_datasheet.rst")
     options = parser.parse_args(arguments)
@@ -43,7 +45,10 @@ def main(arguments=None, root=None):
             speed = (root / design_path).parent / "model" / "speed.csv"
         if block.reference:
             sizing = root / "doc" / "sizing.rst"
-        text = document(root, block, design, configuration, run, commit, date, tracking, speed, sizing)
+        receiver_run = root / options.receiver_run
+        check_inputs(root, read_report(receiver_run / "report.json"))
+        receiver = receiver_section(root, receiver_run, *design_commit(root, "receiver"))
+        text = document(root, block, design, configuration, run, commit, date, tracking, speed, sizing, receiver)
         figures = block.plots(run, corner_names(root, configuration), root / options.output_run)
         figures["symbol.svg"] = symbol_svg((root / block.symbol).read_text())
     except (DatasheetError, OSError) as error:

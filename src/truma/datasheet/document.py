@@ -170,6 +170,41 @@ def reference_section(sizing_path):
                     f"sizing document, Reference current). {held[0]}", ""] + table + [""]
 
 
+# the nets of the receiver bench: (net, amplifier pin, comparator pin, what the bench puts on it)
+RECEIVER_NETS = (
+    ("``vdd``, ``vss``", "``vdd``, ``vss``", "``vdd``, ``vss``", "the supply and ground"),
+    ("``vcm``", "``vcm``", "``vcm``", "one source at ``vcm_level``, 0.9 V"),
+    ("``pd``", "``pd``", "``pd``", "one power-down source"),
+    ("``out``", "``out``", "``in``", "the joined signal node: the current that the amplifier sinks into ``out`` is "
+                                    "drawn out of the comparator's ``in``"),
+    ("``in``", "``in``", "", "a bench PMOS mirror, which stops at ``vdd``, feeds the detector's current into the pin"),
+    ("``iref_amplifier``", "``iref``", "", "10 uA of its own, 1 pF"),
+    ("``iref_comparator``", "", "``iref``", "10 uA of its own, 1 pF"),
+    ("``ith``", "", "``ith``", "10 uA, 1 pF"),
+    ("``wake``", "", "``wake``", "20 fF"),
+)
+
+
+def receiver_section(root, run, commit, date, configuration=Path("signoff/receiver.toml")):
+    """The receiver front end: its joined nets and every receiver row at the corners, from its sign-off run."""
+    root, run = Path(root), Path(run)
+    report = read_report(run / "report.json")
+    corners = corner_names(root, configuration)
+    rows = rows_of(root, configuration)
+    entries = judged(rows, read_values(run / "spec" / "values.csv", rows, corners), read_table(run / "spec" / "table.md"),
+                     corners)
+    lines = ["Receiver front end", "------------------", "",
+             "In the receiver the amplifier's ``out`` drives the comparator's ``in``, and the two blocks share "
+             "``pd`` and ``vcm``; each reference pin has a source of its own. The ``receiver`` bench "
+             "(``designs/receiver/benches/receiver.sp``) joins them so:", ""]
+    lines += list_table(["Net", "Amplifier", "Comparator", "In the bench"], [list(net) for net in RECEIVER_NETS])
+    lines += [f"The figures are those of ``signoff run {configuration}`` (signoff {report['version']}, verdict "
+              f"{report['verdict']}) on the design of commit ``{commit}`` ({date}), on the netlists that Magic "
+              "extracts with wire capacitance alone. ``threshold`` is the current into the amplifier's ``in`` at "
+              "which ``wake`` passes 0.9 V, and ``t_wake`` the wake delay from a 20 uA step.", ""]
+    return lines + tables(entries, corners, stretch=False)
+
+
 def lef_size(path):
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(path).read_text(), re.MULTILINE)
     if not match:
@@ -177,7 +212,8 @@ def lef_size(path):
     return match.group(1), match.group(2)
 
 
-def document(root, block, design, configuration, run, commit, date, tracking=None, speed=None, sizing=None):
+def document(root, block, design, configuration, run, commit, date, tracking=None, speed=None, sizing=None,
+             receiver=None):
     root, run = Path(root), Path(run)
     corners = corner_names(root, configuration)
     rows = rows_of(root, configuration)
@@ -206,6 +242,8 @@ def document(root, block, design, configuration, run, commit, date, tracking=Non
     lines += ["Stretch rows", "------------", ""] + tables(entries, corners, stretch=True)
     lines += ["Area", "----", "",
               f"{report['figures'][area_key]:.0f} um2 as signoff measures it; the cell is {width} um by {height} um.", ""]
+    if receiver is not None:
+        lines += receiver
     if sizing is not None:
         lines += reference_section(sizing)
     if tracking is not None:

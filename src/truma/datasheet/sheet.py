@@ -14,6 +14,8 @@ SOURCES = {
                   "signoff/amplifier.limits.toml", "tests/faults", "lef/truma_amplifier.lef"),
     "comparator": ("designs/comparator", "src/truma", "signoff/comparator.toml", "signoff/comparator.limits.toml",
                    "tests/faults", "lef/truma_comparator.lef"),
+    "receiver": ("designs/receiver", "designs/amplifier", ":(exclude)designs/amplifier/model", "designs/comparator",
+                 "src/truma", "signoff/receiver.toml", "signoff/receiver.limits.toml", "tests/faults", "lef"),
 }
 
 

@@ -1,6 +1,6 @@
 # TRUMA
 
-TRUMA (typed reusable unit mirror arrays) is a Python library of analog layout primitives for sky130A, and the blocks built with it for a duty-cycled wake-up receiver: the class-AB baseband current amplifier and a current comparator. Each primitive is a frozen dataclass with checked fields. Its SPICE subcircuit, GDS cell and LEF macro are written from that one description, one file per cell, and the cell name follows from the fields, so equal descriptions give equal cells.
+TRUMA (typed reusable unit mirror arrays) is a Python library of analog layout primitives for sky130A, and the blocks built with it for a duty-cycled wake-up receiver: the class-AB baseband current amplifier and a current comparator, signed off together as the receiver's front end. Each primitive is a frozen dataclass with checked fields. Its SPICE subcircuit, GDS cell and LEF macro are written from that one description, one file per cell, and the cell name follows from the fields, so equal descriptions give equal cells.
 
 ## Set-up and use
 
@@ -9,7 +9,7 @@ Two commands do all set-up on a fresh machine, from the root of a clone that sit
 | Command | What it does |
 |---|---|
 | `make` | makes the virtual environment `.venv` and builds every layout, netlist and LEF from source into `build/gds`, `build/spice` and `build/lef` |
-| `make check` | runs `signoff lock`, the guard-ring check on every built cell, `signoff run signoff/primitives.toml`, `signoff/amplifier.toml` and `signoff/comparator.toml`, and then the tests, since the model's tracking test reads the amplifier's sign-off, and prints `signoff/pending` |
+| `make check` | runs `signoff lock`, the guard-ring check on every built cell, `signoff run signoff/primitives.toml`, `signoff/amplifier.toml`, `signoff/comparator.toml` and `signoff/receiver.toml`, and then the tests, since the model's tracking test reads the amplifier's sign-off, and prints `signoff/pending` |
 
 `.ci/run` installs what is missing and calls `make check`.
 
@@ -165,6 +165,33 @@ cd /tmp/tb && ngspice -b tb_ac.spice
 In `trip` and `delay`, `in` carries `.param load_c`, the largest output capacitance of the extracted amplifier over the three corners. `make load` (outside CI) extracts the amplifier, measures its output resistance and capacitance with an AC run at each corner, checks the capacitance at tt against a step through a resistor, writes `designs/comparator/load.csv` and sets `load_c` in both decks. `make characterise` (outside CI, on a committed tree) runs the operating points at 0, 20 and 40 uA drawn, the return ratios of the input loop and the sense loop with the amplifier's load on `in`, the `blanking` bench and the supply branches at the three corners, and writes their tables into `doc/comparator.rst`. `make crossings BLOCK=comparator` runs the `trip`, `delay`, `supply` and `blanking` benches on the extracted netlist at the crossings of `designs/comparator/crossings.toml`, scaled wiring among them.
 
 Its datasheet is [doc/comparator_datasheet.rst](doc/comparator_datasheet.rst), which `make comparator_datasheet` writes after `signoff run signoff/comparator.toml` on a committed design, with a plot of `wake` and `in` against the drawn current from the `trip` bench. `designs/comparator/xschem/views.py` writes its xschem symbol, `truma_comparator.sym`, and a testbench of the `supply` bench, `tb_supply.sch`, with the same code as the amplifier's (`src/truma/views/xschem.py`); the symbol is placed as the amplifier's is.
+
+## Receiver front end
+
+The amplifier's `out` drives the comparator's `in`: the amplifier sinks the amplified detector current into `out`, which draws it out of the comparator's `in`, and `wake` rises once it passes the threshold. `signoff run signoff/receiver.toml` judges the locked receiver rows on both blocks' extracted netlists together, with wire capacitance alone (`parasitics = "c"`), since the receiver's 76 us of transient a corner would take minutes a microsecond over the amplifier's wire resistors; each block's own configuration judges its rows with wire resistance. The bench is `designs/receiver/benches/receiver.sp`.
+
+| Net | Amplifier pin | Comparator pin | In the bench |
+|---|---|---|---|
+| `vdd`, `vss` | `vdd`, `vss` | `vdd`, `vss` | supply and ground |
+| `vcm` | `vcm` | `vcm` | one source at `vcm_level`, 0.9 V |
+| `pd` | `pd` | `pd` | one power-down source |
+| `out` | `out` | `in` | the joined signal node |
+| `in` | `in` | | the detector current, from a bench PMOS mirror (two `pfet_01v8`, w = 2 um, l = 2 um) that stops at `vdd` |
+| `iref_amplifier`, `iref_comparator`, `ith` | `iref` | `iref`, `ith` | a 10 uA source of its own and 1 pF on each |
+| `wake` | | `wake` | 20 fF |
+
+| Run | Figure |
+|---|---|
+| `pd` cycled three times, 2 us high and 5 us low, no input | `false_wakes`, the rises of `wake` above 0.9 V over the saved points (at most 2 ns apart) |
+| the same with 5 uA held into `in` throughout | `false_wakes_5u` |
+| released at 2 us, 20 uA stepped on 1 us later | `wake_high`, `wake` at 4 us (V) |
+| released at 2 us, 5 uA stepped on 1 us later | `wake_low`, the highest `wake` from the step to 6 us (V) |
+| released at 2 us, 20 uA stepped on 3 us later | `t_wake`, from the middle of the 1 ns step to `wake` passing 0.9 V (ns) |
+| released at 2 us, 0 to 20 uA ramped from 3 to 23 us | `threshold`, the current into `in` at which `wake` passes 0.9 V (uA) |
+
+RESULTS
+
+`make crossings BLOCK=receiver` runs the bench at the crossings of `designs/receiver/crossings.toml` and draws `threshold` over 40 mismatch samples of both blocks at tt, which the sign-off leaves out for time; both are in [doc/crossings.rst](doc/crossings.rst), Receiver. Both datasheets carry a receiver section, written from the receiver's sign-off run by `make datasheet` and `make comparator_datasheet`.
 
 ## Amplifier sizing
 
