@@ -1004,46 +1004,174 @@ Run
 ---
 
 .. generated receiver run begin
+
+- Commit ``bfdf84c``, run on a clean working tree.
+- Date: 2026-12-26 10:30 UTC.
+- Time: 34.1 min for every run of ``signoff sim`` and ``signoff extract``.
+- Commands, in the order run, with the scaled netlists written after the extraction:
+
+  - ``signoff sim build/crossings/receiver/crossings.toml receiver -j 5 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/receiver/corners``
+  - ``signoff sim build/crossings/receiver/samples.toml receiver -j 5 --samples 40 --corner tt --out build/crossings/receiver/samples``
+
 .. generated receiver run end
 
 Cases
 -----
 
 .. generated receiver cases begin
+
+5 process, temperature and RC corners, each at every combination of 1.71, 1.8, 1.89 on ``vdd`` and 0.85, 0.9, 0.95 on ``vcm_level``: 45 cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature (C)
+     - Resistor and capacitor models
+     - Wiring
+     - Kind
+   * - ``tt``
+     - tt
+     - 27
+     - nominal
+     - as extracted
+     - locked corner
+   * - ``ss_cold``
+     - ss
+     - -40
+     - high
+     - as extracted
+     - locked corner
+   * - ``ff_hot``
+     - ff
+     - 85
+     - low
+     - as extracted
+     - locked corner
+   * - ``ss_hot``
+     - ss
+     - 85
+     - high
+     - as extracted
+     - crossing
+   * - ``ff_cold``
+     - ff
+     - -40
+     - low
+     - as extracted
+     - crossing
+
 .. generated receiver cases end
 
 Wiring factors
 --------------
 
 .. generated receiver wiring begin
+
+No case was run on scaled wiring.
+
 .. generated receiver wiring end
 
 Worst case of every row
 -----------------------
 
 .. generated receiver worst begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Judged at
+     - Limit
+     - Worst
+     - Worst case
+     - At every crossing
+   * - ``false_wake``
+     - ``receiver.false_wakes``
+     - every crossing
+     - at most 0 pulses
+     - 0 pulses
+     - tt vdd=1.71 vcm_level=0.85
+     - met
+   * - ``wake_high``
+     - ``receiver.wake_high``
+     - every crossing
+     - at least 1.62 V
+     - 1.71 V
+     - ff_hot vdd=1.71 vcm_level=0.85
+     - met
+   * - ``wake_low``
+     - ``receiver.wake_low``
+     - every crossing
+     - at most 0.18 V
+     - 1.2684e-05 V
+     - ff_hot vdd=1.8 vcm_level=0.85
+     - met
+   * - ``wake_delay``
+     - ``receiver.t_wake``
+     - every crossing
+     - at most 200 ns
+     - 86.562 ns
+     - ff_hot vdd=1.89 vcm_level=0.85
+     - met
+   * - ``wake_threshold``
+     - ``receiver.threshold``
+     - every crossing
+     - at least 7.5, at most 12.5 uA
+     - 12.308 uA
+     - ff_hot vdd=1.89 vcm_level=0.85
+     - met
+   * - ``false_wake_small_input``
+     - ``receiver.false_wakes_5u``
+     - every crossing
+     - at most 0 pulses
+     - 0 pulses
+     - tt vdd=1.71 vcm_level=0.85
+     - met
+
 .. generated receiver worst end
 
 Scaled wiring against the corners
 ---------------------------------
 
 .. generated receiver scaled begin
+
+No case was run on scaled wiring.
+
 .. generated receiver scaled end
 
 Misses
 ------
 
 .. generated receiver misses begin
+
+No case misses a row.
+
 .. generated receiver misses end
 
 Threshold over mismatch samples
 -------------------------------
 
+The samples' spread comes from the amplifier's offset mismatch: the amplifier's sign-off on commit ``f1347a2`` gives its output current over 40 samples at tt a mean minus and plus 3 sigma of -9.07 and +8.16 uA, a standard deviation of about 2.9 uA, which the threshold takes one for one. The same run of the samples printed ``t_wake`` from 55.4 to 347 ns, past the 200 ns of ``wake_delay`` in 9 of the 40 samples, those whose threshold is highest, where the 20 uA step overdrives the comparator least (347 ns in sample 31, at 16.59 uA); no row judges the receiver over mismatch, and the case is listed in ``signoff/pending`` as ``truma:miss:receiver_threshold_mismatch``.
+
 .. generated receiver samples begin
+
+``receiver.threshold`` over 40 mismatch samples of fixed seeds at ``tt`` (``signoff sim --samples 40``), held to the limits of ``wake_threshold`` (at least 7.5, at most 12.5 uA):
+
+- mean 10.979 uA, standard deviation 2.4795 uA (n - 1)
+- mean minus and plus 3 sigma: 3.5406 uA and 18.418 uA
+- least 6.7926 uA (sample 33), greatest 16.591 uA (sample 31)
+- 12 of 40 samples outside the limits: 3 (13.072 uA), 8 (12.503 uA), 10 (13.016 uA), 13 (15.914 uA), 16 (12.796 uA), 28 (15.691 uA), 29 (15.476 uA), 31 (16.591 uA), 32 (13.265 uA), 33 (6.7926 uA), 35 (14.004 uA), 36 (12.657 uA)
+
 .. generated receiver samples end
 
 Rows not run at the crossings
 -----------------------------
 
 .. generated receiver omitted begin
+
+Every row is run.
+
 .. generated receiver omitted end

@@ -689,9 +689,9 @@ def test_spread_of_two_values_by_hand():
 
 
 def test_section_counts_samples_just_past_the_limits():
-    lines = "\n".join(drawn.section(drawing, threshold, [7.49, 7.5, 12.51]))
-    assert "2 of 3 samples outside the limits: 1 (7.49 uA), 3 (12.51 uA)" in lines
-    assert "least 7.49 uA (sample 1), greatest 12.51 uA (sample 3)" in lines
+    lines = "\n".join(drawn.section(drawing, threshold, [7.4999, 7.5, 12.501]))
+    assert "2 of 3 samples outside the limits: 1 (7.4999 uA), 3 (12.501 uA)" in lines
+    assert "least 7.4999 uA (sample 1), greatest 12.501 uA (sample 3)" in lines
     assert "0 of 3 samples outside" in "\n".join(drawn.section(drawing, threshold, [7.5, 10.0, 12.5]))
 
 

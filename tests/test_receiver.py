@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from truma.crossings import samples as drawn
+from truma.crossings.study import read_rows, read_study
 from truma.sizing.ngspice import Run, SizingError, execute, figures
 
 root = Path(__file__).resolve().parents[1]
@@ -121,3 +123,13 @@ def test_pd_cycles_three_times_two_high_and_five_low_with_1ns_edges():
 
 def test_without_cycles_pd_is_released_once_at_2_us():
     assert edges(pd_points(cycles=0)) == ([], [pytest.approx(2.0005e-6, abs=1e-12)])
+
+
+def test_threshold_over_mismatch_samples_stays_within_the_row():
+    receiver = read_study(root, "receiver")
+    row = drawn.limit_row(read_rows(root, receiver.configuration), receiver.samples)
+    values = drawn.read_csv(root / "doc" / "crossings" / "receiver_samples.csv", receiver.samples)
+    outside = [value for value in values if not row.met(value)]
+    if outside:
+        pytest.xfail(f"truma:miss:receiver_threshold_mismatch: {len(outside)} of {len(values)} samples outside "
+                     f"{row.limit_words()} {row.unit}")

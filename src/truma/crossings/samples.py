@@ -101,7 +101,7 @@ def section(samples, row, values):
     outside = [number for number, value in enumerate(values, start=1) if not row.met(value)]
 
     def value(number):
-        return f"{number:.4g} {row.unit}"
+        return f"{number:.5g} {row.unit}"
 
     lines = [f"``{samples.figure}`` over {samples.count} mismatch samples of fixed seeds at ``{samples.corner}`` "
              f"(``signoff sim --samples {samples.count}``), held to the limits of ``{row.name}`` "

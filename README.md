@@ -189,7 +189,16 @@ The amplifier's `out` drives the comparator's `in`: the amplifier sinks the ampl
 | released at 2 us, 20 uA stepped on 3 us later | `t_wake`, from the middle of the 1 ns step to `wake` passing 0.9 V (ns) |
 | released at 2 us, 0 to 20 uA ramped from 3 to 23 us | `threshold`, the current into `in` at which `wake` passes 0.9 V (uA) |
 
-RESULTS
+| Row | Limit | tt | ss_cold | ff_hot | 45 crossings, worst |
+|---|---|---|---|---|---|
+| `false_wake` (pulses) | 0 | 0 | 0 | 0 | 0 |
+| `false_wake_small_input` (pulses) | 0 | 0 | 0 | 0 | 0 |
+| `wake_high` (V) | at least 1.62 | 1.80 | 1.80 | 1.80 | 1.71 (ff_hot, 1.71 V, 0.85 V) |
+| `wake_low` (uV) | at most 180,000 | 7.9 | 7.6 | 9.9 | 12.7 (ff_hot, 1.8 V, 0.85 V) |
+| `wake_delay` (ns) | at most 200 | 70.7 | 67.0 | 81.7 | 86.6 (ff_hot, 1.89 V, 0.85 V) |
+| `wake_threshold` (uA) | 7.5 to 12.5 | 10.51 | 9.59 | 11.92 | 9.28 (ss_cold, 1.71 V, 0.95 V) to 12.31 (ff_hot, 1.89 V, 0.85 V) |
+
+The corners are those of `signoff run signoff/receiver.toml` on commit `f1347a2` (SIGNOFF PASS, the fault `blanking_removed` caught with 3 false wakes a run), and the crossings those of `make crossings BLOCK=receiver` on commit `bfdf84c`. Over 40 mismatch samples of both blocks at tt the threshold has a standard deviation of 2.48 uA and 12 samples fall outside 7.5 to 12.5 uA, since the amplifier's offset mismatch passes into it; this is listed in `signoff/pending`.
 
 `make crossings BLOCK=receiver` runs the bench at the crossings of `designs/receiver/crossings.toml` and draws `threshold` over 40 mismatch samples of both blocks at tt, which the sign-off leaves out for time; both are in [doc/crossings.rst](doc/crossings.rst), Receiver. Both datasheets carry a receiver section, written from the receiver's sign-off run by `make datasheet` and `make comparator_datasheet`.
 
