@@ -4,7 +4,7 @@ VENV := .venv
 RUN := PYTHONPATH=src $(VENV)/bin/python
 RINGS ?= build/gds/*.gds
 
-.PHONY: all cells comparator check test rings trim sizing reference removal load characterise crossings signoff datasheet comparator_datasheet model model_parameters model_speed clean
+.PHONY: all cells comparator check test rings trim sizing reference removal load characterise crossings receiver_rc signoff datasheet comparator_datasheet model model_parameters model_speed clean
 
 all: cells
 
@@ -71,6 +71,12 @@ CROSSINGS_JOBS ?= 4
 crossings: cells
 	@test -n "$(BLOCK)" || { echo "make crossings BLOCK=NAME, with NAME one of: $$(ls designs/*/crossings.toml | cut -d/ -f2 | xargs)"; exit 2; }
 	$(RUN) -m truma.crossings run $(BLOCK) --jobs $(CROSSINGS_JOBS)
+
+# outside CI: the receiver bench with wire resistance as well, at the three corners and at the threshold's worst
+# crossing, against the sign-off's wire capacitance alone; about 16 min a case
+receiver_rc: cells
+	signoff sim designs/receiver/rc.toml receiver --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSSINGS_JOBS) --out build/receiver_rc/corners
+	signoff sim designs/receiver/rc.toml receiver --corner ff_hot --at vdd=1.89 --at vcm_level=0.85 --samples 0 --out build/receiver_rc/crossing
 
 signoff: cells
 	signoff run signoff/primitives.toml

@@ -998,7 +998,7 @@ Rows not run at the crossings
 Receiver
 ========
 
-The ``receiver`` bench of ``signoff/receiver.toml``: the amplifier's ``out`` joined to the comparator's ``in``, with ``pd`` and ``vcm`` shared, on the netlists that Magic extracts with wire capacitance alone, as the receiver's sign-off runs them. ``vcm_level`` drives the shared ``vcm``. The extraction holds no wire resistance, so no copy of scaled wiring is run. The receiver's threshold is also drawn over mismatch samples of both blocks at tt, which the sign-off leaves out for time (*TRUMA architecture*, section *Receiver front end*).
+The ``receiver`` bench of ``signoff/receiver.toml``: the amplifier's ``out`` joined to the comparator's ``in``, with ``pd`` and ``vcm`` shared, on the netlists that Magic extracts with wire capacitance alone, as the receiver's sign-off runs them. ``vcm_level`` drives the shared ``vcm``. The extraction holds no wire resistance, so no copy of scaled wiring is run. ``make receiver_rc`` runs the bench with wire resistance at the three corners and at the threshold's worst crossing below: there the threshold rises from 12.31 to 12.41 uA, 0.09 uA inside ``wake_threshold`` (its configuration run by hand on commit ``742ccf1``). The receiver's threshold is also drawn over mismatch samples of both blocks at tt, which the sign-off leaves out for time (*TRUMA architecture*, section *Receiver front end*).
 
 Run
 ---

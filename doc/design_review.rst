@@ -180,7 +180,7 @@ Rows C1 and R10 are met on the amplifier, on its schematic and after extraction,
      - The receiver's runs add up to about 71 us of transient a corner, about 10 minutes a corner at the KLU rate of 8.7 s a simulated us on the extracted amplifier, beside about 12 minutes of amplifier rows.
      - medium
      - ``signoff/receiver.toml`` extracts wire capacitance only, the receiver's runs are split into several benches, and one corner is timed before the split is fixed.
-     - Met, with one bench: the six locked figures are all ``receiver.*``, so they come from one bench named ``receiver``, and its six runs (76 us of transient a corner) run in one deck. With wire capacitance alone ``signoff run signoff/receiver.toml`` on commit ``f1347a2`` took 116 s of ``spec`` and 109 s of faults on three jobs, and a run of the same bench and fault pinned to two cores, beside other runs, 218 s and 262 s; each corner's run takes about 100 s, against the 10 minutes that the plan estimated with wire resistance.
+     - Met, with one bench: the six locked figures are all ``receiver.*``, so they come from one bench named ``receiver``, and its six runs (76 us of transient a corner) run in one deck. With wire capacitance alone ``signoff run signoff/receiver.toml`` on commit ``f1347a2`` took 116 s of ``spec`` and 109 s of faults on three jobs, and a run of the same bench and fault pinned to two cores, beside other runs, 218 s and 262 s; each corner's run takes about 100 s, against the 10 minutes that the plan estimated with wire resistance. The same bench with wire resistance as well (``make receiver_rc``, whose configuration was run by hand on commit ``742ccf1``) took about 16 minutes a corner on one job and gave thresholds of 10.55, 9.58 and 12.04 uA at tt, ss_cold and ff_hot against 10.51, 9.59 and 11.92 uA with capacitance alone, and 12.41 uA against 12.31 uA at ff_hot with 1.89 V and 0.85 V on ``vcm``, the threshold's worst crossing; every receiver row holds in those four runs.
    * - R30
      - A blanking of 1.5 us meets a ceiling of 2 us, yet ``wake_high`` and ``wake_low`` step their input on 0.5 us inside it.
      - low
