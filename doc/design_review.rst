@@ -185,7 +185,7 @@ Rows C1 and R10 are met on the amplifier, on its schematic and after extraction,
      - A blanking of 1.5 us meets a ceiling of 2 us, yet ``wake_high`` and ``wake_low`` step their input on 0.5 us inside it.
      - low
      - The blanking ends by 0.9 us at the three corners and by 2 us at the crossings, and ``wake_high`` runs to at least 2.2 us after the release.
-     - The comparator ends its blanking by 858 ns at the three corners after extraction (the project's row ``blanking_time``, and the Current comparator document, Blanking) and by 876 ns at its crossings (the Blocks at their crossings document, Comparator, on commit ``040e893``). ``spec:wake_high`` steps 20 uA on 1 us after the release and reads ``wake`` at 2 us after it: 1.80 V at the three corners (``signoff run signoff/receiver.toml`` on commit ``f1347a2``) and at least 1.71 V, the supply, at the 45 crossings.
+     - The comparator ends its blanking by 858 ns at the three corners after extraction (the project's row ``blanking_time``, and the Current comparator document, Blanking) and by 876 ns at its crossings (the Blocks at their crossings document, Comparator, on commit ``040e893``). ``spec:wake_high`` steps 20 uA on 1 us after the release and reads ``wake`` 2.5 us after the release: 1.80 V at the three corners (``signoff run signoff/receiver.toml`` on commit ``f1347a2``) and at least 1.71 V, the supply, at the 45 crossings.
 
 Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 0d685b7 took 19 minutes 42 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier with its rows at the low and high supply. The amplifier's own sign-off spent 892 s on its benches after extraction and 44 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 

@@ -50,14 +50,15 @@ let n = length(high)
 let rises = high[1,n-1] * (1 - high[0,n-2])
 let false_wakes_5u = mean(rises) * length(rises)
 echo "false_wakes_5u = $&false_wakes_5u"
-* released at 2 us, 20 uA stepped on 1 us later
+* released at 2 us, 20 uA stepped on 1 us later; the run ends 2.5 us after the release, past the 2 us that the
+* blanking may take at the crossings
 alterparam cycles=0
 alterparam iset=0
 alterparam istep=20u
 alterparam tstep=3u
 reset
-tran 2n 4u 0 2n
-meas tran wake_high find v(wake) at=4u
+tran 2n 4.5u 0 2n
+meas tran wake_high find v(wake) at=4.5u
 * 5 uA stepped on 1 us after the release
 alterparam istep=5u
 reset

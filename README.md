@@ -184,7 +184,7 @@ The amplifier's `out` drives the comparator's `in`: the amplifier sinks the ampl
 |---|---|
 | `pd` cycled three times, 2 us high and 5 us low, no input | `false_wakes`, the rises of `wake` above 0.9 V over the saved points (at most 2 ns apart) |
 | the same with 5 uA held into `in` throughout | `false_wakes_5u` |
-| released at 2 us, 20 uA stepped on 1 us later | `wake_high`, `wake` at 4 us (V) |
+| released at 2 us, 20 uA stepped on 1 us later | `wake_high`, `wake` at 4.5 us, 2.5 us after the release (V) |
 | released at 2 us, 5 uA stepped on 1 us later | `wake_low`, the highest `wake` from the step to 6 us (V) |
 | released at 2 us, 20 uA stepped on 3 us later | `t_wake`, from the middle of the 1 ns step to `wake` passing 0.9 V (ns) |
 | released at 2 us, 0 to 20 uA ramped from 3 to 23 us | `threshold`, the current into `in` at which `wake` passes 0.9 V (uA) |
