@@ -9,7 +9,7 @@ Rows R12 to R19 come from a third round, after the amplifier was signed off. Run
 
 Rows R20 to R30 come from a fourth round, in which the signed-off amplifier was run at limits that no row judged yet, and the interfaces and budgets of the changed plan were then worked by hand. The locked rows ``startup_low_supply`` and ``bandwidth_low_supply`` came of R20 and R21, and the amplifier was resized for them. R20, R21, R23, R24, R26, R27 and R28 are met on the amplifier, and R22, R25, R29 and R30 on the receiver bench. The sign-off figures of R20 to R30 are those of the KLU sign-off run of 2026-12-26 on the sizes and layout of commit ``caf130c``, and the crossings those of ``make crossings BLOCK=amplifier`` on that commit, unless a row names another run.
 
-Rows C1 and R10 are met on the amplifier, on its schematic and after extraction, and C2, C3 and R11 on the receiver bench. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI. The amplifier exists with its schematic, layout and benches, and is judged after extraction. The comparator exists with its schematic, layout and benches, and is judged after extraction (``signoff run signoff/comparator.toml`` on commit ``af861e5``). The ``receiver`` bench joins both extracted blocks and is judged by ``signoff run signoff/receiver.toml`` on commit ``f1347a2``, and the receiver's crossings and mismatch samples are those of ``make crossings BLOCK=receiver`` on commit ``bfdf84c`` (the Blocks at their crossings document, Receiver).
+Rows C1 and R10 are met on the amplifier, on its schematic and after extraction, and C2, C3 and R11 on the receiver bench. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI. The amplifier exists with its schematic, layout and benches, and is judged after extraction. The comparator exists with its schematic, layout and benches, and is judged after extraction (``signoff run signoff/comparator.toml`` on commit ``af861e5``). The ``receiver`` bench joins both extracted blocks and is judged by ``signoff run signoff/receiver.toml`` on commit ``aa9192b``, and the receiver's crossings and mismatch samples are those of ``make crossings BLOCK=receiver`` on commit ``bfdf84c`` (the Blocks at their crossings document, Receiver).
 
 .. list-table::
    :header-rows: 1
@@ -74,12 +74,12 @@ Rows C1 and R10 are met on the amplifier, on its schematic and after extraction,
      - A current of +20 uA into ``in`` raises X, which turns M1 down and M3 up, and ``out`` then sinks 20 uA from its load. The comparator as first planned mirrored its threshold through an NMOS sink at ``in`` and woke on current into the pin, so the joined blocks never wake. Each block passed its own rows, because no bench fixed the sign of the output current or joined the two blocks.
      - high
      - The pin tables state the current direction at every signal pin (the architecture, Current amplifier and Current comparator). The amplifier's gain is the real part of the current into ``out`` over the current into ``in``, so an inverted output fails ``spec:gain``. The comparator mirrors its threshold through an NMOS mirror and then a PMOS mirror, sources it into its input node and trips on current drawn out of ``in``. In the second round a threshold mirror of this kind delivered 9.5 to 10.3 uA into a node held at 0.57 to 0.97 V over the corners. The receiver rows judge both extracted blocks together, with the amplifier's ``out`` joined to the comparator's ``in`` (the architecture, Receiver front end).
-     - ``spec:gain`` of the amplifier. The comparator sources its threshold through the NMOS and PMOS mirrors and its ``trip`` bench trips on current drawn out of ``in`` (10.12 to 10.20 uA at the three corners after extraction). The ``receiver`` bench joins the amplifier's ``out`` to the comparator's ``in``: with 20 uA into the amplifier's ``in`` ``wake`` ends at 1.80 V and with 5 uA at most 10 uV, and the threshold lies at 9.59 to 11.92 uA at the three corners (``signoff run signoff/receiver.toml`` on commit ``f1347a2``, ``spec:wake_high``, ``spec:wake_low`` and ``spec:wake_threshold``). An inverted sign at either block would leave ``wake`` low and fail ``spec:wake_high``.
+     - ``spec:gain`` of the amplifier. The comparator sources its threshold through the NMOS and PMOS mirrors and its ``trip`` bench trips on current drawn out of ``in`` (10.12 to 10.20 uA at the three corners after extraction). The ``receiver`` bench joins the amplifier's ``out`` to the comparator's ``in``: with 20 uA into the amplifier's ``in`` ``wake`` ends at 1.80 V and with 5 uA at most 10 uV, and the threshold lies at 9.59 to 11.92 uA at the three corners (``signoff run signoff/receiver.toml`` on commit ``aa9192b``, ``spec:wake_high``, ``spec:wake_low`` and ``spec:wake_threshold``). An inverted sign at either block would leave ``wake`` low and fail ``spec:wake_high``.
    * - C3
      - The level of ``wake`` is not defined in power-down or during start-up, and a comparator that parks it high meets every row while it wakes the sleeping receiver. On release the two output devices of the amplifier start through different chains and carry about 60 uA each when on, and a transient imbalance above the 10 uA threshold can make the comparator (4 to 14 ns) pulse ``wake`` with no signal. The start-up time of the comparator has no bound, and the ``trip`` and ``delay`` benches only exercise a comparator that is already on.
      - medium
      - ``wake`` is held low while ``pd`` is high and for a blanking time after the release, which a current derived from ``iref`` sets by charging a MOS capacitor. The blanking time must exceed the start-up time of the amplifier at every corner (the architecture, Current comparator). In the second round 1 uA into a 10 by 10 um ``nfet_01v8`` capacitor gave 427, 526 and 382 ns at tt, ss and ff, longest where the amplifier starts slowest.
-     - The comparator holds ``wake`` low in power-down (``wake_pd`` of its ``supply`` bench) and for 812 to 858 ns after the release at the three corners after extraction, and from the rise of ``pd`` it stays under 24 mV (the project's rows ``blanking_time`` and ``wake_power_down``; the Current comparator document, Blanking), and 783 to 873 ns at its crossings. The rule itself is judged on both extracted blocks by the ``receiver`` bench: ``spec:false_wake`` and ``spec:false_wake_small_input`` count no rise of ``wake`` above 0.9 V over three cycles of ``pd`` with no input and with 5 uA held on, at the three corners (``signoff run signoff/receiver.toml`` on commit ``f1347a2``) and at the 45 crossings of ``make crossings BLOCK=receiver``. The fault ``blanking_removed``, which takes the blanking out of the comparator, gives 3 false wakes in each of the two runs at every corner and is caught.
+     - The comparator holds ``wake`` low in power-down (``wake_pd`` of its ``supply`` bench) and for 812 to 858 ns after the release at the three corners after extraction, and from the rise of ``pd`` it stays under 24 mV (the project's rows ``blanking_time`` and ``wake_power_down``; the Current comparator document, Blanking), and 783 to 873 ns at its crossings. The rule itself is judged on both extracted blocks by the ``receiver`` bench: ``spec:false_wake`` and ``spec:false_wake_small_input`` count no rise of ``wake`` above 0.9 V over three cycles of ``pd`` with no input and with 5 uA held on, at the three corners (``signoff run signoff/receiver.toml`` on commit ``aa9192b``) and at the 45 crossings of ``make crossings BLOCK=receiver``. The fault ``blanking_removed``, which takes the blanking out of the comparator, gives 3 false wakes in each of the two runs at every corner and is caught.
    * - R10
      - The first answer to C1 was a transmission gate of ``nfet_01v8`` and ``pfet_01v8``. With X at 0.9 V both devices are near threshold at ss and -40 C. In the second round the gate gave 678, 2100 and 332 Ohm per 10 um at tt, ss and ff (L = 0.15 um), with the PMOS adding almost nothing, and at the crossings 6.6 kOhm with ``vcm`` at 0.95 V and 15.5 kOhm at a 1.71 V supply. Against the 444 Ohm that the core's 556 Ohm at ss leaves within the 1 kOhm row, the input resistance reached 1.9 to 3.8 kOhm at the crossings. A PMOS as wide as the NMOS leaks 40 nA per 10 um at ff and 85 C with ``in`` at 1.8 V, about 190 nA in all, which fails ``spec:supply_pd``. The plan's reason for avoiding LVT devices held only for the LVT PMOS.
      - high
@@ -89,7 +89,7 @@ Rows C1 and R10 are met on the amplifier, on its schematic and after extraction,
      - The receiver bench as first planned shared one 10 uA ``iref`` source between M12 and the comparator's reference diode. Sized alike, each takes about 5 uA, so the amplifier's branches run at about 30 uA and the blanking and hysteresis currents halve. In power-down the amplifier's ``iref`` shunt also grounds the comparator's reference. The joined run would then judge a bias at which neither block is signed off.
      - low
      - Each block's ``iref`` and the comparator's ``ith`` get a 10 uA source of their own with 1 pF on the pin, as in the benches of each block (the architecture, Receiver front end).
-     - The ``receiver`` bench gives the amplifier's ``iref``, the comparator's ``iref`` and its ``ith`` a 10 uA source each with 1 pF on the pin, which ``tests/test_receiver.py`` reads from the deck; its rows are met by ``signoff run signoff/receiver.toml`` on commit ``f1347a2``.
+     - The ``receiver`` bench gives the amplifier's ``iref``, the comparator's ``iref`` and its ``ith`` a 10 uA source each with 1 pF on the pin, which ``tests/test_receiver.py`` reads from the deck; its rows are met by ``signoff run signoff/receiver.toml`` on commit ``aa9192b``.
 
    * - R12
      - With no input the extracted amplifier, trimmed at tt, gave +0.47 uA at tt, +6.4 uA at ss and -40 C and -8.7 uA at ff and 85 C. The comparator adds this current to the signal, and the wake decision has 5 uA of room, so at ss and -40 C a +5 uA input lies near the 10 uA trip while every block row passes. M5 and M6 run in weak inversion at unequal drain voltages, and their drain-induced barrier lowering changes with the corner.
@@ -110,7 +110,7 @@ Rows C1 and R10 are met on the amplifier, on its schematic and after extraction,
      - With every block row at its limit the receiver's threshold can lie anywhere from 5.05 to 16.0 uA. At ff and 85 C a gain of 1.04, a trip of 9.96 uA and 2.5 uA of output current in the adverse sense give (9.96 - 2.5)/1.04 = 7.17 uA, below the 7.5 uA of ``wake_threshold``.
      - high
      - The sizing of both blocks aims inside their rows: output current at most 1.0 uA, trip within 10 plus or minus 0.4 uA, input at the trip within 5 mV of ``vcm`` and gain within 5 %, which add to 2.2 uA. The locked rows are unchanged.
-     - ``spec:wake_threshold``, met: 10.51, 9.59 and 11.92 uA at tt, ss_cold and ff_hot (``signoff run signoff/receiver.toml`` on commit ``f1347a2``), and 9.28 uA (ss_cold, 1.71 V, 0.95 V) to 12.31 uA (ff_hot, 1.89 V, 0.85 V) at the 45 crossings. By hand from the blocks' own sign-offs, the comparator's trip less the amplifier's output current with no input, over its gain, gives (10.123 - 0.771)/1.001 = 9.34 uA at ss_cold and (10.203 + 1.192)/0.960 = 11.87 uA at ff_hot (``signoff run`` of both blocks on commit ``f1347a2``), within 0.25 uA of the bench; the rest is the ramp's 1 uA/us over the comparator's delay, and the receiver's extraction without wire resistance. Over 40 mismatch samples of both blocks at tt the threshold has a standard deviation of 2.48 uA and 12 samples lie outside the row (6.79 to 16.59 uA), as the amplifier's offset mismatch passes into it one for one; no locked row draws the receiver over mismatch, and the case is listed as ``truma:miss:receiver_threshold_mismatch``. The comparator meets its shares after extraction: a rising trip of 10.12 to 10.20 uA and an input within 2.4 mV of ``vcm`` at the trip at the three corners (``signoff run signoff/comparator.toml`` on commit ``af861e5``), and 10.05 to 10.28 uA and within 4.7 mV at its crossings.
+     - ``spec:wake_threshold``, met: 10.51, 9.59 and 11.92 uA at tt, ss_cold and ff_hot (``signoff run signoff/receiver.toml`` on commit ``aa9192b``), and 9.28 uA (ss_cold, 1.71 V, 0.95 V) to 12.31 uA (ff_hot, 1.89 V, 0.85 V) at the 45 crossings. By hand from the blocks' own sign-offs, the comparator's trip less the amplifier's output current with no input, over its gain, gives (10.123 - 0.771)/1.001 = 9.34 uA at ss_cold and (10.203 + 1.192)/0.960 = 11.87 uA at ff_hot (``signoff run`` of both blocks on commit ``f1347a2``), within 0.25 uA of the bench; the rest is the ramp's 1 uA/us over the comparator's delay, and the receiver's extraction without wire resistance. Over 40 mismatch samples of both blocks at tt the threshold has a standard deviation of 2.48 uA and 12 samples lie outside the row (6.79 to 16.59 uA), as the amplifier's offset mismatch passes into it one for one; no locked row draws the receiver over mismatch, and the case is listed as ``truma:miss:receiver_threshold_mismatch``. The comparator meets its shares after extraction: a rising trip of 10.12 to 10.20 uA and an input within 2.4 mV of ``vcm`` at the trip at the three corners (``signoff run signoff/comparator.toml`` on commit ``af861e5``), and 10.05 to 10.28 uA and within 4.7 mV at its crossings.
    * - R16
      - M6 sees ``vdd`` minus ``vcm`` and M8 sees ``vcm``, so the output current follows the supply and ``vcm`` at about 60 uA/V. With no input the extracted block gave +5.8 uA at tt with 1.71 V and 0.95 V on ``vcm``, -6.1 uA at tt with 1.89 V and 0.85 V, and +9.4 uA at ss and -40 C and -15.7 uA at ff and 85 C at those crossings. At 1.71 V the receiver would trip near 3 uA and wake on the +5 uA case.
      - high
@@ -145,7 +145,7 @@ Rows C1 and R10 are met on the amplifier, on its schematic and after extraction,
      - With +5 uA held into ``in`` from the release, the extracted block at ss, -40 C, 1.71 V and 0.85 V on ``vcm`` gave 18.5 uA into ``out``, above 10 uA from 180 to 289 ns after the release, and on the schematic at ss, -40 C and 1.8 V the peak was 29.6 uA with no input. A +5 uA input that must not wake would wake the receiver at every release.
      - high
      - The ``startup`` bench prints ``peak_5u`` and ``t_quiet``; the comparator's blanking lasts at least 650 ns and 1.3 times ``t_quiet`` at every corner and crossing and at most 2 us; the locked receiver row ``false_wake_small_input`` counts wakes with +5 uA held on while ``pd`` cycles.
-     - Met: ``spec:false_wake_small_input`` counts no false wake with 5 uA held on at the three corners (``signoff run signoff/receiver.toml`` on commit ``f1347a2``) and at the 45 crossings of ``make crossings BLOCK=receiver`` on commit ``bfdf84c``, and the fault ``blanking_removed`` gives 3 there at every corner. The comparator blanks for 812 to 858 ns at the three corners after extraction (the Current comparator document, Blanking) and for 785 to 876 ns at its crossings (``make crossings BLOCK=comparator`` on commit ``040e893``), above 650 ns and 1.3 times the quiet time. The resized amplifier gives ``peak_5u`` 10.41 uA and ``t_quiet`` 188.1 ns at ss_cold in the sign-off, under 5.2 uA and 0 ns at tt and ff_hot, and in the crossings at most 11.15 uA (ss_cold with high wiring R, 1.89 V, 0.95 V) and at most 199.42 ns (ss_cold with high wiring R, 1.71 V, 0.9 V), so the output still passes 10 uA at ss and -40 C and 650 ns governs the blanking.
+     - Met: ``spec:false_wake_small_input`` counts no false wake with 5 uA held on at the three corners (``signoff run signoff/receiver.toml`` on commit ``aa9192b``) and at the 45 crossings of ``make crossings BLOCK=receiver`` on commit ``bfdf84c``, and the fault ``blanking_removed`` gives 3 there at every corner. The comparator blanks for 812 to 858 ns at the three corners after extraction (the Current comparator document, Blanking) and for 785 to 876 ns at its crossings (``make crossings BLOCK=comparator`` on commit ``040e893``), above 650 ns and 1.3 times the quiet time. The resized amplifier gives ``peak_5u`` 10.41 uA and ``t_quiet`` 188.1 ns at ss_cold in the sign-off, under 5.2 uA and 0 ns at tt and ff_hot, and in the crossings at most 11.15 uA (ss_cold with high wiring R, 1.89 V, 0.95 V) and at most 199.42 ns (ss_cold with high wiring R, 1.71 V, 0.9 V), so the output still passes 10 uA at ss and -40 C and 650 ns governs the blanking.
    * - R23
      - The extracted amplifier holds about 23,000 wire resistors (23,135 in the sign-off's extraction), and its 3 us start-up transient took about 148 s with ngspice's default solver, so the receiver's transients would not fit in CI.
      - high
@@ -160,7 +160,7 @@ Rows C1 and R10 are met on the amplifier, on its schematic and after extraction,
      - H, G5 and ``pcascode`` float as one node in power-down and sat at 0.77 V after a cycle against 1.74 V in operation. A release after 2 us of power-down gave a spike of -97 uA at ss and -40 C and -243 uA at ff and 85 C for about 2 ns, and entering power-down +17 to +40 uA for about 5 ns.
      - low
      - None in the amplifier: the spikes run into the comparator's input while ``wake`` is held low by ``pd`` and by the blanking.
-     - Met: ``spec:false_wake`` and ``spec:false_wake_small_input`` count no rise of ``wake`` above 0.9 V over the three cycles of ``pd``, whose releases and entries carry these spikes into the comparator's ``in``, at the three corners (``signoff run signoff/receiver.toml`` on commit ``f1347a2``) and at the 45 crossings.
+     - Met: ``spec:false_wake`` and ``spec:false_wake_small_input`` count no rise of ``wake`` above 0.9 V over the three cycles of ``pd``, whose releases and entries carry these spikes into the comparator's ``in``, at the three corners (``signoff run signoff/receiver.toml`` on commit ``aa9192b``) and at the 45 crossings.
    * - R26
      - With ``pd`` high nothing holds ``in``, about 0.1 pF, and an ideal 5 uA source held on through power-down charges it past 1.8 V in about 35 ns and on toward the junction breakdown of the models; each release would then dump 0.3 to 1.1 pC into X.
      - high
@@ -180,12 +180,12 @@ Rows C1 and R10 are met on the amplifier, on its schematic and after extraction,
      - The receiver's runs add up to about 71 us of transient a corner, about 10 minutes a corner at the KLU rate of 8.7 s a simulated us on the extracted amplifier, beside about 12 minutes of amplifier rows.
      - medium
      - ``signoff/receiver.toml`` extracts wire capacitance only, the receiver's runs are split into several benches, and one corner is timed before the split is fixed.
-     - Met, with one bench: the six locked figures are all ``receiver.*``, so they come from one bench named ``receiver``, and its six runs (76 us of transient a corner) run in one deck. With wire capacitance alone ``signoff run signoff/receiver.toml`` on commit ``f1347a2`` took 116 s of ``spec`` and 109 s of faults on three jobs, and a run of the same bench and fault pinned to two cores, beside other runs, 218 s and 262 s; each corner's run takes about 100 s, against the 10 minutes that the plan estimated with wire resistance. The same bench with wire resistance as well (``make receiver_rc``, whose configuration was run by hand on commit ``742ccf1``) took about 16 minutes a corner on one job and gave thresholds of 10.55, 9.58 and 12.04 uA at tt, ss_cold and ff_hot against 10.51, 9.59 and 11.92 uA with capacitance alone, and 12.41 uA against 12.31 uA at ff_hot with 1.89 V and 0.85 V on ``vcm``, the threshold's worst crossing; every receiver row holds in those four runs.
+     - Met, with one bench: the six locked figures are all ``receiver.*``, so they come from one bench named ``receiver``, and its six runs (76 us of transient a corner) run in one deck. With wire capacitance alone ``signoff run signoff/receiver.toml`` on commit ``aa9192b`` took 164 s of ``spec`` and 152 s of faults on three jobs beside the crossings, and a run pinned to two cores beside other runs, with the bench's earlier ``wake_high`` run 0.5 us shorter, 218 s and 262 s; each corner's run takes about 100 s, against the 10 minutes that the plan estimated with wire resistance. The same bench with wire resistance as well (``make receiver_rc``, whose configuration was run by hand on commit ``742ccf1``) took about 16 minutes a corner on one job and gave thresholds of 10.55, 9.58 and 12.04 uA at tt, ss_cold and ff_hot against 10.51, 9.59 and 11.92 uA with capacitance alone, and 12.41 uA against 12.31 uA at ff_hot with 1.89 V and 0.85 V on ``vcm``, the threshold's worst crossing; every receiver row holds in those four runs.
    * - R30
      - A blanking of 1.5 us meets a ceiling of 2 us, yet ``wake_high`` and ``wake_low`` step their input on 0.5 us inside it.
      - low
      - The blanking ends by 0.9 us at the three corners and by 2 us at the crossings, and ``wake_high`` runs to at least 2.2 us after the release.
-     - The comparator ends its blanking by 858 ns at the three corners after extraction (the project's row ``blanking_time``, and the Current comparator document, Blanking) and by 876 ns at its crossings (the Blocks at their crossings document, Comparator, on commit ``040e893``). ``spec:wake_high`` steps 20 uA on 1 us after the release and reads ``wake`` 2.5 us after the release: 1.80 V at the three corners (``signoff run signoff/receiver.toml`` on commit ``f1347a2``) and at least 1.71 V, the supply, at the 45 crossings.
+     - The comparator ends its blanking by 858 ns at the three corners after extraction (the project's row ``blanking_time``, and the Current comparator document, Blanking) and by 876 ns at its crossings (the Blocks at their crossings document, Comparator, on commit ``040e893``). ``spec:wake_high`` steps 20 uA on 1 us after the release and reads ``wake`` 2.5 us after the release: 1.80 V at the three corners (``signoff run signoff/receiver.toml`` on commit ``aa9192b``) and at least 1.71 V, the supply, at the 45 crossings.
 
 Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 0d685b7 took 19 minutes 42 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier with its rows at the low and high supply. The amplifier's own sign-off spent 892 s on its benches after extraction and 44 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 
