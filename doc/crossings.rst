@@ -1005,9 +1005,9 @@ Run
 
 .. generated receiver run begin
 
-- Commit ``bfdf84c``, run on a clean working tree.
-- Date: 2026-12-26 10:30 UTC.
-- Time: 34.1 min for every run of ``signoff sim`` and ``signoff extract``.
+- Commit ``aa9192b``, run on a clean working tree.
+- Date: 2026-12-26 11:59 UTC.
+- Time: 47.1 min for every run of ``signoff sim`` and ``signoff extract``.
 - Commands, in the order run, with the scaled netlists written after the extraction:
 
   - ``signoff sim build/crossings/receiver/crossings.toml receiver -j 5 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/receiver/corners``

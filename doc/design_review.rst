@@ -9,7 +9,7 @@ Rows R12 to R19 come from a third round, after the amplifier was signed off. Run
 
 Rows R20 to R30 come from a fourth round, in which the signed-off amplifier was run at limits that no row judged yet, and the interfaces and budgets of the changed plan were then worked by hand. The locked rows ``startup_low_supply`` and ``bandwidth_low_supply`` came of R20 and R21, and the amplifier was resized for them. R20, R21, R23, R24, R26, R27 and R28 are met on the amplifier, and R22, R25, R29 and R30 on the receiver bench. The sign-off figures of R20 to R30 are those of the KLU sign-off run of 2026-12-26 on the sizes and layout of commit ``caf130c``, and the crossings those of ``make crossings BLOCK=amplifier`` on that commit, unless a row names another run.
 
-Rows C1 and R10 are met on the amplifier, on its schematic and after extraction, and C2, C3 and R11 on the receiver bench. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI. The amplifier exists with its schematic, layout and benches, and is judged after extraction. The comparator exists with its schematic, layout and benches, and is judged after extraction (``signoff run signoff/comparator.toml`` on commit ``af861e5``). The ``receiver`` bench joins both extracted blocks and is judged by ``signoff run signoff/receiver.toml`` on commit ``aa9192b``, and the receiver's crossings and mismatch samples are those of ``make crossings BLOCK=receiver`` on commit ``bfdf84c`` (the Blocks at their crossings document, Receiver).
+Rows C1 and R10 are met on the amplifier, on its schematic and after extraction, and C2, C3 and R11 on the receiver bench. Of the parts named in the last column, the primitives of the grid exist now (unit transistors, mirrors, common-centroid pairs, unit arrays and the three guard rings), with their SPICE, GDS and LEF views and ``signoff run signoff/primitives.toml`` in CI. The amplifier exists with its schematic, layout and benches, and is judged after extraction. The comparator exists with its schematic, layout and benches, and is judged after extraction (``signoff run signoff/comparator.toml`` on commit ``af861e5``). The ``receiver`` bench joins both extracted blocks and is judged by ``signoff run signoff/receiver.toml`` on commit ``aa9192b``, and the receiver's crossings and mismatch samples are those of ``make crossings BLOCK=receiver`` on commit ``aa9192b`` (the Blocks at their crossings document, Receiver).
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ Rows C1 and R10 are met on the amplifier, on its schematic and after extraction,
      - With +5 uA held into ``in`` from the release, the extracted block at ss, -40 C, 1.71 V and 0.85 V on ``vcm`` gave 18.5 uA into ``out``, above 10 uA from 180 to 289 ns after the release, and on the schematic at ss, -40 C and 1.8 V the peak was 29.6 uA with no input. A +5 uA input that must not wake would wake the receiver at every release.
      - high
      - The ``startup`` bench prints ``peak_5u`` and ``t_quiet``; the comparator's blanking lasts at least 650 ns and 1.3 times ``t_quiet`` at every corner and crossing and at most 2 us; the locked receiver row ``false_wake_small_input`` counts wakes with +5 uA held on while ``pd`` cycles.
-     - Met: ``spec:false_wake_small_input`` counts no false wake with 5 uA held on at the three corners (``signoff run signoff/receiver.toml`` on commit ``aa9192b``) and at the 45 crossings of ``make crossings BLOCK=receiver`` on commit ``bfdf84c``, and the fault ``blanking_removed`` gives 3 there at every corner. The comparator blanks for 812 to 858 ns at the three corners after extraction (the Current comparator document, Blanking) and for 785 to 876 ns at its crossings (``make crossings BLOCK=comparator`` on commit ``040e893``), above 650 ns and 1.3 times the quiet time. The resized amplifier gives ``peak_5u`` 10.41 uA and ``t_quiet`` 188.1 ns at ss_cold in the sign-off, under 5.2 uA and 0 ns at tt and ff_hot, and in the crossings at most 11.15 uA (ss_cold with high wiring R, 1.89 V, 0.95 V) and at most 199.42 ns (ss_cold with high wiring R, 1.71 V, 0.9 V), so the output still passes 10 uA at ss and -40 C and 650 ns governs the blanking.
+     - Met: ``spec:false_wake_small_input`` counts no false wake with 5 uA held on at the three corners (``signoff run signoff/receiver.toml`` on commit ``aa9192b``) and at the 45 crossings of ``make crossings BLOCK=receiver`` on commit ``aa9192b``, and the fault ``blanking_removed`` gives 3 there at every corner. The comparator blanks for 812 to 858 ns at the three corners after extraction (the Current comparator document, Blanking) and for 785 to 876 ns at its crossings (``make crossings BLOCK=comparator`` on commit ``040e893``), above 650 ns and 1.3 times the quiet time. The resized amplifier gives ``peak_5u`` 10.41 uA and ``t_quiet`` 188.1 ns at ss_cold in the sign-off, under 5.2 uA and 0 ns at tt and ff_hot, and in the crossings at most 11.15 uA (ss_cold with high wiring R, 1.89 V, 0.95 V) and at most 199.42 ns (ss_cold with high wiring R, 1.71 V, 0.9 V), so the output still passes 10 uA at ss and -40 C and 650 ns governs the blanking.
    * - R23
      - The extracted amplifier holds about 23,000 wire resistors (23,135 in the sign-off's extraction), and its 3 us start-up transient took about 148 s with ngspice's default solver, so the receiver's transients would not fit in CI.
      - high
