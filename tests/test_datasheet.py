@@ -534,3 +534,36 @@ def test_receiver_sources_include_both_blocks(tmp_path):
         with pytest.raises(sheet.DatasheetError, match=f"designs/{folder}/sizes.toml"):
             sheet.design_commit(tmp_path, "receiver")
         (tmp_path / "designs" / folder / "sizes.toml").write_text("a = 1\n")
+
+
+@pytest.mark.parametrize("text, words", [('[library]\nparasitics = "c"\n', "wire capacitance alone"),
+                                         ('[library]\nparasitics = "rc"\n', "wire resistance and capacitance")])
+def test_receiver_extraction_follows_the_configuration(tmp_path, text, words):
+    (tmp_path / "receiver.toml").write_text(text)
+    assert sheet_document.extraction(tmp_path, "receiver.toml") == words
+
+
+@pytest.mark.parametrize("text", ['[library]\nparasitics = "r"\n', "[library]\n", "[library\n"])
+def test_receiver_extraction_unknown_missing_or_garbled_fails(tmp_path, text):
+    (tmp_path / "receiver.toml").write_text(text)
+    with pytest.raises(sheet.DatasheetError):
+        sheet_document.extraction(tmp_path, "receiver.toml")
+
+
+def test_receiver_nets_of_the_datasheet_are_the_benches():
+    deck = (root / "designs" / "receiver" / "benches" / "receiver.sp").read_text()
+    ports = {"truma_amplifier": design.ports, "truma_comparator": comparator.ports}
+    pins = {}
+    for fields in (line.split() for line in deck.splitlines()):
+        if fields and fields[0].startswith("X") and fields[-1] in ports:
+            pins[fields[-1]] = dict(zip(ports[fields[-1]], fields[1:-1]))
+    assert set(pins) == set(ports)
+
+    def names(cell):
+        return [word.strip("`, ") for word in cell.split("``") if word.strip("`, ")]
+
+    for net, amplifier_pins, comparator_pins, _ in sheet_document.RECEIVER_NETS:
+        for cell, given in (("truma_amplifier", amplifier_pins), ("truma_comparator", comparator_pins)):
+            if given:
+                assert [pins[cell][pin] for pin in names(given)] == names(net), (net, cell)
+        assert amplifier_pins or comparator_pins, net

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from truma import plot
 from truma.crossings.document import list_table
-from truma.crossings.study import CrossingsError, parse_number, read_text
+from truma.crossings.study import CrossingsError, parse_number, read_text, read_toml
 from truma.datasheet.sheet import (DatasheetError, conditions, corner_names, over_samples, per_corner, read_columns,
                                    read_report, read_table, read_values, rows_of, significant, worst)
 from truma.sizing import reference
@@ -185,6 +185,20 @@ RECEIVER_NETS = (
 )
 
 
+EXTRACTIONS = {"c": "wire capacitance alone", "rc": "wire resistance and capacitance"}
+
+
+def extraction(root, configuration):
+    """What the configuration's extraction holds, in words, from its parasitics."""
+    try:
+        parasitics = read_toml(Path(root) / configuration).get("library", {}).get("parasitics")
+    except CrossingsError as error:
+        raise DatasheetError(str(error)) from None
+    if parasitics not in EXTRACTIONS:
+        raise DatasheetError(f"{configuration}: parasitics {parasitics!r} is not one of {', '.join(EXTRACTIONS)}")
+    return EXTRACTIONS[parasitics]
+
+
 def receiver_section(root, run, commit, date, configuration=Path("signoff/receiver.toml")):
     """The receiver front end: its joined nets and every receiver row at the corners, from its sign-off run."""
     root, run = Path(root), Path(run)
@@ -200,7 +214,7 @@ def receiver_section(root, run, commit, date, configuration=Path("signoff/receiv
     lines += list_table(["Net", "Amplifier", "Comparator", "In the bench"], [list(net) for net in RECEIVER_NETS])
     lines += [f"The figures are those of ``signoff run {configuration}`` (signoff {report['version']}, verdict "
               f"{report['verdict']}) on the design of commit ``{commit}`` ({date}), on the netlists that Magic "
-              "extracts with wire capacitance alone. ``threshold`` is the current into the amplifier's ``in`` at "
+              f"extracts with {extraction(root, configuration)}. ``threshold`` is the current into the amplifier's ``in`` at "
               "which ``wake`` passes 0.9 V, and ``t_wake`` the wake delay from a 20 uA step.", ""]
     return lines + tables(entries, corners, stretch=False)
 
