@@ -64,12 +64,14 @@ def test_every_parked_node_has_its_switch():
 def test_power_down_current_is_the_sum_of_the_pins(tmp_path):
     run = bench_run("supply", Corner("ff_hot", "ff", 85))
     _, text = execute(run, tmp_path)
-    printed = [line for line in text.splitlines() if line.startswith(("vdd_pd", "vcm_pd", "in_pd", "idd_pd"))]
-    assert len(printed) == 12
-    for start in range(0, 12, 4):
-        values = figures(run.name, "\n".join(printed[start:start + 4]), ["vdd_pd", "vcm_pd", "in_pd", "idd_pd"])
-        assert values["idd_pd"] == pytest.approx(values["vdd_pd"] + values["vcm_pd"] + values["in_pd"], rel=1e-4)
-        assert values["vcm_pd"] >= 0 and values["in_pd"] >= 0
+    names = ["vdd_pd", "vcm_pd", "in_pd", "iref_pd", "idd_pd"]
+    printed = [line for line in text.splitlines() if line.startswith(tuple(names))]
+    assert len(printed) == 15
+    for start in range(0, 15, 5):
+        values = figures(run.name, "\n".join(printed[start:start + 5]), names)
+        assert values["idd_pd"] == pytest.approx(
+            values["vdd_pd"] + values["vcm_pd"] + values["in_pd"] + values["iref_pd"], rel=1e-4)
+        assert values["vcm_pd"] >= 0 and values["in_pd"] >= 0 and values["iref_pd"] >= 0
 
 
 @pytest.mark.parametrize("patch", sorted((root / "tests" / "faults").glob("*.patch")), ids=lambda path: path.stem)

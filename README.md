@@ -76,7 +76,7 @@ In power-down the header cuts H from `vdd`, transmission gates tie G5 and `pcasc
 | Bench | Figures |
 |---|---|
 | `ac` | `gain_100k`, the real part of the current into `out` over the current into `in`; `rin_1meg`; `f3db` (MHz); `rout` (kOhm); the gain and input impedance against frequency are written for the datasheet |
-| `supply` | `idd_on` (uA) and `idd_pd` (nA) with `in` held at 0, 0.9 and 1.8 V, each the sum of the `vdd`, `vcm` and `in` currents, which are printed apart |
+| `supply` | `idd_on` (uA), the sum of the `vdd`, `vcm` and `in` currents, and `idd_pd` (nA) with `in` held at 0, 0.9 and 1.8 V, which adds the `iref` pin current; each current is also printed apart. `iref` is fed by a PMOS mirror (two `pfet_01v8`, w = 4 um, l = 2 um) on a supply of its own, which goes on driving the pin in power-down |
 | `startup` | `t_settle` (ns) three times: VSG6 and VGS8 within 0.02/(gm/ID) and both cascode gates within the sizing's `cascode_band` with no input, and the output current within 2 % with +20 and -20 uA stepped on at the release; then, with 5 uA held into `in` through power-down from a bench PMOS mirror that stops at `vdd`, `peak_5u` (uA), the greatest output current after the release, `t_quiet` (ns), the last time after the release with more than 9 uA into `out` (0 when never), and `iin_5u` (uA), the held current, a mean over the last 200 ns |
 | `thd` | `thd` (%) at 10 kHz and 20 uA peak, over five periods after one |
 | `offset` | `iout` (uA) with no input |
