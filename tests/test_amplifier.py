@@ -52,13 +52,24 @@ def test_cascode_pattern_centres_the_replica():
 
 def test_every_parked_node_has_its_switch():
     nets = {group.name: group.nets for group in design.groups(sizes)}
-    parked = {"g5": "h", "g7": "vss", "g1": "vcm", "g3": "vcm", "x": "vcm", "iref": "vss", "pbias": "vdd",
+    parked = {"g5": "h", "g7": "vss", "g1": "vcm", "g3": "vcm", "x": "vcm", "reference": "vss", "pbias": "vdd",
               "pcascode": "h", "ncascode": "vss"}
     for node, level in parked.items():
         assert any({group["d"], group["s"]} == {node, level} and group["g"] in ("pd", "enable")
                    for name, group in nets.items() if "d" in group), node
     assert nets["header"] == {"d": "h", "g": "pd", "s": "vdd", "b": "vdd"}
     assert nets["switch"]["g"] == "enable" and nets["foot"]["g"] == "enable"
+
+
+def test_reference_pin_is_opened_in_power_down():
+    nets = {group.name: group.nets for group in design.groups(sizes)}
+    assert nets["reference_switch"] == {"d": "iref", "g": "enable", "s": "reference", "b": "vss"}
+    # the switch is the one device on the pin, so a driven iref has no path in power-down
+    on_pin = [name for name, group in nets.items() if "iref" in {net for port, net in group.items() if port != "b"}]
+    assert on_pin == ["reference_switch"]
+    reference = nets["m12_m11_m13"]
+    assert reference["da"] == reference["ga"] == reference["gb"] == reference["gc"] == "reference"
+    assert nets["injector"]["s"] == "reference"
 
 
 def test_power_down_current_is_the_sum_of_the_pins(tmp_path):

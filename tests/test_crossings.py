@@ -72,7 +72,7 @@ def test_amplifier_rows_split():
     skipped = {row.name for row in read if not study.judged(row, amplifier)}
     assert {"gain", "input_resistance", "bandwidth", "supply_on", "supply_pd", "offset_corners", "startup",
             "startup_low_supply", "bandwidth_low_supply"} <= judged
-    assert skipped == {"thd", "gain_mismatch", "offset"}
+    assert skipped == {"thd", "gain_mismatch", "offset", "mute_leak"}
 
 
 @pytest.mark.parametrize("row, inside, past", [

@@ -75,7 +75,8 @@ def model_run(tmp_path, changes=None):
     """A model run whose figures equal the datasheet fixture's sign-off, with changes {(bench, corner): text}."""
     fixture = root / "tests" / "fixtures" / "datasheet"
     rows = {row.name: row for row in parameters.rows_of(root, parameters.CONFIGURATION)}
-    values = parameters.read_values(fixture / "spec" / "values.csv", list(rows.values()), corners)
+    values = parameters.read_values(fixture / "spec" / "values.csv", list(rows.values()), corners,
+                                    {row_name for _, _, _, row_name, _, _ in track.tracked})
     for bench, log_name, name, row_name, _, _ in track.tracked:
         picked = parameters.per_corner(rows[row_name], values[row_name], corners)
         for corner in corners:

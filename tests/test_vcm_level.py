@@ -38,11 +38,43 @@ def test_every_vcm_source_and_load_rail_follow_the_parameter(deck):
     assert driven.get(held) == "{vcm_level}", f"{deck.name} holds neither a rail nor out at vcm_level"
 
 
+def reference_feed(deck):
+    """The value that sets the current into iref: an ideal source's, or that of the sink on the diode of the PMOS
+    mirror whose output reaches the pin, directly or through a sensing source of 0 V."""
+    if "iref" in sources(deck, "I"):
+        return sources(deck, "I")["iref"]
+    lines = [line.split() for line in deck.splitlines() if line.split()]
+    pin = "iref"
+    for fields in lines:
+        if fields[0][0] in "Vv" and fields[2] == "iref" and fields[3] == "0":
+            pin = fields[1]
+    outputs = [fields for fields in lines if fields[0][0] in "Xx" and "sky130_fd_pr__pfet_01v8" in fields
+               and fields[1] == pin]
+    assert len(outputs) == 1, f"no single PMOS mirror output on {pin}"
+    _, _, gate, source, body, *_ = outputs[0]
+    diodes = [fields for fields in lines if fields[0][0] in "Xx" and fields[1:5] == [gate, gate, source, body]]
+    assert len(diodes) == 1, f"no single PMOS diode on {gate}"
+    sinks = [" ".join(fields[3:]) for fields in lines if fields[0][0] in "Ii" and fields[1:3] == [gate, "0"]]
+    assert len(sinks) == 1, f"no single sink on {gate}"
+    return sinks[0]
+
+
 @pytest.mark.parametrize("deck", benches, ids=lambda path: path.stem)
 def test_every_reference_source_follows_its_parameter(deck):
     text = deck.read_text()
     assert re.search(r"^\.param iref_level=10u$", text, re.MULTILINE), f"{deck.name} has no iref_level default of 10 uA"
-    assert sources(text, "I").get("iref") == "{iref_level}"
+    assert reference_feed(text) == "{iref_level}"
+
+
+def test_reference_through_a_mirror_is_followed():
+    deck = ("Ireference bias 0 {iref_level}\nXdiode bias bias supply supply sky130_fd_pr__pfet_01v8 w=4 l=2\n"
+            "Xout fed bias supply supply sky130_fd_pr__pfet_01v8 w=4 l=2\nVref fed iref 0\n")
+    assert reference_feed(deck) == "{iref_level}"
+    assert reference_feed(deck.replace("{iref_level}", "12u")) == "12u"
+    with pytest.raises(AssertionError, match="diode"):
+        reference_feed(deck.replace("Xdiode bias bias", "Xdiode bias other"))
+    with pytest.raises(AssertionError, match="mirror"):
+        reference_feed(deck.replace("Vref fed iref 0", "Vref fed other 0"))
 
 
 def test_signoff_deck_drives_vcm_and_the_load_at_the_row_level(tmp_path):

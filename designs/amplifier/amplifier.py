@@ -16,7 +16,7 @@ directions = {
     "h": "probe", "g5": "probe", "g7": "probe", "pcascode": "probe", "ncascode": "probe",
 }
 functions = {
-    "vdd": "1.8 V supply", "vss": "ground and substrate", "iref": "reference current, 10 uA into the pin",
+    "vdd": "1.8 V supply", "vss": "ground and substrate", "iref": "reference current, 10 uA into the pin, open in power-down",
     "vcm": "0.9 V reference for Y, carries only the bias mismatch current", "pd": "power-down, active high",
     "in": "signal current into the pin, through the input switch to X", "out": "signal current into the pin",
     "h": "header output; left open", "g5": "gate of the PMOS output mirror; left open",
@@ -79,8 +79,8 @@ def groups(sizes):
               {"in": "pbias", "out": "g1", "s": "vdd", "b": "vdd"},
               {"M10": "MIN", "M9": "MOUT"}),
         Group("m12_m11_m13", UnitArray(unit("nfet_01v8", sizes["m12_m11_m13"]), bias_pattern(sizes["m12_m11_m13"]["units"])),
-              {"da": "iref", "ga": "iref", "sa": "vss", "db": "g3", "gb": "iref", "sb": "vss",
-               "dc": "pbias", "gc": "iref", "sc": "vss", "b": "vss"},
+              {"da": "reference", "ga": "reference", "sa": "vss", "db": "g3", "gb": "reference", "sb": "vss",
+               "dc": "pbias", "gc": "reference", "sc": "vss", "b": "vss"},
               {"M12": "MA", "M11": "MB", "M13": "MC"}),
         Group("switch", unit("nfet_01v8_lvt", sizes["switch"]),
               {"d": "in", "g": "enable", "s": "x", "b": "vss"},
@@ -143,17 +143,20 @@ parking = (
     ("cascode_n", "MGCN", "nfet_01v8", 1.0, 0.15, 1, {"d": "pcascode", "g": "pd", "s": "h"}),
     ("cascode_p", "MGCP", "pfet_01v8", 1.0, 0.15, 1, {"d": "pcascode", "g": "enable", "s": "h"}),
     ("park8", "MGC8", "nfet_01v8", 1.0, 0.15, 1, {"d": "ncascode", "g": "pd", "s": "vss"}),
-    ("shunt", "MR", "nfet_01v8", 1.0, 0.15, 1, {"d": "iref", "g": "pd", "s": "vss"}),
+    # a source that goes on driving iref in power-down finds the pin open, while the shunt holds the reference
+    # gates at vss
+    ("reference_switch", "MRS", "nfet_01v8_lvt", 2.0, 0.5, 2, {"d": "iref", "g": "enable", "s": "reference"}),
+    ("shunt", "MR", "nfet_01v8", 1.0, 0.15, 1, {"d": "reference", "g": "pd", "s": "vss"}),
     ("pullup", "MRP", "pfet_01v8", 1.0, 0.15, 1, {"d": "pbias", "g": "enable", "s": "vdd"}),
     # the cascode gates held to the supplies at high frequency, where the replicas alone let them follow G5 and G7
     # through their own 1/gm. More would slow the start-up, where only the M7 tap pulls the PMOS gate down; the
     # sizing sets their fingers ([bypass] of the sizes), six where it sets none
     ("bypass_p", "MCP", "pfet_01v8", 5.0, 4.0, 6, {"d": "vdd", "g": "pcascode", "s": "vdd"}),
     ("bypass_n", "MCN", "nfet_01v8", 5.0, 4.0, 6, {"d": "vss", "g": "ncascode", "s": "vss"}),
-    # start-up: while M10 carries nothing pbias sits high and feeds iref; at the operating point pbias lies
-    # below iref, which leaves the injector off
+    # start-up: while M10 carries nothing pbias sits high and feeds the reference diode; at the operating point
+    # pbias lies below the diode, which leaves the injector off
     ("enabler", "MSE", "nfet_01v8", 0.42, 0.15, 1, {"d": "vdd", "g": "enable", "s": "kick"}),
-    ("injector", "MSI", "nfet_01v8", 0.42, 2.0, 1, {"d": "kick", "g": "pbias", "s": "iref"}),
+    ("injector", "MSI", "nfet_01v8", 0.42, 2.0, 1, {"d": "kick", "g": "pbias", "s": "reference"}),
 )
 
 cascode_parking = {"cascode_n", "cascode_p", "park8", "bypass_p", "bypass_n"}

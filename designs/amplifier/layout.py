@@ -13,7 +13,7 @@ order = (
     "m10_m9", "pullup", "park1", "m1_m2",
     "switch", "clamp",
     "m3_m4", "park3", "foot", "m7_m8", "tap7", "m8_cascode", "bypass_n", "park7", "park8",
-    "m12_m11_m13", "shunt", "enabler", "injector", "inverter_p", "inverter_n",
+    "m12_m11_m13", "reference_switch", "shunt", "enabler", "injector", "inverter_p", "inverter_n",
 )
 
 

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -30,9 +31,11 @@ def main(work):
             continue
         lines = [line for line in netlist.splitlines() if not line.startswith(f"X{name} ")]
         text = "\n".join(lines) + "\n"
-        # the foot is in series, so removing it joins M3's drain to G7
+        # the foot and the reference switch are in series, so removing one joins the nets on either side
         if name == "foot":
             text = text.replace(" d3 ", " g7 ")
+        if name == "reference_switch":
+            text = re.sub(r"(?<= )reference(?= |$)", "iref", text, flags=re.MULTILINE)
         runs.append(supply_run(f"without_{name}", text))
 
     def parse(run, folder, text):

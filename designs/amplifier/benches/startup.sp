@@ -6,7 +6,10 @@ startup bench of truma_amplifier: release of pd at 100 ns, with no input, with 2
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm_level}
-Iref 0 iref {iref_level}
+* iref comes from a PMOS mirror, which goes on driving the pin in power-down and stops at vdd, as a reference does
+Ireference reference 0 {iref_level}
+Xreference_diode reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xreference_out iref reference vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Cref iref 0 1p
 Vpd pd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 Iin 0 in pwl(0 0 100n 0 101n {istep})

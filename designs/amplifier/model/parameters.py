@@ -33,7 +33,7 @@ def corner_values(run=RUN):
     """{parameter: [value at each corner]} from the worst value of each row at each corner."""
     corners = corner_names(root, CONFIGURATION)
     rows = {row.name: row for row in rows_of(root, CONFIGURATION)}
-    values = read_values(run / "spec" / "values.csv", list(rows.values()), corners)
+    values = read_values(run / "spec" / "values.csv", list(rows.values()), corners, {row for _, row, _ in parameters})
     result = {}
     for name, row, factor in parameters:
         picked = per_corner(rows[row], values[row], corners)

@@ -72,7 +72,8 @@ def printed(path, name):
 def compare(run, signoff_run, corners):
     """Each tracked figure at each corner: (row, corner, model value, transistor value, met)."""
     rows = {row.name: row for row in rows_of(root, parameters.CONFIGURATION)}
-    values = read_values(signoff_run / "spec" / "values.csv", list(rows.values()), corners)
+    values = read_values(signoff_run / "spec" / "values.csv", list(rows.values()), corners,
+                         {row_name for _, _, _, row_name, _, _ in tracked})
     result = []
     for bench, log, name, row_name, relative, absolute in tracked:
         row = rows[row_name]

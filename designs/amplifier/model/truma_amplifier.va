@@ -52,9 +52,9 @@ analog begin
     // current into out: the gain times the sensed, the quiescent current and the output resistance to vcm
     I(out, vss) <+ enable * (gain * V(second) * 1e-6 + quiescent);
     I(out, vcm) <+ enable * V(out, vcm) / rout + 1e-12 * V(out, vcm);
-    // supply, and the reference pin held about a VGS above vss
+    // supply, and the reference pin held about a VGS above vss, open in power-down as the reference switch is
     I(vdd, vss) <+ supply_pd + enable * (supply_on - supply_pd);
-    I(iref, vss) <+ V(iref, vss) / 60e3;
+    I(iref, vss) <+ switch_on * V(iref, vss) / 60e3 + 1e-12 * V(iref, vss);
     // probe pins
     reference_voltage = V(vdd, vss);
     I(h, vss) <+ (V(h, vss) - enable * reference_voltage) / 1e3;

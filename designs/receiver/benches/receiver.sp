@@ -10,8 +10,11 @@ receiver bench of truma_amplifier and truma_comparator: false wakes over pd cycl
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm_level}
-* a source of its own for each reference pin, so that no block's bias is split
-Iamplifier 0 iref_amplifier {iref_level}
+* a source of its own for each reference pin, so that no block's bias is split. The amplifier's comes from a
+* PMOS mirror, which goes on driving the pin in power-down and stops at vdd, where the amplifier opens it
+Iamplifier amplifier_reference 0 {iref_level}
+Xamplifier_diode amplifier_reference amplifier_reference vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xamplifier_source iref_amplifier amplifier_reference vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Camplifier iref_amplifier 0 1p
 Icomparator 0 iref_comparator {iref_level}
 Ccomparator iref_comparator 0 1p

@@ -43,6 +43,18 @@ def cell(value):
     return "" if value is None else significant(value)
 
 
+# signoff's status of a row whose bench or figure does not exist yet
+UNMEASURED = "not measured"
+
+
+def measured(rows, table):
+    """The rows that signoff's table gives a value for; every row must be in the table."""
+    missing = [row.name for row in rows if row.about not in table]
+    if missing:
+        raise DatasheetError(f"rows {', '.join(missing)}: not in signoff's table")
+    return [row.name for row in rows if table[row.about][1] != UNMEASURED]
+
+
 def judged(rows, values, table, corners):
     """Each row with its values at the corners or over its samples, its worst, and signoff's status for it."""
     result = []
@@ -51,6 +63,11 @@ def judged(rows, values, table, corners):
         if row.about not in table:
             raise DatasheetError(f"row {row.name}: not in signoff's table")
         printed, status = table[row.about]
+        if status == UNMEASURED:
+            if items or printed:
+                raise DatasheetError(f"row {row.name}: {status} in signoff's table, but with values")
+            result.append((row, {}, None, status) if not row.samples else (row, None, (None, (None,) * 3), status))
+            continue
         _, worst_value = worst(row, items)
         if significant(worst_value) != significant(float(printed)):
             raise DatasheetError(f"row {row.name}: the worst value {worst_value:g} is not signoff's {printed}")
@@ -77,13 +94,15 @@ def tables(judged_rows, corners, stretch):
         body = []
         for row, at_corners, _, status in corner_rows:
             body.append([f"``{row.name}``: {row.about}", conditions(row), f"{row.limit_words()} {row.unit}"]
-                        + [cell(at_corners[corner][1]) if corner in at_corners else "not run" for corner in corners]
+                        + [cell(at_corners[corner][1]) if corner in at_corners else
+                           "" if status == UNMEASURED else "not run" for corner in corners]
                         + [status])
         lines += list_table(["Row", "Conditions", "Limit"] + corners + ["Status"], body)
     if sample_rows:
         body = []
         for row, _, (corner, spread), status in sample_rows:
-            body.append([f"``{row.name}``: {row.about}", f"{row.samples} samples at {corner}", f"{row.limit_words()} {row.unit}"]
+            place = f"{row.samples} samples" + (f" at {corner}" if corner else "")
+            body.append([f"``{row.name}``: {row.about}", place, f"{row.limit_words()} {row.unit}"]
                         + [cell(value) for value in spread] + [status])
         lines += list_table(["Row", "Conditions", "Limit", "Least", "Mean", "Greatest", "Status"], body)
     return lines
@@ -178,7 +197,7 @@ RECEIVER_NETS = (
     ("``out``", "``out``", "``in``", "the joined signal node: the current that the amplifier sinks into ``out`` is "
                                     "drawn out of the comparator's ``in``"),
     ("``in``", "``in``", "", "a bench PMOS mirror, which stops at ``vdd``, feeds the detector's current into the pin"),
-    ("``iref_amplifier``", "``iref``", "", "10 uA of its own, 1 pF"),
+    ("``iref_amplifier``", "``iref``", "", "10 uA of its own from a bench PMOS mirror, which stops at ``vdd``, 1 pF"),
     ("``iref_comparator``", "", "``iref``", "10 uA of its own, 1 pF"),
     ("``ith``", "", "``ith``", "10 uA, 1 pF"),
     ("``wake``", "", "``wake``", "20 fF"),
@@ -205,7 +224,8 @@ def receiver_section(root, run, commit, date, configuration=Path("signoff/receiv
     report = read_report(run / "report.json")
     corners = corner_names(root, configuration)
     rows = rows_of(root, configuration)
-    entries = judged(rows, read_values(run / "spec" / "values.csv", rows, corners), read_table(run / "spec" / "table.md"),
+    table = read_table(run / "spec" / "table.md")
+    entries = judged(rows, read_values(run / "spec" / "values.csv", rows, corners, measured(rows, table)), table,
                      corners)
     lines = ["Receiver front end", "------------------", "",
              "In the receiver the amplifier's ``out`` drives the comparator's ``in``, and the two blocks share "
@@ -232,8 +252,8 @@ def document(root, block, design, configuration, run, commit, date, tracking=Non
     corners = corner_names(root, configuration)
     rows = rows_of(root, configuration)
     report = read_report(run / "report.json")
-    values = read_values(run / "spec" / "values.csv", rows, corners)
     table = read_table(run / "spec" / "table.md")
+    values = read_values(run / "spec" / "values.csv", rows, corners, measured(rows, table))
     entries = judged(rows, values, table, corners)
     area_key = f"{design.name}.area_um2"
     if area_key not in report["figures"]:

@@ -54,8 +54,9 @@ def parse_where(text, corners, where):
     return Case(words[0], " ".join(words[1:]), sample, statistic)
 
 
-def read_values(path, rows, corners):
-    """{row name: [(case, value)]} for every row; each row needs a value, each on the extracted netlist."""
+def read_values(path, rows, corners, needed=None):
+    """{row name: [(case, value)]} for every row, each value on the extracted netlist; each row of needed, by
+    default every row, needs a value."""
     by_name = {row.name: row for row in rows}
     found = {row.name: [] for row in rows}
     try:
@@ -74,7 +75,11 @@ def read_values(path, rows, corners):
         except CrossingsError as error:
             raise DatasheetError(str(error)) from None
         found[name].append((parse_where(key, corners, where), value))
-    missing = [name for name, items in found.items() if not items]
+    required = list(found) if needed is None else list(needed)
+    unknown = [name for name in required if name not in found]
+    if unknown:
+        raise DatasheetError(f"{path}: the rows {', '.join(unknown)} are not in the specification")
+    missing = [name for name in required if not found[name]]
     if missing:
         raise DatasheetError(f"{path}: no value for the rows {', '.join(missing)}")
     return found

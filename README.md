@@ -71,13 +71,13 @@ A cell name follows from every field that differs from its default. A mirror wit
 
 The output mirrors carry a cascode on M6 and on M8. Each cascode gate is set by a replica diode of the cascode that stands on the diode node of its mirror (G5 or G7), so M6 runs at the drain voltage of M5 and M8 at that of M7 at every corner, supply and `vcm`. Taps of M7 and M5 feed the two replicas, and a MOS capacitor holds each cascode gate at high frequency (MCP and MCN, four fingers of 20 um2, about 0.7 pF, a number that the sizing sets). A user leaves the probe pins open.
 
-In power-down the header cuts H from `vdd`, transmission gates tie G5 and `pcascode` to H, and switches tie G7, `ncascode` and the reference gate to `vss`, G1, G3 and X to `vcm`, and the PMOS reference gate to `vdd`. The input switch opens, so `in` may sit anywhere from 0 to 1.8 V, and a foot switch opens the drain of M3, which would otherwise leak from X into G7 at ff and 85 C. While `pd` is low, the start-up injector feeds `iref` from `vdd` as long as the PMOS reference gate lies above `iref`, which it does only before M10 conducts.
+In power-down the header cuts H from `vdd`, transmission gates tie G5 and `pcascode` to H, and switches tie G7, `ncascode` and the reference gate to `vss`, G1, G3 and X to `vcm`, and the PMOS reference gate to `vdd`. The input switch opens, so `in` may sit anywhere from 0 to 1.8 V, and a foot switch opens the drain of M3, which would otherwise leak from X into G7 at ff and 85 C. The reference switch MRS (`nfet_01v8_lvt`, two fingers of 2/0.5 um) opens `iref` from the diode M12, so a reference that goes on driving the pin carries no current, and the pin rises to the compliance of that reference. At the release the charge of the pin and its load flows into M12 first. While `pd` is low, the start-up injector feeds the reference diode from `vdd` as long as the PMOS reference gate lies above the diode, which it does only before M10 conducts.
 
 | Bench | Figures |
 |---|---|
 | `ac` | `gain_100k`, the real part of the current into `out` over the current into `in`; `rin_1meg`; `f3db` (MHz); `rout` (kOhm); the gain and input impedance against frequency are written for the datasheet |
 | `supply` | `idd_on` (uA), the sum of the `vdd`, `vcm` and `in` currents, and `idd_pd` (nA) with `in` held at 0, 0.9 and 1.8 V, which adds the `iref` pin current; each current is also printed apart. `iref` is fed by a PMOS mirror (two `pfet_01v8`, w = 4 um, l = 2 um) on a supply of its own, which goes on driving the pin in power-down |
-| `startup` | `t_settle` (ns) three times: VSG6 and VGS8 within 0.02/(gm/ID) and both cascode gates within the sizing's `cascode_band` with no input, and the output current within 2 % with +20 and -20 uA stepped on at the release; then, with 5 uA held into `in` through power-down from a bench PMOS mirror that stops at `vdd`, `peak_5u` (uA), the greatest output current after the release, `t_quiet` (ns), the last time after the release with more than 9 uA into `out` (0 when never), and `iin_5u` (uA), the held current, a mean over the last 200 ns |
+| `startup` | `t_settle` (ns) three times: VSG6 and VGS8 within 0.02/(gm/ID) and both cascode gates within the sizing's `cascode_band` with no input, and the output current within 2 % with +20 and -20 uA stepped on at the release; then, with 5 uA held into `in` through power-down from a bench PMOS mirror that stops at `vdd`, `peak_5u` (uA), the greatest output current after the release, `t_quiet` (ns), the last time after the release with more than 9 uA into `out` (0 when never), and `iin_5u` (uA), the held current, a mean over the last 200 ns. `iref` is fed by a bench PMOS mirror as in the `supply` bench, here from `vdd` |
 | `thd` | `thd` (%) at 10 kHz and 20 uA peak, over five periods after one |
 | `offset` | `iout` (uA) with no input |
 | `speed` | `peak_ua`, over 100 us of transient with 10 kHz and 20 uA peak into `in`, for timing the model against the extracted netlist; no row reads it |
@@ -85,7 +85,7 @@ In power-down the header cuts H from `vdd`, transmission gates tie G5 and `pcasc
 
 The layout stacks the groups' primitives, each in its own guard ring, right-aligned on a routing channel: the output branch at the top, then the upper bias and M1 and M2 in their isolated well, the input switch and the X clamp, M3 and M4 with the foot switch, the lower mirror, and the reference and power-down logic at the bottom. Every pin of a primitive runs in met2 to a met3 trunk of its net in the channel, and each port's trunk rises to a labelled met3 pin at the top edge. The supplies are routed as the other nets are, in met3 trunks to the rings and rails of each primitive.
 
-The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes `thd` and `t_settle` from the waveforms the decks write. Every bench drives `vcm` and the return of RL from `.param vcm_level=0.9`, which a row's `at` or `signoff sim --at vcm_level=0.95` overrides, and `iref` from `.param iref_level=10u`. `make reference` (outside CI, on a committed tree) runs the binding rows at the three corners with `iref` from 8 to 12 uA and writes the range over which they hold into the sizing document. `signoff run signoff/amplifier.toml` judges every row on the netlist that Magic extracts with wire resistance and capacitance, at the three corners. `make removal` (outside CI) prints `idd_pd` at ff_hot with each power-down switch removed in turn and with `in` left open.
+The benches lie in `designs/amplifier/benches/`, and `measure.py` there computes `thd` and `t_settle` from the waveforms the decks write. Every bench drives `vcm` and the return of RL from `.param vcm_level=0.9`, which a row's `at` or `signoff sim --at vcm_level=0.95` overrides, and `iref` from `.param iref_level=10u`, through an ideal source in the benches that stay powered up and through a PMOS mirror in `supply` and `startup`, since the amplifier opens `iref` in power-down. `make reference` (outside CI, on a committed tree) runs the binding rows at the three corners with `iref` from 8 to 12 uA and writes the range over which they hold into the sizing document. `signoff run signoff/amplifier.toml` judges every row on the netlist that Magic extracts with wire resistance and capacitance, at the three corners. `make removal` (outside CI) prints `idd_pd` at ff_hot with each power-down switch removed in turn and with `in` left open.
 
 `make crossings BLOCK=amplifier` (outside CI) runs the `ac`, `supply`, `offset` and `startup` benches with `signoff sim` on the extracted netlist at the three corners and at the crossings that the specification allows, each at 1.71, 1.8 and 1.89 V and with `vcm_level` at 0.85, 0.9 and 0.95 V, and writes the amplifier's tables in `doc/crossings.rst`: the worst value of every row and the case that made it. It runs only on a committed tree, and the tables name the commit. The cases come from the table `designs/amplifier/crossings.toml`; the study itself is `truma.crossings`, so another block adds a table and no code.
 
@@ -109,7 +109,7 @@ make datasheet
 
 ### Behavioural model
 
-`designs/amplifier/model/truma_amplifier.va` is a Verilog-A model of the amplifier for long system runs: input resistance, the gain with two equal poles that give the bandwidth, output resistance and quiescent output current, the supply currents on and in power-down, the start-up time after `pd` falls, and the input switch, which leaves `in` open in power-down. It holds for `out` near `vcm`. Its parameters for each corner lie in `designs/amplifier/model/truma_amplifier.spice`, a subcircuit with the cell's ports that `designs/amplifier/model/parameters.py` writes from the last sign-off; `.param model_corner` picks the corner (0 tt, 1 ss_cold, 2 ff_hot).
+`designs/amplifier/model/truma_amplifier.va` is a Verilog-A model of the amplifier for long system runs: input resistance, the gain with two equal poles that give the bandwidth, output resistance and quiescent output current, the supply currents on and in power-down, the start-up time after `pd` falls, and the input and reference switches, which leave `in` and `iref` open in power-down. It holds for `out` near `vcm`. Its parameters for each corner lie in `designs/amplifier/model/truma_amplifier.spice`, a subcircuit with the cell's ports that `designs/amplifier/model/parameters.py` writes from the last sign-off; `.param model_corner` picks the corner (0 tt, 1 ss_cold, 2 ff_hot).
 
 | Command | What it does |
 |---|---|
@@ -177,7 +177,8 @@ The amplifier's `out` drives the comparator's `in`: the amplifier sinks the ampl
 | `pd` | `pd` | `pd` | one power-down source |
 | `out` | `out` | `in` | the joined signal node |
 | `in` | `in` | | the detector current, from a bench PMOS mirror (two `pfet_01v8`, w = 2 um, l = 2 um) that stops at `vdd` |
-| `iref_amplifier`, `iref_comparator`, `ith` | `iref` | `iref`, `ith` | a 10 uA source of its own and 1 pF on each |
+| `iref_amplifier` | `iref` | | 10 uA from a bench PMOS mirror of its own (two `pfet_01v8`, w = 4 um, l = 2 um) that stops at `vdd`, and 1 pF |
+| `iref_comparator`, `ith` | | `iref`, `ith` | a 10 uA source of its own and 1 pF on each |
 | `wake` | | `wake` | 20 fF |
 
 | Run | Figure |
