@@ -82,7 +82,9 @@ def test_power_down_current_is_the_sum_of_the_pins(tmp_path):
         values = figures(run.name, "\n".join(printed[start:start + 5]), names)
         assert values["idd_pd"] == pytest.approx(
             values["vdd_pd"] + values["vcm_pd"] + values["in_pd"] + values["iref_pd"], rel=1e-4)
-        assert values["vcm_pd"] >= 0 and values["in_pd"] >= 0 and values["iref_pd"] >= 0
+        assert values["vcm_pd"] >= 0 and values["in_pd"] >= 0
+        # the shunt once returned the 10 uA of the driven pin to vss
+        assert 0 <= values["iref_pd"] < 1
 
 
 @pytest.mark.parametrize("patch", sorted((root / "tests" / "faults").glob("*.patch")), ids=lambda path: path.stem)

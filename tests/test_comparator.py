@@ -35,12 +35,15 @@ def bench_run(name, corner):
 def test_power_down_current_is_the_sum_of_the_pins_and_wake_is_low(tmp_path):
     run = bench_run("supply", corners[2])
     _, text = execute(run, tmp_path)
-    printed = [line for line in text.splitlines() if line.startswith(("vdd_pd", "vcm_pd", "in_pd", "idd_pd", "wake_pd"))]
-    assert len(printed) == 15
-    for start in range(0, 15, 5):
-        values = figures(run.name, "\n".join(printed[start:start + 5]), ["vdd_pd", "vcm_pd", "in_pd", "idd_pd", "wake_pd"])
+    names = ["vdd_pd", "vcm_pd", "in_pd", "iref_pd", "ith_pd", "idd_pd", "wake_pd"]
+    printed = [line for line in text.splitlines() if line.startswith(tuple(names))]
+    assert len(printed) == 21
+    for start in range(0, 21, 7):
+        values = figures(run.name, "\n".join(printed[start:start + 7]), names)
         assert values["idd_pd"] == pytest.approx(values["vdd_pd"] + values["vcm_pd"] + values["in_pd"], rel=1e-4)
         assert values["vcm_pd"] >= 0 and values["in_pd"] >= 0 and abs(values["wake_pd"]) < 0.01
+        # the shunts once returned the 10 uA of each driven pin to vss
+        assert 0 <= values["iref_pd"] < 1 and 0 <= values["ith_pd"] < 1
 
 
 def test_subcircuit_has_the_pins_of_the_plan():
@@ -50,12 +53,21 @@ def test_subcircuit_has_the_pins_of_the_plan():
 
 def test_every_parked_node_has_its_switch():
     nets = {group.name: group.nets for group in design.groups()}
-    parked = {"iref": "vss", "ith": "vss", "x": "vcm", "cg": "vss", "tp": "vdd", "dn": "vdd", "gd": "vdd",
+    parked = {"reference": "vss", "threshold": "vss", "x": "vcm", "cg": "vss", "tp": "vdd", "dn": "vdd", "gd": "vdd",
               "dc": "vdd", "d0": "vdd", "dd": "vdd", "ramp": "vdd"}
     for node, level in parked.items():
         assert any({group["d"], group["s"]} == {node, level} and group["g"] in ("pd", "enable")
                    for group in nets.values() if "d" in group), node
     assert nets["switch"]["g"] == "enable" and nets["header"] == {"d": "hl", "g": "pd", "s": "vdd", "b": "vdd"}
+
+
+def test_reference_and_threshold_pins_are_opened_in_power_down():
+    nets = {group.name: group.nets for group in design.groups()}
+    assert nets["reference_switch"] == {"d": "iref", "g": "enable", "s": "reference", "b": "vss"}
+    assert nets["threshold_switch"] == {"d": "ith", "g": "enable", "s": "threshold", "b": "vss"}
+    for pin, switch in (("iref", "reference_switch"), ("ith", "threshold_switch")):
+        on_pin = [name for name, group in nets.items() if pin in {net for port, net in group.items() if port != "b"}]
+        assert on_pin == [switch], pin
 
 
 def test_the_trip_sinks_are_units_of_the_reference_array():

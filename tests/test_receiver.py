@@ -63,25 +63,24 @@ def sources(kind):
     return found
 
 
-def test_each_reference_pin_has_a_source_and_a_capacitor_of_its_own():
+def test_each_reference_pin_has_a_mirror_and_a_capacitor_of_its_own():
+    # both blocks open their reference pins in power-down, where an ideal source would drive a pin far past the
+    # supply, so each pin is fed by a PMOS mirror that stops at vdd
     currents, capacitors = sources("I"), sources("C")
-    for pin in ["iref_comparator", "ith"]:
-        assert len(currents[pin]) == 1 and re.fullmatch(r"\{(iref|ith)_level\}", currents[pin][0]), pin
-    for pin in ["iref_amplifier", "iref_comparator", "ith"]:
-        assert capacitors[pin] == ["1p"], pin
-
-
-def test_the_amplifier_reference_is_a_mirror_that_stops_at_vdd():
-    # the amplifier opens iref in power-down, where an ideal source would drive the pin far past the supply
-    assert "iref_amplifier" not in sources("I")
     devices = {fields[0]: fields[1:] for fields in (line.split() for line in deck.splitlines())
                if fields and fields[0].startswith("X") and "sky130_fd_pr__pfet_01v8" in fields}
-    outputs = [nets for nets in devices.values() if nets[0] == "iref_amplifier"]
-    assert len(outputs) == 1
-    _, gate, source, body, *_ = outputs[0]
-    assert source == body == "vdd"
-    assert [nets[:4] for nets in devices.values() if nets[0] == gate] == [[gate, gate, "vdd", "vdd"]]
-    assert sources("I")[gate] == ["{iref_level}"]
+    gates = []
+    for pin, level in (("iref_amplifier", "iref"), ("iref_comparator", "iref"), ("ith", "ith")):
+        assert pin not in currents, pin
+        assert capacitors[pin] == ["1p"], pin
+        outputs = [nets for nets in devices.values() if nets[0] == pin]
+        assert len(outputs) == 1, pin
+        _, gate, source, body, *_ = outputs[0]
+        assert source == body == "vdd", pin
+        assert [nets[:4] for nets in devices.values() if nets[0] == gate] == [[gate, gate, "vdd", "vdd"]], pin
+        assert currents[gate] == [f"{{{level}_level}}"], pin
+        gates.append(gate)
+    assert len(set(gates)) == 3
     assert re.search(r"^\.param iref_level=10u$", deck, re.MULTILINE)
     assert re.search(r"^\.param ith_level=10u$", deck, re.MULTILINE)
 

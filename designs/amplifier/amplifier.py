@@ -16,7 +16,8 @@ directions = {
     "h": "probe", "g5": "probe", "g7": "probe", "pcascode": "probe", "ncascode": "probe",
 }
 functions = {
-    "vdd": "1.8 V supply", "vss": "ground and substrate", "iref": "reference current, 10 uA into the pin, open in power-down",
+    "vdd": "1.8 V supply", "vss": "ground and substrate",
+    "iref": "reference current, 10 uA into the pin, open in power-down",
     "vcm": "0.9 V reference for Y, carries only the bias mismatch current", "pd": "power-down, active high",
     "in": "signal current into the pin, through the input switch to X", "out": "signal current into the pin",
     "h": "header output; left open", "g5": "gate of the PMOS output mirror; left open",

@@ -14,8 +14,9 @@ directions = {
     "wake": "output",
 }
 functions = {
-    "vdd": "1.8 V supply", "vss": "ground and substrate", "iref": "bias reference, 10 uA into the pin",
-    "vcm": "0.9 V reference for the input node", "ith": "threshold current, 10 uA into the pin",
+    "vdd": "1.8 V supply", "vss": "ground and substrate",
+    "iref": "bias reference, 10 uA into the pin, open in power-down", "vcm": "0.9 V reference for the input node",
+    "ith": "threshold current, 10 uA into the pin, open in power-down",
     "in": "signal current, positive out of the pin", "pd": "power-down, active high",
     "wake": "high while the current drawn from in exceeds the threshold",
 }
@@ -39,13 +40,14 @@ def groups():
     return [
         # threshold: ith into an NMOS diode, mirrored into a PMOS diode, sourced into x
         Group("threshold_n", Mirror(unit("nfet_01v8", 2.0, 8.0, 4)),
-              {"in": "ith", "out": "tp", "s": "vss", "b": "vss"}, {"MN1": "MIN", "MN2": "MOUT"}),
+              {"in": "threshold", "out": "tp", "s": "vss", "b": "vss"}, {"MN1": "MIN", "MN2": "MOUT"}),
         Group("threshold_p", Mirror(unit("pfet_01v8_lvt", 4.0, 8.0, 4)),
               {"in": "tp", "out": "x", "s": "vdd", "b": "vdd"}, {"MP1": "MIN", "MP2": "MOUT"}),
         Group("bias", UnitArray(unit("nfet_01v8", 1.0, 8.0), bias_pattern),
-              {"da": "iref", "ga": "iref", "sa": "vss", "db": "x", "gb": "iref", "sb": "vss",
-               "dc": "dc", "gc": "iref", "sc": "vss", "de": "tail", "ge": "iref", "se": "vss",
-               "df": "detector_tail", "gf": "iref", "sf": "vss", "dg": "gd", "gg": "iref", "sg": "vss", "b": "vss"},
+              {"da": "reference", "ga": "reference", "sa": "vss", "db": "x", "gb": "reference", "sb": "vss",
+               "dc": "dc", "gc": "reference", "sc": "vss", "de": "tail", "ge": "reference", "se": "vss",
+               "df": "detector_tail", "gf": "reference", "sf": "vss", "dg": "gd", "gg": "reference", "sg": "vss",
+               "b": "vss"},
               {"MR": "MA", "MB1": "MB", "MB2": "MC", "MT": "ME", "MTD": "MF", "MTF": "MG"}),
         # input loop: the common gate holds x, and through the switch in, at vcm
         Group("switch", unit("nfet_01v8_lvt", 5.0, 0.35, 8),
@@ -96,7 +98,7 @@ singles = (
     # dd falls as the current passes the threshold, but only to the detector's tail, which sits high at ff and
     # 85 C; a PMOS stage against 2 uA turns that into a full swing
     ("decide_p", "MI1P", "pfet_01v8_lvt", 1.0, 0.5, 1, {"d": "d0", "g": "dd", "s": "vdd"}),
-    ("decide_n", "MI1N", "nfet_01v8", 1.0, 8.0, 2, {"d": "d0", "g": "iref", "s": "vss"}),
+    ("decide_n", "MI1N", "nfet_01v8", 1.0, 8.0, 2, {"d": "d0", "g": "reference", "s": "vss"}),
     ("buffer_n", "MI2N", "nfet_01v8", 0.5, 0.15, 1, {"d": "d1", "g": "d0", "s": "vss"}),
     ("buffer_p", "MI2P", "pfet_01v8", 1.0, 0.5, 1, {"d": "d1", "g": "d0", "s": "vdd"}),
     # wake is the nor of d1, blank and pd. pd itself is an input because entering power-down parks d1 low at once
@@ -112,9 +114,9 @@ singles = (
     ("hysteresis_source", "MH1", "pfet_01v8_lvt", 1.6, 8.0, 1, {"d": "hy", "g": "tp", "s": "vdd"}),
     ("hysteresis_switch", "MH2", "pfet_01v8", 1.0, 0.5, 1, {"d": "dc", "g": "d1", "s": "hy"}),
     # blanking: the ramp is held at vdd in power-down and discharged by about 1 uA from the release
-    ("blanking_source", "MK1", "nfet_01v8", 1.0, 8.0, 1, {"d": "ramp", "g": "iref", "s": "vss"}),
+    ("blanking_source", "MK1", "nfet_01v8", 1.0, 8.0, 1, {"d": "ramp", "g": "reference", "s": "vss"}),
     ("blanking_reset", "MK2", "pfet_01v8", 1.0, 0.15, 1, {"d": "ramp", "g": "enable", "s": "vdd"}),
-    ("blanking_capacitor", "MK3", "nfet_01v8", 3.8, 4.0, 4, {"d": "vss", "g": "ramp", "s": "vss"}),
+    ("blanking_capacitor", "MK3", "nfet_01v8", 3.8, 4.0, 5, {"d": "vss", "g": "ramp", "s": "vss"}),
     ("ramp_n", "MK4N", "nfet_01v8", 0.42, 1.0, 1, {"d": "rb", "g": "ramp", "s": "vss"}),
     ("ramp_p", "MK4P", "pfet_01v8", 0.42, 1.0, 1, {"d": "rb", "g": "ramp", "s": "vdd"}),
     ("blank_n", "MK5N", "nfet_01v8", 0.42, 0.15, 1, {"d": "blank", "g": "rb", "s": "vss"}),
@@ -124,8 +126,12 @@ singles = (
     ("header", "MHL", "pfet_01v8", 1.0, 0.5, 1, {"d": "hl", "g": "pd", "s": "vdd"}),
     ("inverter_p", "MPI", "pfet_01v8", 1.0, 0.5, 1, {"d": "enable", "g": "pd", "s": "vdd"}),
     ("inverter_n", "MNI", "nfet_01v8", 0.5, 0.15, 1, {"d": "enable", "g": "pd", "s": "vss"}),
-    ("shunt_reference", "MSR", "nfet_01v8", 1.0, 0.15, 1, {"d": "iref", "g": "pd", "s": "vss"}),
-    ("shunt_threshold", "MST", "nfet_01v8", 1.0, 0.15, 1, {"d": "ith", "g": "pd", "s": "vss"}),
+    # sources that go on driving iref and ith in power-down find both pins open, while the shunts hold the
+    # gates behind them at vss
+    ("reference_switch", "MRS", "nfet_01v8_lvt", 2.0, 0.5, 2, {"d": "iref", "g": "enable", "s": "reference"}),
+    ("threshold_switch", "MTS", "nfet_01v8_lvt", 2.0, 0.5, 2, {"d": "ith", "g": "enable", "s": "threshold"}),
+    ("shunt_reference", "MSR", "nfet_01v8", 1.0, 0.15, 1, {"d": "reference", "g": "pd", "s": "vss"}),
+    ("shunt_threshold", "MST", "nfet_01v8", 1.0, 0.15, 1, {"d": "threshold", "g": "pd", "s": "vss"}),
     ("clamp", "MX", "nfet_01v8", 1.0, 0.15, 1, {"d": "x", "g": "pd", "s": "vcm"}),
     ("park_gate", "MPG", "nfet_01v8", 1.0, 0.15, 1, {"d": "cg", "g": "pd", "s": "vss"}),
     ("park_threshold", "MPT", "pfet_01v8", 1.0, 0.15, 1, {"d": "tp", "g": "enable", "s": "vdd"}),

@@ -9,10 +9,10 @@ from truma import stack
 # the logic that switches
 order = (
     "switch", "clamp", "common_gate",
-    "threshold_p", "park_threshold", "threshold_n", "shunt_threshold",
+    "threshold_p", "park_threshold", "threshold_n", "threshold_switch", "shunt_threshold",
     "pair", "pair_cascode", "load", "header", "compensation", "park_gate",
     "sense", "follower", "sense_compensation", "park_sense", "park_mirror",
-    "bias", "shunt_reference",
+    "bias", "reference_switch", "shunt_reference",
     "detector", "detector_load", "park_decision", "park_detector", "hysteresis_source", "hysteresis_switch",
     "decide_p", "decide_n", "park_stage", "buffer_p", "buffer_n",
     "wake_p", "wake_blank_p", "wake_down_p", "wake_n", "wake_blank_n", "wake_down_n",

@@ -5,9 +5,14 @@ blanking bench of truma_comparator: time from the release until wake may rise
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm_level}
-Iref 0 iref {iref_level}
+* iref and ith come from PMOS mirrors, which go on driving the pins in power-down and stop at vdd, as references do
+Ireference reference 0 {iref_level}
+Xreference_diode reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xreference_source iref reference vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Cref iref 0 1p
-Ith 0 ith {ith_level}
+Ithreshold threshold 0 {ith_level}
+Xthreshold_diode threshold threshold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xthreshold_source ith threshold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Cth ith 0 1p
 * powered up with nothing drawn, down for 1 us and released at 1.5 us, with 20 uA drawn from the release so
 * that wake rises once the blanking ends

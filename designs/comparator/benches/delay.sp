@@ -7,9 +7,14 @@ delay bench of truma_comparator: current drawn out of in stepped between 0 and 2
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm_level}
-Iref 0 iref {iref_level}
+* iref and ith come from PMOS mirrors, which go on driving the pins in power-down and stop at vdd, as references do
+Ireference reference 0 {iref_level}
+Xreference_diode reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xreference_source iref reference vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Cref iref 0 1p
-Ith 0 ith {ith_level}
+Ithreshold threshold 0 {ith_level}
+Xthreshold_diode threshold threshold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xthreshold_source ith threshold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Cth ith 0 1p
 * released at 0.1 us, stepped on 2 us later, after the blanking, and off again at 4.1 us
 Vpd pd 0 pwl(0 {vdd} 100n {vdd} 101n 0)

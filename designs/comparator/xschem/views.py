@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 from truma.views import xschem
-from truma.views.xschem import code_block, control_block, spice_include, two_terminal
+from truma.views.xschem import code_block, control_block, label, spice_include, two_terminal
 
 here = Path(__file__).resolve().parent
 sys.path.insert(0, str(here.parent))
@@ -22,6 +22,13 @@ options = ".option klu"
 parameters = ".param vdd=1.8 down=0 held=0 hold=1e12"
 
 
+def mirror_half(x, y, name, drain, gate):
+    """One pfet_01v8 of a bench mirror, w = 4 um and l = 2 um, source and body on the supply of the mirrors."""
+    return [f"C {{sky130_fd_pr/pfet_01v8.sym}} {x} {y} 0 0 {{name={name} W=4 L=2 nf=1 mult=1 model=pfet_01v8 "
+            "spiceprefix=X}", label(x - 20, y, gate), label(x + 20, y - 30, "source"), label(x + 20, y, "source"),
+            label(x + 20, y + 30, drain)]
+
+
 def symbol():
     return xschem.symbol(GENERATOR, comparator.name, comparator.ports, comparator.directions, places)
 
@@ -37,11 +44,15 @@ def testbench():
     lines += two_terminal("vsource.sym", -360, -300, "name=Vcm value=0.9 savecurrent=false", "vcm", "0")
     lines += two_terminal("vsource.sym", -280, -300, "name=Vpd value='down*vdd' savecurrent=false", "pd", "0")
 
-    # reference and threshold currents
-    lines += two_terminal("isource.sym", -520, 300, "name=Iref value=10u", "0", "iref")
-    lines += two_terminal("capa.sym", -440, 300, "name=Cref value=1p m=1", "iref", "0")
-    lines += two_terminal("isource.sym", -360, 300, "name=Ith value=10u", "0", "ith")
-    lines += two_terminal("capa.sym", -280, 300, "name=Cth value=1p m=1", "ith", "0")
+    # reference and threshold currents, each from a PMOS mirror on the supply of the mirrors, through a sensing source
+    lines += two_terminal("vsource.sym", -200, -300, "name=Vsource value='vdd' savecurrent=false", "source", "0")
+    for x, pin, node, sense, capacitor in ((-520, "iref", "reference", "Vref", "Cref"),
+                                           (-280, "ith", "threshold", "Vth", "Cth")):
+        lines += two_terminal("isource.sym", x, 300, f"name=I{node} value=10u", node, "0")
+        lines += mirror_half(x, 160, f"{node}_diode", node, node)
+        lines += mirror_half(x + 80, 160, f"{node}_source", f"{node}_fed", node)
+        lines += two_terminal("vsource.sym", x + 160, 220, f"name={sense} value=0 savecurrent=false", f"{node}_fed", pin)
+        lines += two_terminal("capa.sym", x + 160, 340, f"name={capacitor} value=1p m=1", pin, "0")
 
     # in through the holding resistor, and the load on wake
     lines += two_terminal("vsource.sym", 360, -300, "name=Vin value='held' savecurrent=false", "hold", "0")

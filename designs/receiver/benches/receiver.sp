@@ -10,15 +10,19 @@ receiver bench of truma_amplifier and truma_comparator: false wakes over pd cycl
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm_level}
-* a source of its own for each reference pin, so that no block's bias is split. The amplifier's comes from a
-* PMOS mirror, which goes on driving the pin in power-down and stops at vdd, where the amplifier opens it
+* a source of its own for each reference pin, so that no block's bias is split. Each is a PMOS mirror, which
+* goes on driving its pin in power-down, where the block opens the pin, and stops at vdd
 Iamplifier amplifier_reference 0 {iref_level}
 Xamplifier_diode amplifier_reference amplifier_reference vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Xamplifier_source iref_amplifier amplifier_reference vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Camplifier iref_amplifier 0 1p
-Icomparator 0 iref_comparator {iref_level}
+Icomparator comparator_reference 0 {iref_level}
+Xcomparator_diode comparator_reference comparator_reference vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xcomparator_source iref_comparator comparator_reference vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Ccomparator iref_comparator 0 1p
-Ith 0 ith {ith_level}
+Ith threshold 0 {ith_level}
+Xthreshold_diode threshold threshold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xthreshold_source ith threshold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Cth ith 0 1p
 * pd cycled three times (2 us high, 5 us low) when cycles is 1, else high for 2 us and released at 2 us
 Vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 7u 0 7.001u {cycles*vdd} 9u {cycles*vdd} 9.001u 0 14u 0 14.001u {cycles*vdd}

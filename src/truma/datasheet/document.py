@@ -197,9 +197,9 @@ RECEIVER_NETS = (
     ("``out``", "``out``", "``in``", "the joined signal node: the current that the amplifier sinks into ``out`` is "
                                     "drawn out of the comparator's ``in``"),
     ("``in``", "``in``", "", "a bench PMOS mirror, which stops at ``vdd``, feeds the detector's current into the pin"),
-    ("``iref_amplifier``", "``iref``", "", "10 uA of its own from a bench PMOS mirror, which stops at ``vdd``, 1 pF"),
-    ("``iref_comparator``", "", "``iref``", "10 uA of its own, 1 pF"),
-    ("``ith``", "", "``ith``", "10 uA, 1 pF"),
+    ("``iref_amplifier``", "``iref``", "", "10 uA from a bench PMOS mirror of its own, which stops at ``vdd``, 1 pF"),
+    ("``iref_comparator``", "", "``iref``", "10 uA from a bench PMOS mirror of its own, which stops at ``vdd``, 1 pF"),
+    ("``ith``", "", "``ith``", "10 uA from a bench PMOS mirror of its own, which stops at ``vdd``, 1 pF"),
     ("``wake``", "", "``wake``", "20 fF"),
 )
 

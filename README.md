@@ -61,7 +61,7 @@ A cell name follows from every field that differs from its default. A mirror wit
 | Pin | Direction | Function |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.8 V and ground |
-| `iref` | input | 10 uA into the pin |
+| `iref` | input | 10 uA into the pin, open in power-down |
 | `vcm` | input | 0.9 V reference for Y |
 | `pd` | input | power-down, active high |
 | `in` | input | signal current into the pin |
@@ -148,9 +148,9 @@ cd /tmp/tb && ngspice -b tb_ac.spice
 | Pin | Direction | Function |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.8 V and ground |
-| `iref` | input | bias reference, 10 uA into the pin |
+| `iref` | input | bias reference, 10 uA into the pin, open in power-down |
 | `vcm` | input | 0.9 V reference for the input node, shared with the amplifier |
-| `ith` | input | threshold current, 10 uA into the pin |
+| `ith` | input | threshold current, 10 uA into the pin, open in power-down |
 | `in` | input | signal current, positive out of the pin, from the amplifier's `out` |
 | `pd` | input | power-down, active high; `wake` stays low while it is high and for the blanking time after it falls |
 | `wake` | output | high while the current drawn from `in` exceeds the threshold |
@@ -159,7 +159,7 @@ cd /tmp/tb && ngspice -b tb_ac.spice
 |---|---|
 | `trip` | the current drawn out of `in` ramped from 0 to 40 uA and back over 200 us: `rise` and `fall` (uA) where `wake` passes 0.9 V, `hysteresis`, `vin_min` and `vin_max` (V), and `vin_trip`, `in` less `vcm` at the rising trip (mV) |
 | `delay` | 0 to 20 uA and back with 1 ns edges after the blanking: `t_delay` (ns) for both edges |
-| `supply` | `idd_on` (uA) and `idd_pd` (nA) with `in` held at 0, 0.9 and 1.8 V, each the sum of the `vdd`, `vcm` and `in` currents, and `wake_pd` |
+| `supply` | `idd_on` (uA) and `idd_pd` (nA) with `in` held at 0, 0.9 and 1.8 V, each the sum of the `vdd`, `vcm` and `in` currents, and `wake_pd`. `iref` and `ith` are fed by PMOS mirrors on a supply of their own, which go on driving the pins in power-down, and the pin currents are printed beside `idd_pd` (`iref_pd`, `ith_pd`) |
 | `blanking` | `blanking` (ns), from the release with 20 uA drawn until `wake` passes 0.9 V, and `wake_down` (V), the highest `wake` from the rise of `pd` to the release with nothing drawn; the project's rows `blanking_time` (650 to 900 ns) and `wake_power_down` (at most 0.18 V) judge them |
 
 In `trip` and `delay`, `in` carries `.param load_c`, the largest output capacitance of the extracted amplifier over the three corners. `make load` (outside CI) extracts the amplifier, measures its output resistance and capacitance with an AC run at each corner, checks the capacitance at tt against a step through a resistor, writes `designs/comparator/load.csv` and sets `load_c` in both decks. `make characterise` (outside CI, on a committed tree) runs the operating points at 0, 20 and 40 uA drawn, the return ratios of the input loop and the sense loop with the amplifier's load on `in`, the `blanking` bench and the supply branches at the three corners, and writes their tables into `doc/comparator.rst`. `make crossings BLOCK=comparator` runs the `trip`, `delay`, `supply` and `blanking` benches on the extracted netlist at the crossings of `designs/comparator/crossings.toml`, scaled wiring among them.
@@ -177,8 +177,7 @@ The amplifier's `out` drives the comparator's `in`: the amplifier sinks the ampl
 | `pd` | `pd` | `pd` | one power-down source |
 | `out` | `out` | `in` | the joined signal node |
 | `in` | `in` | | the detector current, from a bench PMOS mirror (two `pfet_01v8`, w = 2 um, l = 2 um) that stops at `vdd` |
-| `iref_amplifier` | `iref` | | 10 uA from a bench PMOS mirror of its own (two `pfet_01v8`, w = 4 um, l = 2 um) that stops at `vdd`, and 1 pF |
-| `iref_comparator`, `ith` | | `iref`, `ith` | a 10 uA source of its own and 1 pF on each |
+| `iref_amplifier`, `iref_comparator`, `ith` | `iref` | `iref`, `ith` | 10 uA from a bench PMOS mirror of its own (two `pfet_01v8`, w = 4 um, l = 2 um) that stops at `vdd`, and 1 pF on each |
 | `wake` | | `wake` | 20 fF |
 
 | Run | Figure |
