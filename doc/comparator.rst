@@ -20,13 +20,13 @@ Pins
      - 1.8 V supply, ground and substrate
    * - ``iref``
      - input
-     - bias reference, 10 uA into the pin
+     - bias reference, 10 uA into the pin, open in power-down
    * - ``vcm``
      - input
      - 0.9 V reference for the input node, shared with the amplifier; it carries only leakage
    * - ``ith``
      - input
-     - threshold current, 10 uA into the pin
+     - threshold current, 10 uA into the pin, open in power-down
    * - ``in``
      - input
      - signal current, positive out of the pin, from the amplifier's ``out``
@@ -40,7 +40,7 @@ Pins
 Design
 ------
 
-The threshold current is mirrored twice, through an NMOS mirror (MN1, MN2) and a PMOS mirror (MP1, MP2), and sourced into the input node ``x``. A sink MB1 of 12 uA from the bias array also draws from ``x``, and the input switch MS joins ``x`` to ``in``. The common-gate transistor MCG, an LVT NMOS in an isolated p-well with its body on ``vcm``, which ``x`` follows within a few millivolts, supplies the rest. By Kirchhoff's current law its current is 12 uA less the threshold plus the drawn current, so it carries 2 uA with nothing drawn, and exactly the 12 uA of MB1 when the drawn current equals the threshold.
+The threshold current enters through the threshold switch MTS and is mirrored twice, through an NMOS mirror (MN1, MN2) and a PMOS mirror (MP1, MP2), and sourced into the input node ``x``. The bias current enters through the reference switch MRS into the diode MR of the bias array, whose units set every other current. A sink MB1 of 12 uA from the bias array also draws from ``x``, and the input switch MS joins ``x`` to ``in``. The common-gate transistor MCG, an LVT NMOS in an isolated p-well with its body on ``vcm``, which ``x`` follows within a few millivolts, supplies the rest. By Kirchhoff's current law its current is 12 uA less the threshold plus the drawn current, so it carries 2 uA with nothing drawn, and exactly the 12 uA of MB1 when the drawn current equals the threshold.
 
 A loop amplifier holds ``in`` at ``vcm`` by driving the gate ``cg`` of MCG. It is an LVT NMOS pair (MA1 on ``vcm``, MA2 on ``in``) with a PMOS mirror load (ML1, ML2) and a tail of 2 uA. The pair's drains are cascoded by MA1C and MA2C, whose gates both sit on the diode node ``a``, so that both drains stay at one voltage while ``cg`` moves with the current; in a trial without them the drain-induced shift of the pair's threshold left ``in`` 7 mV below ``vcm`` at the trip at ss and -40 C. The pair senses ``in`` rather than ``x``, so the drop across the switch does not move the input. MC, an NMOS capacitor on ``cg``, sets the loop's bandwidth. A header MHL cuts the load in power-down.
 
@@ -50,12 +50,14 @@ The detector's output ``dd`` falls as the drawn current passes the threshold, bu
 
 Once tripped, ``d1`` turns on MH2, which sources a tenth of the threshold (about 1 uA, from MH1 on the gate of the PMOS threshold mirror) into ``dc``. ``dc`` then stays above ``dn`` until the sensed current has fallen by that much below MB2, which gives the hysteresis. Injected at ``x``, the same step would kick the input loop at the trip.
 
-The blanking node ``ramp`` is held at ``vdd`` by MK2 in power-down. From the release a 1 uA unit MK1 discharges the NMOS capacitor MK3 on it, which stays in inversion over the ramp, and two inverters of long channel turn the ramp into ``blank``, high until the ramp passes the first inverter's threshold. A new fall of ``pd`` restarts it, as MK2 recharges the ramp in a few nanoseconds.
+The blanking node ``ramp`` is held at ``vdd`` by MK2 in power-down. From the release a 1 uA unit MK1 discharges the NMOS capacitor MK3 (five fingers of 3.8/4 um) on it, which stays in inversion over the ramp, and two inverters of long channel turn the ramp into ``blank``, high until the ramp passes the first inverter's threshold. A new fall of ``pd`` restarts it, as MK2 recharges the ramp in a few nanoseconds.
 
 Power-down
 ----------
 
-``pd`` high turns off every branch and parks every node at a rail or at ``vcm``, so that no junction is forward-biased and no gate floats.
+``pd`` high turns off every branch and parks every inner node at a rail or at ``vcm``, so that no junction is forward-biased and no gate floats.
+
+At the release the charge that a source left on its pin in power-down flows into the diode behind the pin, so the bias comes up sooner than through the 10 uA alone, and the blanking is shorter. The benches put 1 pF on each pin, charged to ``vdd`` in power-down, and MK3 is sized for the blanking with that charge. On the schematic at tt (the ``blanking`` bench on commit ``3e988e8``, with both pin capacitors changed) the blanking is 773, 687 and 499 ns with 0.1, 1 and 3 pF on each pin, and the reference node stands at 0.26, 0.58 and 0.59 V 5 ns after the release against 0.82 V at its operating point. A reference whose pins carry more than the benches' 1 pF therefore needs a longer blanking than the ``blanking_time`` row judges.
 
 .. list-table::
    :header-rows: 1
@@ -64,6 +66,9 @@ Power-down
      - Held at
      - By
    * - ``iref``, ``ith``
+     - open
+     - MRS, MTS off, so sources that go on driving the pins carry no current and the pins rise to their compliance
+   * - ``reference``, ``threshold``
      - ``vss``
      - MSR, MST (every mirror and unit is off)
    * - ``x``
@@ -87,14 +92,14 @@ Logic transistors whose PMOS is off in power-down have channels of 0.5 um, becau
 Layout
 ------
 
-``designs/comparator/layout.py`` draws ``truma_comparator`` from the same description, each group's primitive in its own guard ring, stacked from the top down: the input switch and its clamp, the common gate in its isolated well, the threshold mirrors, the loop amplifier, the sense pair with the follower, the reference array, and then the detector, the output stages and the blanking timer, so that the matched groups sit away from the logic that switches. Every pin runs in met2 to a met3 trunk of its net in a channel beside the stack, and each port's trunk rises to a labelled met3 pin at the top edge. The cell is drawn with the channel on the right and turned over, so that the channel lies on the left and ``in`` takes the outermost trunk: with the comparator to the right of the amplifier, ``in`` faces the amplifier's ``out``. The cell is 181.4 by 407.3 um (73,870 um2 in the sign-off on commit ``af861e5``). The LEF is committed as ``lef/truma_comparator.lef``.
+``designs/comparator/layout.py`` draws ``truma_comparator`` from the same description, each group's primitive in its own guard ring, stacked from the top down: the input switch and its clamp, the common gate in its isolated well, the threshold mirrors, the loop amplifier, the sense pair with the follower, the reference array, and then the detector, the output stages and the blanking timer, so that the matched groups sit away from the logic that switches. Every pin runs in met2 to a met3 trunk of its net in a channel beside the stack, and each port's trunk rises to a labelled met3 pin at the top edge. The cell is drawn with the channel on the right and turned over, so that the channel lies on the left and ``in`` takes the outermost trunk: with the comparator to the right of the amplifier, ``in`` faces the amplifier's ``out``. The cell is 182.8 by 421.7 um (77,077 um2 in the sign-off on commit ``3e988e8``). The LEF is committed as ``lef/truma_comparator.lef``.
 
 The reference array has three rows of 17 fingers of 1/8 um. Its dummies' gate straps are metal1 8.55 um wide, which must keep 0.28 um from the ring (m1.3b); the array primitive now grows its ring where such metal comes nearer, and the comparator's array is a regression cell of the primitive grid.
 
 Results
 -------
 
-``signoff run signoff/comparator.toml`` on commit ``af861e5`` judges every row on the netlist that Magic extracts with wire resistance and capacitance at the three corners, and the table sets those figures beside the same benches on the schematic (``signoff sim --schematic`` on the same commit); later commits left the design unchanged. ``delay`` gives the rising edge first and then the falling one. The ``trip`` bench takes steps of at most 200 ns, 0.08 uA of its ramp, so the trips and the hysteresis move in steps of that size. The fault ``hysteresis_removed`` left 0.20 to 0.28 uA of hysteresis after extraction and was caught by ``spec:hysteresis``.
+``signoff run signoff/comparator.toml`` on commit ``3e988e8`` judges every row on the netlist that Magic extracts with wire resistance and capacitance at the three corners, and the table sets those figures beside the same benches on the schematic (``signoff sim --schematic`` on the same commit). ``iref`` and ``ith`` come from PMOS mirrors in the ``supply``, ``blanking`` and ``delay`` benches and from ideal sources in ``trip``. ``delay`` gives the rising edge first and then the falling one. The ``trip`` bench takes steps of at most 200 ns, 0.08 uA of its ramp, so the trips and the hysteresis move in steps of that size. The fault ``hysteresis_removed`` left 0.20 to 0.28 uA of hysteresis after extraction and was caught by ``spec:hysteresis``.
 
 .. list-table::
    :header-rows: 1
@@ -126,69 +131,69 @@ Results
    * - ``input_low``
      - at least 0.5 V
      - 0.8988
-     - 0.8976
+     - 0.8975
      - 0.8966
-     - 0.8957
+     - 0.8955
      - 0.9010
-     - 0.8997
+     - 0.8995
    * - ``input_high``
      - at most 1.3 V
      - 0.9003
-     - 0.9009
+     - 0.9011
      - 0.8981
-     - 0.8987
+     - 0.8989
      - 0.9026
-     - 0.9032
+     - 0.9034
    * - ``delay``
      - at most 100 ns
      - 33.6 and 23.1
-     - 64.2 and 52.7
+     - 64.4 and 53.1
      - 34.7 and 23.1
-     - 65.8 and 53.1
+     - 66.0 and 53.2
      - 34.1 and 23.5
-     - 63.5 and 52.7
+     - 63.7 and 53.0
    * - ``supply_on``
      - at most 50 uA
-     - 35.08
-     - 35.21
-     - 35.02
-     - 35.17
-     - 35.31
-     - 35.43
+     - 34.87
+     - 35.00
+     - 34.76
+     - 34.91
+     - 35.14
+     - 35.26
    * - ``supply_pd``
      - at most 100 nA
      - 0.198
-     - 0.199
+     - 0.198
      - 0.153
      - 0.152
-     - 2.778
-     - 2.803
+     - 2.768
+     - 2.767
    * - ``input_at_trip``
      - -15 to 15 mV
      - -0.73
-     - +0.13
+     - +0.20
      - -2.82
-     - -2.03
+     - -1.96
      - +1.48
-     - +2.37
+     - +2.44
    * - ``blanking_time``
      - 650 to 900 ns
-     - 732.7
-     - 827.7
-     - 746.3
-     - 858.1
-     - 723.0
-     - 812.4
+     - 687.5
+     - 791.9
+     - 707.2
+     - 827.9
+     - 680.1
+     - 772.5
    * - ``wake_power_down``
      - at most 0.18 V
-     - 0.0026
-     - 0.0214
-     - 0.0035
-     - 0.0198
-     - 0.0028
-     - 0.0236
+     - 0.0048
+     - 0.0186
+     - 0.0024
+     - 0.0166
+     - 0.0012
+     - 0.0203
 
-Over the 40 fixed-seed samples at tt the rising trip after extraction gave 9.651 and 10.833 uA for the mean minus and plus 3 sigma (the stretch row ``trip_mismatch``, 9 to 11 uA). The sizing aims inside the rows, a rising trip within 10 plus or minus 0.4 uA and ``in`` within 5 mV of ``vcm`` at the trip, hold at the three corners on both netlists. The rising delay doubles after extraction, from the wiring capacitance of the slow nodes of the loops, and stays under 66 ns. The crossings are in the Blocks at their crossings document, Comparator.
+Over the 40 fixed-seed samples at tt the rising trip after extraction gave 9.807 and 10.621 uA for the mean minus and plus 3 sigma (the stretch row ``trip_mismatch``, 9 to 11 uA). The sizing aims inside the rows, a rising trip within 10 plus or minus 0.4 uA and ``in`` within 5 mV of ``vcm`` at the trip, hold at the three corners on both netlists. The rising delay doubles after extraction, from the wiring capacitance of the slow nodes of the loops, and stays under 66 ns. The crossings are in the Blocks at their crossings document, Comparator.
 
 Sizes
 -----

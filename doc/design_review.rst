@@ -186,6 +186,11 @@ Rows C1 and R10 are met on the amplifier, on its schematic and after extraction,
      - low
      - The blanking ends by 0.9 us at the three corners and by 2 us at the crossings, and ``wake_high`` runs to at least 2.2 us after the release.
      - The comparator ends its blanking by 858 ns at the three corners after extraction (the project's row ``blanking_time``, and the Current comparator document, Blanking) and by 876 ns at its crossings (the Blocks at their crossings document, Comparator, on commit ``040e893``). ``spec:wake_high`` steps 20 uA on 1 us after the release and reads ``wake`` 2.5 us after the release: 1.80 V at the three corners (``signoff run signoff/receiver.toml`` on commit ``aa9192b``) and at least 1.71 V, the supply, at the 45 crossings.
+   * - R31
+     - In power-down the shunts on ``iref``, and on the comparator's ``iref`` and ``ith``, returned a driven reference's 10 uA to ``vss``.
+     - high
+     - Series switches open the pins, and the shunts hold the inner nodes.
+     - ``spec:supply_pd`` counts the ``iref`` pin.
 
 Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 0d685b7 took 19 minutes 42 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier with its rows at the low and high supply. The amplifier's own sign-off spent 892 s on its benches after extraction and 44 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 
@@ -194,7 +199,7 @@ In the second round the current-direction convention, the blanking time against 
 Power-down switches removed
 ---------------------------
 
-Each power-down switch of the amplifier was removed in turn and ``idd_pd`` taken at ff_hot, the worst of ``in`` at 0, 0.9 and 1.8 V, by ``make removal`` outside CI, on the schematic. A parallel switch was left open and the series foot switch shorted. The header is the fault ``pd_switch_removed``. The figures are those of the sizes with the cascoded output mirrors.
+Each power-down switch of the amplifier was removed in turn and ``idd_pd`` taken at ff_hot, the worst of ``in`` at 0, 0.9 and 1.8 V, by ``make removal`` outside CI, on the schematic of commit ``3e988e8``. The ``iref`` pin is fed by the ``supply`` bench's PMOS mirror, which goes on driving it in power-down, and its current counts in ``idd_pd``. A parallel switch was left open, and the series foot switch and reference switch were shorted. The header is the fault ``pd_switch_removed``.
 
 .. list-table::
    :header-rows: 1
@@ -202,32 +207,34 @@ Each power-down switch of the amplifier was removed in turn and ``idd_pd`` taken
    * - Removed
      - idd_pd (nA)
    * - nothing
-     - 46.1
+     - 45.9
    * - nothing, ``in`` left open
-     - 38.6
+     - 38.4
    * - foot switch of M3
      - 656
    * - G5 gate, NMOS half
-     - 46.1
-   * - G5 gate, PMOS half
-     - 46.1
-   * - G7 switch
      - 45.9
+   * - G5 gate, PMOS half
+     - 45.9
+   * - G7 switch
+     - 45.8
    * - G1 switch
-     - 46.1
+     - 45.9
    * - G3 switch
-     - 46.1
+     - 45.9
    * - X clamp
-     - 41.2
+     - 41.3
    * - PMOS cascode gate, NMOS half
-     - 46.1
+     - 45.9
    * - PMOS cascode gate, PMOS half
-     - 46.1
+     - 45.9
    * - NMOS cascode gate switch
-     - 46.0
+     - 45.9
+   * - reference switch
+     - 10100
    * - reference NMOS gate shunt
-     - 43000
+     - 46.0
    * - reference PMOS gate pull-up
-     - 46.1
+     - 45.9
 
-Only the foot switch and the shunt of ``iref`` carry the row at ff_hot on their own. The others park nodes that the remaining switches and the devices' own leakage already hold near their parked level, so removing one of them does not change the DC current at ff_hot. The study did not cover the other corners or transients.
+Only the foot switch and the reference switch carry the row at ff_hot on their own. The others park nodes that the remaining switches and the devices' own leakage already hold near their parked level, so removing one of them does not change the DC current at ff_hot. Without the shunt the reference node sits at 39 mV at ff_hot, held there by the leakage into M12 alone, so the shunt keeps the gates of M11 to M13 from floating rather than carrying current. The study did not cover the other corners or transients.

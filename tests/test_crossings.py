@@ -408,6 +408,20 @@ def test_schematic_view_needs_no_wiring(tmp_path):
     assert "--schematic" in sim and sim[sim.index("--at") + 1] == "vdd=1.71,1.8"
 
 
+def test_an_omitted_row_of_a_run_bench_is_left_out_with_its_reason(tmp_path):
+    limits = ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n'
+              '[[spec]]\nname = "gain"\nfigure = "ac.gain_100k"\nmin = 0.9\nunit = "A/A"\n\n'
+              '[[spec]]\nname = "bandwidth"\nfigure = "ac.f3db"\nmin = 100.0\nunit = "MHz"\n\n'
+              '[[spec]]\nname = "thd"\nfigure = "thd.thd"\nmax = 2.0\nunit = "%"\n')
+    write_block(tmp_path, block_table.replace('thd = "too long"', 'thd = "too long"\nbandwidth = "not printed yet"'),
+                limits)
+    found = study.read_study(tmp_path, "block")
+    read = study.read_rows(tmp_path, found.configuration)
+    assert [row.name for row in study.judged_rows(read, found)] == ["gain"]
+    assert "not printed yet" in study.not_run_reason(read[1], found)
+    assert "too long" in study.not_run_reason(read[2], found)
+
+
 def test_a_bench_neither_run_nor_omitted_fails(tmp_path):
     write_block(tmp_path, block_table.replace('[omitted]\nthd = "too long"\n', ""))
     found = study.read_study(tmp_path, "block")

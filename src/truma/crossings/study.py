@@ -283,7 +283,7 @@ def read_study(root, block):
         raise CrossingsError(f"{path}: view {view!r} is not one of {', '.join(VIEWS)}")
     omitted = data.get("omitted", {})
     if not isinstance(omitted, dict) or not all(isinstance(reason, str) and reason for reason in omitted.values()):
-        raise CrossingsError(f"{path}: omitted does not give a reason for each bench")
+        raise CrossingsError(f"{path}: omitted does not give a reason for each bench or row")
     if set(omitted) & set(benches):
         raise CrossingsError(f"{path}: {', '.join(sorted(set(omitted) & set(benches)))} both run and omitted")
     sweep = []
@@ -388,13 +388,16 @@ def read_rows(root, configuration):
 
 
 def judged(row, study):
-    """Whether the crossings judge the row: its bench is run and it needs no mismatch samples."""
-    return row.bench in study.benches and not row.samples
+    """Whether the crossings judge the row: its bench is run, the row itself is not omitted, and it needs no
+    mismatch samples."""
+    return row.bench in study.benches and row.name not in dict(study.omitted) and not row.samples
 
 
 def not_run_reason(row, study):
+    reasons = dict(study.omitted)
+    if row.bench in study.benches and row.name in reasons:
+        return f"the row is not judged at the crossings: {reasons[row.name]}"
     if row.bench not in study.benches:
-        reasons = dict(study.omitted)
         if row.bench not in reasons:
             raise CrossingsError(f"row {row.name}: its bench, {row.bench}, is neither run nor omitted with a reason")
         return f"the ``{row.bench}`` bench is not run at the crossings: {reasons[row.bench]}"

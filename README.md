@@ -71,7 +71,7 @@ A cell name follows from every field that differs from its default. A mirror wit
 
 The output mirrors carry a cascode on M6 and on M8. Each cascode gate is set by a replica diode of the cascode that stands on the diode node of its mirror (G5 or G7), so M6 runs at the drain voltage of M5 and M8 at that of M7 at every corner, supply and `vcm`. Taps of M7 and M5 feed the two replicas, and a MOS capacitor holds each cascode gate at high frequency (MCP and MCN, four fingers of 20 um2, about 0.7 pF, a number that the sizing sets). A user leaves the probe pins open.
 
-In power-down the header cuts H from `vdd`, transmission gates tie G5 and `pcascode` to H, and switches tie G7, `ncascode` and the reference gate to `vss`, G1, G3 and X to `vcm`, and the PMOS reference gate to `vdd`. The input switch opens, so `in` may sit anywhere from 0 to 1.8 V, and a foot switch opens the drain of M3, which would otherwise leak from X into G7 at ff and 85 C. The reference switch MRS (`nfet_01v8_lvt`, two fingers of 2/0.5 um) opens `iref` from the diode M12, so a reference that goes on driving the pin carries no current, and the pin rises to the compliance of that reference. At the release the charge of the pin and its load flows into M12 first. While `pd` is low, the start-up injector feeds the reference diode from `vdd` as long as the PMOS reference gate lies above the diode, which it does only before M10 conducts.
+In power-down the header cuts H from `vdd`, transmission gates tie G5 and `pcascode` to H, and switches tie G7, `ncascode` and the reference gate to `vss`, G1, G3 and X to `vcm`, and the PMOS reference gate to `vdd`. The input switch opens, so `in` may sit anywhere from 0 to 1.8 V, and a foot switch opens the drain of M3, which would otherwise leak from X into G7 at ff and 85 C. The reference switch MRS (`nfet_01v8_lvt`, two fingers of 2/0.5 um) opens `iref` from the diode M12, so a reference that goes on driving the pin carries no current, and the pin rises to the compliance of that reference. At the release the charge of the pin and its load flows into M12 first, which shortens the start-up: on the schematic at ss_cold with 1.71 V and 0.95 V on `vcm`, `t_settle` is 344, 301 and 241 ns with 0.1, 1 and 3 pF on the pin (the `startup` bench on commit `382df75`, with its pin capacitor changed). While `pd` is low, the start-up injector feeds the reference diode from `vdd` as long as the PMOS reference gate lies above the diode, which it does only before M10 conducts.
 
 | Bench | Figures |
 |---|---|
