@@ -61,6 +61,63 @@ def test_row_absent_from_values_fails(tmp_path):
         make(run)
 
 
+def table_line(run, row_name, configuration_rows=None):
+    """The index and cells of a row's line in signoff's table of a run copy."""
+    about = (configuration_rows or rows)[row_name].about
+    lines = (run / "spec" / "table.md").read_text().splitlines(keepends=True)
+    index = next(number for number, line in enumerate(lines) if line.startswith(f"| {about} |"))
+    return lines, index
+
+
+def test_a_row_not_measured_is_printed_with_its_status(tmp_path):
+    text = make(run_copy(tmp_path))
+    block = text.split("``mute_leak``: ", 1)[1].split("   * - ", 1)[0]
+    cells = [line.strip() for line in block.splitlines()[1:]]
+    assert cells[:2] == ["- at each corner", "- at least -0.2, at most 0.2 uA"]
+    assert cells[2:5] == ["-", "-", "-"] and cells[5] == "- not measured"
+
+
+def test_a_row_not_measured_with_a_value_fails(tmp_path):
+    run = run_copy(tmp_path)
+    path = values_path(run)
+    path.write_text(path.read_text() + "mute_leak,tt,0.01,uA,layout\n")
+    with pytest.raises(sheet.DatasheetError, match="mute_leak: not measured in signoff's table, but with values"):
+        make(run)
+
+
+def test_a_row_not_measured_with_a_worst_in_the_table_fails(tmp_path):
+    run = run_copy(tmp_path)
+    lines, index = table_line(run, "mute_leak")
+    cells = lines[index].split(" | ")
+    cells[2] = "0.01"
+    lines[index] = " | ".join(cells)
+    (run / "spec" / "table.md").write_text("".join(lines))
+    with pytest.raises(sheet.DatasheetError, match="mute_leak"):
+        make(run)
+
+
+def test_a_measured_row_in_neither_the_values_nor_the_table_fails(tmp_path):
+    run = run_copy(tmp_path)
+    lines, index = table_line(run, "bandwidth")
+    del lines[index]
+    (run / "spec" / "table.md").write_text("".join(lines))
+    with pytest.raises(sheet.DatasheetError, match="bandwidth: not in signoff's table"):
+        make(run)
+
+
+def test_values_of_the_needed_rows_alone(tmp_path):
+    run = run_copy(tmp_path)
+    path = values_path(run)
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("thd,")))
+    values = sheet.read_values(path, list(rows.values()), corners, {"bandwidth", "gain"})
+    assert values["thd"] == [] and len(values["bandwidth"]) == 3
+    with pytest.raises(sheet.DatasheetError, match="no value for the rows thd"):
+        sheet.read_values(path, list(rows.values()), corners, {"bandwidth", "thd"})
+    with pytest.raises(sheet.DatasheetError, match="unknown_row"):
+        sheet.read_values(path, list(rows.values()), corners, {"bandwidth", "unknown_row"})
+
+
 @pytest.mark.parametrize("garble", ["107.7x", "nan", ""])
 def test_garbled_value_fails(tmp_path, garble):
     run = run_copy(tmp_path)
@@ -364,10 +421,12 @@ def test_comparator_worst_against_the_table_in_both_orders(tmp_path, order):
     path = values_path(run)
     header, *lines = path.read_text().splitlines(keepends=True)
     path.write_text(header + "".join(lines[::order]))
-    values = sheet.read_values(path, comparator_rows, corners)
     table = sheet.read_table(run / "spec" / "table.md")
+    measured = sheet_document.measured(comparator_rows, table)
+    values = sheet.read_values(path, comparator_rows, corners, measured)
     for row in comparator_rows:
-        assert sheet.significant(sheet.worst(row, values[row.name])[1]) == table[row.about][0], row.name
+        if row.name in measured:
+            assert sheet.significant(sheet.worst(row, values[row.name])[1]) == table[row.about][0], row.name
     assert make_comparator(run) == original
 
 
