@@ -11,7 +11,7 @@ def list_table(header, body):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for record in [header, *body]:
         lines.append(f"   * - {record[0]}")
-        lines += [f"     - {cell}" for cell in record[1:]]
+        lines += [f"     - {cell}".rstrip() for cell in record[1:]]
     return lines + [""]
 
 
