@@ -42,7 +42,7 @@ def test_document_from_a_signoff_run(tmp_path):
     for port in design.ports:
         assert f"``{port}``" in text
     # the worst bandwidth of the fixture's run, at ff_hot
-    assert "     - 107.59\n" in text
+    assert "     - 109.22\n" in text
 
 
 def test_missing_values_fail(tmp_path):
@@ -143,7 +143,7 @@ def test_schematic_value_fails(tmp_path):
 def test_worst_disagreeing_with_the_table_fails(tmp_path):
     run = run_copy(tmp_path)
     path = run / "spec" / "table.md"
-    path.write_text(path.read_text().replace("| 107.59 |", "| 107.6 |", 1))
+    path.write_text(path.read_text().replace("| 109.22 |", "| 109.23 |", 1))
     with pytest.raises(sheet.DatasheetError, match="bandwidth"):
         make(run)
 
@@ -408,10 +408,10 @@ def test_comparator_document_from_a_signoff_run(tmp_path):
     for port in comparator.ports:
         assert f"   * - ``{port}``\n     - {comparator.directions[port]}\n     - {comparator.functions[port]}\n" in text
     assert ".. image:: comparator_datasheet/symbol.svg" in text and ".. image:: comparator_datasheet/trip.svg" in text
-    assert "73870 um2 as signoff measures it" in text
+    assert "77077 um2 as signoff measures it" in text
     assert "Reference current" not in text and "Behavioural model" not in text and "datasheet/ac.svg" not in text
     # the mismatch row's mean plus and minus 3 sigma, as least and greatest
-    assert "40 samples at tt" in text and "     - 9.6507\n" in text and "     - 10.833\n" in text
+    assert "40 samples at tt" in text and "     - 9.8066\n" in text and "     - 10.621\n" in text
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -430,7 +430,7 @@ def test_comparator_worst_against_the_table_in_both_orders(tmp_path, order):
     assert make_comparator(run) == original
 
 
-@pytest.mark.parametrize("row, printed", [("delay", "52.578"), ("input_at_trip", "-2.0244"), ("supply_pd", "0.13139")])
+@pytest.mark.parametrize("row, printed", [("delay", "53.035"), ("input_at_trip", "-1.961"), ("supply_pd", "0.13143")])
 def test_comparator_least_worst_in_the_table_fails(tmp_path, row, printed):
     run = comparator_copy(tmp_path)
     path = run / "spec" / "table.md"

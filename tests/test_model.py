@@ -141,9 +141,9 @@ def test_gain_stands_before_the_output_resistance(tmp_path):
     shutil.copytree(root / "tests" / "fixtures" / "datasheet", run)
     names, values = parameters.corner_values(run)
     assert names == corners
-    # the gain row of the fixture at tt is 0.9898 into 1 kOhm with 333.4 kOhm of output resistance
-    assert values["gain"][0] == pytest.approx(0.989799 * (1 + 1e3 / 333433), rel=1e-5)
-    assert values["startup"][1] == pytest.approx(341.838e-9 * parameters.STARTUP_SHARE, rel=1e-5)
+    # the gain row of the fixture at tt is 0.9898 into 1 kOhm with 333.5 kOhm of output resistance
+    assert values["gain"][0] == pytest.approx(0.989796 * (1 + 1e3 / 333501), rel=1e-5)
+    assert values["startup"][1] == pytest.approx(253.393e-9 * parameters.STARTUP_SHARE, rel=1e-5)
 
 
 @pytest.mark.parametrize("garble", ["missing", "rin={model_corner == 0 ? 7x12 : 700}"])

@@ -143,8 +143,8 @@ def model_section(tracking_path, speed_path):
              "ports whose corner is chosen by ``.param model_corner`` (0 tt, 1 ss_cold, 2 ff_hot). Load it with "
              "``pre_osdi`` in ngspice, or the ``[spice] osdi`` entry of ``signoff/model.toml``. It gives the input "
              "resistance, the gain with two equal poles, the output resistance and quiescent current, the supply "
-             "currents, the start-up time after ``pd`` falls and the input switch; it holds for ``out`` near ``vcm`` "
-             "and does not give the output current near the rails.", "",
+             "currents, the start-up time after ``pd`` falls and the input and reference switches; it holds for "
+             "``out`` near ``vcm`` and does not give the output current near the rails.", "",
              "Its figures on the amplifier's benches against the sign-off's (``make model``), each held within 5 % "
              "(1 uA for the output current):", ""]
     lines += list_table(["Row", "Corner", "Model", "Transistor", "Within"],
