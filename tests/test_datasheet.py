@@ -52,18 +52,22 @@ def test_missing_values_fail(tmp_path):
         make(run)
 
 
+def drop_values(path, row_name):
+    """values.csv without the lines of one row."""
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith(f"{row_name},")))
+
+
 def test_row_absent_from_values_fails(tmp_path):
     run = run_copy(tmp_path)
-    path = values_path(run)
-    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
-                            if not line.startswith("startup_low_supply,")))
+    drop_values(values_path(run), "startup_low_supply")
     with pytest.raises(sheet.DatasheetError, match="startup_low_supply"):
         make(run)
 
 
-def table_line(run, row_name, configuration_rows=None):
-    """The index and cells of a row's line in signoff's table of a run copy."""
-    about = (configuration_rows or rows)[row_name].about
+def table_line(run, row_name):
+    """The lines of signoff's table in a run copy, and the index of a row's line."""
+    about = rows[row_name].about
     lines = (run / "spec" / "table.md").read_text().splitlines(keepends=True)
     index = next(number for number, line in enumerate(lines) if line.startswith(f"| {about} |"))
     return lines, index
@@ -108,8 +112,7 @@ def test_a_measured_row_in_neither_the_values_nor_the_table_fails(tmp_path):
 def test_values_of_the_needed_rows_alone(tmp_path):
     run = run_copy(tmp_path)
     path = values_path(run)
-    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
-                            if not line.startswith("thd,")))
+    drop_values(path, "thd")
     values = sheet.read_values(path, list(rows.values()), corners, {"bandwidth", "gain"})
     assert values["thd"] == [] and len(values["bandwidth"]) == 3
     with pytest.raises(sheet.DatasheetError, match="no value for the rows thd"):
@@ -562,9 +565,7 @@ def test_receiver_section_amplifier_and_comparator_documents_take_it(tmp_path):
 
 def test_receiver_row_missing_from_the_values_fails(tmp_path):
     run = receiver_copy(tmp_path)
-    path = values_path(run)
-    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
-                            if not line.startswith("wake_threshold,")))
+    drop_values(values_path(run), "wake_threshold")
     with pytest.raises(sheet.DatasheetError, match="wake_threshold"):
         sheet_document.receiver_section(root, run, "abc1234", "2026-12-26")
 
