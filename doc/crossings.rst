@@ -670,17 +670,17 @@ Run
 
 .. generated comparator run begin
 
-- Commit ``040e893``, run on a clean working tree.
-- Date: 2026-12-26 08:51 UTC.
-- Time: 11.6 min for every run of ``signoff sim`` and ``signoff extract``.
+- Commit ``70317fa``, run on a clean working tree.
+- Date: 2026-12-27 02:33 UTC.
+- Time: 45.7 min for every run of ``signoff sim`` and ``signoff extract``.
 - Commands, in the order run, with the scaled netlists written after the extraction:
 
-  - ``signoff sim build/crossings/comparator/crossings.toml trip delay supply blanking -j 5 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/corners``
-  - ``signoff extract signoff/comparator.toml truma_comparator -j 5 --to build/crossings/comparator/wiring --out build/crossings/comparator/wiring/extract_truma_comparator``
-  - ``signoff sim build/crossings/comparator/scaled_ss_cold_high_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ss_cold_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_high_rc``
-  - ``signoff sim build/crossings/comparator/scaled_ff_hot_low_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ff_hot_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_low_rc``
-  - ``signoff sim build/crossings/comparator/scaled_ss_cold_low_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ss_cold_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_low_rc``
-  - ``signoff sim build/crossings/comparator/scaled_ff_hot_high_rc.toml trip delay supply blanking -j 5 --samples 0 --corner ff_hot_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_high_rc``
+  - ``signoff sim build/crossings/comparator/crossings.toml trip delay supply blanking -j 3 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/corners``
+  - ``signoff extract signoff/comparator.toml truma_comparator -j 3 --to build/crossings/comparator/wiring --out build/crossings/comparator/wiring/extract_truma_comparator``
+  - ``signoff sim build/crossings/comparator/scaled_ss_cold_high_rc.toml trip delay supply blanking -j 3 --samples 0 --corner ss_cold_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_high_rc``
+  - ``signoff sim build/crossings/comparator/scaled_ff_hot_low_rc.toml trip delay supply blanking -j 3 --samples 0 --corner ff_hot_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_low_rc``
+  - ``signoff sim build/crossings/comparator/scaled_ss_cold_low_rc.toml trip delay supply blanking -j 3 --samples 0 --corner ss_cold_low_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ss_cold_low_rc``
+  - ``signoff sim build/crossings/comparator/scaled_ff_hot_high_rc.toml trip delay supply blanking -j 3 --samples 0 --corner ff_hot_high_rc --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/comparator/ff_hot_high_rc``
 
 .. generated comparator run end
 
@@ -834,56 +834,56 @@ Worst case of every row
      - ``trip.vin_min``
      - every crossing
      - at least 0.5 V
-     - 0.84202 V
+     - 0.84161 V
      - ff_cold vdd=1.71 vcm_level=0.85
      - met
    * - ``input_high``
      - ``trip.vin_max``
      - every crossing
      - at most 1.3 V
-     - 0.95405 V
+     - 0.95398 V
      - ff_hot vdd=1.89 vcm_level=0.95
      - met
    * - ``delay``
      - ``delay.t_delay``
      - every crossing
      - at most 100 ns
-     - 73.09 ns
-     - ss_hot vdd=1.89 vcm_level=0.85
+     - 73.103 ns
+     - ss_hot vdd=1.89 vcm_level=0.9
      - met
    * - ``supply_on``
      - ``supply.idd_on``
      - every crossing
      - at most 50 uA
-     - 35.542 uA
+     - 35.424 uA
      - ff_hot_high_rc vdd=1.89 vcm_level=0.95
      - met
    * - ``supply_pd``
      - ``supply.idd_pd``
      - every crossing
      - at most 100 nA
-     - 2.8656 nA
-     - ff_hot_high_rc vdd=1.89 vcm_level=0.95
+     - 2.8211 nA
+     - ff_hot vdd=1.89 vcm_level=0.95
      - met
    * - ``input_at_trip``
      - ``trip.vin_trip``
      - every crossing
      - at least -15, at most 15 mV
-     - -4.6333 mV
+     - -4.5711 mV
      - ss_cold_high_rc vdd=1.71 vcm_level=0.95
      - met
    * - ``blanking_time``
      - ``blanking.blanking``
      - every crossing
      - at least 650, at most 900 ns
-     - 876.13 ns
-     - ss_cold_low_rc vdd=1.89 vcm_level=0.85
+     - 837.86 ns
+     - ss_cold_low_rc vdd=1.89 vcm_level=0.9
      - met
    * - ``wake_power_down``
      - ``blanking.wake_down``
      - every crossing
      - at most 0.18 V
-     - 0.032649 V
+     - 0.02718 V
      - ff_hot_high_rc vdd=1.89 vcm_level=0.95
      - met
 
@@ -912,68 +912,68 @@ Scaled wiring against the corners
      - 10.283 uA
      - 10.281 uA
    * - ``hysteresis``
-     - 1.2429 uA
+     - 1.243 uA
      - 1.243 uA
      - 1.243 uA
      - 1.163 uA
      - 1.163 uA
      - 1.163 uA
    * - ``input_low``
-     - 0.84523 V
-     - 0.84524 V
-     - 0.84481 V
-     - 0.84938 V
-     - 0.84943 V
-     - 0.84939 V
+     - 0.8451 V
+     - 0.84511 V
+     - 0.8446 V
+     - 0.84923 V
+     - 0.84929 V
+     - 0.84925 V
    * - ``input_high``
-     - 0.94915 V
-     - 0.94983 V
-     - 0.94918 V
-     - 0.95405 V
-     - 0.95358 V
-     - 0.95357 V
+     - 0.94928 V
+     - 0.94948 V
+     - 0.94931 V
+     - 0.95398 V
+     - 0.95372 V
+     - 0.95371 V
    * - ``delay``
-     - 67.673 ns
-     - 67.781 ns
-     - 67.586 ns
-     - 67.213 ns
-     - 67.197 ns
-     - 67.406 ns
+     - 67.854 ns
+     - 67.962 ns
+     - 67.76 ns
+     - 67.387 ns
+     - 67.365 ns
+     - 67.41 ns
    * - ``supply_on``
-     - 35.229 uA
-     - 35.278 uA
-     - 35.187 uA
-     - 35.502 uA
-     - 35.469 uA
-     - 35.542 uA
+     - 35.023 uA
+     - 35.071 uA
+     - 34.982 uA
+     - 35.386 uA
+     - 35.353 uA
+     - 35.424 uA
    * - ``supply_pd``
-     - 0.16161 nA
-     - 0.16138 nA
-     - 0.1614 nA
-     - 2.8571 nA
-     - 2.8497 nA
-     - 2.8656 nA
+     - 0.16143 nA
+     - 0.16143 nA
+     - 0.16143 nA
+     - 2.8211 nA
+     - 2.8211 nA
+     - 2.8211 nA
    * - ``input_at_trip``
-     - -4.5745 mV
-     - -4.6333 mV
-     - -4.5657 mV
-     - 3.4873 mV
-     - 3.3487 mV
-     - 3.3346 mV
+     - -3.951 mV
+     - -4.5711 mV
+     - -4.5024 mV
+     - 3.4002 mV
+     - 3.4204 mV
+     - 3.4025 mV
    * - ``blanking_time``
-     - 874.71 ns
-     - 874.49 ns
-     - 876.13 ns
-     - 840.49 ns
-     - 842.86 ns
-     - 840.99 ns
+     - 837.06 ns
+     - 835.81 ns
+     - 837.86 ns
+     - 749.73 ns
+     - 751.18 ns
+     - 748.68 ns
    * - ``wake_power_down``
-     - 0.022194 V
-     - 0.027831 V
-     - 0.016984 V
-     - 0.025926 V
-     - 0.019685 V
-     - 0.032649 V
+     - 0.019138 V
+     - 0.024202 V
+     - 0.014305 V
+     - 0.021686 V
+     - 0.016201 V
+     - 0.02718 V
 
 .. generated comparator scaled end
 
@@ -992,6 +992,10 @@ Rows not run at the crossings
 .. generated comparator omitted begin
 
 - ``trip_mismatch`` (``trip.rise``): it needs 40 mismatch samples a case, and the crossings run no mismatch samples; the sign-off judges it at the typical corner.
+- ``trip_baseline_sink`` (``baseline.rise_sink``): the ``baseline`` bench is not run at the crossings: the auto-zero is not built yet, and its rows are listed in signoff/pending.
+- ``trip_baseline_source`` (``baseline.rise_source``): the ``baseline`` bench is not run at the crossings: the auto-zero is not built yet, and its rows are listed in signoff/pending.
+- ``trip_late`` (``late.rise_late``): the ``late`` bench is not run at the crossings: the auto-zero is not built yet, and its row trip_late is listed in signoff/pending.
+- ``acquisition`` (``baseline.t_acquire``): the ``baseline`` bench is not run at the crossings: the auto-zero is not built yet, and its rows are listed in signoff/pending.
 
 .. generated comparator omitted end
 
