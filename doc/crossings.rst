@@ -28,9 +28,9 @@ Run
 
 .. generated amplifier run begin
 
-- Commit ``caf130c``, run on a clean working tree.
-- Date: 2026-12-26 02:36 UTC.
-- Time: 27.5 min for every run of ``signoff sim`` and ``signoff extract``.
+- Commit ``70317fa``, run on a clean working tree.
+- Date: 2026-12-27 02:42 UTC.
+- Time: 66.5 min for every run of ``signoff sim`` and ``signoff extract``.
 - Commands, in the order run, with the scaled netlists written after the extraction:
 
   - ``signoff sim build/crossings/amplifier/crossings.toml ac supply offset startup -j 5 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/amplifier/corners``
@@ -185,84 +185,84 @@ Worst case of every row
      - ``ac.rin_1meg``
      - every crossing
      - at most 1000 Ohm
-     - 991.49 Ohm
+     - 992.35 Ohm
      - ss_cold_high_rc vdd=1.71 vcm_level=0.95
      - met
    * - ``bandwidth``
      - ``ac.f3db``
      - every crossing
      - at least 100 MHz
-     - 100.34 MHz
+     - 102.17 MHz
      - ff_hot_high_rc vdd=1.71 vcm_level=0.85
      - met
    * - ``supply_on``
      - ``supply.idd_on``
      - every crossing
      - at most 250 uA
-     - 231.34 uA
+     - 231.24 uA
      - ff_hot_low_rc vdd=1.89 vcm_level=0.95
      - met
    * - ``supply_pd``
      - ``supply.idd_pd``
      - every crossing
      - at most 100 nA
-     - 52.97 nA
-     - ff_hot_high_rc vdd=1.89 vcm_level=0.95
+     - 53.046 nA
+     - ff_hot_low_rc vdd=1.89 vcm_level=0.95
      - met
    * - ``startup``
      - ``startup.t_settle``
      - every crossing
      - at most 500 ns
-     - 432.57 ns
+     - 345.41 ns
      - ss_cold_low_rc vdd=1.71 vcm_level=0.95
      - met
    * - ``output_resistance``
      - ``ac.rout``
      - every crossing
      - at least 50 kOhm
-     - 185.1 kOhm
+     - 185.2 kOhm
      - ss_cold_high_rc vdd=1.71 vcm_level=0.95
      - met (stretch)
    * - ``input_resistance_low_supply``
      - ``ac.rin_1meg``
      - vdd 1.71, vcm_level 0.95
      - at most 1000 Ohm
-     - 991.49 Ohm
+     - 992.35 Ohm
      - ss_cold_high_rc vdd=1.71 vcm_level=0.95
      - met
    * - ``offset_corners``
      - ``offset.iout``
      - every crossing
      - at least -2.5, at most 2.5 uA
-     - -1.5284 uA
+     - -1.5277 uA
      - ff_hot_high_rc vdd=1.89 vcm_level=0.85
      - met
    * - ``offset_low_supply``
      - ``offset.iout``
      - vdd 1.71, vcm_level 0.95
      - at least -2.5, at most 2.5 uA
-     - 1.0217 uA
+     - 1.0215 uA
      - ss_cold_low_rc vdd=1.71 vcm_level=0.95
      - met
    * - ``offset_high_supply``
      - ``offset.iout``
      - vdd 1.89, vcm_level 0.85
      - at least -2.5, at most 2.5 uA
-     - -1.5284 uA
+     - -1.5277 uA
      - ff_hot_high_rc vdd=1.89 vcm_level=0.85
      - met
    * - ``bandwidth_low_supply``
      - ``ac.f3db``
      - vdd 1.71, vcm_level 0.85 or 0.95
      - at least 100 MHz
-     - 100.34 MHz
+     - 102.17 MHz
      - ff_hot_high_rc vdd=1.71 vcm_level=0.85
      - met
    * - ``startup_low_supply``
      - ``startup.t_settle``
      - vdd 1.71, vcm_level 0.85 or 0.95
      - at most 500 ns
-     - 432.57 ns
+     - 345.41 ns
      - ss_cold_low_rc vdd=1.71 vcm_level=0.95
      - met
 
@@ -290,92 +290,92 @@ Each value is the row's worst over the cases of one corner that lie within the r
      - 0.99582 A/A
      - 1.0049 A/A
      - 0.95644 A/A
-     - 0.95907 A/A
+     - 0.95906 A/A
      - 0.95337 A/A
    * - ``input_resistance``
-     - 961.21 Ohm
-     - 991.49 Ohm
-     - 935.56 Ohm
-     - 794.55 Ohm
-     - 773.26 Ohm
-     - 819.42 Ohm
+     - 961.78 Ohm
+     - 992.35 Ohm
+     - 935.96 Ohm
+     - 795.07 Ohm
+     - 773.63 Ohm
+     - 820.11 Ohm
    * - ``bandwidth``
-     - 118.68 MHz
-     - 116.1 MHz
-     - 122.37 MHz
-     - 103.28 MHz
-     - 107.15 MHz
-     - 100.34 MHz
+     - 121.51 MHz
+     - 119.3 MHz
+     - 125.39 MHz
+     - 104.75 MHz
+     - 108.87 MHz
+     - 102.17 MHz
    * - ``supply_on``
-     - 181.6 uA
-     - 180.93 uA
-     - 182.19 uA
-     - 230.78 uA
-     - 231.34 uA
-     - 230.13 uA
+     - 180.97 uA
+     - 180.28 uA
+     - 181.57 uA
+     - 230.65 uA
+     - 231.24 uA
+     - 229.98 uA
    * - ``supply_pd``
-     - 0.1608 nA
-     - 0.16058 nA
-     - 0.1606 nA
-     - 52.958 nA
-     - 52.948 nA
-     - 52.97 nA
+     - 0.16461 nA
+     - 0.16439 nA
+     - 0.16441 nA
+     - 53.044 nA
+     - 53.046 nA
+     - 53.041 nA
    * - ``startup``
-     - 430.87 ns
-     - 428.93 ns
-     - 432.57 ns
-     - 192.16 ns
-     - 192 ns
-     - 190.37 ns
+     - 341.32 ns
+     - 342.12 ns
+     - 345.41 ns
+     - 117.98 ns
+     - 119.08 ns
+     - 114.88 ns
    * - ``output_resistance``
-     - 188.98 kOhm
-     - 185.1 kOhm
-     - 192.38 kOhm
-     - 236.14 kOhm
-     - 235.25 kOhm
-     - 237.08 kOhm
+     - 189.05 kOhm
+     - 185.2 kOhm
+     - 192.43 kOhm
+     - 236.18 kOhm
+     - 235.28 kOhm
+     - 237.13 kOhm
    * - ``input_resistance_low_supply``
-     - 961.21 Ohm
-     - 991.49 Ohm
-     - 935.56 Ohm
-     - 794.55 Ohm
-     - 773.26 Ohm
-     - 819.42 Ohm
+     - 961.78 Ohm
+     - 992.35 Ohm
+     - 935.96 Ohm
+     - 795.07 Ohm
+     - 773.63 Ohm
+     - 820.11 Ohm
    * - ``offset_corners``
-     - 1.0187 uA
-     - 1.0156 uA
-     - 1.0217 uA
-     - -1.513 uA
-     - -1.4991 uA
-     - -1.5284 uA
+     - 1.0184 uA
+     - 1.0152 uA
+     - 1.0215 uA
+     - -1.5125 uA
+     - -1.4988 uA
+     - -1.5277 uA
    * - ``offset_low_supply``
-     - 1.0187 uA
-     - 1.0156 uA
-     - 1.0217 uA
-     - -0.79202 uA
-     - -0.76623 uA
-     - -0.82082 uA
+     - 1.0184 uA
+     - 1.0152 uA
+     - 1.0215 uA
+     - -0.79168 uA
+     - -0.76599 uA
+     - -0.82035 uA
    * - ``offset_high_supply``
-     - 0.53057 uA
-     - 0.52977 uA
-     - 0.53163 uA
-     - -1.513 uA
-     - -1.4991 uA
-     - -1.5284 uA
+     - 0.53035 uA
+     - 0.52948 uA
+     - 0.53147 uA
+     - -1.5125 uA
+     - -1.4988 uA
+     - -1.5277 uA
    * - ``bandwidth_low_supply``
-     - 118.68 MHz
-     - 116.1 MHz
-     - 122.37 MHz
-     - 103.28 MHz
-     - 107.15 MHz
-     - 100.34 MHz
+     - 121.51 MHz
+     - 119.3 MHz
+     - 125.39 MHz
+     - 104.75 MHz
+     - 108.87 MHz
+     - 102.17 MHz
    * - ``startup_low_supply``
-     - 430.87 ns
-     - 428.93 ns
-     - 432.57 ns
-     - 192.16 ns
-     - 192 ns
-     - 190.37 ns
+     - 341.32 ns
+     - 342.12 ns
+     - 345.41 ns
+     - 117.98 ns
+     - 119.08 ns
+     - 114.88 ns
 
 .. generated amplifier scaled end
 
@@ -395,7 +395,7 @@ The fourth run of the ``startup`` bench holds 5 uA into ``in`` from a PMOS mirro
 
 .. generated amplifier reported begin
 
-The greatest: ``peak_5u`` 11.151 at ss_cold_high_rc vdd=1.89 vcm_level=0.95; ``t_quiet`` 199.42 at ss_cold_high_rc vdd=1.71 vcm_level=0.9.
+The greatest: ``peak_5u`` 10.687 at ss_cold_high_rc vdd=1.89 vcm_level=0.95; ``t_quiet`` 100.33 at ss_cold_high_rc vdd=1.71 vcm_level=0.85.
 
 .. list-table::
    :header-rows: 1
@@ -404,247 +404,247 @@ The greatest: ``peak_5u`` 11.151 at ss_cold_high_rc vdd=1.89 vcm_level=0.95; ``t
      - ``peak_5u``
      - ``t_quiet``
    * - tt vdd=1.71 vcm_level=0.85
-     - 4.8345
+     - 4.84
      - 0
    * - tt vdd=1.71 vcm_level=0.9
-     - 4.9819
+     - 4.9866
      - 0
    * - tt vdd=1.71 vcm_level=0.95
-     - 5.1431
+     - 5.1489
      - 0
    * - tt vdd=1.8 vcm_level=0.85
-     - 4.7644
+     - 4.7768
      - 0
    * - tt vdd=1.8 vcm_level=0.9
-     - 4.8984
+     - 4.9038
      - 0
    * - tt vdd=1.8 vcm_level=0.95
-     - 5.0431
+     - 5.0502
      - 0
    * - tt vdd=1.89 vcm_level=0.85
-     - 4.7305
+     - 4.7254
      - 0
    * - tt vdd=1.89 vcm_level=0.9
-     - 4.8556
+     - 4.8488
      - 0
    * - tt vdd=1.89 vcm_level=0.95
-     - 4.9898
+     - 4.981
      - 0
    * - ss_cold vdd=1.71 vcm_level=0.85
-     - 9.5585
-     - 197.34
+     - 8.9026
+     - 0
    * - ss_cold vdd=1.71 vcm_level=0.9
-     - 9.5522
-     - 199.32
+     - 8.8929
+     - 0
    * - ss_cold vdd=1.71 vcm_level=0.95
-     - 8.8582
+     - 8.2727
      - 0
    * - ss_cold vdd=1.8 vcm_level=0.85
-     - 9.9053
-     - 186.13
+     - 9.3667
+     - 89.643
    * - ss_cold vdd=1.8 vcm_level=0.9
-     - 10.408
-     - 188.11
+     - 9.7653
+     - 91.491
    * - ss_cold vdd=1.8 vcm_level=0.95
-     - 10.605
-     - 190.1
+     - 9.9103
+     - 96.183
    * - ss_cold vdd=1.89 vcm_level=0.85
-     - 9.9604
-     - 173.94
+     - 9.4998
+     - 78.205
    * - ss_cold vdd=1.89 vcm_level=0.9
-     - 10.577
-     - 175.91
+     - 10.026
+     - 82.646
    * - ss_cold vdd=1.89 vcm_level=0.95
-     - 11.063
-     - 178
+     - 10.443
+     - 82.004
    * - ff_hot vdd=1.71 vcm_level=0.85
-     - 3.5889
+     - 3.6222
      - 0
    * - ff_hot vdd=1.71 vcm_level=0.9
-     - 3.7703
+     - 3.8203
      - 0
    * - ff_hot vdd=1.71 vcm_level=0.95
-     - 3.9746
+     - 4.0274
      - 0
    * - ff_hot vdd=1.8 vcm_level=0.85
-     - 3.4596
+     - 3.4505
      - 0
    * - ff_hot vdd=1.8 vcm_level=0.9
-     - 3.6055
+     - 3.6225
      - 0
    * - ff_hot vdd=1.8 vcm_level=0.95
-     - 3.7775
+     - 3.8014
      - 0
    * - ff_hot vdd=1.89 vcm_level=0.85
-     - 3.507
+     - 3.4988
      - 0
    * - ff_hot vdd=1.89 vcm_level=0.9
-     - 3.5664
+     - 3.5583
      - 0
    * - ff_hot vdd=1.89 vcm_level=0.95
-     - 3.6417
+     - 3.6362
      - 0
    * - ss_hot vdd=1.71 vcm_level=0.85
-     - 4.6169
+     - 4.6133
      - 0
    * - ss_hot vdd=1.71 vcm_level=0.9
-     - 4.7579
+     - 4.7532
      - 0
    * - ss_hot vdd=1.71 vcm_level=0.95
-     - 4.9113
+     - 4.9066
      - 0
    * - ss_hot vdd=1.8 vcm_level=0.85
-     - 4.5515
+     - 4.5582
      - 0
    * - ss_hot vdd=1.8 vcm_level=0.9
-     - 4.6698
+     - 4.6756
      - 0
    * - ss_hot vdd=1.8 vcm_level=0.95
-     - 4.8034
+     - 4.8041
      - 0
    * - ss_hot vdd=1.89 vcm_level=0.85
-     - 4.502
+     - 4.5155
      - 0
    * - ss_hot vdd=1.89 vcm_level=0.9
-     - 4.6108
+     - 4.6203
      - 0
    * - ss_hot vdd=1.89 vcm_level=0.95
-     - 4.7291
+     - 4.7367
      - 0
    * - ff_cold vdd=1.71 vcm_level=0.85
-     - 5.0578
+     - 5.0763
      - 0
    * - ff_cold vdd=1.71 vcm_level=0.9
-     - 5.2209
+     - 5.2251
      - 0
    * - ff_cold vdd=1.71 vcm_level=0.95
-     - 5.3945
+     - 5.3928
      - 0
    * - ff_cold vdd=1.8 vcm_level=0.85
-     - 4.992
+     - 5.0438
      - 0
    * - ff_cold vdd=1.8 vcm_level=0.9
-     - 5.1452
+     - 5.1821
      - 0
    * - ff_cold vdd=1.8 vcm_level=0.95
-     - 5.3049
+     - 5.3226
      - 0
    * - ff_cold vdd=1.89 vcm_level=0.85
-     - 4.9562
+     - 4.9459
      - 0
    * - ff_cold vdd=1.89 vcm_level=0.9
-     - 5.098
+     - 5.1012
      - 0
    * - ff_cold vdd=1.89 vcm_level=0.95
-     - 5.2484
+     - 5.2546
      - 0
    * - ss_cold_high_rc vdd=1.71 vcm_level=0.85
-     - 9.6309
-     - 197.53
+     - 9.0303
+     - 100.33
    * - ss_cold_high_rc vdd=1.71 vcm_level=0.9
-     - 9.609
-     - 199.42
+     - 8.9753
+     - 0
    * - ss_cold_high_rc vdd=1.71 vcm_level=0.95
-     - 8.8682
+     - 8.3285
      - 0
    * - ss_cold_high_rc vdd=1.8 vcm_level=0.85
-     - 10.04
-     - 186.33
+     - 9.4871
+     - 91.148
    * - ss_cold_high_rc vdd=1.8 vcm_level=0.9
-     - 10.514
-     - 188.32
+     - 9.9438
+     - 92.78
    * - ss_cold_high_rc vdd=1.8 vcm_level=0.95
-     - 10.701
-     - 190.31
+     - 10.074
+     - 97.037
    * - ss_cold_high_rc vdd=1.89 vcm_level=0.85
-     - 10.036
-     - 173.73
+     - 9.8077
+     - 82.471
    * - ss_cold_high_rc vdd=1.89 vcm_level=0.9
-     - 10.681
-     - 175.48
+     - 10.273
+     - 81.011
    * - ss_cold_high_rc vdd=1.89 vcm_level=0.95
-     - 11.151
-     - 177.61
+     - 10.687
+     - 84.315
    * - ff_hot_low_rc vdd=1.71 vcm_level=0.85
-     - 3.6241
+     - 3.6506
      - 0
    * - ff_hot_low_rc vdd=1.71 vcm_level=0.9
-     - 3.8062
+     - 3.8364
      - 0
    * - ff_hot_low_rc vdd=1.71 vcm_level=0.95
-     - 4.01
+     - 4.0414
      - 0
    * - ff_hot_low_rc vdd=1.8 vcm_level=0.85
-     - 3.4898
+     - 3.4701
      - 0
    * - ff_hot_low_rc vdd=1.8 vcm_level=0.9
-     - 3.6479
+     - 3.6533
      - 0
    * - ff_hot_low_rc vdd=1.8 vcm_level=0.95
-     - 3.8179
+     - 3.8281
      - 0
    * - ff_hot_low_rc vdd=1.89 vcm_level=0.85
-     - 3.4393
+     - 3.4329
      - 0
    * - ff_hot_low_rc vdd=1.89 vcm_level=0.9
-     - 3.5004
+     - 3.5216
      - 0
    * - ff_hot_low_rc vdd=1.89 vcm_level=0.95
-     - 3.6524
+     - 3.7195
      - 0
    * - ss_cold_low_rc vdd=1.71 vcm_level=0.85
-     - 9.4936
-     - 197.29
+     - 8.8039
+     - 0
    * - ss_cold_low_rc vdd=1.71 vcm_level=0.9
-     - 9.4812
-     - 199.28
+     - 8.7953
+     - 0
    * - ss_cold_low_rc vdd=1.71 vcm_level=0.95
-     - 8.8323
+     - 8.2138
      - 0
    * - ss_cold_low_rc vdd=1.8 vcm_level=0.85
-     - 9.7896
-     - 186
+     - 9.1842
+     - 87.006
    * - ss_cold_low_rc vdd=1.8 vcm_level=0.9
-     - 10.32
-     - 187.97
+     - 9.6176
+     - 90.644
    * - ss_cold_low_rc vdd=1.8 vcm_level=0.95
-     - 10.526
-     - 189.95
+     - 9.734
+     - 95.539
    * - ss_cold_low_rc vdd=1.89 vcm_level=0.85
-     - 9.8963
-     - 173.27
+     - 9.3039
+     - 77.601
    * - ss_cold_low_rc vdd=1.89 vcm_level=0.9
-     - 10.523
-     - 175.23
+     - 9.7563
+     - 79.791
    * - ss_cold_low_rc vdd=1.89 vcm_level=0.95
-     - 10.969
-     - 177.19
+     - 10.144
+     - 81.616
    * - ff_hot_high_rc vdd=1.71 vcm_level=0.85
-     - 3.5513
+     - 3.5857
      - 0
    * - ff_hot_high_rc vdd=1.71 vcm_level=0.9
-     - 3.7303
+     - 3.7812
      - 0
    * - ff_hot_high_rc vdd=1.71 vcm_level=0.95
-     - 3.9348
+     - 3.9861
      - 0
    * - ff_hot_high_rc vdd=1.8 vcm_level=0.85
-     - 3.5419
+     - 3.5325
      - 0
    * - ff_hot_high_rc vdd=1.8 vcm_level=0.9
-     - 3.6251
+     - 3.6157
      - 0
    * - ff_hot_high_rc vdd=1.8 vcm_level=0.95
-     - 3.7387
+     - 3.7654
      - 0
    * - ff_hot_high_rc vdd=1.89 vcm_level=0.85
-     - 3.5972
+     - 3.5892
      - 0
    * - ff_hot_high_rc vdd=1.89 vcm_level=0.9
-     - 3.6545
+     - 3.6466
      - 0
    * - ff_hot_high_rc vdd=1.89 vcm_level=0.95
-     - 3.7272
+     - 3.7192
      - 0
 
 .. generated amplifier reported end
@@ -657,6 +657,7 @@ Rows not run at the crossings
 - ``gain_mismatch`` (``ac.gain_100k``): it needs 40 mismatch samples a case, and the crossings run no mismatch samples; the sign-off judges it at the typical corner.
 - ``thd`` (``thd.thd``): the ``thd`` bench is not run at the crossings: its 600 us transient is the longest of the benches, and its row is a stretch row, which the sign-off judges at the three locked corners.
 - ``offset`` (``offset.iout``): it needs 40 mismatch samples a case, and the crossings run no mismatch samples; the sign-off judges it at the typical corner.
+- ``mute_leak`` (``mute.leak``): the ``mute`` bench is not run at the crossings: the input mute is not built yet, and its row mute_leak is listed in signoff/pending.
 
 .. generated amplifier omitted end
 
