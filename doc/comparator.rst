@@ -503,9 +503,9 @@ The generated list below gives every device as the description builds it. W is t
    * - MK3
      - blanking_capacitor
      - nfet_01v8
-     - 15.2
+     - 19
      - 4
-     - 4
+     - 5
    * - MK4N
      - ramp_n
      - nfet_01v8
@@ -548,6 +548,18 @@ The generated list below gives every device as the description builds it. W is t
      - 0.5
      - 0.15
      - 1
+   * - MRS
+     - reference_switch
+     - nfet_01v8_lvt
+     - 4
+     - 0.5
+     - 2
+   * - MTS
+     - threshold_switch
+     - nfet_01v8_lvt
+     - 4
+     - 0.5
+     - 2
    * - MSR
      - shunt_reference
      - nfet_01v8
@@ -616,7 +628,7 @@ Operating points
 
 .. generated comparator run begin
 
-Made by ``make characterise`` on commit ``ce46122`` (2026-12-26 09:36 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --samples 0 -j 6 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
+Made by ``make characterise`` on commit ``7ae3d3d`` (2026-12-27 03:51 UTC): 27 ngspice runs of the schematic netlist, and ``signoff sim signoff/comparator.toml blanking --samples 0 -j 3 --corner tt,ss_cold,ff_hot --out build/characterise/blanking``. The amplifier's load comes from ``designs/comparator/load.csv`` and its start-up from ``doc/crossings/amplifier.csv``.
 
 .. generated comparator run end
 
@@ -889,21 +901,21 @@ Nothing drawn:
      - switch
    * - MW2P
      - 2.27e-06
-     - 2.01e-06
+     - 2.02e-06
      - 3.38e-06
      - switch
      - switch
      - switch
    * - MW3P
      - 4.56e-06
-     - 3.98e-06
+     - 3.97e-06
      - 6.77e-06
      - switch
      - switch
      - switch
    * - MH1
-     - 3.22e-11
-     - 1.09e-12
+     - 3.23e-11
+     - 6.18e-13
      - 1.68e-08
      - switch
      - switch
@@ -982,6 +994,20 @@ Nothing drawn:
      - 6.8e-08
      - 6.83e-12
      - 8.36e-06
+     - switch
+     - switch
+     - switch
+   * - MRS
+     - 10
+     - 10
+     - 10
+     - switch
+     - switch
+     - switch
+   * - MTS
+     - 10
+     - 10
+     - 10
      - switch
      - switch
      - switch
@@ -1271,7 +1297,7 @@ Nothing drawn:
    * - MI1N
      - 2.04
      - 2.04
-     - 2.04
+     - 2.03
      - switch
      - switch
      - switch
@@ -1412,6 +1438,20 @@ Nothing drawn:
      - 6.8e-08
      - 6.83e-12
      - 8.36e-06
+     - switch
+     - switch
+     - switch
+   * - MRS
+     - 10
+     - 10
+     - 10
+     - switch
+     - switch
+     - switch
+   * - MTS
+     - 10
+     - 10
+     - 10
      - switch
      - switch
      - switch
@@ -1845,6 +1885,20 @@ Nothing drawn:
      - switch
      - switch
      - switch
+   * - MRS
+     - 10
+     - 10
+     - 10
+     - switch
+     - switch
+     - switch
+   * - MTS
+     - 10
+     - 10
+     - 10
+     - switch
+     - switch
+     - switch
    * - MSR
      - 8.38e-08
      - 8.88e-12
@@ -1951,7 +2005,7 @@ Each loop is opened at one gate, the input loop at MA2 and the sense loop at MFO
    * - sense
      - 0 uA
      - 4.65 MHz, 83 deg
-     - 5.73 MHz, 82 deg
+     - 5.75 MHz, 82 deg
      - 3.98 MHz, 84 deg
    * - sense
      - 20 uA
@@ -1977,7 +2031,7 @@ At tt with nothing drawn, gm of MA2 is 19.7 uS and the gate of MC holds 614 fF o
 Blanking
 --------
 
-The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time until ``wake`` passes 0.9 V, which the project's row ``blanking_time`` holds within 650 and 900 ns at the three corners; the table gives it on the extracted netlist, where the wiring on ``ramp`` lengthens it by about 13 % over the schematic. The blanking must exceed 650 ns (1.3 times the amplifier's start-up limit) and 1.3 times the amplifier's longest quiet time, and end by 900 ns at the three corners. The last column sets it against the amplifier's longest start-up after extraction, over the crossings of *Blocks at their crossings*.
+The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time until ``wake`` passes 0.9 V, which the project's row ``blanking_time`` holds within 650 and 900 ns at the three corners; the table gives it on the extracted netlist, where the wiring on ``ramp`` lengthens it by about 15 % over the schematic. The blanking must exceed 650 ns (1.3 times the amplifier's start-up limit) and 1.3 times the amplifier's longest quiet time, and end by 900 ns at the three corners. The last column sets it against the amplifier's longest start-up after extraction, over the crossings of *Blocks at their crossings*.
 
 .. generated comparator blanking begin
 
@@ -1991,25 +2045,25 @@ The ``blanking`` testbench releases ``pd`` with 20 uA drawn and prints the time 
      - Over the longest start-up
      - Verdict
    * - tt
-     - 828.5
+     - 791.9
      - 650.0
      - 900
-     - 1.92
+     - 2.29
      - met
    * - ss_cold
-     - 858.1
+     - 827.9
      - 650.0
      - 900
-     - 1.98
+     - 2.40
      - met
    * - ff_hot
-     - 812.4
+     - 772.5
      - 650.0
      - 900
-     - 1.88
+     - 2.24
      - met
 
-The amplifier's longest start-up over its crossings is 432.6 ns and its longest quiet time 199.4 ns, so the blanking must exceed 650 ns.
+The amplifier's longest start-up over its crossings is 345.4 ns and its longest quiet time 100.3 ns, so the blanking must exceed 650 ns.
 
 .. generated comparator blanking end
 
