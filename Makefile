@@ -73,10 +73,11 @@ crossings: cells
 	$(RUN) -m truma.crossings run $(BLOCK) --jobs $(CROSSINGS_JOBS)
 
 # outside CI: the receiver bench with wire resistance as well, at the three corners and at the threshold's worst
-# crossing, against the sign-off's wire capacitance alone; about 16 min a case
+# crossing, against the sign-off's wire capacitance alone; about 16 min a case. signoff sim exits 1 when a row is
+# missed or not measured, as the rows that it prints say, and any other code stops the study
 receiver_rc: cells
-	signoff sim designs/receiver/rc.toml receiver --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSSINGS_JOBS) --out build/receiver_rc/corners
-	signoff sim designs/receiver/rc.toml receiver --corner ff_hot --at vdd=1.89 --at vcm_level=0.85 --samples 0 --out build/receiver_rc/crossing
+	signoff sim designs/receiver/rc.toml receiver --corner tt,ss_cold,ff_hot --samples 0 -j $(CROSSINGS_JOBS) --out build/receiver_rc/corners || test $$? -eq 1
+	signoff sim designs/receiver/rc.toml receiver --corner ff_hot --at vdd=1.89 --at vcm_level=0.85 --samples 0 --out build/receiver_rc/crossing || test $$? -eq 1
 
 signoff: cells
 	signoff run signoff/primitives.toml

@@ -1010,13 +1010,13 @@ Run
 
 .. generated receiver run begin
 
-- Commit ``aa9192b``, run on a clean working tree.
-- Date: 2026-12-26 11:59 UTC.
-- Time: 47.1 min for every run of ``signoff sim`` and ``signoff extract``.
+- Commit ``cb29441``, run on a clean working tree.
+- Date: 2026-12-27 03:21 UTC.
+- Time: 136.1 min for every run of ``signoff sim`` and ``signoff extract``.
 - Commands, in the order run, with the scaled netlists written after the extraction:
 
-  - ``signoff sim build/crossings/receiver/crossings.toml receiver -j 5 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/receiver/corners``
-  - ``signoff sim build/crossings/receiver/samples.toml receiver -j 5 --samples 40 --corner tt --out build/crossings/receiver/samples``
+  - ``signoff sim build/crossings/receiver/crossings.toml receiver -j 3 --samples 0 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --at vdd=1.71,1.8,1.89 --at vcm_level=0.85,0.9,0.95 --out build/crossings/receiver/corners``
+  - ``signoff sim build/crossings/receiver/samples.toml receiver -j 3 --samples 40 --corner tt --out build/crossings/receiver/samples``
 
 .. generated receiver run end
 
@@ -1105,27 +1105,27 @@ Worst case of every row
      - every crossing
      - at least 1.62 V
      - 1.71 V
-     - ff_hot vdd=1.71 vcm_level=0.85
+     - ff_hot vdd=1.71 vcm_level=0.9
      - met
    * - ``wake_low``
      - ``receiver.wake_low``
      - every crossing
      - at most 0.18 V
-     - 1.2684e-05 V
-     - ff_hot vdd=1.8 vcm_level=0.85
+     - 1.1998e-05 V
+     - ff_hot vdd=1.89 vcm_level=0.85
      - met
    * - ``wake_delay``
      - ``receiver.t_wake``
      - every crossing
      - at most 200 ns
-     - 86.562 ns
+     - 86.724 ns
      - ff_hot vdd=1.89 vcm_level=0.85
      - met
    * - ``wake_threshold``
      - ``receiver.threshold``
      - every crossing
      - at least 7.5, at most 12.5 uA
-     - 12.308 uA
+     - 12.273 uA
      - ff_hot vdd=1.89 vcm_level=0.85
      - met
    * - ``false_wake_small_input``
@@ -1165,10 +1165,10 @@ The samples' spread comes from the amplifier's offset mismatch: the amplifier's 
 
 ``receiver.threshold`` over 40 mismatch samples of fixed seeds at ``tt`` (``signoff sim --samples 40``), held to the limits of ``wake_threshold`` (at least 7.5, at most 12.5 uA):
 
-- mean 10.979 uA, standard deviation 2.4795 uA (n - 1)
-- mean minus and plus 3 sigma: 3.5406 uA and 18.418 uA
-- least 6.7926 uA (sample 33), greatest 16.591 uA (sample 31)
-- 12 of 40 samples outside the limits: 3 (13.072 uA), 8 (12.503 uA), 10 (13.016 uA), 13 (15.914 uA), 16 (12.796 uA), 28 (15.691 uA), 29 (15.476 uA), 31 (16.591 uA), 32 (13.265 uA), 33 (6.7926 uA), 35 (14.004 uA), 36 (12.657 uA)
+- mean 10.539 uA, standard deviation 2.3315 uA (n - 1)
+- mean minus and plus 3 sigma: 3.5444 uA and 17.534 uA
+- least 5.8369 uA (sample 6), greatest 15.514 uA (sample 24)
+- 11 of 40 samples outside the limits: 4 (13.32 uA), 6 (5.8369 uA), 7 (13.66 uA), 17 (14.767 uA), 23 (14.39 uA), 24 (15.514 uA), 27 (12.963 uA), 30 (13.331 uA), 31 (5.8742 uA), 33 (13.006 uA), 36 (13.923 uA)
 
 .. generated receiver samples end
 
@@ -1177,6 +1177,9 @@ Rows not run at the crossings
 
 .. generated receiver omitted begin
 
-Every row is run.
+- ``wake_threshold_mismatch`` (``mismatch.threshold``): the ``mismatch`` bench is not run at the crossings: the auto-zero and the mismatch bench are not built yet, and their rows are listed in signoff/pending.
+- ``wake_delay_mismatch`` (``mismatch.t_wake``): the ``mismatch`` bench is not run at the crossings: the auto-zero and the mismatch bench are not built yet, and their rows are listed in signoff/pending.
+- ``wake_signal_at_release`` (``receiver.t_wake_held``): the row is not judged at the crossings: the receiver bench prints no t_wake_held until the auto-zero is built; the row is listed in signoff/pending.
+- ``supply_pd`` (``receiver.idd_pd``): the row is not judged at the crossings: the receiver bench prints no idd_pd until the amplifier's mute is built; the row is listed in signoff/pending.
 
 .. generated receiver omitted end

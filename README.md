@@ -193,12 +193,12 @@ The amplifier's `out` drives the comparator's `in`: the amplifier sinks the ampl
 |---|---|---|---|---|---|
 | `false_wake` (pulses) | 0 | 0 | 0 | 0 | 0 |
 | `false_wake_small_input` (pulses) | 0 | 0 | 0 | 0 | 0 |
-| `wake_high` (V) | at least 1.62 | 1.80 | 1.80 | 1.80 | 1.71 (ff_hot, 1.71 V, 0.85 V) |
-| `wake_low` (uV) | at most 180,000 | 7.9 | 7.6 | 9.9 | 12.7 (ff_hot, 1.8 V, 0.85 V) |
-| `wake_delay` (ns) | at most 200 | 70.7 | 67.0 | 81.7 | 86.6 (ff_hot, 1.89 V, 0.85 V) |
-| `wake_threshold` (uA) | 7.5 to 12.5 | 10.51 | 9.59 | 11.92 | 9.28 (ss_cold, 1.71 V, 0.95 V) to 12.31 (ff_hot, 1.89 V, 0.85 V) |
+| `wake_high` (V) | at least 1.62 | 1.80 | 1.80 | 1.80 | 1.71 (ff_hot, 1.71 V, 0.9 V) |
+| `wake_low` (uV) | at most 180,000 | 8.2 | 7.6 | 7.8 | 12.0 (ff_hot, 1.89 V, 0.85 V) |
+| `wake_delay` (ns) | at most 200 | 70.9 | 67.1 | 81.7 | 86.7 (ff_hot, 1.89 V, 0.85 V) |
+| `wake_threshold` (uA) | 7.5 to 12.5 | 10.45 | 9.52 | 11.87 | 9.20 (ss_cold, 1.71 V, 0.95 V) to 12.27 (ff_hot, 1.89 V, 0.85 V) |
 
-The corners are those of `signoff run signoff/receiver.toml` on commit `aa9192b` (SIGNOFF PASS, the fault `blanking_removed` caught with 3 false wakes a run), and the crossings those of `make crossings BLOCK=receiver` on commit `aa9192b`. `make receiver_rc` (outside CI) runs the bench with wire resistance as well: 10.55, 9.58 and 12.04 uA of threshold at tt, ss_cold and ff_hot, 71.7, 69.1 and 83.2 ns of `t_wake` and at most 1.4 mV of `wake_low`, and 12.41 uA at the threshold's worst crossing, ff_hot with 1.89 V and 0.85 V on `vcm`, 0.09 uA inside the row (its configuration run by hand on commit `742ccf1`). Over 40 mismatch samples of both blocks at tt the threshold has a standard deviation of 2.48 uA and 12 samples fall outside 7.5 to 12.5 uA, since the amplifier's offset mismatch passes into it; this is listed in `signoff/pending`.
+The corners are those of `signoff run signoff/receiver.toml` on commit `3e988e8` (SIGNOFF OPEN on the four receiver rows whose benches or figures are not built yet, the fault `blanking_removed` caught with 3 false wakes a run), and the crossings those of `make crossings BLOCK=receiver` on commit `cb29441`, the same design. `make receiver_rc` (outside CI) runs the bench with wire resistance as well: 10.49, 9.52 and 11.99 uA of threshold at tt, ss_cold and ff_hot, 71.7, 69.2 and 83.3 ns of `t_wake` and at most 1.4 mV of `wake_low`, with no false wake, on commit `b27ca11`, the same design. Over 40 mismatch samples of both blocks at tt the threshold has a standard deviation of 2.33 uA and 11 samples fall outside 7.5 to 12.5 uA, since the amplifier's offset mismatch passes into it; this is listed in `signoff/pending`.
 
 `make crossings BLOCK=receiver` runs the bench at the crossings of `designs/receiver/crossings.toml` and draws `threshold` over 40 mismatch samples of both blocks at tt, which the sign-off leaves out for time; both are in [doc/crossings.rst](doc/crossings.rst), Receiver. Both datasheets carry a receiver section, written from the receiver's sign-off run by `make datasheet` and `make comparator_datasheet`.
 
