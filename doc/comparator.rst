@@ -50,7 +50,7 @@ The detector's output ``dd`` falls as the drawn current passes the threshold, bu
 
 Once tripped, ``d1`` turns on MH2, which sources a tenth of the threshold (about 1 uA, from MH1 on the gate of the PMOS threshold mirror) into ``dc``. ``dc`` then stays above ``dn`` until the sensed current has fallen by that much below MB2, which gives the hysteresis. Injected at ``x``, the same step would kick the input loop at the trip.
 
-The blanking node ``ramp`` is held at ``vdd`` by MK2 in power-down. From the release a 1 uA unit MK1 discharges the NMOS capacitor MK3 (five fingers of 3.8/4 um) on it, which stays in inversion over the ramp, and two inverters of long channel turn the ramp into ``blank``, high until the ramp passes the first inverter's threshold. A new fall of ``pd`` restarts it, as MK2 recharges the ramp in a few nanoseconds.
+The blanking node ``ramp`` is held at ``vdd`` by MK2 in power-down. From the release a 1 uA unit MK1 discharges the NMOS capacitor MK3 (five fingers of 3.8/4 um) on it, which stays in inversion over the ramp, and two inverters of long channel turn the ramp into ``blank``, high until the ramp passes the first inverter's threshold. ``pd`` must be held high for at least 2 us, as in the receiver's ``false_wake`` runs, the longest power-down that the project's runs hold. Power-down parks ``d0`` high, the tripped state of the decision chain, so only ``blank`` and ``pd`` hold ``wake`` low. After a shorter pulse the ramp is only partly recharged, and ``blank`` can end before ``d1`` recovers and pulse ``wake`` high.
 
 Power-down
 ----------

@@ -191,6 +191,11 @@ Rows C1 and R10 are met on the amplifier, on its schematic and after extraction,
      - high
      - Series switches open the pins, and the shunts hold the inner nodes.
      - ``spec:supply_pd`` counts the ``iref`` pin.
+   * - R32
+     - ``pd`` low while ``vdd`` ramps, or a ``pd`` pulse of a few nanoseconds, lets ``wake`` rise with no input.
+     - medium
+     - ``pd`` is held high through the ramp and for at least 2 us.
+     - The ``false_wake`` runs, 2 us high.
 
 Some faults were looked for and not found. The supply current when on (about 152 uA at ff and 85 C), start-up at ss and -40 C with 1 pF on ``iref`` (150 to 300 ns by hand), the bandwidth before the output mirrors were enlarged, and the gain spread over mismatch (about 6 % at the extreme over 40 samples) all stayed within their budgets. The CI time is measured. ``.ci/run`` on a clean clone of commit 0d685b7 took 19 minutes 42 seconds on two cores, with the build, the tests, the guard-ring check, the primitive grid and the amplifier with its rows at the low and high supply. The amplifier's own sign-off spent 892 s on its benches after extraction and 44 s on its faults, against the 25 minutes that the architecture's split gives the amplifier with its faults.
 

@@ -17,7 +17,10 @@ functions = {
     "vdd": "1.8 V supply", "vss": "ground and substrate",
     "iref": "bias reference, 10 uA into the pin, open in power-down", "vcm": "0.9 V reference for the input node",
     "ith": "threshold current, 10 uA into the pin, open in power-down",
-    "in": "signal current, positive out of the pin", "pd": "power-down, active high",
+    "in": "signal current, positive out of the pin",
+    "pd": ("power-down, active high. pd must be held high while vdd ramps up and released once vdd is within range. "
+           "With pd low during the ramp, wake can pulse high. pd must be held high for at least 2 us, as in the "
+           "false_wake runs. A shorter pulse can end the blanking early and pulse wake high"),
     "wake": "high while the current drawn from in exceeds the threshold",
 }
 benches = Path(__file__).with_name("benches")

@@ -180,6 +180,8 @@ The amplifier's `out` drives the comparator's `in`: the amplifier sinks the ampl
 | `iref_amplifier`, `iref_comparator`, `ith` | `iref` | `iref`, `ith` | 10 uA from a bench PMOS mirror of its own (two `pfet_01v8`, w = 4 um, l = 2 um) that stops at `vdd`, and 1 pF on each |
 | `wake` | | `wake` | 20 fF |
 
+`pd` must be held high while `vdd` ramps up and released once `vdd` is within range. With `pd` low during the ramp, `wake` can pulse high. `pd` must be held high for at least 2 us, as in the `false_wake` runs. A shorter pulse can end the blanking early and pulse `wake` high.
+
 | Run | Figure |
 |---|---|
 | `pd` cycled three times, 2 us high and 5 us low, no input | `false_wakes`, the rises of `wake` above 0.9 V over the saved points (at most 2 ns apart) |
